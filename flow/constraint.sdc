@@ -59,6 +59,15 @@ set_output_delay -clock ref_ck -min 0.0 $control_outputs
 # release near a clock edge. Bound the wire so both domains see it together.
 set_max_delay -ignore_clock_latency $dsp_period -from [get_ports rst_n]
 
+# dsp_hold, a ref_ck flop, resets the dsp_ck domain through its synchroniser in
+# the same way, and its assertion passes on to every flop of that domain.
+set_max_delay -ignore_clock_latency $dsp_period -from [get_cells {dsp_hold*}] -to [get_clocks dsp_ck]
+set_false_path -hold -from [get_cells {dsp_hold*}] -to [get_clocks dsp_ck]
+
+# LOCK falls with ref_missing from the dsp_ck domain while the reference is
+# absent, so that path has no ref_ck timing.
+set_false_path -from [get_clocks dsp_ck] -to [get_ports lock]
+
 # CROSSINGS
 # The settings and status words are held from their toggle until the
 # acknowledge returns, two synchroniser delays later. Bound each crossing to one
@@ -72,8 +81,10 @@ set_max_delay -ignore_clock_latency $dsp_period -from [get_cells {status_hold*}]
 set_false_path -hold -from [get_cells {status_hold*}] -to $status_capture
 
 # Toggles into the first stage of each two-flop synchroniser, same bound.
-set dsp_sync_stages [get_cells {config_request_sync.stage* align_done_sync.stage* status_ack_sync.stage*}]
-set ref_sync_stages [get_cells {config_ack_sync.stage* align_request_sync.stage* status_request_sync.stage*}]
+set dsp_sync_stages [get_cells {config_request_sync.stage* align_done_sync.stage* status_ack_sync.stage*
+  bias_ready_sync.stage* align_pin_sync.stage* window_sync.stage* window_done_sync.stage*}]
+set ref_sync_stages [get_cells {config_ack_sync.stage* align_request_sync.stage* status_request_sync.stage*
+  alive_sync.stage* lock_sync.stage* window_restart_sync.stage*}]
 set_max_delay -ignore_clock_latency $dsp_period -from [get_clocks ref_ck] -to $dsp_sync_stages
 set_false_path -hold -from [get_clocks ref_ck] -to $dsp_sync_stages
 set_max_delay -ignore_clock_latency $dsp_period -from [get_clocks dsp_ck] -to $ref_sync_stages

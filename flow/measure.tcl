@@ -77,13 +77,49 @@ if {$step in {slow fast}} {
 }
 
 # POWER
-# No workload simulation feeds the activity yet, so inputs toggle at a stated
-# rate and the registers and gates follow by propagation.
+# The activity is that of the logic bench locked at N = 16 (a VCD of RTL names). read_vcd can only
+# match the ports on the flat netlist, so every net that kept its RTL name gets the same activity
+# on its driver as well. Every other net takes the activity that OpenSTA propagates from those.
 if {$step eq "power"} {
-  set_power_activity -input -activity [require_env MEASURE_ACTIVITY]
+  source [file join [file dirname [info script]] figures.tcl]
+  set vcd [require_env MEASURE_VCD]
+  set scope [require_env MEASURE_VCD_SCOPE]
+  set activity [read_vcd_activity $vcd $scope]
+
+  sta::redirect_string_begin
+  read_vcd -scope $scope $vcd
+  set message [sta::redirect_string_end]
+  puts $message
+  if {![regexp {Annotated ([0-9]+) pin activities} $message -> port_pins]} {
+    error "measure.tcl: read_vcd gave no annotation count"
+  }
+
+  set nets {}
+  foreach net [get_nets *] {
+    dict set nets [get_full_name $net] $net
+  }
+  set named_nets 0
+  dict for {name values} [dict get $activity bits] {
+    if {![dict exists $nets $name]} continue
+    set drivers {}
+    foreach pin [get_pins -quiet -of_objects [dict get $nets $name]] {
+      if {[get_property $pin direction] eq "output"} {
+        lappend drivers $pin
+      }
+    }
+    if {[llength $drivers] != 1} continue
+    lassign $values density duty
+    # set_power_activity takes transitions per ns
+    set_power_activity -pins $drivers -density [expr {$density * 1e-9}] -duty $duty
+    incr named_nets
+  }
+
+  report_activity_annotation
   report_power
   lassign [sta::design_power [sta::cmd_scene]] internal switching leakage total
-  lappend figures power_mw [finite [expr {$total * 1e3}] "total power"]
+  lappend figures power_mw [finite [expr {$total * 1e3}] "total power"] \
+    vcd_port_pins $port_pins vcd_named_nets $named_nets \
+    vcd_window_us [format %.3f [expr {([dict get $activity end] - [dict get $activity start]) * 1e6}]]
 }
 
 # REPORT

@@ -49,6 +49,38 @@ file delete -force $build
 file mkdir $measure
 set started [clock seconds]
 
+# ACTIVITY
+# The power step reads the switching activity of the logic bench's lock case at N = 16, over 4 us
+# from the rise of LOCK. The bench runs first, so a failed case stops the flow before it starts.
+set activity       [file join $build activity]
+set activity_case  lock_n16
+set activity_mhz   800.0
+set vcd            [file join $activity $activity_case.vcd]
+file mkdir $activity
+set sources [lsort [glob -directory [file join $root rtl] *.sv]]
+run_logged [file join $activity compile.log] \
+  timeout 300 iverilog -g2012 -o [file join $activity logic.vvp] {*}$sources [file join $root tb logic_tb.sv]
+run_logged [file join $activity bench.log] \
+  timeout 600 vvp -n [file join $activity logic.vvp] +seed=1 +only=$activity_case +dump=$vcd +dump_ns=4000
+if {[catch {
+  read_case [file join $activity bench.log] $activity_case
+  set window [read_figures [file join $activity bench.log] \
+    {dump_start_us dump_end_us dump_state dump_lock dco_period_ns dsp_period_ns}]
+} message]} {
+  fail $message
+}
+# LOCKED is state 5
+if {[dict get $window dump_state] != 5 || [dict get $window dump_lock] != 1} {
+  fail "$activity_case left LOCKED within its dump window"
+}
+# The loop must hold 800 MHz within the lock case's own 0.4 MHz over the window.
+foreach {name divide} {dco_period_ns 1 dsp_period_ns 8} {
+  set mhz [expr {1e3 * $divide / [dict get $window $name]}]
+  if {abs($mhz - $activity_mhz) > 0.4} {
+    fail [format "%s of the dump window is %.3f MHz, not %.1f MHz" $name $mhz $activity_mhz]
+  }
+}
+
 # FLOW
 # The flow's lvs target fails with the kit as installed and is never run.
 run_logged [file join $build make.log] \
@@ -70,7 +102,8 @@ set steps {
 }
 set ::env(MEASURE_ODB)      $odb
 set ::env(MEASURE_SDC)      $sdc
-set ::env(MEASURE_ACTIVITY) 0.1
+set ::env(MEASURE_VCD)       $vcd
+set ::env(MEASURE_VCD_SCOPE) logic_tb/dut
 foreach {step library rules} $steps {
   set ::env(MEASURE_STEP)     $step
   set ::env(MEASURE_REPORT)   [file join $measure $step.txt]
@@ -86,10 +119,19 @@ set timing_names {setup_slack_ns hold_slack_ns slew_violations capacitance_viola
 if {[catch {
   set slow   [read_figures [file join $measure slow.txt] $timing_names]
   set fast   [read_figures [file join $measure fast.txt] $timing_names]
-  set power  [read_figures [file join $measure power.txt] {power_mw}]
+  set power  [read_figures [file join $measure power.txt] {power_mw vcd_port_pins vcd_named_nets vcd_window_us}]
   set layout [read_figures [file join $measure layout.txt] {drc_violations antenna_violations unrouted_nets}]
 } message]} {
   fail $message
+}
+
+# An activity that annotates nothing would leave the figure at OpenSTA's own default.
+if {[dict get $power vcd_port_pins] == 0 || [dict get $power vcd_named_nets] == 0} {
+  fail "the VCD annotated [dict get $power vcd_port_pins] ports and [dict get $power vcd_named_nets] named nets"
+}
+set bench_window [expr {[dict get $window dump_end_us] - [dict get $window dump_start_us]}]
+if {abs([dict get $power vcd_window_us] - $bench_window) > 0.01} {
+  fail "the power step read a window of [dict get $power vcd_window_us] us, the bench dumped $bench_window us"
 }
 
 set violations 0
@@ -105,6 +147,10 @@ set slack_slow [expr {min([dict get $slow setup_slack_ns], [dict get $slow hold_
 set slack_fast [expr {min([dict get $fast setup_slack_ns], [dict get $fast hold_slack_ns])}]
 
 puts stderr "run.tcl: [expr {[clock seconds] - $started}] s, reports in $measure"
+puts stderr [format "run.tcl: activity of %s from %.3f to %.3f us, DCO %.6f ns, dsp_ck %.6f ns, %d port pins and %d named nets annotated" \
+  $activity_case [dict get $window dump_start_us] [dict get $window dump_end_us] \
+  [dict get $window dco_period_ns] [dict get $window dsp_period_ns] \
+  [dict get $power vcd_port_pins] [dict get $power vcd_named_nets]]
 puts [format "slack_slow_ns = %.3f" $slack_slow]
 puts [format "slack_fast_ns = %.3f" $slack_fast]
 puts [format "violations = %d" $violations]

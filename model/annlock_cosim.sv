@@ -11,8 +11,10 @@ module annlock_cosim #(
   parameter int KI_ACQ_SHIFT = 7,
   parameter int MODE = 2,           // mode written after the frozen cycles
   parameter int RESET_CYCLES = 1,
-  parameter int FROZEN_CYCLES = 4,  // reference cycles in DCO mode before MODE is written
-  parameter bit BIAS_PRESET = 1'b1
+  parameter int FROZEN_CYCLES = 4,  // reference cycles in DCO mode before MODE is written, 0 for none
+  parameter bit BIAS_PRESET = 1'b1, // bias on from power-up, else held off until enable
+  parameter int BIAS_WAIT = 0,      // reference cycles of BIAS_WAIT, 75 from power-up
+  parameter bit BAND_OVERRIDE = 1'b1
 ) (
   input  logic        ref_ck,
   input  logic        dsp_ck,
@@ -29,6 +31,7 @@ module annlock_cosim #(
 );
 
   localparam int FIRST_WRITE = RESET_CYCLES + 3;
+  localparam int MODE_WRITE = FIRST_WRITE + 4 + FROZEN_CYCLES;
 
   logic        rst_n;
   logic [2:0]  addr = '0;
@@ -47,8 +50,7 @@ module annlock_cosim #(
   );
 
   // BIAS
-  // The loop starts from preset voltages: the bias is held on from power-up, so the operating
-  // point already has it settled. The pin is active low so that the bridges' initial zero means on.
+  // The pin is active low so that the bridges' initial zero means on.
   assign bias_off = !(bias_en || BIAS_PRESET);
 
   // RESET AND REGISTER WRITES
@@ -56,7 +58,7 @@ module annlock_cosim #(
   initial rst_n = 1'b0;
 
   always @(negedge ref_ck) begin
-    if (edges < FIRST_WRITE + FROZEN_CYCLES + 8)
+    if (edges < MODE_WRITE + 8)
       edges <= edges + 1;
     we <= 1'b0;
     if (edges == RESET_CYCLES)
@@ -65,7 +67,7 @@ module annlock_cosim #(
       addr <= 3'd1; wdata <= 16'(DIVIDE); we <= 1'b1;
     end
     if (edges == FIRST_WRITE + 1) begin
-      addr <= 3'd3; wdata <= 16'h0100 | 16'(COARSE); we <= 1'b1;
+      addr <= 3'd3; wdata <= (BAND_OVERRIDE ? 16'h0100 : 16'h0000) | 16'(COARSE); we <= 1'b1;
     end
     if (edges == FIRST_WRITE + 2) begin
       addr <= 3'd4; wdata <= 16'(FINE); we <= 1'b1;
@@ -75,11 +77,11 @@ module annlock_cosim #(
       wdata <= 16'(KP_LOG2) | (16'(KI_SHIFT) << 4) | (16'(KP_ACQ_LOG2) << 8) | (16'(KI_ACQ_SHIFT) << 12);
       we <= 1'b1;
     end
-    if (edges == FIRST_WRITE + 4) begin
-      addr <= 3'd0; wdata <= 16'h0003; we <= 1'b1;
+    if (edges == FIRST_WRITE + 4 && FROZEN_CYCLES > 0) begin
+      addr <= 3'd0; wdata <= 16'(BIAS_WAIT << 8) | 16'h0003; we <= 1'b1;
     end
-    if (edges == FIRST_WRITE + 4 + FROZEN_CYCLES && MODE != 1) begin
-      addr <= 3'd0; wdata <= 16'h0001 | 16'(MODE << 1); we <= 1'b1;
+    if (edges == MODE_WRITE && (MODE != 1 || FROZEN_CYCLES == 0)) begin
+      addr <= 3'd0; wdata <= 16'(BIAS_WAIT << 8) | 16'h0001 | 16'(MODE << 1); we <= 1'b1;
     end
   end
 

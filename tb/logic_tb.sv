@@ -13,13 +13,20 @@ module logic_tb;
   localparam logic [2:0] ADDR_CODES  = 3'd6;
   localparam logic [2:0] ADDR_RATIO  = 3'd7;
 
-  localparam logic [15:0] CTRL_DCO    = 16'h0003;   // enable, mode 1
-  localparam logic [15:0] CTRL_PRESET = 16'h0005;   // enable, mode 2
-  localparam logic [15:0] GAIN_RESET  = 16'h0570;
+  localparam int MODE_AUTO   = 0;
+  localparam int MODE_DCO    = 1;
+  localparam int MODE_PRESET = 2;
 
-  localparam int RESET   = 0;
-  localparam int ACQUIRE = 3;
-  localparam int TRACK   = 4;
+  localparam logic [15:0] GAIN_RESET = 16'h0570;
+  localparam int          BIAS_CYCLES = 75;
+
+  localparam int RESET       = 0;
+  localparam int BIAS_WAIT   = 1;
+  localparam int BAND_SEARCH = 2;
+  localparam int ACQUIRE     = 3;
+  localparam int TRACK       = 4;
+  localparam int LOCKED      = 5;
+  localparam int CAL_FAIL    = 6;
 
   // DUT
   logic        rst_n  = 1'b1;
@@ -47,12 +54,22 @@ module logic_tb;
     .div_p(div_p), .div_ext(div_ext), .align(align), .bias_en(bias_en), .lock(lock)
   );
 
-  // LOOP MODEL SETTINGS
-  real    dtau_ps      = 3.25;   // fb edge shift per fine code per reference cycle
-  real    coarse_codes = 32.0;   // one coarse step in fine codes
-  real    sigma_ps     = 10.0;   // detector input jitter
-  real    target_code  = 32.0;   // fine code at which the DCO is on frequency
-  integer band_center  = 128;    // coarse code for which target_code holds
+  // OSCILLATOR MODEL SETTINGS
+  // f = scale (F0 + A x + B x^2) + offset in MHz, x = 32 coarse + fine (+ carry_extra above
+  // carry_code). f(0, 0) is 480 MHz and f(255, 63) 1300 MHz at scale 1.
+  real    f0_mhz        = 480.0;
+  real    a_mhz         = 0.12;
+  real    b_mhz         = -2.467e-6;
+  real    freq_scale    = 1.0;
+  real    offset_mhz    = 0.0;
+  real    ramp_mhz_us   = 0.0;      // offset slope while the ramp runs
+  integer carry_code    = 256;
+  real    carry_extra   = 0.0;      // fine codes added to every coarse code from carry_code up
+  real    code_delay_ns = 2.0;      // code outputs to the oscillator frequency
+  real    bias_tau_ns   = 200.0;    // bias settling after bias_en rises
+  real    sigma_ps      = 10.0;     // detector input jitter
+  bit     dco_stop      = 1'b0;
+  bit     ref_stop      = 1'b0;
   integer seed;
 
   // settings written to the DUT, for the reference integrator
@@ -60,6 +77,8 @@ module logic_tb;
   integer ki_shift_set = 7;
   integer preset_set   = 32;
   integer band_set     = 128;
+
+  bit trace = 1'b0;
 
   // OUTPUT DECODE
   function automatic integer popcount15(input logic [14:0] v);
@@ -73,7 +92,7 @@ module logic_tb;
   endfunction
 
   function automatic bit thermometer_valid();
-    thermometer_valid = fine_t == (15'h7fff >> (15 - popcount15(fine_t)));
+    thermometer_valid = fine_t === (15'h7fff >> (15 - popcount15(fine_t)));
   endfunction
 
   function automatic integer divider_modulus();
@@ -82,41 +101,64 @@ module logic_tb;
 
   // REFERENCE CLOCK
   realtime ref_rise = 0.0;
+  integer  ref_edges = 0;
 
-  always #10 ref_ck = !ref_ck;
+  always #10 if (!ref_stop) ref_ck = !ref_ck;
 
-  always @(posedge ref_ck)
+  always @(posedge ref_ck) begin
     ref_rise = $realtime;
+    ref_edges = ref_edges + 1;
+  end
 
   // DCO
   // Edge times are accumulated as reals and each delay is taken from the absolute time, so the
-  // 1 ps rounding of a delay never accumulates into a frequency error.
-  logic dco_ck = 1'b0;
-  real  dco_edge;
-  real  period;
+  // 1 ps rounding of a delay never accumulates into a frequency error. Only rising edges are
+  // events, because every divider counts them.
+  integer  coarse_late = 128;
+  integer  fine_late = 32;
+  realtime bias_rise = 0.0;
+  real     dco_edge;
+  real     frequency_mhz;
+  integer  dco_edges = 0;
 
-  function automatic real dco_period_ns();
-    integer coarse_steps;
-    real    n_period;
-    coarse_steps = coarse;
-    coarse_steps = coarse_steps - band_center;
-    n_period = 20.0 + 1.0e-3 * dtau_ps * (target_code - fine_code() - coarse_codes * coarse_steps);
-    dco_period_ns = n_period / divider_modulus();
+  always @(coarse or fine_t or fine_b) begin : code_delay
+    integer c;
+    integer f;
+    c = coarse;
+    f = fine_code();
+    coarse_late <= #(code_delay_ns) c;
+    fine_late <= #(code_delay_ns) f;
+  end
+
+  always @(posedge bias_en)
+    bias_rise = $realtime;
+
+  function automatic real model_frequency(input integer c, input integer f, input real t);
+    real x;
+    real settle;
+    x = 32.0 * c + f + (c >= carry_code ? carry_extra : 0.0);
+    settle = bias_tau_ns > 0.0 ? 1.0 - $exp(-(t - bias_rise) / bias_tau_ns) : 1.0;
+    model_frequency = settle * (freq_scale * (f0_mhz + a_mhz * x + b_mhz * x * x) + offset_mhz);
   endfunction
 
   initial
     forever begin
-      wait (bias_en === 1'b1);
-      #2;
+      wait (bias_en === 1'b1 && !dco_stop);
+      #0.001;
+      // The ring starts once its current is a third of its final value.
+      while (bias_en === 1'b1 && !dco_stop
+             && model_frequency(coarse_late, fine_late, $realtime) < 0.3 * model_frequency(coarse_late, fine_late, 1.0e9))
+        #1;
       dco_edge = $realtime;
-      while (bias_en === 1'b1) begin
-        period = dco_period_ns();
-        if (period < 0.5 || period > 2.5) begin
-          $display("ABORT DCO period %f ns out of the model's range", period);
+      while (bias_en === 1'b1 && !dco_stop) begin
+        frequency_mhz = model_frequency(coarse_late, fine_late, $realtime);
+        if (frequency_mhz < 100.0 || frequency_mhz > 2500.0) begin
+          $display("ABORT DCO frequency %f MHz out of the model's range", frequency_mhz);
           $fatal(1);
         end
-        dco_edge = dco_edge + period / 2.0;
-        #(dco_edge - $realtime) dco_ck = !dco_ck;
+        dco_edge = dco_edge + 1.0e3 / frequency_mhz;
+        offset_mhz = offset_mhz + ramp_mhz_us * 1.0 / frequency_mhz;
+        #(dco_edge - $realtime) dco_rise();
       end
     end
 
@@ -124,15 +166,13 @@ module logic_tb;
   integer dsp_count = 0;
   integer fb_count  = 0;
 
-  always @(posedge dco_ck) begin
+  task automatic dco_rise();
+    dco_edges = dco_edges + 1;
     dsp_count = dsp_count + 1;
     if (dsp_count == 4) begin
       dsp_count = 0;
       dsp_ck = !dsp_ck;
     end
-  end
-
-  always @(posedge dco_ck)
     if (align === 1'b1)
       fb_count = 0;
     else begin
@@ -142,108 +182,136 @@ module logic_tb;
         detect();
       end
     end
+  endtask
 
   // DETECTOR AND RETIMING
+  // phase_ns is the feedback edge less the nearest reference edge, so positive means fb late and
+  // the oscillator must speed up.
   logic    q_det = 1'b0;
   logic    t_det = 1'b0;
   integer  fb_edges = 0;
+  real     phase_ns = 0.0;
+  real     phase_max = 0.0;
+  real     phase_min = 0.0;
+  realtime align_fall = 0.0;
+  bit      q_aligned = 1'b0;      // decision made after the last align fell
 
   task automatic detect();
-    real phase_ns;
     phase_ns = $realtime - ref_rise;
     if (phase_ns > 10.0)
       phase_ns = phase_ns - 20.0;
-    phase_ns = phase_ns + 1.0e-6 * sigma_ps * $dist_normal(seed, 0, 1000);
+    if (phase_ns > phase_max)
+      phase_max = phase_ns;
+    if (phase_ns < phase_min)
+      phase_min = phase_ns;
     fb_edges = fb_edges + 1;
-    q_det <= #0.30 phase_ns > 0.0;   // fb late, so ref led
+    q_det <= #0.30 phase_ns + 1.0e-6 * sigma_ps * $dist_normal(seed, 0, 1000) > 0.0;
+    q_aligned <= #0.30 align_fall > 0.0;
     t_det <= #0.35 !t_det;
   endtask
+
+  always @(negedge align)
+    align_fall = $realtime;
 
   integer falling_index = 0;
   integer last_decision_index = -10;
   integer decisions = 0;
   integer adjacent = 0;
-  integer decisions_up = 0;
   bit     pending = 1'b0;
   bit     pending_up = 1'b0;
+  bit     pending_aligned = 1'b0;
 
   always @(negedge dsp_ck) begin
     falling_index = falling_index + 1;
     if (t_det !== bb_t) begin
       decisions = decisions + 1;
-      decisions_up = decisions_up + q_det;
       if (falling_index == last_decision_index + 1)
         adjacent = adjacent + 1;
       last_decision_index = falling_index;
       pending = 1'b1;
       pending_up = q_det;
+      pending_aligned = q_aligned;
     end
     bb_d <= #0.1 q_det;
     bb_t <= #0.1 t_det;
   end
 
   // REFERENCE INTEGRATOR
-  // Fed by every decision that the retiming flops launch while the DUT tracks, and compared with
-  // the DUT after each rising edge. A mismatch is counted once and the reference is then resynced.
-  integer ref_integrator = 32 * 256;
+  // The plan's filter in real arithmetic: I_e = sat(I + e Ki), code_e = floor(I_e) + e p with
+  // p = min(Kp, floor(I_e), 63 - floor(I_e)).
+  // It takes every decision that the retiming launches from a feedback edge after align fell, so
+  // it follows the detector and never the design's state. It is compared with the design after
+  // each rising edge of dsp_ck, a mismatch is counted once and the reference then resynced.
+  localparam real I_TOP = 64.0 - 1.0 / 256.0;
+
+  real    ref_integrator = 32.0;
   integer ref_fine = 32;
+  bit     reference_on = 1'b0;
   integer integrator_errors = 0;
   integer code_errors = 0;
   integer thermometer_errors = 0;
   integer coarse_errors = 0;
-  integer track_edges = 0;
   integer frozen_errors = 0;
-  integer integrator_max = 0;
-  integer integrator_min = 16383;
+  real    integrator_max = 0.0;
+  real    integrator_min = 64.0;
   integer tracked_up = 0;
   integer tracked_decisions = 0;
   bit     check_frozen = 1'b0;
 
   task automatic reference_step(input bit up);
-    integer ki;
+    real ki;
     integer kp;
-    ki = 256 >> ki_shift_set;
-    kp = 1 << kp_log2_set;
-    if (up) begin
-      ref_integrator = ref_integrator + ki;
-      if (ref_integrator > 16383)
-        ref_integrator = 16383;
-      ref_fine = ref_integrator / 256 + kp;
-      if (ref_fine > 63)
-        ref_fine = 63;
-    end else begin
-      ref_integrator = ref_integrator - ki;
-      if (ref_integrator < 0)
-        ref_integrator = 0;
-      ref_fine = ref_integrator / 256 - kp;
-      if (ref_fine < 0)
-        ref_fine = 0;
-    end
+    integer whole;
+    integer step;
+    ki = 2.0 ** (-ki_shift_set);
+    kp = 2 ** kp_log2_set;
+    ref_integrator = up ? ref_integrator + ki : ref_integrator - ki;
+    if (ref_integrator > I_TOP)
+      ref_integrator = I_TOP;
+    if (ref_integrator < 0.0)
+      ref_integrator = 0.0;
+    whole = $rtoi($floor(ref_integrator));
+    step = kp;
+    if (whole < step)
+      step = whole;
+    if (63 - whole < step)
+      step = 63 - whole;
+    ref_fine = up ? whole + step : whole - step;
   endtask
 
+  // Starts the reference at a preset, taking decisions from the next align on.
+  task automatic restart_reference(input integer preset);
+    ref_integrator = preset;
+    ref_fine = preset;
+    align_fall = 0.0;
+    q_aligned = 1'b0;
+    pending = 1'b0;
+    pending_aligned = 1'b0;
+    reference_on = 1'b1;
+  endtask
+
+  function automatic real design_integrator();
+    design_integrator = dut.integrator / 256.0;
+  endfunction
+
   always @(posedge dsp_ck) begin : reference
-    integer state_before;
-    state_before = dut.state;
-    if (state_before == TRACK) begin
-      if (pending) begin
-        reference_step(pending_up);
-        tracked_decisions = tracked_decisions + 1;
-        tracked_up = tracked_up + pending_up;
-      end
-    end else begin
-      ref_integrator = preset_set * 256;
-      ref_fine = preset_set;
+    if (reference_on && pending && pending_aligned) begin
+      reference_step(pending_up);
+      tracked_decisions = tracked_decisions + 1;
+      tracked_up = tracked_up + pending_up;
     end
     pending = 1'b0;
 
     #0.05;
     if (!thermometer_valid())
       thermometer_errors = thermometer_errors + 1;
-    if (dut.state == TRACK) begin
-      track_edges = track_edges + 1;
-      if (dut.integrator !== ref_integrator) begin
+    if (reference_on && align_fall > 0.0) begin
+      if (design_integrator() != ref_integrator) begin
+        if (trace)
+          $display("TRACE %.3f us integrator %.4f, reference %.4f", $realtime / 1.0e3, design_integrator(),
+                   ref_integrator);
         integrator_errors = integrator_errors + 1;
-        ref_integrator = dut.integrator;
+        ref_integrator = design_integrator();
       end
       if (fine_code() !== ref_fine) begin
         code_errors = code_errors + 1;
@@ -251,12 +319,12 @@ module logic_tb;
       end
       if (coarse !== band_set)
         coarse_errors = coarse_errors + 1;
-      if (dut.integrator > integrator_max)
-        integrator_max = dut.integrator;
-      if (dut.integrator < integrator_min)
-        integrator_min = dut.integrator;
+      if (design_integrator() > integrator_max)
+        integrator_max = design_integrator();
+      if (design_integrator() < integrator_min)
+        integrator_min = design_integrator();
     end
-    if (check_frozen && (dut.state != RESET || coarse !== band_set || fine_code() !== preset_set
+    if (check_frozen && (coarse !== band_set || fine_code() !== preset_set
                          || dut.integrator !== preset_set * 256))
       frozen_errors = frozen_errors + 1;
   end
@@ -267,12 +335,13 @@ module logic_tb;
   integer  align_pulses = 0;
   integer  align_edge_errors = 0;
   integer  align_code_errors = 0;
+  bit      check_align_codes = 1'b0;
 
   always @(align) begin
     if (align === 1'b1 && align_last === 1'b0) begin
       align_pulses = align_pulses + 1;
       align_rise = $realtime;
-      if (coarse !== band_set || fine_code() !== preset_set)
+      if (check_align_codes && (coarse !== band_set || fine_code() !== preset_set))
         align_code_errors = align_code_errors + 1;
     end else if (align === 1'b0 && align_last === 1'b1) begin
       if ($realtime != ref_rise || $realtime - align_rise < 19.9)
@@ -280,6 +349,102 @@ module logic_tb;
     end
     align_last = align;
   end
+
+  // LOCK MONITOR
+  integer  lock_rises = 0;
+  integer  lock_falls = 0;
+  realtime lock_rise_time = 0.0;
+  realtime lock_fall_time = 0.0;
+  integer  lock_unknown = 0;
+
+  always @(lock) begin
+    if (lock === 1'b1) begin
+      lock_rises = lock_rises + 1;
+      lock_rise_time = $realtime;
+    end else if (lock === 1'b0) begin
+      lock_falls = lock_falls + 1;
+      lock_fall_time = $realtime;
+    end else begin
+      lock_unknown = lock_unknown + 1;
+    end
+  end
+
+  // ACTIVITY DUMP
+  // +dump=FILE writes the DUT's signals to a VCD for dump_ns from the first rise of LOCK, for the
+  // flow's power figure, and prints the mean DCO and dsp_ck periods of that window. Run it with
+  // +only= on one locking case. $dumpoff ends the window and writes every bit as x.
+  string   dump_file = "";
+  integer  dump_ns = 4000;
+  integer  dsp_rises = 0;
+  realtime dsp_rise_time = 0.0;
+
+  always @(posedge dsp_ck) begin
+    dsp_rises = dsp_rises + 1;
+    dsp_rise_time = $realtime;
+  end
+
+  initial
+    if ($value$plusargs("dump=%s", dump_file)) begin : activity_dump
+      integer  dco_start;
+      integer  dsp_start;
+      real     dco_next;
+      realtime dsp_first;
+      realtime start;
+      void'($value$plusargs("dump_ns=%d", dump_ns));
+      wait (lock === 1'b1);
+      $dumpfile(dump_file);
+      $dumpvars(0, dut);
+      start = $realtime;
+      dco_start = dco_edges;
+      dco_next = dco_edge;
+      dsp_start = dsp_rises;
+      dsp_first = dsp_rise_time;
+      #(dump_ns);
+      $dumpoff;
+      $dumpflush;
+      // dco_edge always holds the next scheduled edge, so its advance over the window is a whole
+      // number of periods.
+      $display("dump_start_us = %.4f", start / 1.0e3);
+      $display("dump_end_us = %.4f", $realtime / 1.0e3);
+      $display("dump_state = %0d", dut.state);
+      $display("dump_lock = %0d", lock === 1'b1);
+      $display("dco_period_ns = %.6f", (dco_edge - dco_next) / (dco_edges - dco_start));
+      $display("dsp_period_ns = %.6f", (dsp_rise_time - dsp_first) / (dsp_rises - dsp_start));
+    end
+
+  // STATE TRACE
+  // +trace prints every sequencer state and gear change, for debugging.
+  initial trace = $test$plusargs("trace");
+
+  always @(dut.state or dut.gear)
+    if (trace)
+      $display("TRACE %.3f us state %0d gear %0d codes (%0d, %0d) I %.2f search step %0d", $realtime / 1.0e3,
+               dut.state, dut.gear, coarse, fine_code(), dut.integrator / 256.0, dut.search_step);
+
+  // SEARCH COUNT MONITOR
+  // Every count the band search takes is compared with the model's frequency at the codes it ran
+  // at: one count at its window length (4, 2 or 1 at M = 128 scale) plus one.
+  integer search_counts = 0;
+  integer search_count_errors = 0;
+  real    search_count_worst = 0.0;
+
+  always @(posedge dsp_ck)
+    if (dut.state == BAND_SEARCH && dut.window_edge_count === 1'b1 && dut.measure_ready === 1'b1
+        && dut.windows_clear === 1'b0 && (dut.search_step == 0 || dut.search_step == 1 || dut.search_step == 9)) begin : search_check
+      real expected;
+      real error;
+      expected = model_frequency(coarse, fine_code(), $realtime) / 8.0 * 2.56;
+      if (expected < 505.0) begin
+        error = dut.measure_scaled - expected;
+        if (error < 0.0)
+          error = -error;
+        search_counts = search_counts + 1;
+        if (error > search_count_worst)
+          search_count_worst = error;
+        if (error > (4 >> dut.window_log2) + 1)
+          search_count_errors = search_count_errors + 1;
+      end
+    end
 
   // REGISTER PORT
   task automatic write_register(input logic [2:0] a, input logic [15:0] d);
@@ -299,14 +464,38 @@ module logic_tb;
     d = rdata;
   endtask
 
+  function automatic logic [15:0] ctrl_word(input integer mode, input bit enable, input integer bias);
+    ctrl_word = {8'(bias), 5'd0, 2'(mode), enable};
+  endfunction
+
   // Polls STATUS through the port, at most polls times.
   task automatic wait_state(input integer wanted, input integer polls, output bit reached);
     logic [15:0] status;
     reached = 1'b0;
     for (int k = 0; k < polls && !reached; k++) begin
       read_register(ADDR_STATUS, status);
-      reached = status[2:0] == wanted;
+      reached = status[2:0] === 3'(wanted);
     end
+  endtask
+
+  // Waits for the LOCK pin, at most cycles reference cycles.
+  task automatic wait_lock(input integer cycles, output bit reached);
+    reached = 1'b0;
+    for (int k = 0; k < cycles && !reached; k++) begin
+      @(posedge ref_ck);
+      reached = lock === 1'b1;
+    end
+  endtask
+
+  // Mean DCO frequency over the given reference cycles, from edge counts.
+  task automatic measure_frequency(input integer cycles, output real mhz);
+    integer  edges;
+    realtime start;
+    @(posedge ref_ck);
+    edges = dco_edges;
+    start = $realtime;
+    repeat (cycles) @(posedge ref_ck);
+    mhz = 1.0e3 * (dco_edges - edges) / ($realtime - start);
   endtask
 
   // CASE BOOKKEEPING
@@ -323,26 +512,29 @@ module logic_tb;
   task automatic clear_counters();
     decisions = 0;
     adjacent = 0;
-    decisions_up = 0;
     integrator_errors = 0;
     code_errors = 0;
     thermometer_errors = 0;
     coarse_errors = 0;
-    track_edges = 0;
     frozen_errors = 0;
     tracked_up = 0;
     tracked_decisions = 0;
-    integrator_max = 0;
-    integrator_min = 16383;
+    integrator_max = 0.0;
+    integrator_min = 64.0;
     align_pulses = 0;
     align_edge_errors = 0;
     align_code_errors = 0;
     fb_edges = 0;
+    lock_rises = 0;
+    lock_falls = 0;
+    lock_unknown = 0;
   endtask
 
-  // Resets the DUT and the settings that the reference integrator assumes.
+  // Resets the DUT, the oscillator model and the settings that the reference assumes.
   task automatic reset_dut();
     check_frozen = 1'b0;
+    check_align_codes = 1'b0;
+    reference_on = 1'b0;
     @(negedge ref_ck);
     rst_n = 1'b0;
     repeat (3) @(negedge ref_ck);
@@ -350,15 +542,24 @@ module logic_tb;
     ki_shift_set = 7;
     preset_set = 32;
     band_set = 128;
-    band_center = 128;
-    target_code = 32.0;
+    freq_scale = 1.0;
+    offset_mhz = 0.0;
+    ramp_mhz_us = 0.0;
+    carry_code = 256;
+    carry_extra = 0.0;
+    code_delay_ns = 2.0;
+    dco_stop = 1'b0;
+    align_fall = 0.0;
+    q_aligned = 1'b0;
+    pending = 1'b0;
+    pending_aligned = 1'b0;
     rst_n = 1'b1;
     repeat (2) @(negedge ref_ck);
     clear_counters();
   endtask
 
   task automatic configure(input integer n, input integer kp_log2, input integer ki_shift,
-                         input integer band, input integer preset);
+                           input integer band, input integer preset);
     kp_log2_set = kp_log2;
     ki_shift_set = ki_shift;
     band_set = band;
@@ -368,6 +569,20 @@ module logic_tb;
     write_register(ADDR_BAND, band);
     write_register(ADDR_PRESET, preset);
   endtask
+
+  // Scale that puts the model's frequency at (c, f) on N times the reference.
+  function automatic real scale_for(input integer n, input integer c, input real f);
+    real x;
+    x = 32.0 * c + f + (c >= carry_code ? carry_extra : 0.0);
+    scale_for = 50.0 * n / (f0_mhz + a_mhz * x + b_mhz * x * x);
+  endfunction
+
+  // Detector phase shift a reference cycle per fine code at the given frequency.
+  function automatic real fine_step_mhz(input integer c, input real f);
+    real x;
+    x = 32.0 * c + f;
+    fine_step_mhz = freq_scale * (a_mhz + 2.0 * b_mhz * x);
+  endfunction
 
   function automatic string tracking_summary();
     tracking_summary = $sformatf(
@@ -380,6 +595,28 @@ module logic_tb;
                      && coarse_errors == 0;
   endfunction
 
+  // Auto start from power-up: registers first, then enable with the bias wait at its reset value.
+  task automatic start_auto(input integer n);
+    write_register(ADDR_DIV, n);
+    write_register(ADDR_CTRL, ctrl_word(MODE_AUTO, 1'b1, BIAS_CYCLES));
+  endtask
+
+  // Lock from power-up in auto mode, with the lock time and frequency error.
+  task automatic auto_lock(input integer n, input integer cycles, output bit locked, output real lock_us,
+                           output real error_mhz);
+    realtime start;
+    real     mhz;
+    start = $realtime;
+    start_auto(n);
+    wait_lock(cycles, locked);
+    lock_us = ($realtime - start) / 1.0e3;
+    error_mhz = 1.0e6;
+    if (locked) begin
+      measure_frequency(256, mhz);
+      error_mhz = mhz - 50.0 * n;
+    end
+  endtask
+
   // CASES
 
   // Lost integrator updates at a given N, with the adjacent decisions that cause them at N below 16.
@@ -388,11 +625,13 @@ module logic_tb;
     bit    pass;
     string reason;
     reset_dut();
-    target_code = 35.0;
+    freq_scale = scale_for(n, 128, 35.0);
     configure(n, kp_log2, ki_shift, 128, 32);
-    write_register(ADDR_CTRL, CTRL_PRESET);
-    wait_state(TRACK, 64, reached);
+    restart_reference(32);
+    write_register(ADDR_CTRL, ctrl_word(MODE_PRESET, 1'b1, BIAS_CYCLES));
+    wait_state(TRACK, 200, reached);
     repeat (1500) @(posedge ref_ck);
+    reference_on = 1'b0;
     pass = reached && tracking_clean() && tracked_decisions >= 1200 && align_pulses == 1
            && (n >= 16 || adjacent >= 50);
     reason = tracking_summary();
@@ -423,7 +662,7 @@ module logic_tb;
     reason = "";
     reset_dut();
     repeat (8) @(posedge ref_ck);
-    expect_register(ADDR_CTRL, 16'h0000, errors, reason);
+    expect_register(ADDR_CTRL, 16'h4b00, errors, reason);
     expect_register(ADDR_DIV, 16'd16, errors, reason);
     expect_register(ADDR_GAIN, GAIN_RESET, errors, reason);
     expect_register(ADDR_BAND, 16'h0080, errors, reason);
@@ -438,19 +677,18 @@ module logic_tb;
     expect_register(ADDR_BAND, 16'h01ff, errors, reason);
     write_register(ADDR_PRESET, 16'hffff);
     expect_register(ADDR_PRESET, 16'h003f, errors, reason);
-    write_register(ADDR_CTRL, 16'hfff9);
-    expect_register(ADDR_CTRL, 16'h0001, errors, reason);
+    write_register(ADDR_CTRL, 16'hfff8);
+    expect_register(ADDR_CTRL, 16'hff00, errors, reason);
 
-    band_center = 77;
-    target_code = 13.0;
+    freq_scale = scale_for(16, 77, 13.0);
     write_register(ADDR_BAND, 77);
     write_register(ADDR_PRESET, 13);
-    write_register(ADDR_CTRL, CTRL_DCO);
+    write_register(ADDR_CTRL, ctrl_word(MODE_DCO, 1'b1, 4));
     write_register(ADDR_RATIO, 5);
     repeat (40) @(posedge ref_ck);
     expect_register(ADDR_CODES, {2'd0, 6'd13, 8'd77}, errors, reason);
     expect_register(ADDR_RATIO, 16'h5800, errors, reason);
-    if (coarse !== 77 || fine_code() !== 13) begin
+    if (coarse !== 8'd77 || fine_code() !== 13) begin
       errors++;
       reason = {reason, $sformatf(" outputs (%0d, %0d) in DCO mode;", coarse, fine_code())};
     end
@@ -460,7 +698,7 @@ module logic_tb;
     report("register_map", errors == 0, reason);
   endtask
 
-  // DIV values outside 12 to 18 are refused and flag STATUS.error without a restart.
+  // DIV words other than 12 to 18 with every other bit zero are refused whole.
   logic [15:0] snapshot [8];
   logic [15:0] current [8];
 
@@ -470,7 +708,10 @@ module logic_tb;
       1:       refused_value = 16'd19;
       2:       refused_value = 16'd0;
       3:       refused_value = 16'd31;
-      default: refused_value = 16'hffeb;   // 11 in [4:0]
+      4:       refused_value = 16'hffeb;
+      5:       refused_value = 16'd44;      // 12 in [4:0]
+      6:       refused_value = 16'hfff0;    // 16 in [4:0]
+      default: refused_value = 16'h8010;
     endcase
   endfunction
 
@@ -495,50 +736,50 @@ module logic_tb;
     errors = 0;
     reason = "";
     reset_dut();
-    target_code = 33.0;
+    freq_scale = scale_for(16, 128, 33.0);
     configure(16, 0, 7, 128, 32);
     write_register(ADDR_RATIO, 3);
-    write_register(ADDR_CTRL, CTRL_PRESET);
-    wait_state(TRACK, 64, reached);
+    write_register(ADDR_CTRL, ctrl_word(MODE_PRESET, 1'b1, BIAS_CYCLES));
+    wait_state(TRACK, 200, reached);
     repeat (20) @(posedge ref_ck);
     read_all(status_error);
     for (int a = 0; a < 8; a++)
       snapshot[a] = current[a];
     pulses = align_pulses;
 
-    for (int k = 0; k < 5; k++) begin
+    for (int k = 0; k < 8; k++) begin
       write_register(ADDR_DIV, refused_value(k));
       repeat (20) @(posedge ref_ck);
       read_all(status_error);
       if (!status_error) begin
         errors++;
-        reason = {reason, $sformatf(" error not set after %0d;", refused_value(k))};
+        reason = {reason, $sformatf(" error not set after %h;", refused_value(k))};
       end
       for (int a = 0; a < 8; a++)
-        if (a != ADDR_CODES && current[a] !== snapshot[a]) begin
+        if (a != ADDR_CODES && a != ADDR_STATUS && current[a] !== snapshot[a]) begin
           errors++;
-          reason = {reason, $sformatf(" register %0d changed by %0d;", a, refused_value(k))};
+          reason = {reason, $sformatf(" register %0d changed by %h;", a, refused_value(k))};
         end
       if (divider_modulus() != 16 || align_pulses != pulses) begin
         errors++;
-        reason = {reason, $sformatf(" divider or sequence changed by %0d;", refused_value(k))};
+        reason = {reason, $sformatf(" divider %0d or align pulses %0d changed by %h;", divider_modulus(), align_pulses - pulses, refused_value(k))};
       end
     end
 
     for (int n = 12; n <= 18; n++) begin
       write_register(ADDR_DIV, n);
       read_register(ADDR_DIV, value);
-      if (value != n || divider_modulus() != n) begin
+      if (value !== 16'(n) || divider_modulus() != n) begin
         errors++;
         reason = {reason, $sformatf(" N %0d reads %0d, divider %0d;", n, value, divider_modulus())};
       end
       read_register(ADDR_STATUS, value);
-      if (value[6]) begin
+      if (value[6] !== 1'b0) begin
         errors++;
         reason = {reason, $sformatf(" error still set after %0d;", n)};
       end
     end
-    repeat (20) @(posedge ref_ck);
+    repeat (200) @(posedge ref_ck);
     if (align_pulses <= pulses) begin
       errors++;
       reason = {reason, " an accepted DIV write did not restart;"};
@@ -547,31 +788,33 @@ module logic_tb;
     if (!reached)
       reason = {reason, " never reached TRACK;"};
     if (reason == "")
-      reason = "5 values refused with error set and nothing else changed, 12 to 18 accepted";
+      reason = "8 words refused (reserved bits included) with error set and nothing else changed, 12 to 18 accepted";
     report("div_range", reached && errors == 0, reason);
   endtask
 
   // Preset start: codes from BAND and PRESET, one align pulse, then the code moves with the phase
   // error. up selects a DCO that is slow at the preset code.
   task automatic case_preset_start(input bit up);
-    bit     reached;
-    bit     moved;
-    bit     sign_ok;
-    integer track_integrator;
-    string  reason;
+    bit    reached;
+    bit    moved;
+    bit    sign_ok;
+    real   track_integrator;
+    string reason;
     reset_dut();
-    band_center = 100;
-    target_code = up ? 25.0 : 39.0;
+    freq_scale = scale_for(16, 100, up ? 25.0 : 39.0);
     configure(16, 0, 7, 100, up ? 20 : 44);
-    write_register(ADDR_CTRL, CTRL_PRESET);
-    wait_state(TRACK, 64, reached);
+    check_align_codes = 1'b1;
+    restart_reference(preset_set);
+    write_register(ADDR_CTRL, ctrl_word(MODE_PRESET, 1'b1, BIAS_CYCLES));
+    wait_state(TRACK, 200, reached);
     repeat (600) @(posedge ref_ck);
-    track_integrator = dut.integrator;
-    moved = up ? track_integrator >= (preset_set + 3) * 256 && integrator_min >= (preset_set - 1) * 256
-               : track_integrator <= (preset_set - 3) * 256 && integrator_max <= (preset_set + 1) * 256;
+    reference_on = 1'b0;
+    track_integrator = design_integrator();
+    moved = up ? track_integrator >= preset_set + 3 && integrator_min >= preset_set - 1
+               : track_integrator <= preset_set - 3 && integrator_max <= preset_set + 1;
     sign_ok = up ? 2 * tracked_up > tracked_decisions : 2 * tracked_up < tracked_decisions;
     reason = $sformatf("%0d align pulse(s), I from %0d to %.2f codes, %0d of %0d decisions up; %s",
-                       align_pulses, preset_set, track_integrator / 256.0, tracked_up,
+                       align_pulses, preset_set, track_integrator, tracked_up,
                        tracked_decisions, tracking_summary());
     if (!reached)
       reason = {"never reached TRACK; ", reason};
@@ -581,7 +824,7 @@ module logic_tb;
       reason = {reason, "; codes differ from BAND and PRESET at align"};
     report(up ? "preset_start_slow" : "preset_start_fast",
            reached && align_pulses == 1 && align_edge_errors == 0 && align_code_errors == 0
-           && moved && sign_ok && tracking_clean() && coarse === 100, reason);
+           && moved && sign_ok && tracking_clean() && coarse === 8'd100, reason);
   endtask
 
   // DCO mode: codes follow BAND and PRESET and the filter ignores decisions.
@@ -590,10 +833,9 @@ module logic_tb;
     integer      seen;
     bit          pass;
     reset_dut();
-    band_center = 90;
-    target_code = 45.0;
+    freq_scale = scale_for(16, 90, 45.0);
     configure(16, 0, 4, 90, 40);
-    write_register(ADDR_CTRL, CTRL_DCO);
+    write_register(ADDR_CTRL, ctrl_word(MODE_DCO, 1'b1, BIAS_CYCLES));
     repeat (40) @(posedge ref_ck);
     check_frozen = 1'b1;
     repeat (400) @(posedge ref_ck);
@@ -602,7 +844,6 @@ module logic_tb;
     check_frozen = 1'b0;
     preset_set = 41;
     band_set = 91;
-    band_center = 91;
     write_register(ADDR_PRESET, 41);
     write_register(ADDR_BAND, 91);
     repeat (40) @(posedge ref_ck);
@@ -611,13 +852,14 @@ module logic_tb;
     check_frozen = 1'b0;
     read_register(ADDR_STATUS, status);
 
-    pass = frozen_errors == 0 && align_pulses == 0 && seen >= 300 && status[2:0] == RESET;
+    pass = frozen_errors == 0 && align_pulses == 0 && seen >= 300 && status[2:0] === 3'(RESET);
     report("dco_frozen", pass,
            $sformatf("%0d decisions ignored, %0d frozen-code errors, %0d align pulses, state %0d, codes (%0d, %0d)",
                      decisions, frozen_errors, align_pulses, status[2:0], coarse, fine_code()));
   endtask
 
-  // Saturation of I and of the code at both ends against the reference integrator.
+  // Saturation of I and of the code at both ends against the reference integrator. Each end is
+  // checked before the next one starts.
   task automatic case_saturation();
     bit     reached_top;
     bit     reached_bottom;
@@ -625,43 +867,534 @@ module logic_tb;
     bit     bottom;
     integer errors_top;
     reset_dut();
-    target_code = 66.0;
+    freq_scale = scale_for(16, 128, 66.0);
     configure(16, 1, 3, 128, 60);
-    write_register(ADDR_CTRL, CTRL_PRESET);
-    wait_state(TRACK, 64, reached_top);
+    restart_reference(60);
+    write_register(ADDR_CTRL, ctrl_word(MODE_PRESET, 1'b1, BIAS_CYCLES));
+    wait_state(TRACK, 200, reached_top);
     repeat (300) @(posedge ref_ck);
-    top = integrator_max == 16383 && fine_t == 15'h7fff;
+    top = integrator_max == I_TOP && fine_t === 15'h7fff;
     errors_top = integrator_errors + code_errors;
 
-    target_code = -2.0;
+    reference_on = 1'b0;
+    freq_scale = scale_for(16, 128, -3.0);
     preset_set = 4;
     write_register(ADDR_PRESET, 4);
-    wait_state(ACQUIRE, 16, reached_bottom);
-    wait_state(TRACK, 64, reached_bottom);
+    restart_reference(4);
+    wait_state(TRACK, 200, reached_bottom);
     repeat (300) @(posedge ref_ck);
-    bottom = integrator_min == 0 && fine_code() <= 2;
+    reference_on = 1'b0;
+    bottom = integrator_min == 0.0 && fine_code() <= 2;
 
     report("saturation", reached_top && reached_bottom && top && bottom && tracking_clean(),
-           $sformatf("I reached %0d and %0d LSB, top %0d bottom %0d; %s",
-                     integrator_max, integrator_min, top, bottom, tracking_summary()));
+           $sformatf("I reached %.4f and %.4f codes, top %0d bottom %0d, %0d mismatches at the top; %s",
+                     integrator_max, integrator_min, top, bottom, errors_top, tracking_summary()));
+  endtask
+
+  // Lock from power-up in auto mode, at N with the model's frequency at its nominal scale.
+  task automatic case_lock(input string name, input integer n, input real extra_delay_ns);
+    bit  locked;
+    real lock_us;
+    real error_mhz;
+    real latency_ns;
+    logic [15:0] status;
+    reset_dut();
+    code_delay_ns = extra_delay_ns;
+    auto_lock(n, 2000, locked, lock_us, error_mhz);
+    read_register(ADDR_STATUS, status);
+    // Mean latency from a feedback edge to the oscillator: detector and retiming, half a filter
+    // cycle on average to the capturing edge, half to the loading edge, and the code delay.
+    latency_ns = 0.35 + 8.0e3 / (50.0 * n) + code_delay_ns;
+    report(name, locked && status[2:0] === 3'(LOCKED) && status[3] === 1'b1
+                 && error_mhz < 0.4 && error_mhz > -0.4 && lock_unknown == 0,
+           $sformatf("lock %0d after %.2f us, state %0d, frequency error %.4f MHz, latency %.1f ns (%.2f T_ref)",
+                     locked, lock_us, status[2:0], error_mhz, latency_ns, latency_ns / 20.0));
+  endtask
+
+  // A target beyond the end counts fails calibration, and the status gives the end.
+  task automatic case_cal_fail(input bit high);
+    bit    reached;
+    logic [15:0] status;
+    integer      unlocked;
+    reset_dut();
+    freq_scale = high ? 0.65 : 1.3;
+    start_auto(high ? 18 : 12);
+    wait_state(CAL_FAIL, 400, reached);
+    repeat (200) @(posedge ref_ck);
+    read_register(ADDR_STATUS, status);
+    unlocked = lock_rises;
+    report(high ? "cal_fail_high" : "cal_fail_low",
+           reached && status[2:0] === 3'(CAL_FAIL) && status[4] === 1'b1 && status[8] === high
+           && status[3] === 1'b0 && unlocked == 0,
+           $sformatf("state %0d, cal_fail %b, end %b (high wanted %b), %0d lock rises, f(0, 0) %.1f MHz, f(255, 63) %.1f MHz",
+                     status[2:0], status[4], status[8], high, unlocked,
+                     model_frequency(0, 0, 1.0e9), model_frequency(255, 63, 1.0e9)));
+  endtask
+
+  // At N = 18 the target lies between f(255, 32) and f(255, 63), so the loop must lock with the
+  // fine code above 32.
+  task automatic case_above_fine32();
+    bit  locked;
+    real lock_us;
+    real error_mhz;
+    reset_dut();
+    freq_scale = scale_for(18, 255, 45.0);
+    auto_lock(18, 2000, locked, lock_us, error_mhz);
+    report("reach_above_fine32", locked && coarse === 8'd255 && fine_code() > 36
+                                 && error_mhz < 0.4 && error_mhz > -0.4,
+           $sformatf("lock %0d after %.2f us at (%0d, %0d), frequency error %.4f MHz, f(255, 32) %.2f MHz",
+                     locked, lock_us, coarse, fine_code(), error_mhz,
+                     freq_scale * (f0_mhz + a_mhz * 8192.0 + b_mhz * 8192.0 * 8192.0)));
+  endtask
+
+  // After the search the oscillator falls until f(255, 63) is 5 % below the target. LOCK must never rise, and
+  // the sequencer ends in CAL_FAIL after its second band search.
+  task automatic case_offset_after_search();
+    bit    reached;
+    bit    failed;
+    logic [15:0] status;
+    reset_dut();
+    start_auto(16);
+    wait_state(ACQUIRE, 2000, reached);
+    freq_scale = 0.95 * 800.0 / model_frequency(255, 63, 1.0e9);
+    wait_state(CAL_FAIL, 4000, failed);
+    read_register(ADDR_STATUS, status);
+    report("offset_after_search", reached && failed && lock_rises == 0 && status[8] === 1'b1,
+           $sformatf("ACQUIRE reached %0d, CAL_FAIL reached %0d, %0d lock rises, status %h",
+                     reached, failed, lock_rises, status));
+  endtask
+
+  // Preset mode with the oscillator 8 MHz beyond the fine reach: the loop slips cycles and LOCK
+  // must never rise.
+  task automatic case_slip_no_lock();
+    bit reached;
+    integer locked_reads;
+    logic [15:0] status;
+    reset_dut();
+    freq_scale = scale_for(16, 128, 32.0);
+    offset_mhz = -8.0;
+    configure(16, 0, 7, 128, 32);
+    write_register(ADDR_CTRL, ctrl_word(MODE_PRESET, 1'b1, BIAS_CYCLES));
+    wait_state(TRACK, 200, reached);
+    locked_reads = 0;
+    for (int k = 0; k < 100; k++) begin
+      repeat (20) @(posedge ref_ck);
+      read_register(ADDR_STATUS, status);
+      if (status[2:0] === 3'(LOCKED))
+        locked_reads++;
+    end
+    report("slip_no_lock", reached && lock_rises == 0 && locked_reads == 0 && fb_edges > 2000,
+           $sformatf("TRACK reached %0d, %0d lock rises, %0d reads of LOCKED over %0d feedback edges, phase %.2f to %.2f ns",
+                     reached, lock_rises, locked_reads, fb_edges, phase_min, phase_max));
+  endtask
+
+  // Reserved bits in a DIV write while locked: refused, LOCK and N unchanged.
+  task automatic case_div_reserved_locked(output bit locked);
+    real lock_us;
+    real error_mhz;
+    logic [15:0] status;
+    logic [15:0] div;
+    integer falls;
+    reset_dut();
+    auto_lock(16, 2000, locked, lock_us, error_mhz);
+    falls = lock_falls;
+    write_register(ADDR_DIV, 16'hfff0);
+    write_register(ADDR_DIV, 16'd44);
+    repeat (300) @(posedge ref_ck);
+    read_register(ADDR_STATUS, status);
+    read_register(ADDR_DIV, div);
+    report("div_reserved_locked", locked && lock === 1'b1 && lock_falls == falls && status[6] === 1'b1
+                                  && div === 16'd16 && divider_modulus() == 16,
+           $sformatf("locked %0d, LOCK %b, %0d falls after the writes, error %b, DIV reads %0d",
+                     locked, lock, lock_falls - falls, status[6], div));
+  endtask
+
+  // DIV written while locked: LOCK falls and the loop relocks at the new N.
+  task automatic case_div_while_locked(input bit was_locked);
+    bit  relocked;
+    real mhz;
+    realtime written;
+    bit  fell;
+    written = $realtime;
+    write_register(ADDR_DIV, 12);
+    fell = 1'b0;
+    for (int k = 0; k < 8 && !fell; k++) begin
+      @(posedge ref_ck);
+      fell = lock === 1'b0;
+    end
+    wait_lock(2000, relocked);
+    mhz = 0.0;
+    if (relocked)
+      measure_frequency(256, mhz);
+    report("div_while_locked", was_locked && fell && relocked && mhz > 599.6 && mhz < 600.4,
+           $sformatf("LOCK fell %0d, relocked %0d after %.2f us at %.3f MHz",
+                     fell, relocked, ($realtime - written) / 1.0e3, mhz));
+  endtask
+
+  // Oscillator stopped while locked: NO_CLOCK, LOCK falls, the dsp_ck domain is held in reset,
+  // and a restart relocks once the oscillator runs. LOCK must fall within 16 silent cycles after
+  // the last alive toggle (every 4 filter cycles) and the synchroniser.
+  task automatic case_oscillator_stopped();
+    bit  locked;
+    bit  relocked;
+    real lock_us;
+    real error_mhz;
+    logic [15:0] status;
+    logic [15:0] after;
+    realtime stopped;
+    real fall_cycles;
+    reset_dut();
+    auto_lock(16, 2000, locked, lock_us, error_mhz);
+    stopped = $realtime;
+    dco_stop = 1'b1;
+    repeat (40) @(posedge ref_ck);
+    read_register(ADDR_STATUS, status);
+    fall_cycles = (lock_fall_time - stopped) / 20.0;
+    dco_stop = 1'b0;
+    repeat (20) @(posedge ref_ck);
+    write_register(ADDR_CTRL, ctrl_word(MODE_AUTO, 1'b1, BIAS_CYCLES) | 16'h0008);
+    wait_lock(2000, relocked);
+    read_register(ADDR_STATUS, after);
+    report("oscillator_stopped", locked && lock_falls == 1 && fall_cycles < 24.0 && status[5] === 1'b1
+                                 && status[3] === 1'b0 && relocked && after[5] === 1'b0,
+           $sformatf("locked %0d, LOCK fell %.1f reference cycles after the stop, NO_CLOCK %b, relocked %0d, NO_CLOCK after %b",
+                     locked, fall_cycles, status[5], relocked, after[5]));
+  endtask
+
+  // Reference stopped while locked: LOCK falls without a reference edge, codes freeze, NO_REF is
+  // read once the reference returns, and the loop relocks.
+  task automatic case_reference_stopped();
+    bit  locked;
+    bit  relocked;
+    real lock_us;
+    real error_mhz;
+    logic [15:0] status;
+    realtime stopped;
+    real fall_ns;
+    integer frozen_coarse;
+    integer frozen_fine;
+    integer changes;
+    reset_dut();
+    auto_lock(16, 2000, locked, lock_us, error_mhz);
+    @(negedge ref_ck);
+    stopped = $realtime;
+    ref_stop = 1'b1;
+    #3000;
+    fall_ns = lock_fall_time - stopped;
+    frozen_coarse = coarse;
+    frozen_fine = fine_code();
+    changes = 0;
+    for (int k = 0; k < 200; k++) begin
+      #10;
+      if (coarse !== 8'(frozen_coarse) || fine_code() !== frozen_fine)
+        changes++;
+    end
+    ref_stop = 1'b0;
+    repeat (100) @(posedge ref_ck);
+    read_register(ADDR_STATUS, status);
+    wait_lock(2000, relocked);
+    report("reference_stopped", locked && lock_falls >= 1 && fall_ns > 0.0 && fall_ns < 3000.0
+                                && changes == 0 && status[7] === 1'b1 && relocked,
+           $sformatf("locked %0d, LOCK fell %.0f ns after the stop, %0d code changes while stopped, NO_REF %b, relocked %0d",
+                     locked, fall_ns, changes, status[7], relocked));
+  endtask
+
+  // A supply step of 23 fine codes while locked: cycles slip, the count error stays small, and
+  // the sum of e drops LOCK before a count window could. The loop then relocks.
+  task automatic case_supply_step();
+    bit  locked;
+    bit  relocked;
+    real lock_us;
+    real error_mhz;
+    realtime stepped;
+    real fall_ns;
+    bit  fell;
+    reset_dut();
+    auto_lock(16, 2000, locked, lock_us, error_mhz);
+    stepped = $realtime;
+    offset_mhz = offset_mhz + 23.0 * fine_step_mhz(coarse, fine_code());
+    fell = 1'b0;
+    for (int k = 0; k < 200 && !fell; k++) begin
+      @(posedge ref_ck);
+      fell = lock === 1'b0;
+    end
+    fall_ns = $realtime - stepped;
+    wait_lock(3000, relocked);
+    report("supply_step", locked && fell && fall_ns < 2560.0 && relocked,
+           $sformatf("locked %0d, LOCK fell %0d after %.0f ns, relocked %0d",
+                     locked, fell, fall_ns, relocked));
+  endtask
+
+  // Drift through the 127/128 carry with a carry error of 10 fine codes: the first step at
+  // depth 7 gears down and learns R_c, the step back at the learned depth keeps Kp and Ki. LOCK
+  // must hold and the phase must not slip.
+  task automatic drift_until_step(input real rate, input integer cycles, output bit stepped);
+    integer start;
+    start = coarse;
+    ramp_mhz_us = rate;
+    stepped = 1'b0;
+    for (int k = 0; k < cycles && !stepped; k++) begin
+      @(posedge ref_ck);
+      stepped = coarse !== 8'(start);
+    end
+    ramp_mhz_us = 0.0;
+  endtask
+
+  task automatic case_drift_carry();
+    bit     locked;
+    bit     stepped_up;
+    bit     stepped_down;
+    real    lock_us;
+    real    error_mhz;
+    real    rate;
+    integer falls;
+    integer gear_changes;
+    logic [15:0] ratio;
+    logic [15:0] ratio_after;
+    real    phase_first;
+    real    phase_learned;
+    reset_dut();
+    carry_code = 128;
+    carry_extra = 10.0;
+    freq_scale = scale_for(16, 127, 54.0);
+    write_register(ADDR_DIV, 16);
+    write_register(ADDR_BAND, 16'h0100 | 127);
+    write_register(ADDR_PRESET, 54);
+    write_register(ADDR_RATIO, 7);
+    write_register(ADDR_CTRL, ctrl_word(MODE_AUTO, 1'b1, BIAS_CYCLES));
+    wait_lock(2000, locked);
+    repeat (200) @(posedge ref_ck);
+    falls = lock_falls;
+
+    // Ramps of 0.05 and 0.07 fine codes a microsecond. The code follows floor(I), so at Ki = 2^-7
+    // a ramp of 0.15 codes a microsecond already keeps e one-sided for 64 decisions.
+    rate = -0.05 * fine_step_mhz(127, 54.0);
+    phase_max = 0.0;
+    phase_min = 0.0;
+    drift_until_step(rate, 4000, stepped_up);
+    repeat (1500) @(posedge ref_ck);
+    phase_first = phase_max - phase_min;
+    read_register(ADDR_RATIO, ratio);
+    report("drift_carry_first", locked && stepped_up && coarse === 8'd128 && lock === 1'b1
+                                && lock_falls == falls && phase_first < 2.0
+                                && ratio[15] === 1'b1 && ratio[14:12] === 3'd7
+                                && ratio[11:0] > 12'd2560 && ratio[11:0] < 12'd2816,
+           $sformatf("locked %0d, stepped %0d to %0d, %0d LOCK falls, phase %.3f ns peak to peak, R_c(7) %.2f codes, learned %b",
+                     locked, stepped_up, coarse, lock_falls - falls, phase_first,
+                     ratio[11:0] / 64.0, ratio[15]));
+
+    gear_changes = 0;
+    phase_max = 0.0;
+    phase_min = 0.0;
+    fork
+      drift_until_step(-1.4 * rate, 12000, stepped_down);
+      begin : gear_watch
+        forever begin
+          @(dut.gear);
+          gear_changes++;
+        end
+      end
+    join_any
+    repeat (1500) @(posedge ref_ck);
+    disable gear_watch;
+    phase_learned = phase_max - phase_min;
+    read_register(ADDR_RATIO, ratio_after);
+    report("drift_carry_learned", stepped_down && coarse === 8'd127 && lock === 1'b1
+                                  && lock_falls == falls && gear_changes == 0 && phase_learned < 0.5
+                                  && ratio_after[11:0] > 12'd2560 && ratio_after[11:0] < 12'd2816,
+           $sformatf("stepped %0d to %0d, %0d LOCK falls, %0d gear changes, phase %.3f ns peak to peak, R_c(7) %.2f codes",
+                     stepped_down, coarse, lock_falls - falls, gear_changes, phase_learned,
+                     ratio_after[11:0] / 64.0));
+  endtask
+
+  // Reset in the middle of the band search: every output returns to its reset value with no
+  // unknown and no align pulse, and the loop locks once configured again.
+  task automatic case_reset_mid_search();
+    bit  reached;
+    bit  locked;
+    real lock_us;
+    real error_mhz;
+    integer pulses;
+    integer unknown;
+    logic [15:0] status;
+    reset_dut();
+    start_auto(16);
+    wait_state(BAND_SEARCH, 400, reached);
+    repeat (40) @(posedge ref_ck);
+    @(negedge ref_ck);
+    rst_n = 1'b0;
+    repeat (3) @(negedge ref_ck);
+    unknown = (^{coarse, fine_t, fine_b, div_p, div_ext, align, bias_en, lock}) === 1'bx;
+    rst_n = 1'b1;
+    pulses = align_pulses;
+    repeat (100) @(posedge ref_ck);
+    read_register(ADDR_STATUS, status);
+    pulses = align_pulses - pulses;
+    auto_lock(16, 2000, locked, lock_us, error_mhz);
+    report("reset_mid_search", reached && unknown == 0 && pulses == 0 && status === 16'h0000
+                               && bias_en === 1'b1 && locked,
+           $sformatf("search reached %0d, unknown outputs %0d, %0d align pulses after reset, status %h, relocked %0d after %.2f us",
+                     reached, unknown, pulses, status, locked, lock_us));
+  endtask
+
+  // Enable off and on while locked: the oscillator stops without NO_CLOCK, and the sequence starts
+  // again from BIAS_WAIT with no stale state.
+  task automatic case_enable_cycle();
+    bit  locked;
+    bit  relocked;
+    bit  searched;
+    real lock_us;
+    real error_mhz;
+    logic [15:0] status;
+    realtime enabled;
+    realtime search_start;
+    reset_dut();
+    auto_lock(16, 2000, locked, lock_us, error_mhz);
+    write_register(ADDR_CTRL, ctrl_word(MODE_AUTO, 1'b0, BIAS_CYCLES));
+    repeat (60) @(posedge ref_ck);
+    read_register(ADDR_STATUS, status);
+    write_register(ADDR_CTRL, ctrl_word(MODE_AUTO, 1'b1, BIAS_CYCLES));
+    enabled = $realtime;
+    searched = 1'b0;
+    for (int k = 0; k < 500 && !searched; k++) begin
+      @(posedge ref_ck);
+      searched = dut.state === 3'(BAND_SEARCH);
+    end
+    search_start = $realtime;
+    wait_lock(2000, relocked);
+    report("enable_cycle", locked && status[5] === 1'b0 && status[3] === 1'b0 && status[2:0] === 3'(RESET)
+                           && searched && search_start - enabled >= BIAS_CYCLES * 20.0 && relocked,
+           $sformatf("locked %0d, status while off %h, search began %.2f us after enable, relocked %0d",
+                     locked, status, (search_start - enabled) / 1.0e3, relocked));
+  endtask
+
+  // Bias off at start, in preset mode: no decision moves the codes before BIAS_WAIT has run its
+  // length from enable.
+  task automatic case_bias_off_start();
+    bit      reached;
+    realtime enabled;
+    realtime first_move;
+    integer  moves_early;
+    reset_dut();
+    freq_scale = scale_for(16, 128, 30.0);
+    configure(16, 0, 7, 128, 32);
+    write_register(ADDR_CTRL, ctrl_word(MODE_PRESET, 1'b1, BIAS_CYCLES));
+    enabled = $realtime;
+    moves_early = 0;
+    while ($realtime < enabled + BIAS_CYCLES * 20.0) begin
+      @(posedge dsp_ck or posedge ref_ck);
+      if (fine_code() !== 32 || dut.state > BIAS_WAIT || align === 1'b1)
+        moves_early++;
+    end
+    wait_state(TRACK, 200, reached);
+    repeat (400) @(posedge ref_ck);
+    report("bias_off_start", reached && moves_early == 0 && design_integrator() < 31.9 && decisions > 100,
+           $sformatf("%0d early moves, TRACK reached %0d, I %.2f codes after tracking", moves_early,
+                     reached, design_integrator()));
+  endtask
+
+  // Window restarts requested at every phase of the reference window near its wrap: the first
+  // window edge after the acknowledge must start a full window of 32 reference cycles (64 filter
+  // cycles at 800 MHz). The request is driven by force, with the sequencer idle in DCO mode.
+  bit forced_request = 1'b0;
+
+  task automatic case_window_restart();
+    integer short_windows;
+    integer late_edges;
+    integer cycles;
+    integer worst;
+    bit     acknowledged;
+    reset_dut();
+    freq_scale = scale_for(16, 128, 32.0);
+    write_register(ADDR_DIV, 16);
+    write_register(ADDR_CTRL, ctrl_word(MODE_DCO, 1'b1, 4));
+    repeat (100) @(posedge ref_ck);
+    short_windows = 0;
+    late_edges = 0;
+    worst = 64;
+    for (int offset = 22; offset < 32; offset++) begin
+      while (dut.window_count !== 5'(offset))
+        @(posedge ref_ck);
+      @(posedge dsp_ck);
+      forced_request = !dut.window_restart;
+      force dut.window_restart = forced_request;
+      acknowledged = 1'b0;
+      for (int k = 0; k < 100 && !acknowledged; k++) begin
+        @(posedge dsp_ck);
+        acknowledged = dut.window_restart_done === forced_request;
+      end
+      cycles = 0;
+      while (dut.window_edge !== 1'b1 && cycles < 200) begin
+        @(posedge dsp_ck);
+        cycles++;
+      end
+      if (cycles > 8)
+        late_edges++;
+      @(posedge dsp_ck);
+      cycles = 1;
+      while (dut.window_edge !== 1'b1 && cycles < 200) begin
+        @(posedge dsp_ck);
+        cycles++;
+      end
+      if (cycles < 63 || cycles > 65)
+        short_windows++;
+      if (cycles < worst)
+        worst = cycles;
+      release dut.window_restart;
+    end
+    report("window_restart", short_windows == 0 && late_edges == 0,
+           $sformatf("10 restarts near the window wrap, %0d first windows not 64 filter cycles (shortest %0d), %0d restart edges late",
+                     short_windows, worst, late_edges));
   endtask
 
   // SEQUENCE
+  // +only=NAME runs the cases whose names start with NAME, for debugging.
+  bit    div_locked;
+  string only = "";
+
+  function automatic bit selected(input string name);
+    selected = only == "" || name.substr(0, only.len() - 1) == only;
+  endfunction
+
   initial begin
     if (!$value$plusargs("seed=%d", seed))
       seed = 1;
+    void'($value$plusargs("only=%s", only));
 
-    case_register_map();
-    case_lost_updates(12, 0, 7);
-    case_lost_updates(13, 1, 5);
-    case_lost_updates(14, 0, 7);
-    case_lost_updates(15, 2, 3);
-    case_lost_updates(16, 0, 7);
-    case_div_range();
-    case_preset_start(1'b1);
-    case_preset_start(1'b0);
-    case_dco_frozen();
-    case_saturation();
+    if (selected("register_map")) case_register_map();
+    if (selected("lost_updates_n12")) case_lost_updates(12, 0, 7);
+    if (selected("lost_updates_n13")) case_lost_updates(13, 1, 5);
+    if (selected("lost_updates_n14")) case_lost_updates(14, 0, 7);
+    if (selected("lost_updates_n15")) case_lost_updates(15, 2, 3);
+    if (selected("lost_updates_n16")) case_lost_updates(16, 0, 7);
+    if (selected("div_range")) case_div_range();
+    if (selected("preset_start")) case_preset_start(1'b1);
+    if (selected("preset_start")) case_preset_start(1'b0);
+    if (selected("dco_frozen")) case_dco_frozen();
+    if (selected("saturation")) case_saturation();
+    if (selected("lock_n12_latency")) case_lock("lock_n12_latency", 12, 24.0 - 0.35 - 8.0e3 / 600.0);
+    if (selected("lock_n16")) case_lock("lock_n16", 16, 2.0);
+    if (selected("lock_n18")) case_lock("lock_n18", 18, 2.0);
+    if (selected("cal_fail")) case_cal_fail(1'b1);
+    if (selected("cal_fail")) case_cal_fail(1'b0);
+    if (selected("reach_above_fine32")) case_above_fine32();
+    if (selected("offset_after_search")) case_offset_after_search();
+    if (selected("slip_no_lock")) case_slip_no_lock();
+    if (selected("div_")) case_div_reserved_locked(div_locked);
+    if (selected("div_")) case_div_while_locked(div_locked);
+    if (selected("oscillator_stopped")) case_oscillator_stopped();
+    if (selected("reference_stopped")) case_reference_stopped();
+    if (selected("supply_step")) case_supply_step();
+    if (selected("drift_carry")) case_drift_carry();
+    if (selected("reset_mid_search")) case_reset_mid_search();
+    if (selected("enable_cycle")) case_enable_cycle();
+    if (selected("bias_off_start")) case_bias_off_start();
+    if (selected("window_restart")) case_window_restart();
+    if (only == "")
+      report("search_counts", search_counts >= 20 && search_count_errors == 0,
+             $sformatf("%0d band-search counts, %0d off by more than one count, worst %.2f at M = 128 scale",
+                       search_counts, search_count_errors, search_count_worst));
+
 
     $display("END cases %0d failures %0d", cases, failures);
     $finish;
@@ -669,7 +1402,7 @@ module logic_tb;
 
   // Bounds the run if a wait never completes.
   initial begin
-    #2_000_000;
+    #20_000_000;
     $display("ABORT simulation bound reached");
     $fatal(1);
   end

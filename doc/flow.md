@@ -7,7 +7,8 @@ at the slow and the fast corner, counts layout violations and estimates logic po
     tclsh flow/run.tcl
 
 It runs from the project root, builds in build/flow/ (emptied first), uses two cores and a fixed
-router seed (OR_SEED = 1), and prints four figures on stdout:
+router seed (OR_SEED = 1), and prints four figures on stdout. Before the flow it runs the logic
+bench's lock case, whose VCD gives the power step its switching activity (see Power below).
 
     slack_slow_ns = ...
     slack_fast_ns = ...
@@ -24,8 +25,8 @@ a report lacks one of its lines. Nothing is printed as a figure unless it was me
 | flow/constraint.sdc | clocks, port delays, crossings, derates |
 | flow/run.tcl | runs the flow and the four measurement sessions, prints the figures |
 | flow/measure.tcl | one openroad session on 6_final.odb: timing, power or layout checks |
-| flow/figures.tcl | reads the `name = number` reports of the sessions |
-| tests/test_flow_figures.py | known, missing, garbled and repeated reports |
+| flow/figures.tcl | reads the `name = number` reports of the sessions, the bench transcript and the VCD's activity |
+| tests/test_flow_figures.py | known, missing, garbled and repeated reports, VCDs and transcripts |
 
 ## Clocks
 
@@ -86,12 +87,13 @@ across a held word well inside the two synchroniser cycles before the word is lo
 |---|---|---|
 | config_hold (ref_ck) | dsp_ck registers | 1 dsp_ck period |
 | status_hold (dsp_ck) | ref_ck registers | 1 dsp_ck period |
-| ref_ck | first stage of config_request_sync, align_done_sync, status_ack_sync | 1 dsp_ck period |
-| dsp_ck | first stage of config_ack_sync, align_request_sync, status_request_sync | 1 dsp_ck period |
+| ref_ck | first stage of config_request_sync, align_done_sync, status_ack_sync, bias_ready_sync, align_pin_sync, window_sync, window_done_sync | 1 dsp_ck period |
+| dsp_ck | first stage of config_ack_sync, align_request_sync, status_request_sync, alive_sync, lock_sync, window_restart_sync | 1 dsp_ck period |
+| dsp_hold (ref_ck) | dsp_ck registers, through the reset synchroniser's asynchronous clear | 1 dsp_ck period |
+| dsp_ck | lock port | false path: ref_missing clears LOCK while the reference is absent |
 
-No blanket false path is used. rst_n has no input delay and only a maximum delay, because it is
-asynchronous. The release of each domain's own reset is timed as recovery and removal in its
-domain.
+rst_n has no input delay and only a maximum delay, because it is asynchronous. The release of each
+domain's own reset is timed as recovery and removal in its domain.
 
 ## Flow settings
 
@@ -113,7 +115,7 @@ Liberty alone:
 |---|---|---|---|
 | slow | ss_100C_1v60 | sky130A openrcx max (calibre) | setup and hold slack, slew, capacitance and fanout violations |
 | fast | ff_n40C_1v95 | sky130A openrcx min (calibre) | the same |
-| power | tt_025C_1v80 | sky130A openrcx nom (calibre) | total power |
+| power | tt_025C_1v80 | sky130A openrcx nom (calibre) | total power with the bench's activity |
 | layout | none | none | detailed-route DRC markers, antenna violations, unrouted nets |
 
 Each timing session extracts the parasitics with OpenRCX, reads the SPEF back, reads the SDC with
@@ -125,26 +127,80 @@ violations, the nets left unrouted, and the slew, capacitance and fanout violati
 An injected fault (three flip-flops moved by 2 um on a copy of the routed design) gave 42 markers,
 so the check does see the routing.
 
-No workload simulation feeds the power figure yet. Every data input is given an activity of 0.1
-transitions per dsp_ck cycle (set_power_activity -input), the clocks toggle at their own rates and
-OpenSTA propagates the activity through the logic. The figure is the total of internal, switching
-and leakage power at tt_025C_1v80 with the nominal parasitics. It should be redone with the
-activity of a locked loop from the logic bench.
+### Power
+
+The switching activity is that of a locked loop, taken from the logic's own testbench
+(tb/logic_tb.sv) in Icarus. run.tcl compiles the RTL with the testbench into build/flow/activity/
+and runs one case:
+
+    vvp -n logic.vvp +seed=1 +only=lock_n16 +dump=lock_n16.vcd +dump_ns=4000
+
+lock_n16 starts from power-up in auto mode at N = 16 and locks at 800 MHz. With +dump the
+testbench writes every signal of the DUT to a VCD from the rise of LOCK for dump_ns, then turns
+the dump off, and prints the window with the mean DCO and dsp_ck periods over it. The case
+itself runs to its end and checks its lock as in the bench. run.tcl fails unless the case passes,
+the sequencer is LOCKED with LOCK high at the end of the window, and both periods give 800 MHz
+within the case's own 0.4 MHz.
+
+| window | value |
+|---|---|
+| start, end | 14.430 us, 18.430 us (4 us, 200 reference and 400 filter cycles) |
+| DCO period | 1.250001 ns (800.0 MHz) |
+| dsp_ck period | 10.000010 ns (100.0 MHz) |
+| ref_ck period | 20 ns |
+
+The VCD holds the RTL's names, and the routed netlist is flat, so the activity reaches it in two
+ways:
+
+- `read_vcd -scope logic_tb/dut` annotates the ports, the only pins that OpenSTA can match by
+  name (74 pins).
+- Every net of the routed netlist that kept an RTL name (registers and some named wires, with the
+  synchronisers' nets as `instance.name`) gets the same activity and duty on its single driver
+  through set_power_activity -pins (835 nets). flow/figures.tcl reads the VCD for this.
+
+Every other net takes the activity that OpenSTA propagates from those. No input is left at the
+tool's default activity. The power step fails when the VCD is missing or empty or has no signal
+under the scope, and run.tcl fails when either count is zero or when the window read differs from
+the one the bench dumped. Note that $dumpoff writes every bit as x, which read_vcd counts as half
+a transition on each port (0.125 transitions a microsecond over 4 us). The VCD reader in figures.tcl
+ends the window at $dumpoff instead.
+
+The figure is the total of internal, switching and leakage power at tt_025C_1v80 with the nominal
+parasitics and the power clocks of the table above.
 
 Intermediate reports stay in build/flow/measure/ (logs with the worst paths, SPEF files, the DRC
-marker file). The flow's own logs are in build/flow/logs/.
+marker file), and the bench's transcript and VCD in build/flow/activity/. The flow's own logs are
+in build/flow/logs/.
 
 ## Results
 
-Run with `tclsh flow/run.tcl` on two cores, 593 s from an empty build folder. A second run gave the
-same four figures.
+With the whole sequencer and the bench's activity, the run (signoff sim signoff/annlock.toml flow,
+two cores) took 880 s wall and 25.1 CPU minutes, the lock case's simulation included. The worst
+setup paths are in the band search at the slow corner and the half-cycle path from bb_t at the fast
+corner (logic.md, Synthesis and flow).
 
 | figure | result |
 |---|---|
-| slack_slow_ns | 0.040 |
-| slack_fast_ns | 0.145 |
+| slack_slow_ns | 0.164 |
+| slack_fast_ns | 0.133 |
 | violations | 0 |
-| logic_mw | 2.486 |
+| logic_mw | 7.887 |
+
+| power at tt_025C_1v80 | internal | switching | total |
+|---|---|---|---|
+| sequential | 3.48 mW | 0.08 mW | 3.56 mW |
+| combinational | 0.36 mW | 0.47 mW | 0.82 mW |
+| clock tree | 2.00 mW | 1.50 mW | 3.51 mW |
+| total | 5.84 mW | 2.05 mW | 7.89 mW |
+
+Leakage is 0.02 uW. In lock most of the sequencer holds, so the clocks set the figure. The clock
+tree takes 3.51 mW and the internal power of the 920 flip-flops 3.48 mW, against 4.02 mW with the
+flat input activity of 0.1 used before, which gave 13.874 mW in all on the same routed design.
+With the analog share of 9.27 mW (loop bench, ten cycles on transistors, tt) the total is 17.2 mW
+against the specification's 22 mW. The logic share stays above the plan's budget of 4.0 mW.
+
+The tables below are from the earlier filter-only logic, run with `tclsh flow/run.tcl` on two cores
+in 593 s (slack_slow_ns 0.040, slack_fast_ns 0.145, violations 0, logic_mw 2.486).
 
 | check | slow | fast |
 |---|---|---|
@@ -162,12 +218,13 @@ both candidate adders to the fine_t flops.
 
 ## Open points
 
-- The slow corner closes with 40 ps to spare. The filter path starts at dsp_ki_shift and
-  dsp_kp_log2, and decoding the shifts takes about 1 ns of it. Holding the decoded steps in
-  registers of the dsp_ck domain would remove that from the path.
+- The slow corner closes with 164 ps to spare (hold) and 193 ps of setup. The decoded gains are now
+  held in registers of the dsp_ck domain.
 - The dsp_ck periods are the plan's estimates until the oscillator bench measures f(255, 63) at
   each corner.
-- The power figure rests on a stated input activity, not on a simulation.
+- The power figure covers 4 us of locked tracking at N = 16 only. Band search, acquisition and drift
+  steps toggle more of the sequencer and are not in it, and nor are N = 12 or 18.
+- Nets that lost their RTL names in synthesis take propagated activity, which is an estimate.
 - The flow does not run LVS or KLayout DRC on the GDS. The layout checks are the router's own.
 - The slow Liberty (ss_100C_1v60) is at a lower supply and a lower temperature than the
   specification's ss corner (1.71 V, 125 C). No kit library matches it.

@@ -1,15 +1,19 @@
 # Loop logic
 
 The logic of annlock is one SystemVerilog module, annlock_logic in rtl/annlock_logic.sv, synthesised
-on sky130_fd_sc_hd. It holds the look-ahead loop filter, the start-up sequencer and the register
-block. We split it into two clock domains:
+on sky130_fd_sc_hd. It holds the look-ahead loop filter, the start-up sequencer with its band search,
+acquisition gears, drift tracking and lock detection, two watchdogs and the register block. It has
+two clock domains:
 
-- ref_ck (50 MHz, present from power-up) holds the register port, the align pulse and the lock pin.
-- dsp_ck (DCO/8) holds the filter, the sequencer and, later, lock detection and drift tracking.
+- ref_ck (50 MHz, present from power-up) holds the register port, the bias timer, the reference
+  window timer, the align pulse, the dsp_ck watchdog and the LOCK pin.
+- dsp_ck (DCO/8) holds the filter, the sequencer, the window counter, lock detection and drift
+  tracking.
 
-Each domain has its own reset synchroniser. rst_n asserts both asynchronously and each domain leaves
-reset on its second clock edge after release. The dsp_ck domain stays in reset until the oscillator
-runs, and every output it drives has a reset value in the meantime.
+Each domain has its own reset synchroniser on rst_n. The dsp_ck domain is also held in reset while
+CTRL.enable is 0 and after the watchdog has found dsp_ck stopped, and the ref_ck ends of its
+handshakes are cleared with it. A re-enabled or restarted oscillator therefore always starts the
+sequence from RESET with fresh state.
 
 ## Ports
 
@@ -28,7 +32,7 @@ runs, and every output it drives has a reset value in the meantime.
 | div_p, div_ext | 4, 1 | out | ref_ck | div_fb modulus, N = 8 + p with div_ext, else 16 + p |
 | align | 1 | out | ref_ck | holds div_fb while high |
 | bias_en | 1 | out | ref_ck | CTRL.enable |
-| lock | 1 | out | ref_ck | lock indication |
+| lock | 1 | out | mixed | LOCK pin |
 
 ## Registers
 
@@ -37,165 +41,281 @@ A write takes effect on the ref_ck edge that samples we. Bits not listed read 0 
 | addr | name | bits | reset | contents |
 |---|---|---|---|---|
 | 0 | CTRL | [0] | 0 | enable (drives bias_en) |
-| | | [2:1] | 0 | mode: 0 auto, 1 DCO, 2 preset, 3 reserved |
+| | | [2:1] | 0 | mode: 0 auto, 1 DCO, 2 preset, 3 as DCO |
 | | | [3] | 0 | restart, self-clearing, reads 0 |
-| 1 | DIV | [4:0] | 16 | N. A value outside 12 to 18 is refused and sets STATUS.error |
-| 2 | GAIN | [2:0] | 0 | Kp as log2, Kp = 1 to 128 codes |
+| | | [15:8] | 75 | BIAS_WAIT length in reference cycles, 0 the least |
+| 1 | DIV | [4:0] | 16 | N, 12 to 18 with every other bit zero |
+| 2 | GAIN | [2:0] | 0 | Kp as log2, Kp = 1 to 64 codes |
 | | | [6:4] | 7 | Ki shift, Ki = 2^-shift code |
 | | | [10:8] | 5 | acquisition Kp as log2 |
 | | | [14:12] | 0 | acquisition Ki shift |
 | 3 | BAND | [7:0] | 128 | coarse code |
-| | | [8] | 0 | override enable |
+| | | [8] | 0 | override: auto mode skips the band search and starts at this code |
 | 4 | PRESET | [5:0] | 32 | fine code |
-| 5 | STATUS | [2:0] | 0 | sequencer state (table below), read only |
+| 5 | STATUS | [2:0] | 0 | sequencer state, read only |
 | | | [3] | 0 | lock |
 | | | [4] | 0 | cal_fail |
 | | | [5] | 0 | no_clock |
-| | | [6] | 0 | error |
+| | | [6] | 0 | error (refused DIV word) |
+| | | [7] | 0 | no_ref |
+| | | [8] | 0 | CAL_FAIL end: 1 when the target lies above f(255, 63) |
 | 6 | CODES | [7:0] | 128 | coarse code, read only |
 | | | [13:8] | 32 | fine code |
 | 7 | RATIO | [2:0] | 0 | write: carry depth to read |
-| | | [11:0] | 2048 | read: R_c of that depth in fine codes, 6 fraction bits (32.0 codes) |
+| | | [11:0] | 2048 | read: R_c of that depth in fine codes, 6 fraction bits (32.0), kept to a quarter code so [3:0] read 0 |
 | | | [14:12] | 0 | read: the depth that R_c belongs to |
+| | | [15] | 0 | read: R_c has been learned |
 
 Notes on the map:
 
-- A write to DIV (accepted), BAND or PRESET restarts the sequence. So does a CTRL write with restart
-  set or with a new enable or mode.
-- A refused DIV write changes nothing but STATUS.error. The next accepted DIV write clears it.
-- STATUS, CODES and RATIO reach ref_ck through a handshake that repeats every few cycles of the slower
-  clock. RATIO gives the depth beside R_c because a read just after a new selection can still return
-  the previous depth.
-- The divider outputs are registered, so div_p and div_ext change only on an accepted DIV write.
-
-| state | code |
-|---|---|
-| RESET | 0 |
-| BIAS_WAIT | 1 |
-| BAND_SEARCH | 2 |
-| ACQUIRE | 3 |
-| TRACK | 4 |
-| LOCKED | 5 |
-| CAL_FAIL | 6 |
+- A write to DIV (accepted), BAND or PRESET restarts the sequence, and so does a CTRL write with
+  restart set or with a new enable or mode. LOCK falls on the write itself.
+- A DIV word other than 12 to 18 with every other bit zero is refused whole. It changes nothing but
+  STATUS.error, which the next accepted DIV write clears.
+- no_clock and no_ref stay set until the next restart or until enable falls.
+- STATUS, CODES and RATIO reach ref_ck through a handshake that repeats every few cycles of the
+  slower clock. RATIO gives the depth beside R_c because a read just after a new selection can
+  still return the previous depth.
+- The reset values of BAND, PRESET and R_c are module parameters (BAND_RESET, PRESET_RESET,
+  RATIO_RESET). RATIO_RESET is meant to be set from the coarse step that the oscillator bench
+  measures in fine steps.
 
 ## Filter
 
 The integrator I holds 6 integer and 8 fraction bits (0 to 63.996 codes). With Ki = 2^-s code and
-Kp = 2^k codes, both candidates are formed combinationally from the I register on every filter
+Kp = 2^k codes of the current gear, both candidates are formed from the I register on every filter
 cycle:
 
-    I_up     = min(I + Ki, 63 + 255/256)
-    I_down   = max(I - Ki, 0)
-    code_up   = min(floor(I_up) + Kp, 63)
-    code_down = max(floor(I_down) - Kp, 0)
+    I_e    = sat(I + e Ki)
+    p_e    = min(Kp, floor(I_e), 63 - floor(I_e))
+    code_e = floor(I_e) + e p_e
+
+The proportional step is limited to the distance from floor(I_e) to the nearer end of the fine
+range, so the mean of the two codes stays at I even at Kp = 32 (see logic-acquire-clip.md). At Kp = 1
+this only differs from a clipped code when floor(I_e) is 0 or 63.
 
 pd launches bb_d and bb_t on the falling edge of dsp_ck. A decision is fresh when bb_t differs from
-the value registered on the previous rising edge. On the rising edge that follows, I and the code
-register load the pair selected by bb_d (bb_d = 1 takes the up pair). Without a fresh decision they
-hold. The path from bb_d and bb_t to the code register is therefore half a filter cycle, and no
-registered copy of a candidate exists that could go stale when two decisions arrive on adjacent
-filter cycles. Drift steps and gear changes will be merged into the same next-state logic.
+the value registered on the previous rising edge, and it is taken when the filter accepts decisions
+(ACQUIRE after align, TRACK, LOCKED, never while the reference is missing). On the next rising edge
+I, the code and the thermometer load the pair selected by bb_d. The half-cycle path from bb_d and
+bb_t is two selects long:
 
-The fine code leaves as fine_t (thermometer of bits 5..2, fine_t[k] = 1 when bits 5..2 exceed k) and
-fine_b (bits 1..0). The thermometer flops are loaded from the next code, so the unary array sees no
-decoder glitch. coarse is registered in the same domain.
+- Ki is at most one code, so floor(I_e) is floor(I) or a neighbour. The codes and thermometers of
+  floor(I) and both neighbours are formed from the I register beside the 8-bit fraction adder, whose
+  carry only selects.
+- Kp is a power of two, so the end tests of p_e are masks and equalities on floor(I), and the
+  neighbours use floor(I) against constants shifted by one.
+- Kp, Ki and the constants derived from them are decoded from the gear a cycle ahead, and accept is
+  registered.
+- A drift step moves I by R_c (rounded to whole codes) and the coarse code by one in a filter cycle
+  without a decision, through the same next-state registers.
 
-## Modes and sequencer
+No registered copy of a candidate exists that could go stale when two decisions arrive on adjacent
+filter cycles. The fine code leaves as fine_t (fine_t[k] = 1 when bits 5..2 exceed k) and fine_b
+(bits 1..0), both registered.
 
-In every mode other than preset the sequencer stays in RESET, where coarse follows BAND, the fine
-code follows PRESET, I = PRESET with a zero fraction, and decisions are ignored. This is DCO mode
-(mode 1). Mode 3 behaves the same way.
+## Sequencer
 
-Preset mode (mode 2) starts tracking from the register codes:
+| state | code | codes driven | leaves for |
+|---|---|---|---|
+| RESET | 0 | BAND, PRESET | BIAS_WAIT in auto and preset mode |
+| BIAS_WAIT | 1 | BAND, PRESET | BAND_SEARCH (auto), ACQUIRE (preset, or auto with the override) |
+| BAND_SEARCH | 2 | search codes | ACQUIRE, CAL_FAIL |
+| ACQUIRE | 3 | filter | TRACK, BAND_SEARCH, CAL_FAIL |
+| TRACK | 4 | filter | LOCKED, ACQUIRE, BAND_SEARCH, CAL_FAIL |
+| LOCKED | 5 | filter | ACQUIRE |
+| CAL_FAIL | 6 | last search codes | restart only |
 
-1. RESET loads coarse = BAND, fine = PRESET and I = PRESET.
-2. ACQUIRE asks the ref_ck domain for an align pulse and holds the codes. align rises on a ref_ck
-   edge, stays high for 2 reference cycles and falls on a ref_ck edge, so div_fb restarts a
-   clock-to-q delay after a reference edge and its first fb edge comes N DCO cycles later.
-3. When the end of the pulse returns to dsp_ck, TRACK starts and the filter runs with Kp and Ki from
-   GAIN. The coarse code holds.
+DCO mode (and mode 3) stays in RESET, where the codes follow BAND and PRESET and decisions are
+ignored.
 
-A restart, a change of mode or enable = 0 returns the sequencer to RESET. With enable = 0 the
-oscillator and so dsp_ck stop, so the dsp_ck domain acts on the restart once enable returns.
+### Auto mode
+
+1. BIAS_WAIT ends CTRL[15:8] reference cycles after enable rose, timed in ref_ck because dsp_ck only
+   runs once the bias does. A restart with the bias already on passes it at once.
+2. The band search counts filter cycles in windows of reference cycles. ref_ck toggles a window
+   mark every 32 reference cycles and restarts the window on request after each code change, so
+   every window that is counted runs wholly at its code. Counts are compared at M = 128 scale,
+   where the target is M N / 8 = 16 N.
+   - The ends (0, 0) and (255, 63) are counted at M = 32. The target outside them by more than one
+     count at M = 32 is CAL_FAIL, and STATUS[8] gives the end.
+   - The coarse code at fine 32 is interpolated between the end counts, the ends being positions
+     -1 and 256.
+   - Two corrections follow at M = 64 and M = 128. Each moves the coarse code by the count error over
+     the slope of the measured points that bracket the target, or over the slope of the ends where
+     that bracket is narrower than 16 codes or 8 counts.
+   - The arithmetic (a 9-cycle multiply and an 18-step division) is spread over filter cycles.
+3. ACQUIRE asks for the align pulse, so div_fb restarts on a reference edge, and accepts decisions
+   from the first feedback edge after it (align seen high in dsp_ck). The gears are the acquisition
+   pair of GAIN (32, 1), then (8, 2^-2), then Kp and Ki of GAIN. A gear ends after 64 decisions or
+   more once the sum of e over the last 64 is within 16. The last gear is TRACK.
+4. TRACK becomes LOCKED when, over two windows (64 reference cycles), floor(I) spans 8 codes or less
+   (within 4 of the middle of its range), the sum of e stays within 32 and ends within 16, and the
+   count at M = 128 is within one of 16 N.
+5. LOCKED is lost on a count error of 3 or more at M = 128, on I at a rail with the coarse code at its
+   end, or on a sum of e over 64 decisions above 48 in magnitude. LOCK falls and the sequencer goes
+   back to ACQUIRE at the first gear.
+
+Failures before lock:
+
+- ACQUIRE that has not reached the last gear in 1024 decisions goes back to BAND_SEARCH.
+- TRACK with a count error of 3 or more, I at a rail with the coarse code at its end, or no lock in
+  512 decisions goes back to BAND_SEARCH (see logic-slip-gears.md).
+- The second such return without a lock in between is CAL_FAIL.
+
+### Preset mode
+
+Preset mode runs RESET, BIAS_WAIT, ACQUIRE (align only) and TRACK at Kp and Ki of GAIN with I loaded
+from PRESET and the coarse code from BAND. It has no band search, no gears and no drift tracking.
+Lock detection works as in auto mode. A count error of 3 or more or a rail in TRACK, and every loss
+of lock, realigns through ACQUIRE.
+
+### Drift tracking
+
+Drift tracking runs in auto mode in ACQUIRE, TRACK and LOCKED, and tests I:
+
+- When floor(I) stays below 8 or above 55 for 16 decisions, the coarse code steps by one and I moves
+  by R_c the other way. A step back therefore needs I to cross the whole band.
+- R_c is kept for each carry depth, the number of trailing ones of the lower of the two coarse codes
+  (eight entries, reset to RATIO_RESET). After a step in TRACK or LOCKED, once the last gear has
+  settled, R_c of that depth is learned as the step applied plus the distance the settled I moved.
+- The first step at a depth not yet learned gears Kp through 8, 4, 2 and Kp of GAIN (Ki 2^-2, 2^-4,
+  2^-5 and Ki of GAIN), with the loss test held until the last gear has settled. A step at a
+  learned depth keeps Kp and Ki.
+- A step that has not settled after 1024 decisions releases the loss test and learns nothing.
+- Drift can only follow about 0.1 fine code a microsecond (logic-drift-rate.md).
+
+## Watchdogs and LOCK
+
+- dsp_ck toggles an alive mark every fourth filter cycle. Once the bias timer has run out, 16
+  reference cycles without a change drop LOCK, set no_clock and hold the dsp_ck domain in reset
+  until the next restart or until enable falls.
+- The dsp_ck domain counts filter cycles since the last window mark. More than 16 N (four windows
+  at the target) sets ref_missing: LOCK falls at once through the pin's gate, the codes freeze and
+  no_ref is set. When the marks return, the sequence restarts from BIAS_WAIT.
+- The LOCK pin is locked (from dsp_ck, synchronised), AND no restart write pending, AND the
+  dsp_ck domain running (ref_ck), AND the reference present (from dsp_ck directly).
 
 ## Clock-domain crossings
 
-Every crossing is a two-flop synchroniser on a toggle:
+Every crossing is a two-flop synchroniser on a toggle or a slow level, with multi-bit words held
+while they cross:
 
-| word | direction | bits | held by |
-|---|---|---|---|
-| settings: restart, enable, mode, Kp, Ki, BAND, PRESET, RATIO select | ref_ck to dsp_ck | 27 | config_hold until the acknowledge returns |
-| status: state, coarse, fine, RATIO depth, R_c | dsp_ck to ref_ck | 32 | status_hold until the acknowledge returns |
-| align request and align done | both ways | 1 each | toggle only |
+| signal | direction | kind |
+|---|---|---|
+| settings: restart, mode, gains, BAND, override, PRESET, RATIO select, N (38 bits) | ref_ck to dsp_ck | word held in config_hold until acknowledged |
+| status: state, codes, CAL_FAIL end, no_ref, RATIO (35 bits) | dsp_ck to ref_ck | word held in status_hold until acknowledged |
+| align request and align done, align pin | both ways | toggles, and the pin as a level |
+| bias ready | ref_ck to dsp_ck | level |
+| window mark and window restart acknowledge | ref_ck to dsp_ck | toggles |
+| window restart request, alive mark, locked | dsp_ck to ref_ck | toggles and a level |
+| dsp_hold | ref_ck to dsp_ck | asynchronous reset through the dsp_ck reset synchroniser |
+| ref_missing | dsp_ck to the LOCK pin | gate, no ref_ck timing |
 
-Both words are sent again as soon as the previous one is acknowledged. A dsp_ck domain that leaves
-reset late, or is held in reset later, therefore always ends up with the current settings. A restart
-is carried as one bit of the word, so several writes during one transfer give one restart.
+flow/constraint.sdc bounds every synchroniser input and held word to one filter period and drops
+hold across the clocks.
 
-The flow must treat the paths from config_hold and status_hold into their capturing flops, and into
-the first stage of each annlock_sync2, as asynchronous, with a maximum delay of one period of the
-faster clock. bb_d and bb_t are constrained as launched by the falling edge of dsp_ck.
+## Co-simulation shell
+
+model/annlock_cosim.sv resets the logic and writes its registers from parameters, for the ngspice
+runs in d_cosim.
+
+| parameter | default | use |
+|---|---|---|
+| DIVIDE | 16 | N |
+| COARSE, FINE | 128, 32 | BAND and PRESET, and the codes out of reset |
+| KP_LOG2, KI_SHIFT | 0, 7 | GAIN |
+| KP_ACQ_LOG2, KI_ACQ_SHIFT | 0, 7 | acquisition pair, 5 and 0 for auto mode |
+| MODE | 2 | mode written after the frozen cycles |
+| RESET_CYCLES | 1 | reference cycles in reset |
+| FROZEN_CYCLES | 4 | reference cycles in DCO mode before MODE, 0 to write MODE with enable |
+| BIAS_PRESET | 1 | bias on from power-up, 0 to hold it off until enable |
+| BIAS_WAIT | 0 | CTRL[15:8], 75 for a cold start |
+| BAND_OVERRIDE | 1 | BAND[8], 0 for a band search in auto mode |
 
 ## Verification
 
 tb/logic_bench.py compiles both testbenches with the RTL in Icarus (iverilog -g2012), runs them with
 seed 1, and prints failures, cases and reset_unknown. It exits non-zero when a tool is missing, a
-compile or a run fails, or a transcript lacks its closing line.
+compile or a run fails, or a transcript lacks its closing line. A case that fails stays in the run
+and counts as a failure.
 
-tb/logic_tb.sv closes the loop around a behavioural model in the testbench. The DCO period follows
-the output codes with 3.25 ps of fb edge shift per fine code per reference cycle and 32 fine codes per
-coarse step, div_fb divides by the N of div_p and div_ext and is held by align, the detector adds
-10 ps rms of seeded jitter to the fb to ref phase, and its decision and toggle are retimed on the
-falling edge of dsp_ck. A reference integrator in the testbench takes every decision that the
-retiming launches while the design is in TRACK, and after each rising edge of dsp_ck it is compared
-with I and with the code decoded from fine_t and fine_b. Each mismatch is counted once.
+tb/logic_tb.sv closes the loop around a behavioural oscillator, divider and detector:
+
+- The frequency is scale (480 + 0.12 x - 2.467e-6 x^2) MHz with x = 32 coarse + fine, so f(0, 0) is
+  480 MHz and f(255, 63) 1300 MHz at scale 1. A carry error adds fine codes to every code from a
+  chosen coarse code up, and an offset or a ramp can be added. The bias settles with a 200 ns time
+  constant after bias_en, and the ring starts at a third of its current.
+- Only rising DCO edges are events. div8 and div_fb count them, div_fb is held by align, and the
+  detector adds 10 ps rms of seeded jitter to the phase of fb against the nearest reference edge.
+  Its decision and toggle are retimed on the falling edge of dsp_ck. The codes reach the oscillator
+  after a set delay, which makes the latency.
+- A reference integrator written from the filter equations above in real arithmetic takes every
+  decision from a feedback edge after align fell, never the design's state, and is compared with I
+  and the decoded code after each rising edge. Each mismatch is counted once.
+- Every check uses case equality, and every wait has a bound and is checked.
 
 | case | checks |
 |---|---|
 | register_map | reset values, field widths, CODES and RATIO read paths |
-| lost_updates_n12 to _n16 | 1500 reference cycles in preset mode at N = 12 to 16, no integrator or code mismatch, at least 50 adjacent decisions below N = 16 |
-| div_range | 11, 19, 0, 31 and 0xffeb refused with STATUS.error set and no register, divider or sequence change; 12 to 18 accepted and decoded, error cleared, restart seen |
-| preset_start_slow, _fast | codes equal BAND and PRESET at align, one align pulse released on a ref_ck edge, then I moves at least 3 codes toward the DCO's on-frequency code and most decisions have the expected sign |
-| dco_frozen | mode 1 with decisions arriving, codes and I stay at BAND and PRESET, no align, new BAND and PRESET values followed |
-| saturation | I and the code saturate at both ends exactly as the reference integrator does |
+| lost_updates_n12 to _n16 | 1500 reference cycles in preset mode, no integrator or code mismatch, 50 or more adjacent decisions below N = 16 |
+| div_range | 11, 19, 0, 31, 0xffeb, 44, 0xfff0 and 0x8010 refused with error set and nothing else changed, 12 to 18 accepted, a restart seen |
+| preset_start_slow, _fast | codes equal BAND and PRESET at align, one align pulse released on a reference edge, I moves 3 codes the right way |
+| dco_frozen | mode 1 with decisions arriving, codes stay at BAND and PRESET and follow new values |
+| saturation | I and the code at both rails exactly as the reference integrator |
+| lock_n12_latency, lock_n16, lock_n18 | lock from power-up in auto mode, mean frequency within 0.4 MHz, N = 12 with a latency of 1.2 T_ref |
+| cal_fail_high, cal_fail_low | CAL_FAIL with the right end, no lock |
+| reach_above_fine32 | N = 18 with the target between f(255, 32) and f(255, 63) locks at coarse 255 |
+| offset_after_search | oscillator 5 % below the target at f(255, 63) after the search: no lock, CAL_FAIL high |
+| slip_no_lock | preset mode 8 MHz beyond the fine reach: 100 STATUS reads and the pin never show lock |
+| div_reserved_locked | 0xfff0 and 44 written while locked: refused, LOCK stays |
+| div_while_locked | DIV = 12 while locked: LOCK falls within 8 cycles, relock at 600 MHz |
+| oscillator_stopped | LOCK falls within 24 reference cycles, no_clock, relock after a restart |
+| reference_stopped | LOCK falls with no reference edge, codes frozen, no_ref read afterwards, relock |
+| supply_step | 23 fine codes of frequency step while locked: LOCK falls within one M = 128 window, relock |
+| drift_carry_first, _learned | ramp through the 127/128 carry with a carry error of 10 codes, first at an unlearned depth, then back at the learned depth: LOCK held, no slip, R_c(7) learned within 2 codes of 42, no gear change at the learned depth |
+| reset_mid_search | rst_n in the band search: no unknown output, no align pulse, STATUS 0, relock |
+| enable_cycle | enable off and on while locked: no no_clock, STATUS RESET while off, search starts after BIAS_WAIT, relock |
+| bias_off_start | preset mode from bias off: no code move, align or state past BIAS_WAIT before 75 reference cycles |
+| window_restart | window restarts forced at ten phases next to the window's wrap: every first window is 64 filter cycles |
+| search_counts | every band-search count of the run within one count (at its M) plus one of the model's frequency |
 
-tb/reset_tb.sv drives both clocks, a decision every third filter cycle and a cycling address, asserts
-reset, releases it and enters preset mode and then DCO mode. It samples every output bit on each
-falling clock edge from the first edges under reset onward and counts the bits that were ever x or z.
+tb/reset_tb.sv drives both clocks, a decision every third filter cycle and a cycling address,
+asserts reset, releases it and enters preset mode and then DCO mode. It samples every output bit on
+each falling clock edge from the first edges under reset onward and counts the bits that were ever x
+or z.
 
-| figure | result |
+| figure | result (python3 tb/logic_bench.py, Icarus 13) |
 |---|---|
 | failures | 0 |
-| cases | 11 |
+| cases | 31 |
 | reset_unknown | 0 |
 
-The adjacent decisions counted in the lost-update cases are 759, 570, 379, 189 and 0 of about 1500 at
-N = 12, 13, 14, 15 and 16. With the candidates registered one edge early (a copy of the RTL patched
-in a scratch folder), the same cases count 752, 566, 377 and 188 integrator mismatches at N = 12 to
-15, which is the loss that the plan's look-ahead structure removes.
+Lock from power-up in the bench took 13.6 to 17.4 us over seeds 1 to 5 (lock cases and
+reach_above_fine32, behavioural model, 1.5 us of it BIAS_WAIT). The drift cases learned R_c(7) =
+41.75 or 42.00 codes against 42 and held the detector phase within 69 to 78 ps peak to peak at the
+first step and 36 to 40 ps at the learned one (seeds 1 to 5). Every seed passed all 31 cases.
 
-Synthesis with `yosys -p "read_slang rtl/*.sv; synth -top annlock_logic"` gives 724 generic cells, of
-which 217 are flops. Mapped to sky130_fd_sc_hd at tt_025C_1v80 the design has 708 cells and
-9150 um^2.
+The fault tests/faults/stale_candidates.patch registers the candidates one filter edge early. With
+it the lost-update cases count 753, 565, 376 and 188 integrator mismatches at N = 12 to 15, and both
+drift cases fail as well (6 failures in all).
 
-## Not built yet
+## Synthesis and flow
 
-Auto mode and the following parts of the sequencer come next. Their states are declared and have no
-entry, and the bits that report them read 0.
+The stock flow (signoff sim signoff/annlock.toml flow, two cores, 15.0 min wall and 23.6 CPU minutes)
+gives these figures for the routed logic:
 
-- BIAS_WAIT timed in ref_ck, and the reference window timer.
-- The band search with end counts, its redundant steps and CAL_FAIL with a one-count guard.
-- Acquisition gears from the acquisition pair of GAIN down to Kp and Ki.
-- Drift tracking on I, with R_c learned for each carry depth. Until then RATIO reads 32 codes for
-  every depth and the band override bit has no effect.
-- Lock detection. lock and STATUS.lock stay 0 until it exists.
-- Loss of lock, and the ref_ck watchdog on a dsp_ck toggle with STATUS.no_clock.
+| figure | result | limit |
+|---|---|---|
+| slack_slow_ns | 0.164 (hold; setup 0.193 on the band search's end subtraction) | 0 min |
+| slack_fast_ns | 0.133 (hold; setup 1.318 on bb_t to fine_t) | 0 min |
+| violations | 0 | 0 max |
+| logic_mw | 7.887 (activity of the logic bench in lock, N = 16) | 22 max |
 
-A second review of the plan added these rules for that work:
+Synthesis gives 4922 cells and 48567 um^2 at ss_100C_1v60, against 708 cells and 9150 um^2 for the
+filter-only logic. The power step takes its switching activity from 4 us of the logic bench's case
+lock_n16 after LOCK rises (800 MHz, dsp_ck at 100 MHz), as the flow notes describe. With the flow's
+older flat input activity of 0.1, which counts every flop and gate as active, the same netlist gave
+13.874 mW, and with the analog share of 9.27 mW that made 23.1 mW, above the specification's 22 mW.
+logic-sequencer-timing.md records what was changed for timing and power.
 
-- In LOCKED, a sum of e over 64 decisions with a magnitude above 48 is loss of lock.
-- A watchdog in the dsp_ck domain for missing reference toggles clears the LOCK pin asynchronously
-  and freezes the codes.
-- In LOCKED, only step gains that keep the phase error within 50 ps are used around a drift step.
-
-The logic bench still lacks a case with a failing calibration, which needs the band search.
