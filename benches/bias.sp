@@ -12,8 +12,13 @@ xfine code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_lo co
 * held code (128, 32) from rail-level logic outputs
 vcode_hi code_hi 0 {vdd}
 vcode_lo code_lo 0 0
-* stand-in for the ring: vr held near its level at 800 MHz
-evr vr 0 vdd_arr 0 0.444
+
+* RING
+* The ring sets vr from the array current and couples its swing back onto vbp through the
+* array devices. ck_dco carries the measured clock input capacitance of pd, div8, div_fb and
+* out_buf (2.9, 1.6, 2.9 and 4.2 fF) and 8 fF of wire, since those blocks do not reach vbp.
+xring vr ck_dco vdd_arr 0 osc_ring
+cck ck_dco 0 20f
 
 * ENABLE
 ven p_en 0 pwl(0 0 1 0)
@@ -21,6 +26,7 @@ xb_en p_en 0 0 vdd_bias vdd_bias en sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
+option klu
 let vsup = @vcode_hi[dc]
 save vbp en vdd_bias i(vdd_bias)
 
@@ -33,17 +39,11 @@ let pe[3] = 0
 let pe[4] = 230n
 let pe[5] = vsup
 alter @ven[pwl] = pe
-tran 1n 4u 0 2n
-meas tran vbpf avg v(vbp) from=3.6u to=4u
-meas tran ibias avg i(vdd_bias) from=3.6u to=4u
-meas tran ten when v(en)=$&vsup/2 rise=1
-let err = abs(v(vbp)/vbpf - 1)
-let late = (err gt 1e-3)*time
-let tset = (vecmax(late) - ten)*1e6
+tran 1n 2u 0 2n
+meas tran ibias avg i(vdd_bias) from=1.6u to=2u
 let pbias = -ibias*vsup*1e3
 echo "bias_power_mw = $&pbias"
-echo "vbp_v = $&vbpf"
-echo "settle_en_us = $&tset"
+wrdata bias_en.txt v(vbp) v(en) v(vdd_bias)
 destroy all
 
 * SUPPLY RAMPS FROM ZERO IN 0.1 US WITH EN HIGH
@@ -57,14 +57,8 @@ let ps[5] = vsup
 alter @vdd_bias[pwl] = ps
 alter @vdd_arr[pwl] = ps
 alter @ven[pwl] = ps
-tran 1n 4u 0 2n uic
-meas tran vbpf avg v(vbp) from=3.6u to=4u
-meas tran tsup when v(vdd_bias)=$&vsup*0.9 rise=1
-let err = abs(v(vbp)/vbpf - 1)
-let late = (err gt 1e-3)*time
-let tset = (vecmax(late) - tsup)*1e6
-echo "settle_supply_us = $&tset"
-echo "vbp_supply_v = $&vbpf"
+tran 1n 1.2u 0 2n uic
+wrdata bias_supply.txt v(vbp) v(vdd_bias)
 .endc
 
 .end

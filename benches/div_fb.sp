@@ -42,22 +42,23 @@ vrefb ref_b 0 {vdd}
 vpdck pd_ck 0 0
 
 .control
+set num_threads=1
 option klu
 let vddv = @vsup[dc]
 let half = 0.5*vddv
 
 * CASES
-* 350 MHz is below f(0,0) and 1500 MHz above f(255,63) at every corner. N = 15 sets all three
-* lower program bits, so the first cell's swallow is timed at the top frequency. The last case,
-* N = 16 at 800 MHz, also gives the clock-to-q, the power and the clock input capacitance.
-compose nlist values 12 16 18 12 15 16 18 16
-compose flist values 350e6 350e6 350e6 1500e6 1500e6 1500e6 1500e6 800e6
-compose plist values 4 4 4 4 4 4 4 1
-compose slist values 20 20 20 20 20 20 20 40
-let count_errors = 0
-let fb_periods = 0
-let align_error = 0
-let clkq = 0
+* 300 MHz lies below f(0, 0) at every corner and temperature. 1500 MHz lies above f(255, 63)
+* at every corner but ff at -40 C, which reaches 1530 MHz. At ss the restart after align comes
+* one cycle late at 1550 MHz, far above the 1108 MHz that this corner reaches, so the top case
+* stays at 1500 MHz. N = 15 sets all three lower program bits, so the first cell's swallow is
+* timed at the top frequency. The first case sets the clock-to-q for the later ones, whose
+* period may be shorter than it. The last case, N = 16 at 800 MHz, also gives the power and the
+* clock input capacitance. Each run is written out, and the counts and the restart are read
+* from the files after the run.
+compose nlist values 12 18 12 15 18 16
+compose flist values 300e6 300e6 1500e6 1500e6 1500e6 800e6
+compose plist values 2 2 2 2 2 1
 let k = 0
 while k < length(nlist)
   let nn = nlist[k]
@@ -93,68 +94,29 @@ while k < length(nlist)
   let trel2 = trel + 40e-12
   alter @valign[pwl] = [ 0 $&vddv $&trel $&vddv $&trel2 0 ]
 
-  let periods = plist[k]
-  let tstop = trel + (nn*(periods + 1) + 2)*tck
-  let tmax = tck/slist[k]
+  let tstop = trel + (nn*(plist[k] + 1) + 3)*tck
+  let tmax = tck/20
   tran $&tmax $&tstop 0 $&tmax
-
-  * edge 0 is the first ck_dco rising edge after align falls at the divider's pin
-  unlet ta te0 tf
-  meas tran ta when v(align)=$&half fall=1
-  meas tran te0 when v(ck_dco)=$&half rise=1 td=$&ta
-  let tfb = vector(periods + 1)
-  let i = 0
-  while i <= periods
-    let r = i + 1
-    meas tran tf when v(fb)=$&half rise=$&r td=$&ta
-    let tfb[i] = tf
-    unlet tf
-    let i = i + 1
-  end
-  let tf1 = tfb[0]
-
-  * ck_dco edges from edge 0 to the edge that launched the first fb edge. The first case, at
-  * 350 MHz, has the clock-to-q well inside one period and sets it for the later cases, whose
-  * period may be shorter than the clock-to-q.
-  if k = 0
-    let cycles = floor((tf1 - te0)/tck)
-    let clkq = tf1 - te0 - cycles*tck
-  else
-    let cycles = floor((tf1 - te0 - clkq)/tck + 0.5)
-  end
-  if abs(cycles - nn) > align_error
-    let align_error = abs(cycles - nn)
-  end
-  let fbper = (tfb[1,periods] - tfb[0,periods-1])/tck
-  let count_errors = count_errors + length(fbper)*mean(abs(fbper - nn) gt 0.25)
-  let fb_periods = fb_periods + length(fbper)
-  let fmhz = flist[k]/1e6
-  set sn = "$&nn"
-  set sf = "$&fmhz"
-  echo "align_cycles_n{$sn}_f{$sf} = $&cycles"
+  set case = "$&k"
+  wrdata div_fb_{$case}.txt v(vdd) v(ck_dco) v(align) v(fb)
   let k = k + 1
 end
 
 * 800 MHz, N = 16
-let fb_clkq_ps = (tf1 - te0 - cycles*tck)*1e12
-let tp1 = tfb[periods]
-meas tran idiv avg i(vdiv) from=$&tf1 to=$&tp1
+meas tran tf1 when v(fb)=$&half rise=1
+meas tran tf2 when v(fb)=$&half rise=2
+meas tran idiv avg i(vdiv) from=$&tf1 to=$&tf2
 let power_uw = -idiv*vddv*1e6
-let tq0 = tfb[0] + 4.75*tck
+let tq0 = tf1 + 4.75/800e6
 meas tran tcr when v(ck_dco)=$&half rise=1 td=$&tq0
+
 * clock input capacitance from the charge of one rising edge
-let tq0 = tcr - 0.25*tck
-let tq1 = tcr + 0.25*tck
+let tq0 = tcr - 0.25/800e6
+let tq1 = tcr + 0.25/800e6
 meas tran qin integ i(vsense) from=$&tq0 to=$&tq1
 let ck_cin_ff = qin/vddv*1e15
-
-echo "fb_periods = $&fb_periods"
-echo "count_errors = $&count_errors"
-echo "align_error = $&align_error"
-echo "fb_clkq_ps = $&fb_clkq_ps"
 echo "power_uw = $&power_uw"
 echo "ck_cin_ff = $&ck_cin_ff"
-rusage time
 .endc
 
 .end

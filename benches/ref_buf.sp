@@ -1,21 +1,16 @@
 ref_buf testbench: 50 MHz reference through 50 ohm
 
-.param tref=20n tedge=1.667n tramp=20n
+.param tref=20n tedge=1.667n delay=10n
 
 * SUPPLIES
 vsrc vdd_src 0 {vdd}
 vbuf vdd_buf 0 {vdd}
+vthr vdd_thr 0 {vdd}
 
 * SOURCE
-* Three reference cycles with 20-80 % edges of 1 ns (1.67 ns rail to rail), then a
-* 20 ns ramp up and down for the Schmitt thresholds.
-vgen gen 0 pwl(0 0 {tref/2} 0 {tref/2+tedge} {vdd} {tref} {vdd} {tref+tedge} 0
-+ {1.5*tref} 0 {1.5*tref+tedge} {vdd} {2*tref} {vdd} {2*tref+tedge} 0
-+ {2.5*tref} 0 {2.5*tref+tedge} {vdd} {3*tref} {vdd} {3*tref+tedge} 0
-+ {3.5*tref} 0 {3.5*tref+tramp} {vdd} {3.5*tref+2*tramp} 0)
-rsrc gen ref_in 50
-* pin and wire
-cin ref_in 0 10f
+* Rising edges at 10, 30 and 50 ns.
+.include $ROOT/benches/ref_source.inc
+xsrc ref_in ref_source level={vdd} delay={delay}
 
 * DUT
 vamm ref_in ref_in_dut 0
@@ -31,7 +26,19 @@ xckbuf ref_ck 0 0 vdd_src vdd_src ref_ck_logic sky130_fd_sc_hd__clkbuf_2
 * logic clock tree input and wire
 clogic ref_ck_logic 0 10f
 
-.tran 1p {3.5*tref+2*tramp} 0 5p
+* THRESHOLD COPY
+* A second buffer on its own supply sees a 25 ns ramp up and down through the same 50 ohm and
+* pin capacitance, for the Schmitt thresholds. Its outputs carry the detector's input
+* capacitance (4.6 fF each), which does not move a threshold read on a ramp this slow.
+vramp ramp 0 pwl(0 0 5n 0 30n {vdd} 35n {vdd} 60n 0)
+rramp ramp thr_in 50
+cthr_in thr_in 0 10f
+xthr thr_in thr_ref thr_ref_b thr_ck vdd_thr 0 ref_buf
+cthr_ref thr_ref 0 4.6f
+cthr_ref_b thr_ref_b 0 4.6f
+cthr_ck thr_ck 0 4.6f
+
+.tran 1p {3.5*tref} 0 5p
 
 * SKEW
 .meas tran t_ref_r when v(ref)={vdd/2} rise=3
@@ -55,8 +62,8 @@ clogic ref_ck_logic 0 10f
 
 * THRESHOLDS
 * Read on the slow ramp at the Schmitt output s, which is inverted.
-.meas tran vth_rise find v(ref_in) when v(xdut.s)={vdd/2} fall=4
-.meas tran vth_fall find v(ref_in) when v(xdut.s)={vdd/2} rise=4
+.meas tran vth_rise find v(thr_in) when v(xthr.s)={vdd/2} fall=1
+.meas tran vth_fall find v(thr_in) when v(xthr.s)={vdd/2} rise=1
 .meas tran hysteresis_mv param='1e3*(vth_rise-vth_fall)'
 
 * REF_CK DELAY
@@ -66,7 +73,7 @@ clogic ref_ck_logic 0 10f
 
 * INPUT CAPACITANCE
 * Charge into ref_in over the third rising edge, hysteresis included.
-.meas tran qin integ i(vamm) from={2.5*tref-200p} to={2.5*tref+tedge+500p}
+.meas tran qin integ i(vamm) from={delay+2*tref-tedge/2-200p} to={delay+2*tref+tedge/2+500p}
 .meas tran cin_ff param='1e15*qin/vdd'
 
 * POWER

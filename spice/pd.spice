@@ -82,24 +82,21 @@ xqb_nb qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 cw_q q vss 1f                                $ wire estimate
 
 * DECISION TOGGLE
-* t must never move near the falling edge of dsp_ck that captures it, and only once q has had
-* time to resolve. div_fb launches fb and div8 moves dsp_ck on rising edges of ck_dco, so fb is
-* sampled on the next rising edge (fb_r) and passed to the falling edges (fb_1, fb_2). t toggles
-* on the falling edge that sees fb_1 high and fb_2 low, two to two and a half DCO periods after
-* fb rises and half a period away from the edges of dsp_ck. The only half-period path (fb_r to
-* fb_1) holds no logic.
+* t moves on the same rising edges of ck_dco that clock div8, two periods after fb, so it
+* reaches the capturing flop one div8 ripple delay less its own clock-to-output ahead of the
+* falling edge of dsp_ck, whatever the DCO period. fb is inverted first (fb_n) to keep the
+* kickback of fb_r off the clock path.
 xckb ck_dco ckb vdd vss pd_inv wn=0.55 wp=1.3  $ the whole load on ck_dco, within its 4 fF
-xckd ckb ckd vdd vss pd_inv wn=0.42 wp=1
-xfbn fb fb_n vdd vss pd_inv wn=0.42 wp=0.84    $ keeps the kickback of fb_r off the clock path
+xckd ckb ckd vdd vss pd_inv wn=0.84 wp=2       $ clocks all three flops
+xfbn fb fb_n vdd vss pd_inv wn=0.42 wp=0.84
 xfb_r fb_n ckd fb_r fb_rb vdd vss pd_tspc
-xfb_1 fb_r ckb fb_1 fb_1b vdd vss pd_tspc
-xfb_2 fb_1 ckb fb_2 fb_2b vdd vss pd_tspc
-xedge fb_1 fb_2b vss vss vdd vdd edge sky130_fd_sc_hd__nor2_1
+xfb_1 fb_r ckd fb_1 fb_1b vdd vss pd_tspc
+xedge fb_r fb_1b vss vss vdd vdd edge sky130_fd_sc_hd__nor2_1
 xnext t edge vss vss vdd vdd t_next sky130_fd_sc_hd__xor2_1
-xt t_next ckb t t_b vdd vss pd_tspc
+xt t_next ckd t t_b vdd vss pd_tspc
 cw_ck ck_dco vss 0.5f                        $ wire estimate
-cw_ckb ckb vss 2f                            $ wire estimate
-cw_ckd ckd vss 1f                            $ wire estimate
+cw_ckb ckb vss 1f                            $ wire estimate
+cw_ckd ckd vss 2f                            $ wire estimate
 cw_t t vss 1f                                $ wire estimate
 
 * RETIMING ON FALLING DSP_CK

@@ -19,8 +19,14 @@ keepers load the TSPC nodes and lengthened the ripple to about half a period at 
 
 ## Fix
 
-div8 is back to the first revision (no keepers, symmetric output), which gives the margins above
-at 1120 MHz. The margin still depends on the DCO period against a fixed ripple delay, so it has a
-zero somewhere in the band-search range; this stands in signoff/pending. The planned fix is to
-toggle t on the rising edge of ck_dco, as div8 is clocked, so that the margin becomes the ripple
-delay less the toggle's delay at every frequency, and then to add the keepers.
+div8 went back to the first revision (no keepers, symmetric output), which gave the margins above
+at 1120 MHz. The margin still depended on the DCO period against a fixed ripple delay, so it had
+a zero somewhere in the band-search range.
+
+t now toggles on the rising edges of ck_dco that clock div8. Its setup at the capturing flop is
+the ripple delay less its own clock-to-output, whatever the period, and its hold is a DCO period
+less that. The keepers came back after this change, on the two slower stages (see div8: keeper
+on x held the second stage at ss and -40 C). They lengthen the ripple delay, which adds to the
+setup and takes as much from the hold at the top frequency.
+The detector bench prints both margins at 550 and 1550 MHz at every corner, and the row
+pd_toggle_margin holds the least of them.

@@ -17,13 +17,14 @@ on the next rising edge.
   ref_b swap later in the same fb pulse.
 - **Latch.** Two inverters buffer sa_a and sa_b into a NOR set-reset latch that holds q, so the
   latch state does not load the sense amplifier unequally.
-- **Toggle.** fb is sampled on the next rising edge of ck_dco (fb_r) and passed to two flops on
-  falling edges (fb_1, fb_2). t toggles on the falling edge that sees fb_1 high and fb_2 low. The
-  flops are TSPC, clocked from one inverter on ck_dco (ckb) and a second behind it (ckd).
+- **Toggle.** fb is sampled on the next rising edge of ck_dco (fb_r) and passed to a second flop
+  (fb_1) on the rising edge after it. t toggles on the rising edge that finds fb high in fb_r and
+  still low in fb_1, two DCO periods after the edge that launched fb. The three flops are TSPC,
+  clocked from two inverters on ck_dco (ckb, then ckd), so they move on the same edges as div8.
 - **Retiming.** Two kit flops (sky130_fd_sc_hd__dfxtp_1) on the inverted dsp_ck give bb_d from q
   and bb_t from t.
 
-The block holds 158 MOSFETs (52 of them in kit cells) and 15 estimated wire loads.
+The block holds 128 MOSFETs (62 of them in kit cells) and 15 estimated wire loads.
 
 ## Ports
 
@@ -41,14 +42,23 @@ The block holds 158 MOSFETs (52 of them in kit cells) and 15 estimated wire load
 ## Timing
 
 The toggle must never move near the falling edge of dsp_ck that captures it. div_fb launches fb,
-a pulse one DCO period long, on a rising edge of ck_dco, and div8 moves dsp_ck on rising edges.
-Sampling fb on the next rising edge leaves it a whole period of setup whatever the delay of div_fb,
-and moving t on falling edges keeps it away from the edges of dsp_ck. The path from fb_r to fb_1 is
-the only half-period path and holds no logic.
+a pulse one DCO period long, on a rising edge of ck_dco, and div8 moves dsp_ck on rising edges
+too. t moves on those same edges, so it changes its own clock-to-output (C) after a rising edge,
+and dsp_ck falls one div8 ripple delay (R) after a rising edge. The two margins at the capturing
+flops are then:
 
-t moves 2 to 2.5 DCO periods after fb rises (2.1 ns at 1120 MHz), so q always has more than a
-nanosecond to settle first. Note that this time adds to the loop latency, and scales with the DCO
+- setup, R - C, where t moves on the edge that also makes dsp_ck fall,
+- hold, T - (R - C), where t moves one DCO period (T) after that edge.
+
+The setup does not depend on the period and the hold grows with it, so the hold is least at the
+top frequency. R - C is 0.23 to 0.43 ns over the corners and crossings, against periods of
+0.65 ns or more. Sampling fb on a rising edge leaves it a whole period of
+setup whatever the delay of div_fb, and the edge detector between fb_r and t also has a whole
 period.
+
+t moves two DCO periods after the edge that launched fb (1.2 ns at 1550 MHz, 3.5 ns at 550 MHz),
+so q has settled well before it. Note that this time adds to the loop latency and scales with
+the DCO period.
 
 ## Testbench
 
@@ -56,62 +66,83 @@ benches/pd.sp holds pd with div8 and ref_buf. Stand-ins are used for the rest.
 
 - ck_dco comes from a pulse source through a kit clkinv_4, with 16 fF for div_fb and out_buf.
 - fb comes from a kit flop on ck_dco followed by the two output inverters of div_fb (0.42/0.84 and
-  0.84/1.68 um) and 7 fF of wire, which gives the 97 ps edge of div_fb at tt. With div_fb itself in
-  the bench the offset at tt was +0.60 ps, against +0.67 ps with the stand-in.
-- ref_in comes from 50 ohm with 20-80 % edges of 1 ns, and the source is moved so that shift is the
-  skew of ref against fb at the pins.
+  0.84/1.68 um) and 7 fF of wire.
+- ref_in comes from the common reference source of the benches (benches/ref_source.inc): 50 MHz,
+  1 ns 20-80 % edges, 50 ohm and 10 fF at the pin. ck_dco always runs at N times 50 MHz, and the
+  source is moved so that shift is the skew of ref against fb at the pins.
 
-The deck runs four parts.
+The deck runs four parts, and benches/block_post.py reads the waveforms that it writes with
+wrdata and prints the figures.
 
-1. An alignment run sets the reference source so that the skew at the pins is zero at shift = 0.
-2. The offset search bisects shift over +-64 ps in 8 runs at 1120 MHz, each with one fb edge,
-   reading q 0.5 ns after fb. The time step is 5 ps at most, which moves the result by less than
-   0.1 ps against 2 ps.
+1. An alignment run at 800 MHz and N = 16 sets the source so that the skew at the pins is zero at
+   shift = 0.
+2. The offset search bisects shift over +-64 ps in 8 runs at 800 MHz, each with one fb edge. The
+   deck steers the bisection from q read 0.5 ns after fb, and block_post.py takes the offset and
+   its sign from the written runs: the flip lies between the latest skew decided early and the
+   earliest decided late. The time step is 5 ps at most.
 3. A run at 800 MHz and N = 16 gives the supply power over one reference period and the input
    capacitance (charge into each pin over one edge, over vdd).
-4. A run at 1120 MHz, the top of the band search, with N = 13 puts eight fb edges in the eight
-   slots of dsp_ck, at skews of +50 and -50 ps in turn. Each edge is checked at its capture.
+4. Runs at 1550 MHz (N = 31) and 550 MHz (N = 11) put ten fb edges in the eight slots of dsp_ck,
+   at skews of +50 and -50 ps in turn. 1550 MHz lies above f(255, 63) at every corner. Below
+   N = 11 a decision can reach its capturing edge after the next fb edge has moved q, which
+   cannot happen at N = 12 to 18 (at N = 9 and ff one decision in ten was lost this way), so
+   550 MHz is the lowest run. The margins of t do not shrink at lower frequencies. Each edge is
+   checked where the logic reads it, on the rising edge of dsp_ck after the capture.
+
+Mismatch samples run parts 1 and 2 only, since only the offset is judged on them. Parts 3 and 4
+run at the nominal corners.
 
 | figure | meaning |
 |---|---|
 | offset_ps, offset_signed_ps | skew of ref against fb at mid-rail where q flips, positive when ref may be late, and its magnitude |
 | offset_resolution_ps | width of the last bisection bracket |
 | fb_to_q_flip_ps | longest fb to q settled (10 or 90 %) in the search runs where q changed |
-| decisions_wrong | bb_d against the sign of the skew, eight edges |
-| toggles_missed | captures where bb_t did not change, edges 2 to 8 |
-| fb_to_q_ps | longest fb to q settled at +-50 ps |
-| fb_to_t_ps | shortest fb to t |
-| q_to_t_ps, q_to_t_flip_ps | shortest time from q settled to t, at +-50 ps and near the flip |
-| t_to_capture_ps | shortest time from t to the falling dsp_ck edge that captures it |
-| capture_to_t_ps | shortest time from the previous falling dsp_ck edge to t |
+| decisions_wrong | bb_d against the sign of the measured skew, both frequencies |
+| toggles_missed | fb edges whose t never moved, or whose capture left bb_t unchanged |
+| toggle_setup_ps_F, toggle_hold_ps_F | shortest time from t to the falling dsp_ck edge that captures it, and from the capturing edge before it to t, at F (f550, f1550) |
+| toggle_margin_ps | least of the four above (row pd_toggle_margin) |
+| fb_to_t_ps_F, fb_to_q_ps_F, q_to_t_ps_F | shortest fb to t, longest fb to q settled, shortest q settled to t |
 | power_uw | supply power of pd at 800 MHz, N = 16 |
 | cin_ref_ff, cin_ref_b_ff, cin_fb_ff, cin_ck_dco_ff, cin_dsp_ck_ff | input capacitance |
 
-The bisection reads q, so a decision that never settles is counted as late. A flip outside +-64 ps
-prints no offset and fails the row.
+A flip outside +-64 ps prints no offset and fails the row. A search run without one fb and one
+ref edge, a skew under 25 ps in the slot runs, or fewer than nine judged fb edges fails the run.
+
+The row pd_toggle_margin asks for 150 ps at the pins of pd, about half the margin at tt. The
+retiming flops (sky130_fd_sc_hd__dfxtp_1) sit behind one more inverter on dsp_ck, and the bench
+checks that each of them took its decision (decisions_wrong, toggles_missed).
 
 ## Results
 
-Schematic with junction areas and estimated wire, pd bench, one run each.
+Schematic with junction areas and estimated wire, pd bench with div8 and ref_buf (`signoff sim
+signoff/annlock.toml pd --corner C --samples 0`), one run each.
 
-| corner | temp | offset_signed_ps | fb_to_q_ps | fb_to_q_flip_ps | q_to_t_flip_ps | t_to_capture_ps | capture_to_t_ps | power_uw |
-|---|---|---|---|---|---|---|---|---|
-| tt | 27 | +0.67 | 350 | 483 | 1643 | 677 | 212 | 84 |
-| tt | -40 | +0.16 | 338 | 348 | 1776 | 686 | 219 | 90 |
-| tt | 125 | -0.65 | 356 | 387 | 1746 | 665 | 209 | 89 |
-| ss | 125 | +1.68 | 467 | 584 | 1527 | 727 | 180 | 84 |
-| ss | -40 | +2.08 | 453 | 459 | 1629 | 736 | 149 | 72 |
-| ff | -40 | -2.12 | 278 | 240 | 1910 | 620 | 274 | 92 |
-| ff | 125 | -2.13 | 292 | 356 | 1798 | 644 | 240 | 104 |
+| figure | tt 27 C | ss 125 C | ff -40 C |
+|---|---|---|---|
+| offset_signed_ps | -1.84 | +1.61 | -2.17 |
+| fb_to_q_flip_ps | 349 | 574 | 355 |
+| toggle_setup_ps_f550 | 296 | 379 | 243 |
+| toggle_hold_ps_f550 | 1523 | 1457 | 1587 |
+| toggle_setup_ps_f1550 | 302 | 375 | 235 |
+| toggle_hold_ps_f1550 | 358 | 286 | 412 |
+| toggle_margin_ps | 296 | 286 | 235 |
+| fb_to_t_ps_f1550 | 1212 | 1164 | 1230 |
+| fb_to_q_ps_f1550 | 352 | 467 | 267 |
+| q_to_t_ps_f1550 | 874 | 714 | 967 |
+| power_uw | 83.0 | 74.7 | 88.3 |
+| cin_ck_dco_ff | 2.93 | 2.88 | 3.01 |
+| cin_fb_ff | 4.26 | 4.75 | 4.32 |
+| cin_ref_ff, cin_ref_b_ff | 4.57, 4.51 | 5.25, 5.33 | 4.64, 4.68 |
+| cin_dsp_ck_ff | 2.60 | 2.60 | 2.63 |
 
-decisions_wrong and toggles_missed were 0 in every run.
+decisions_wrong and toggles_missed were 0 in every run. The setup of t (R - C) is 235 to 379 ps
+and moves by less than 10 ps between 550 and 1550 MHz, as the timing above expects. The hold at
+1550 MHz is the period less that, and is the least margin at ss.
 
-With 10 mismatch samples at each corner (`--samples 10`) offset_ps reached 5.3 ps at tt, 6.3 ps at
-ss and 5.0 ps at ff (signed -5.3 to +6.3 ps). Every sample made every decision and toggle, and the
-smallest margins were 146 ps for capture_to_t_ps and 1511 ps for q_to_t_flip_ps, both at ss.
-
-Input capacitance at tt is 3.1 fF on ck_dco, 4.3 fF on fb, 4.6 fF on ref, 4.5 fF on ref_b and
-2.9 fF on dsp_ck. ck_dco stays within 2.6 and 3.2 fF over the corners and samples.
+With 10 mismatch samples at each corner (`--samples 10`) offset_ps reached 3.17 ps at tt,
+5.92 ps at ss and 5.49 ps at ff (signed -5.49 to +5.92 ps). A sample runs the alignment and the
+offset search only and takes 31 to 35 CPU seconds, and a nominal run takes 84 to 105, so the 33
+runs of a CI pass take about 21 CPU minutes.
 
 The offset follows the edge of fb by about 0.2 ps per ps of 10-90 % time, so a change to the
 output stage of div_fb or to the fb wire needs the offset search run again.

@@ -22,6 +22,12 @@ toggles on the falling edge that sees fb_1 high and fb_2 low. The only half-peri
 fb_1, holds no logic, and the edge detector has a whole period. t now moves 2 to 2.5 DCO periods
 after fb (2.1 ns at 1120 MHz), which adds to the loop latency.
 
+This fix left t half a DCO period away from the edges that clock div8, so its margin to the
+capturing edge of dsp_ck still moved with the period (see div8: filter clock edge against the
+detector's decision toggle). The present toggle drops fb_2 and clocks fb_r, fb_1 and t on the
+same rising edges as div8. The edge detector now finds fb high in fb_r and still low in fb_1, and
+has a whole period at 1550 MHz. t moves two DCO periods after the edge that launches fb.
+
 At 1120 MHz and N = 13 the bench sweeps fb through the eight slots of dsp_ck. With div8 itself
 driving dsp_ck, the closest t edge lands 149 ps after a falling edge of dsp_ck at ss and -40 C and
 212 ps at tt, and at least 620 ps before the capturing edge. The delay of div8 from ck_dco exceeds

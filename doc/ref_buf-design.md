@@ -35,20 +35,33 @@ after any change to the detector's input stage.
 
 ## Testbench
 
-benches/ref_buf.sp drives three reference cycles with 20-80 % edges of 1 ns from 50 ohm, then a
-20 ns ramp up and down for the thresholds. Skew is the time of ref at mid-rail less that of ref_b,
-on both edges, and the figure skew_ps is the larger magnitude. Edges are 20-80 %, and edge_ps is the
-slowest of the four. Thresholds are read where the Schmitt output crosses mid-rail on the ramp.
+benches/ref_buf.sp drives ref_in from the common reference source of the benches
+(benches/ref_source.inc): 50 MHz with 1 ns 20-80 % edges, through 50 ohm, with 10 fF of pin and
+wire. The run covers three reference cycles. Skew is the time of ref at mid-rail less that of
+ref_b, on both edges, and the figure skew_ps is the larger magnitude. Edges are 20-80 %, and
+edge_ps is the slowest of the four.
+
+The thresholds come from a second ref_buf on its own supply, driven by a 25 ns ramp up and down
+through the same 50 ohm and 10 fF, and read where its Schmitt output crosses mid-rail. Its
+outputs carry 4.6 fF each, the detector's input capacitance, in place of a second detector,
+because a threshold read on a ramp this slow does not depend on the output load.
 
 ## Results
 
-Schematic with junction areas and estimated wire, ref_buf bench, one run each.
+Schematic with junction areas and estimated wire, ref_buf bench with the common reference source
+(`signoff sim signoff/annlock.toml ref_buf --corner C`), one run each. Each run took 17 to 20 s.
 
 | corner | supply | temp | skew_ps | edge_ps | VT+ (V) | VT- (V) | ref_ck delay (ps) | cin_ff | power_uw |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 27 | 0.9 | 38.6 | 1.144 | 0.661 | 469 | 7.7 | 23.4 |
-| ss | 1.71 | 125 | 1.6 | 48.0 | 1.098 | 0.689 | 496 | 7.7 | 21.2 |
-| ff | 1.89 | -40 | 1.7 | 33.1 | 1.183 | 0.668 | 430 | 7.7 | 26.7 |
+| tt | 1.80 | 27 | 0.9 | 38.6 | 1.136 | 0.672 | 469 | 7.7 | 23.4 |
+| ss | 1.71 | 125 | 1.6 | 48.0 | 1.089 | 0.700 | 496 | 7.7 | 21.2 |
+| ff | 1.89 | -40 | 1.7 | 33.1 | 1.176 | 0.677 | 430 | 7.7 | 26.7 |
+
+The runs below come from the previous revision of the bench, whose own source had the same edges,
+50 ohm and 10 fF, and which read the thresholds on the buffer under test.
+
+| corner | supply | temp | skew_ps | edge_ps | VT+ (V) | VT- (V) | ref_ck delay (ps) | cin_ff | power_uw |
+|---|---|---|---|---|---|---|---|---|---|
 | tt | 1.80 | -40 | 1.1 | 37.9 | 1.165 | 0.565 | 506 | 7.4 | 22.6 |
 | tt | 1.80 | 125 | 0.6 | 41.6 | 1.137 | 0.765 | 421 | 8.1 | 25.4 |
 | ss | 1.71 | -40 | 1.7 | 47.4 | 1.149 | 0.465 | 597 | 7.1 | 19.3 |
@@ -56,5 +69,5 @@ Schematic with junction areas and estimated wire, ref_buf bench, one run each.
 | ff | 1.89 | 125 | 1.7 | 37.9 | 1.175 | 0.830 | 362 | 8.4 | 33.3 |
 | ff | 1.89 | 27 | 1.8 | 34.4 | 1.170 | 0.747 | 396 | 8.0 | 27.8 |
 
-With 10 mismatch samples, skew_ps reached 2.3 ps at tt, 2.6 ps at ss and 3.4 ps at ff, and edge_ps
-48.7 ps at ss.
+With 10 mismatch samples on the previous revision of the bench, skew_ps reached 2.3 ps at tt,
+2.6 ps at ss and 3.4 ps at ff, and edge_ps 48.7 ps at ss.
