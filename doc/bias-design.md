@@ -4,7 +4,8 @@ The bias generates vbp, the gate voltage shared by every current source of the t
 A self-biased NMOS beta multiplier sets a reference current, an NMOS mirror sinks a multiple of it
 from a diode-connected PMOS, and that PMOS is built from sixteen of the same 4 Ic units (res_high_po
 degeneration and long-channel PMOS) that make up the arrays, so every array branch mirrors it with
-the same degeneration drop.
+the same degeneration drop. The gate of the NMOS mirror is low-pass filtered to keep the noise of
+the core out of the ring current.
 
 ## Ports
 
@@ -21,29 +22,64 @@ the same degeneration drop.
   their threshold difference, about 0.11 V at every corner, plus an overdrive term that rises with
   temperature. The ratio was chosen so the current rises 14 % from -40 C to 125 C, which offsets the
   ring needing about 18 % more current for the same frequency when hot.
+- The core is 32 parallel copies of that 8 uA cell (0.26 mA), so nb can charge the filter
+  capacitor quickly at start-up. The start-up pull-down on the PMOS gate is 4 um wide to match.
+  Each copy is the old cell, so vbp and its temperature slope are unchanged.
 - The PMOS mirror of the core is pfet_01v8_lvt at L = 2 um, which leaves the degenerated NMOS
   0.4 V of drain headroom at ss and -40 C.
-- The output NMOS mirror is 60 times the diode and sinks about 0.44 mA from the vbp diode at tt.
-  vbp carries about 40 pF of array gates, and the diode of sixteen units gives it a source
+- The output NMOS mirror xm5 is 60 times the core diode and sinks about 0.44 mA from the vbp diode
+  at tt. vbp carries about 40 pF of array gates, and the diode of sixteen units gives it a source
   resistance near 0.5 kOhm, so vbp recovers from a disturbance with a time constant of about
-  20 ns (bias-vbp-recovery.md). Four units, as first drawn, left it at about 100 ns.
+  20 ns (Bias: slow recovery of vbp). Four units, as first drawn, left it at about 100 ns.
+- xm5 takes its gate (ng) from nb through 16 MOhm of res_high_po, with 48 pF on the gate (an NMOS
+  capacitor and xm5 itself), a corner near 200 Hz at tt, so the noise of the core stays out of the
+  ring current (Bias: core noise on vbp). An NMOS switch (W = 8 um) shorts the resistor while en
+  is low and for 1.0 us (ff) to 2.7 us (ss) after en rises, timed by a 1 uA PMOS charging 1.7 pF,
+  so ng follows nb during start-up. Its channel charge lowers ng by about 0.1 mV when it opens
+  (vbp 0.06 % higher at most).
+- The switch sits in a p-well isolated by deep n-well and tied to nb, so its junctions sit at almost
+  zero bias. In the substrate its leakage, about 90 pA at ss and 125 C, would lower ng by 1.6 mV
+  through the filter resistor.
 - A start-up branch (a weak PMOS at L = 20 um into an NMOS sensing the core gate) pulls the PMOS
   gate low until the core carries current. It draws about 1 uA in operation. The zero-current state
   cannot persist while en is high.
 - With en low, the core gate is pulled to vss, the PMOS mirror gate to vdd and vbp to vdd, and the
-  start-up branch is off, so the bias and the arrays draw only leakage.
+  start-up branch is off, so the bias and the arrays draw only leakage. The filter switch is on
+  while en is low, so ng falls with nb.
+
+## Testbench
+
+benches/bias.sp loads vbp with both arrays at code (128, 32), whose branches feed osc_ring, so
+the ring sets vr and its swing reaches vbp through the array devices as it does in the loop.
+ck_dco carries 20 fF, the measured clock input capacitance of pd, div8, div_fb and out_buf with
+8 fF of wire. en comes from a kit buffer.
+
+The deck runs two transients and writes vbp with wrdata, and benches/block_post.py reads the
+settling from the files.
+
+1. en rises at 0.2 us with the supply up, over 2 us. settle_en_us runs from en at mid-rail to the
+   last time vbp lies outside 0.1 % of its mean over the last 0.2 us, so settling up to 1.6 us
+   can be read.
+2. The supply ramps from zero in 0.1 us with en high, over 1.2 us. settle_supply_us runs from the
+   supply at 90 %.
+
+A run whose settling falls inside the window of the final value fails.
 
 ## Results
 
-Schematic with junction areas and estimated wire loads, bench bias (`signoff sim signoff/annlock.toml bias`),
-vbp loaded by both arrays, sixteen-unit diode.
+Schematic with junction areas and estimated wire loads, bias bench with the ring
+(`signoff sim signoff/annlock.toml bias --corner C`), filtered mirror gate. The settling figures
+were read by benches/block_post.py from the waveforms that these runs wrote.
 
 | figure | tt 27 C | ss 125 C | ff -40 C |
 |---|---|---|---|
-| bias_power_mw | 0.87 | 0.72 | 1.06 |
-| vbp_v | 0.459 | 0.500 | 0.460 |
-| settle_en_us (vbp within 0.1 % after en) | 0.35 | 0.48 | 0.26 |
-| settle_supply_us (after a 0.1 us supply ramp) | 0.36 | 0.49 | 0.27 |
+| bias_power_mw | 1.76 | 1.45 | 2.15 |
+| vbp_v | 0.4587 | 0.5003 | 0.4605 |
+| settle_en_us (vbp within 0.1 % after en) | 0.419 | 0.614 | 0.284 |
+| settle_supply_us (after a 0.1 us supply ramp) | 0.449 | 0.614 | 0.311 |
+| run time, CPU | 91 s | 75 s | 159 s |
 
-The array unit current is 7.3 uA per Ic at tt. It is 20 % lower at ss and 125 C and 25 % higher at ff
-and -40 C, mostly because res_high_po moves by plus 14 % and minus 15 % at those corners.
+Before the filter the same bench read vbp of 0.459, 0.500 and 0.460 V and bias power of 0.87,
+0.72 and 1.06 mW. The noise current into vr and the release of the filter switch are in Bias: core
+noise on vbp. Most of the run time goes to the ring's cycles, about 35 CPU seconds a simulated
+microsecond at tt, so the bench takes longer than the minute that the other block benches take.
