@@ -1,20 +1,40 @@
 annlock oscillator fine step near 800 MHz
 
 * SUPPLIES
+* Each array has its own supply and ground, so at a DC point the current it sends into vr is
+* -i(vdd_x) - i(vss_x).
 vdd_osc vdd_osc 0 {vdd}
 vdd_aux vdd_aux 0 {vdd}
+vdd_load vdd_load 0 {vdd}
+vdd_coarse vdd_coarse 0 {vdd}
+vss_coarse vss_coarse 0 0
 vdd_fine vdd_fine 0 {vdd}
 vss_fine vss_fine 0 0
 
 * OSCILLATOR CORE AND BIAS
 xbias en vbp vdd_aux 0 bias
-xcoarse coarse7 coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 vbp vr vdd_osc 0 osc_coarse
+xcoarse coarse7 coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 vbp vr vdd_coarse vss_coarse osc_coarse
 xfine fine_t14 fine_t13 fine_t12 fine_t11 fine_t10 fine_t9 fine_t8 fine_t7 fine_t6 fine_t5 fine_t4 fine_t3 fine_t2 fine_t1 fine_t0 fine_b1 fine_b0 vbp vr vdd_fine vss_fine osc_fine
 xring vr ck_dco vdd_osc 0 osc_ring
-cload ck_dco 0 28f  $ stand-in for div_fb 8, div8 6, pd 4 and out_buf 10 fF inputs with wire
+
+* CK_DCO LOAD
+* out_buf and div8 are placed whole. div_fb and pd are cut to their clock input inverters, as in
+* their netlists, with the gates and wire behind each as a capacitor, because the whole blocks
+* triple the run time. The restoring stage isolates the ring from ck_dco, so that cut moves no
+* frequency here (codes 48, 112 and 176 at fine 32 agree within 0.001 %, tt).
+xdiv8 ck_dco dsp_ck vdd_load 0 div8
+xout_buf ck_dco clk_out vdd_load 0 out_buf
+cspine clk_out 0 1p
+xfb_p fb_ckb ck_dco vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfb_n fb_ckb ck_dco 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cfb_ckb fb_ckb 0 20f  $ div_fb: 10 um of gate on ckb and its 2 fF wire
+xpd_p pd_ckb ck_dco vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xpd_n pd_ckb ck_dco 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
+cpd_ckb pd_ckb 0 6f  $ pd: the 2.8 um inverter that clocks its flops and 1 fF of wire
+cwire ck_dco 0 8.5f  $ wire to the four inputs, pd's 0.5 fF included
 
 * VR FORCING
-* rforce is left open for the transients and set to 1 mOhm for the operating points of the fine sweep.
+* 1 TOhm leaves vr free in the transients. The DC points alter it to 1 mOhm.
 rforce vr vforce_n 1e12
 vforce vforce_n 0 dc 1
 
@@ -81,6 +101,7 @@ let vsup = @vdd_osc[dc]
 let vth = vsup/2
 let trise = 30p
 set inputs = ( coarse7 coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 fine_t14 fine_t13 fine_t12 fine_t11 fine_t10 fine_t9 fine_t8 fine_t7 fine_t6 fine_t5 fine_t4 fine_t3 fine_t2 fine_t1 fine_t0 fine_b1 fine_b0 en )
+set bits = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 )
 let weight = vector(9)
 let weight[0] = 1
 let k = 1
@@ -88,76 +109,86 @@ while k < 9
   let weight[k] = 2*weight[k-1]
   let k = k + 1
 end
-save ck_dco vr i(vdd_osc) i(vdd_fine) i(vss_fine) xcoarse.sb7 xcoarse.db7
+save ck_dco vr i(vdd_osc) i(vdd_coarse) i(vss_coarse) i(vdd_fine) i(vss_fine)
 
-foreach run 1 2 3 4
+* RESULTS KEPT ACROSS RUNS
+let ccentre = 0
+let placed = 0
+let cband = 0
+let fband = 0
+let vrband = 0
+let band_codes = vector(4)
+let band_mhz = vector(4)
+
+foreach run 1 2 3 4 5
 
   * CODE SEQUENCE AND EXPECTED FREQUENCIES
+  let active = 1
   if $run = 1
-    * coarse grid at fine 32, then the top code, timed from a low bound of the tuning curve
-    let nstep = 8
-    let cc = (vector(8) + 1)*32
-    let ff = cc*0 + 32
-    let cc[7] = 255
-    let ff[7] = 63
-    let fexp = 250 + 2.5*(cc + ff/32)
-  end
-  if $run = 2
-    * three coarse codes around the estimate at fine 32
+    * three codes at fine 32 across the range
     let nstep = 3
-    let cc = vector(3) + $cfirst
+    let cc = vector(3)*64 + 48
+    let ff = cc*0 + 32
+    let fexp = 250 + 2.5*cc
+  end
+  if $run > 1 and $run < 5
+    * four codes around the estimate at fine 32
+    let active = 1 - placed
+    let nstep = 4
+    let cc = vector(4) + ccentre - 2
     let ff = cc*0 + 32
     let fexp = cc*0 + 0.97*800
   end
-  if $run = 3
-    * fine 0, then fine 63, in the chosen band
-    let nstep = 2
-    let ff = vector(2)*63
-    let cc = ff*0 + $cband
-    * expected frequency from the band's reading at fine 32 and a nominal 0.0125 % a code
-    let fexp = $fband*(1 + (ff - 32)*1.25e-4)
-  end
-  if $run = 4
-    * every fine code in the chosen band, as operating points
-    let nstep = 64
-    let ff = vector(64)
-    let cc = ff*0 + $cband
+  if $run = 5
+    * DC points: the four codes of the band run at fine 32, then every fine code at the band
+    let nstep = 68
+    let cc = vector(68)*0 + cband
+    let ff = vector(68) - 4
+    foreach k 0 1 2 3
+      let cc[$k] = band_codes[$k]
+      let ff[$k] = 32
+    end
   end
 
-  * LEVEL OF EVERY INPUT AT EVERY STEP
-  foreach b 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
-    let ib = $b
-    if ib <= 8
-      let lev = floor(cc/weight[8-ib]) - 2*floor(cc/weight[9-ib])
+  if active = 1
+
+    * LEVEL OF EVERY INPUT AT EVERY STEP
+    foreach b $bits
+      let ib = $b
+      if ib <= 8
+        let lev = floor(cc/weight[8-ib]) - 2*floor(cc/weight[9-ib])
+      end
+      if ib > 8 and ib <= 23
+        let lev = floor(ff/4) ge (24 - ib)
+      end
+      if ib = 24
+        let lev = floor(ff/2) - 2*floor(ff/4)
+      end
+      if ib = 25
+        let lev = ff - 2*floor(ff/2)
+      end
+      if ib = 26
+        let lev = cc*0 + 1
+      end
+      let level$b = lev
     end
-    if ib > 8 and ib <= 23
-      let lev = floor(ff/4) ge (24 - ib)
-    end
-    if ib = 24
-      let lev = floor(ff/2) - 2*floor(ff/4)
-    end
-    if ib = 25
-      let lev = ff - 2*floor(ff/2)
-    end
-    if ib = 26
-      let lev = cc*0 + 1
-    end
-    let level$b = lev
   end
 
-  if $run < 4
-    * nmeas periods are counted from the first falling edge after tlead periods before the end
-    let tdur = 12.5/(fexp*1e6)
-    set nmeas = 8
-    set tlead = 9.5
-    if $run = 3
-      * Fine 0 is held 100 ns before its count while vbp settles from the operating point, which is
-      * solved with the ring stopped. The step to fine 63 kicks vbp by about 0.1 mV, which decays
-      * with a time constant near 20 ns, so fine 63 settles for 32 periods before its count.
-      set nmeas = 32
-      set tlead = 34
-      let tdur = 66/(fexp*1e6)
-      let tdur[0] = 100n + 34/(fexp[0]*1e6)
+  if active = 1 and $run < 5
+
+    * HOLD TIMES
+    * The placement run counts 3 periods after 0.5, which places 800 MHz within a code. The band
+    * run counts 16 after 8, so the kick of a code change on vbp (time constant near 20 ns) has
+    * mostly decayed. The first code of each run also waits for vbp to settle from the operating
+    * point, which is solved with the ring stopped.
+    if $run = 1
+      set nmeas = 3
+      let tdur = 5/(fexp*1e6)
+      let tdur[0] = tdur[0] + 10n
+    else
+      set nmeas = 16
+      let tdur = 25.5/(fexp*1e6)
+      let tdur[0] = tdur[0] + 30n
     end
     let tstart = vector(nstep)*0
     let j = 1
@@ -169,7 +200,7 @@ foreach run 1 2 3 4
 
     * PWL FOR EVERY INPUT
     let npt = 4*nstep - 2
-    foreach b 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
+    foreach b $bits
       let lev = level$b
       let pv = vector(npt)
       let pv[0] = 0
@@ -186,23 +217,21 @@ foreach run 1 2 3 4
     end
 
     * TRANSIENT
-    let tmax = 1/(50*vecmax(fexp)*1e6)
-    if $run = 1
-      let tmax = 1/(50*1.6e9)
-    end
-    if $run = 3
-      * At reltol 1e-3 single periods beat with the time step by about 0.2 MHz, and a count of 32
-      * still reads up to about 0.03 MHz off.
-      option reltol=1e-4
+    let tmax = 1/(50*1.25e9)
+    if $run > 1
+      let tmax = 1/(50*850e6)
     end
     tran $&tmax $&tstop 0 $&tmax
 
-    * FREQUENCY OF EVERY STEP (nmeas periods at the end of each hold)
-    let nrise = $nmeas + 1
+    * FREQUENCY AND VR OF EVERY STEP (nmeas periods at the end of each hold)
     let fstep = vector(nstep)*0
+    let vstep = vector(nstep)*0
+    let tcount = vector(nstep)*0
+    let tcount_end = vector(nstep)*0
+    let nrise = $nmeas + 1
     let j = 0
     while j < nstep
-      let tw = tstart[j] + tdur[j] - $tlead/(fexp[j]*1e6)
+      let tw = tstart[j] + tdur[j] - ($nmeas + 1.5)/(fexp[j]*1e6)
       * Counting starts from a falling edge, so no rising edge shares a time step with td (meas
       * misplaces a crossing in that step), and the span is one interval, which keeps its digits.
       meas tran tfall when v(ck_dco)=$&vth fall=1 td=$&tw
@@ -213,52 +242,67 @@ foreach run 1 2 3 4
         quit 1
       end
       let fstep[j] = $nmeas/tspan/1e6
+      let tend = tedge + tspan
+      meas tran vcount avg v(vr) from=$&tedge to=$&tend
+      let vstep[j] = vcount
+      let tcount[j] = tedge
+      let tcount_end[j] = tend
       let j = j + 1
     end
     echo "run $run coarse" $&cc
-    echo "run $run fine" $&ff
     echo "run $run mhz" $&fstep
+    echo "run $run vr" $&vstep
   end
 
-  * RESULTS
+  * PLACEMENT
+  * 800 MHz on the parabola through the three codes, searched upward from code 0. The band run
+  * reaches two codes below the estimate and one above, because the short counts here read a
+  * little low after each jump of 64 codes, which puts the estimate up to two codes high.
   if $run = 1
-    let tw = tstart[7] + tdur[7]/2
-    meas tran vrtop avg v(vr) from=$&tw to=$&tstop
-    meas tran vs7 avg v(xcoarse.sb7) from=$&tw to=$&tstop
-    meas tran vd7 avg v(xcoarse.db7) from=$&tw to=$&tstop
-    let vdeg = vsup - vs7
-    let vpmos = vs7 - vd7
-    let vswitch = vd7 - vrtop
-    let headroom = vsup - vrtop
-    echo "vr_top_v = $&vrtop"
-    echo "branch_headroom_v = $&headroom"
-    echo "branch_degeneration_v = $&vdeg"
-    echo "branch_pmos_v = $&vpmos"
-    echo "branch_switch_v = $&vswitch"
-    * coarse code of 800 MHz at fine 32, fine 63 counted as two coarse codes
-    let gc = cc + (ff - 32)*2/63
+    let x0 = cc[0]
+    let x1 = cc[1]
+    let x2 = cc[2]
+    let code = vector(256)
+    let fcurve = fstep[0]*(code - x1)*(code - x2)/((x0 - x1)*(x0 - x2))
+    let fcurve = fcurve + fstep[1]*(code - x0)*(code - x2)/((x1 - x0)*(x1 - x2))
+    let fcurve = fcurve + fstep[2]*(code - x0)*(code - x1)/((x2 - x0)*(x2 - x1))
     let cest = -1
     let j = 0
-    while j < 7
-      if fstep[j] <= 800 and fstep[j+1] > 800
-        let cest = gc[j] + (800 - fstep[j])/(fstep[j+1] - fstep[j])*(gc[j+1] - gc[j])
+    while j < 255
+      if cest < 0 and fcurve[j] <= 800 and fcurve[j+1] > 800
+        let cest = j + (800 - fcurve[j])/(fcurve[j+1] - fcurve[j])
       end
       let j = j + 1
     end
     if cest < 0
-      echo "error: 800 MHz lies outside the coarse grid at fine 32"
+      echo "error: 800 MHz lies outside the placement curve at fine 32"
       quit 1
     end
-    let cfirst = floor(cest + 0.5) - 1
-    if cfirst > 253
-      let cfirst = 253
-    end
-    set cfirst = "$&cfirst"
+    let ccentre = floor(cest)
+    let ccentre = ccentre + 2*(ccentre lt 2) - 2*(ccentre gt 253)
+    echo "placement_code = $&cest"
   end
-  if $run = 2
+
+  * BAND
+  * Another run, placed by the local slope, follows when 800 MHz lies outside the four codes.
+  if active = 1 and $run > 1 and $run < 5
+    if fstep[0] <= 800 and fstep[3] >= 800
+      let placed = 1
+    else
+      if $run = 4
+        echo "error: 800 MHz lies outside three band runs at fine 32"
+        quit 1
+      end
+      let slope = (fstep[3] - fstep[0])/3
+      let cross = cc[0] + (800 - fstep[0])/slope
+      let ccentre = floor(cross) + 1
+      let ccentre = ccentre + 2*(ccentre lt 2) - 2*(ccentre gt 253)
+    end
+  end
+  if active = 1 and placed = 1 and $run > 1 and $run < 5
     let best = 0
     let j = 1
-    while j < nstep
+    while j < 4
       if abs(fstep[j] - 800) < abs(fstep[best] - 800)
         let best = j
       end
@@ -266,82 +310,78 @@ foreach run 1 2 3 4
     end
     let cband = cc[best]
     let fband = fstep[best]
-    let tpa = tstart[best] + 3/(fexp[best]*1e6)
-    let tpb = tstart[best] + tdur[best]
+    let vrband = vstep[best]
+    foreach k 0 1 2 3
+      let band_codes[$k] = cc[$k]
+      let band_mhz[$k] = fstep[$k]
+    end
+    let tpa = tcount[best]
+    let tpb = tcount_end[best]
     meas tran iosc avg i(vdd_osc) from=$&tpa to=$&tpb
+    meas tran icoarse avg i(vdd_coarse) from=$&tpa to=$&tpb
     meas tran iarray avg i(vdd_fine) from=$&tpa to=$&tpb
-    meas tran vrband avg v(vr) from=$&tpa to=$&tpb
-    let posc = -(iosc + iarray)*vsup*1e3
+    let posc = -(iosc + icoarse + iarray)*vsup*1e3
     echo "band_coarse = $&cband"
     echo "band_mhz = $&fband"
     echo "band_vr_v = $&vrband"
     echo "osc_power_mw = $&posc"
-    set cband = "$&cband"
-    set fband = "$&fband"
-    set vrband = "$&vrband"
   end
-  if $run = 3
-    let f0 = fstep[0]
-    let f63 = fstep[1]
-    echo "fine0_mhz = $&f0"
-    echo "fine63_mhz = $&f63"
-    set f0 = "$&f0"
-    set f63 = "$&f63"
-  end
-  if $run = 4
 
-    * FINE SWEEP AT THE BAND
-    * The ring's frequency is a function of the total current into vr, and over the 63 fine codes
-    * (under 1 % of the frequency) that function is linear, so the steps of the fine array's current,
-    * scaled by the gain measured from fine 0 to fine 63, give the frequency steps. vr is forced to its
-    * average at the band and fine 32. It moves by millivolts across the codes in the ring, and with
-    * long-channel degenerated sources that is an error common to every branch, not one between steps.
-    alter rforce = 1e-3
-    alter vforce dc = $vrband
-    let ifine = vector(nstep)*0
+  if $run = 5
+
+    * DC POINTS
+    * vr is forced to its average at the band. It moves by millivolts across these codes in
+    * the ring, and the long-channel degenerated branches make that an error common to all. The
+    * loads draw nothing from vr and are switched off, which makes each point about four times
+    * faster.
+    alter rforce = 1m
+    alter vdd_load dc = 0
+    alter vforce dc = $&vrband
+    let coarse_current = vector(nstep)
+    let fine_current = vector(nstep)
     let j = 0
     while j < nstep
-
-      * CODE LEVELS
-      * An operating point takes a pwl source's value at time 0.
-      foreach b 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
+      foreach b $bits
         let lev = level$b
-        let pv = vector(4)*0
+        let pv = vector(4)
         let pv[1] = lev[j]*vsup
         let pv[2] = 1
         let pv[3] = lev[j]*vsup
         alter @v$inputs[$b][pwl] = pv
       end
-
-      * CURRENT INTO VR
-      * The fine array has its own supply and ground, and vbp carries no DC current, so what the
-      * array sends into vr is what its supply gives less what its ground takes.
       op
-      let ifine[j] = -i(vdd_fine) - i(vss_fine)
-      destroy $curplot
+      let coarse_current[j] = -(i(vdd_coarse) + i(vss_coarse))
+      let fine_current[j] = -(i(vdd_fine) + i(vss_fine))
+      set point = $curplot
+      setplot const
+      destroy $point
       let j = j + 1
     end
 
-    * RESULTS
-    let gain = ($f63 - $f0)/((ifine[63] - ifine[0])*1e6)
-    let dstep = vector(63)
+    * TABLES FOR THE POST SCRIPT
+    setplot new
+    let band_code = vector(4)
+    let band_frequency_mhz = vector(4)
+    let band_total_ua = vector(4)
+    foreach k 0 1 2 3
+      let band_code[$k] = band_codes[$k]
+      let band_frequency_mhz[$k] = band_mhz[$k]
+      let band_total_ua[$k] = (coarse_current[$k] + fine_current[$k])*1e6
+    end
+    wrdata osc_fine_band.dat band_code band_frequency_mhz band_total_ua
+    setplot new
+    let sweep_fine_code = vector(64)
+    let sweep_fine_ua = vector(64)
     let j = 0
-    while j < 63
-      let dstep[j] = gain*(ifine[j+1] - ifine[j])*1e6
+    while j < 64
+      let sweep_fine_ua[j] = fine_current[j+4]*1e6
       let j = j + 1
     end
-    let smax = vecmax(dstep)
-    let smin = vecmin(dstep)
-    let savg = ($f63 - $f0)/63
-    let irange = (ifine[63] - ifine[0])*1e6
-    echo "fine_range_ua = $&irange"
-    echo "fine_gain_mhz_per_ua = $&gain"
-    echo "fine_step_mhz = $&smax"
-    echo "fine_step_min_mhz = $&smin"
-    echo "fine_step_avg_mhz = $&savg"
-    echo "fine steps, MHz, fine 0 to 63:" $&dstep
+    wrdata osc_fine_sweep.dat sweep_fine_code sweep_fine_ua
   end
-  destroy all
+  if $run < 5
+    destroy all
+  end
 end
 rusage time
 .endc

@@ -2,9 +2,10 @@ annlock oscillator range and fine span
 
 * SUPPLIES
 * Each array has its own supply and ground, so at a DC point the current it sends into vr is
-* -i(vdd_x) - i(vss_x) by KCL.
+* -i(vdd_x) - i(vss_x).
 vdd_osc vdd_osc 0 {vdd}
 vdd_aux vdd_aux 0 {vdd}
+vdd_load vdd_load 0 {vdd}
 vdd_coarse vdd_coarse 0 {vdd}
 vss_coarse vss_coarse 0 0
 vdd_fine vdd_fine 0 {vdd}
@@ -15,7 +16,22 @@ xbias en vbp vdd_aux 0 bias
 xcoarse coarse7 coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 vbp vr vdd_coarse vss_coarse osc_coarse
 xfine fine_t14 fine_t13 fine_t12 fine_t11 fine_t10 fine_t9 fine_t8 fine_t7 fine_t6 fine_t5 fine_t4 fine_t3 fine_t2 fine_t1 fine_t0 fine_b1 fine_b0 vbp vr vdd_fine vss_fine osc_fine
 xring vr ck_dco vdd_osc 0 osc_ring
-cload ck_dco 0 28f  $ stand-in for div_fb 8, div8 6, pd 4 and out_buf 10 fF inputs with wire
+
+* CK_DCO LOAD
+* out_buf and div8 are placed whole. div_fb and pd are cut to their clock input inverters, as in
+* their netlists, with the gates and wire behind each as a capacitor, because the whole blocks
+* triple the run time. The restoring stage isolates the ring from ck_dco, so that cut moves no
+* frequency here (codes 48, 112 and 176 at fine 32 agree within 0.001 %, tt).
+xdiv8 ck_dco dsp_ck vdd_load 0 div8
+xout_buf ck_dco clk_out vdd_load 0 out_buf
+cspine clk_out 0 1p
+xfb_p fb_ckb ck_dco vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfb_n fb_ckb ck_dco 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cfb_ckb fb_ckb 0 20f  $ div_fb: 10 um of gate on ckb and its 2 fF wire
+xpd_p pd_ckb ck_dco vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xpd_n pd_ckb ck_dco 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
+cpd_ckb pd_ckb 0 6f  $ pd: the 2.8 um inverter that clocks its flops and 1 fF of wire
+cwire ck_dco 0 8.5f  $ wire to the four inputs, pd's 0.5 fF included
 
 * VR FORCING
 * 1 TOhm leaves vr free in the transients. The DC points alter it to 1 mOhm.
@@ -103,48 +119,32 @@ let gv = vector(9)
 let cstart = 0
 let cend = 0
 let cband = 0
-let span_transient = 0
+let keep_coarse = vector(3)
+let keep_fine = vector(3)
+let keep_mhz = vector(3)
 
-foreach run 1 2 3 4
+foreach run 1 2 3
 
-  * CODE SEQUENCE AND EXPECTED FREQUENCIES
+  * CODE SEQUENCE
   if $run = 1
-    * both ends of the range
-    let nstep = 2
-    let cc = vector(2)*255
-    let ff = vector(2)*63
-    let fexp = vector(2)*250 + 250
+    * both ends of the range, then a coarse grid at fine 0 from the top down
+    let nstep = 9
+    let cc = 288 - 32*vector(9)
+    let cc[0] = 0
+    let cc[1] = 255
+    let ff = cc*0
+    let ff[1] = 63
   end
   if $run = 2
-    * coarse grid at fine 0, timed from the chord between the ends
-    let nstep = 7
-    let cc = (vector(7) + 1)*32
-    let ff = cc*0
-    let fexp = gf[0] + (gf[8] - gf[0])*cc/257
-  end
-  if $run = 3
-    * band nearest 800 MHz at fine 0 on the grid: (c, 0), (c, 63), then (c + 1, 0)
-    let c800 = -1
-    let j = 0
-    while j < 8
-      if gf[j] <= 800 and gf[j+1] > 800
-        let c800 = gc[j] + (800 - gf[j])/(gf[j+1] - gf[j])*(gc[j+1] - gc[j])
-      end
-      let j = j + 1
-    end
-    if c800 < 0 or c800 > 254.5
-      echo "error: no band at 800 MHz on the grid"
-      quit 1
-    end
-    let cband = floor(c800 + 0.5)
+    * band nearest 800 MHz at fine 0 on the grid: (c, 0), (c + 1, 0), then (c, 63)
     let nstep = 3
     let cc = vector(3)*0 + cband
-    let cc[2] = cband + 1
+    let cc[1] = cband + 1
     let ff = vector(3)*0
-    let ff[1] = 63
+    let ff[2] = 63
     let xq = cc + ff*2/63
   end
-  if $run = 4
+  if $run = 3
     * DC points (c, 63) and (c + 1, 0) of every band from cstart to cend, and the grid's
     * estimate at the band's ends (c, 0) and (c, 63)
     let nband = cend - cstart + 1
@@ -157,7 +157,7 @@ foreach run 1 2 3 4
   end
 
   * ESTIMATE FROM THE GRID
-  if $run >= 3
+  if $run >= 2
     let fq = xq*0
     let vq = xq*0
     let s = 0
@@ -167,7 +167,6 @@ foreach run 1 2 3 4
       let vq = vq + inside*(gv[s] + (xq - gc[s])/(gc[s+1] - gc[s])*(gv[s+1] - gv[s]))
       let s = s + 1
     end
-    let fexp = 0.98*fq
   end
 
   * LEVEL OF EVERY INPUT AT EVERY STEP
@@ -191,21 +190,30 @@ foreach run 1 2 3 4
     let level$b = lev
   end
 
-  if $run < 4
+  if $run < 3
 
     * HOLD TIMES
-    * each code holds 3 periods to settle and nmeas measured, plus 1.5 to find the first edge
-    set nmeas = 8
-    let tdur = ($nmeas + 4.5)/(fexp*1e6)
-    if $run = 3
-      * The first band is held while vbp settles from the operating point, solved with the ring
-      * stopped. After a code change the frequency creeps by about 0.1 MHz while vbp recovers
-      * from the drain kick (time constant near 20 ns), so each later code settles for 40 ns, and
-      * 32 periods are counted at reltol 1e-4.
-      set nmeas = 32
-      let tdur = 40n + ($nmeas + 1.5)/(fexp*1e6)
-      let tdur[0] = 100n
-      option reltol=1e-4
+    * The range run counts every whole period in the last part of each hold, which lasts 2.8
+    * periods of a low bound of the tuning curve after 2.5 ns to settle. (0, 0) is held 30 ns,
+    * because vbp settles from the operating point, which is solved with the ring stopped. The
+    * band run counts 16 periods after 40 ns, because the kick of a code change on vbp decays
+    * with a time constant near 20 ns. Read 20 ns after the whole fine array changed, the next
+    * code was 0.06 MHz fast at ss, 125 C. It runs at reltol 2e-4, because at 1e-3 its fine span
+    * scattered by up to 0.04 coarse steps about the DC one.
+    if $run = 1
+      let fbound = 250 + 2.5*cc
+      let twin = 2.8/(fbound*1e6)
+      let tdur = twin + 2.5n
+      let tdur[0] = 30n
+      let twin[0] = 12n
+      let tdur[1] = 12n
+      let twin[1] = 9n
+    else
+      let fexp = 0.98*fq
+      let tdur = 40n + 17.5/(fexp*1e6)
+      let tdur[0] = 30n + 17.5/(fexp[0]*1e6)
+      let twin = 17.5/(fexp*1e6)
+      option reltol=2e-4
     end
     let tstart = vector(nstep)*0
     let j = 1
@@ -234,35 +242,47 @@ foreach run 1 2 3 4
     end
 
     * TRANSIENT
-    let tmax = 1/(50*vecmax(fexp)*1e6)
-    if $run < 3
-      let tmax = 1/(50*1.6e9)
+    let tmax = 1/(50*1.6e9)
+    if $run = 2
+      let tmax = 1/(50*vecmax(fexp)*1e6)
     end
     tran $&tmax $&tstop 0 $&tmax
 
-    * FREQUENCY AND VR OF EVERY STEP (nmeas periods at the end of each hold)
+    * FREQUENCY AND VR OF EVERY STEP
+    * Every whole period from the first rising edge of the window to the end of the hold is
+    * counted. Counting starts from a falling edge, so no rising edge shares a time step with td
+    * (meas misplaces a crossing in that step), and the span is one interval, which keeps its
+    * digits.
     let fstep = vector(nstep)*0
     let vstep = vector(nstep)*0
     let tcount = vector(nstep)*0
     let tcount_end = vector(nstep)*0
-    let nrise = $nmeas + 1
     let j = 0
     while j < nstep
-      let tw = tstart[j] + tdur[j] - ($nmeas + 1.5)/(fexp[j]*1e6)
-      * Counting starts from a falling edge, so no rising edge shares a time step with td (meas
-      * misplaces a crossing in that step), and the span is one interval, which keeps its digits.
+      let tw = tstart[j] + tdur[j] - twin[j]
+      let thold = tstart[j] + tdur[j]
       meas tran tfall when v(ck_dco)=$&vth fall=1 td=$&tw
-      meas tran tspan trig v(ck_dco) val=$&vth rise=1 td=$&tfall targ v(ck_dco) val=$&vth rise=$&nrise td=$&tfall
-      meas tran tedge when v(ck_dco)=$&vth rise=1 td=$&tfall
-      if tedge + tspan > tstart[j] + tdur[j]
-        echo "error: fewer than $nmeas periods measured in step $&j of run $run"
+      meas tran tfirst when v(ck_dco)=$&vth rise=1 td=$&tfall
+      meas tran tsecond when v(ck_dco)=$&vth rise=2 td=$&tfall
+      let nper = floor((thold - tfirst)/(tsecond - tfirst) - 0.1)
+      if $run = 2
+        let nper = 16
+      end
+      if nper < 1
+        echo "error: no whole period counted in step $&j of run $run"
         quit 1
       end
-      let fstep[j] = $nmeas/tspan/1e6
-      let tcount[j] = tedge
-      let tend = tedge + tspan
+      let nrise = nper + 1
+      meas tran tspan trig v(ck_dco) val=$&vth rise=1 td=$&tfall targ v(ck_dco) val=$&vth rise=$&nrise td=$&tfall
+      if tfirst + tspan > thold
+        echo "error: fewer than $&nper periods measured in step $&j of run $run"
+        quit 1
+      end
+      let fstep[j] = nper/tspan/1e6
+      let tcount[j] = tfirst
+      let tend = tfirst + tspan
       let tcount_end[j] = tend
-      meas tran vcount avg v(vr) from=$&tedge to=$&tend
+      meas tran vcount avg v(vr) from=$&tfirst to=$&tend
       let vstep[j] = vcount
       let j = j + 1
     end
@@ -272,11 +292,13 @@ foreach run 1 2 3 4
     echo "run $run vr" $&vstep
   end
 
-  if $run = 4
+  if $run = 3
 
     * DC POINTS
-    * vr held at the grid's vr for the middle of the band
+    * vr is held at the grid's vr for the middle of the band. The loads draw nothing from vr and
+    * are switched off, which makes each point about four times faster.
     alter rforce = 1m
+    alter vdd_load dc = 0
     let vforced = vector(nband)
     let k = 0
     while k < nband
@@ -291,6 +313,7 @@ foreach run 1 2 3 4
         let lev = level$b
         let pv = vector(4)
         let pv[1] = lev[j]*vsup
+        let pv[2] = 1
         let pv[3] = lev[j]*vsup
         alter @v$inputs[$b][pwl] = pv
       end
@@ -304,6 +327,31 @@ foreach run 1 2 3 4
       destroy $point
       let j = j + 1
     end
+
+    * TABLE FOR THE POST SCRIPT
+    * one row a band: the grid's estimate at (c, 0) and (c, 63), then the currents at (c, 63)
+    * and (c + 1, 0)
+    setplot new
+    let band_code = vector(nband) + cstart
+    let band_low_mhz = vector(nband)
+    let band_high_mhz = vector(nband)
+    let coarse_top_ua = vector(nband)
+    let coarse_next_ua = vector(nband)
+    let fine_top_ua = vector(nband)
+    let fine_next_ua = vector(nband)
+    let k = 0
+    while k < nband
+      let band_low_mhz[k] = fq[2*k]
+      let band_high_mhz[k] = fq[2*k+1]
+      let coarse_top_ua[k] = coarse_current[2*k]*1e6
+      let coarse_next_ua[k] = coarse_current[2*k+1]*1e6
+      let fine_top_ua[k] = fine_current[2*k]*1e6
+      let fine_next_ua[k] = fine_current[2*k+1]*1e6
+      let k = k + 1
+    end
+    wrdata osc_range_bands.dat band_code band_low_mhz band_high_mhz coarse_top_ua coarse_next_ua fine_top_ua fine_next_ua
+    echo "dc band coarse" $&band_code
+    echo "dc band vr" $&vforced
   end
 
   * RESULTS
@@ -317,10 +365,18 @@ foreach run 1 2 3 4
     let gf[8] = fh
     let gv[0] = vstep[0]
     let gv[8] = vstep[1]
+    let j = 1
+    while j < 8
+      let gc[j] = cc[9-j]
+      let gf[j] = fstep[9-j]
+      let gv[j] = vstep[9-j]
+      let j = j + 1
+    end
     let tw = tstart[1] + tdur[1]/2
-    meas tran vrtop avg v(vr) from=$&tw to=$&tstop
-    meas tran vs7 avg v(xcoarse.sb7) from=$&tw to=$&tstop
-    meas tran vd7 avg v(xcoarse.db7) from=$&tw to=$&tstop
+    let tstop1 = tstart[1] + tdur[1]
+    meas tran vrtop avg v(vr) from=$&tw to=$&tstop1
+    meas tran vs7 avg v(xcoarse.sb7) from=$&tw to=$&tstop1
+    meas tran vd7 avg v(xcoarse.db7) from=$&tw to=$&tstop1
     let vdeg = vsup - vs7
     let vpmos = vs7 - vd7
     let vswitch = vd7 - vrtop
@@ -330,6 +386,7 @@ foreach run 1 2 3 4
     echo "branch_degeneration_v = $&vdeg"
     echo "branch_pmos_v = $&vpmos"
     echo "branch_switch_v = $&vswitch"
+
     * switch-gate skew when every coarse bit turns on at once
     let tsw = vector(8)
     let tw = tstart[1] - 100p
@@ -339,27 +396,29 @@ foreach run 1 2 3 4
     end
     let skew = (vecmax(tsw) - vecmin(tsw))*1e12
     echo "coarse_skew_ps = $&skew"
-  end
-  if $run = 2
-    let j = 0
-    while j < 7
-      let gc[j+1] = cc[j]
-      let gf[j+1] = fstep[j]
-      let gv[j+1] = vstep[j]
-      let j = j + 1
-    end
+
+    * bands to sweep at DC and the band nearest 800 MHz, from the grid
     let c600 = -1
+    let c800 = -1
     let c900 = 257
     let j = 0
     while j < 8
       if gf[j] <= 600 and gf[j+1] > 600
         let c600 = gc[j] + (600 - gf[j])/(gf[j+1] - gf[j])*(gc[j+1] - gc[j])
       end
+      if gf[j] <= 800 and gf[j+1] > 800
+        let c800 = gc[j] + (800 - gf[j])/(gf[j+1] - gf[j])*(gc[j+1] - gc[j])
+      end
       if gf[j] <= 900 and gf[j+1] > 900
         let c900 = gc[j] + (900 - gf[j])/(gf[j+1] - gf[j])*(gc[j+1] - gc[j])
       end
       let j = j + 1
     end
+    if c800 < 0 or c800 > 254.5
+      echo "error: no band at 800 MHz on the grid"
+      quit 1
+    end
+    let cband = floor(c800 + 0.5)
     let cstart = floor(c600 - 2) - 1
     let cend = floor(c900) + 2
     if cstart < 0
@@ -370,12 +429,11 @@ foreach run 1 2 3 4
     end
     echo "bands from $&cstart to $&cend"
   end
-  if $run = 3
+  if $run = 2
     * coarse step, fine range, power and duty at the band nearest 800 MHz
     let fband = fstep[0]
-    let cstep = fstep[2] - fstep[0]
-    let frange = fstep[1] - fstep[0]
-    let span_transient = frange/cstep
+    let cstep = fstep[1] - fstep[0]
+    let frange = fstep[2] - fstep[0]
     let tpa = tcount[0]
     let tpb = tcount_end[0]
     meas tran iosc avg i(vdd_osc) from=$&tpa to=$&tpb
@@ -391,55 +449,24 @@ foreach run 1 2 3 4
     echo "band_mhz = $&fband"
     echo "coarse_step_mhz = $&cstep"
     echo "fine_range_mhz = $&frange"
-    echo "fine_span_800_transient = $&span_transient"
     echo "osc_power_mw = $&posc"
     echo "duty_pct = $&duty"
-  end
-  if $run = 4
-    * The ring's frequency follows the total current into vr and is linear to well under 1 % over
-    * a band and its neighbour, so at the band's vr the ratio of current steps is the ratio of
-    * frequency steps.
-    let ratio = vector(nband)
-    let meets = vector(nband)*0
-    let k = 0
-    while k < nband
-      let ratio[k] = (fine_current[2*k] - fine_current[2*k+1])/(coarse_current[2*k+1] - coarse_current[2*k])
-      if fq[2*k+1] >= 600 and fq[2*k] <= 900
-        let meets[k] = 1
-      end
-      let k = k + 1
+    foreach k 0 1 2
+      let keep_coarse[$k] = cc[$k]
+      let keep_fine[$k] = ff[$k]
+      let keep_mhz[$k] = fstep[$k]
     end
-    if (meets[0] = 1 and cstart > 0) or (meets[nband-1] = 1 and cend < 254)
-      echo "error: the bands measured do not cover 600 to 900 MHz"
-      quit 1
+    setplot new
+    let band_step = vector(3)
+    let band_coarse_code = vector(3)
+    let band_fine_code = vector(3)
+    let band_frequency_mhz = vector(3)
+    foreach k 0 1 2
+      let band_coarse_code[$k] = keep_coarse[$k]
+      let band_fine_code[$k] = keep_fine[$k]
+      let band_frequency_mhz[$k] = keep_mhz[$k]
     end
-    * one band of margin either side of the grid's estimate
-    let counted = vector(nband)*0
-    let k = 0
-    while k < nband
-      let near = meets[k]
-      if k > 0
-        let near = near + meets[k-1]
-      end
-      if k < nband - 1
-        let near = near + meets[k+1]
-      end
-      let counted[k] = near gt 0
-      let k = k + 1
-    end
-    let span = vecmin(ratio*counted + 1e3*(1 - counted))
-    let ncounted = mean(counted)*nband
-    let span_dc = ratio[cband - cstart]
-    let span_difference = span_dc - span_transient
-    echo "fine_span_coarse = $&span"
-    echo "bands_measured = $&ncounted"
-    echo "fine_span_800_dc = $&span_dc"
-    echo "fine_span_800_difference = $&span_difference"
-    let bands = vector(nband) + cstart
-    echo "dc band coarse" $&bands
-    echo "dc band vr" $&vforced
-    echo "dc band span" $&ratio
-    echo "dc band counted" $&counted
+    wrdata osc_range_band.dat band_step band_coarse_code band_fine_code band_frequency_mhz
   end
   destroy all
 end

@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
-"""Tuning plot from osc_range run logs: the transient grid at fine 0 with both ends of the range,
-and every band's fine span from the DC band sweep.
+"""Tuning plot from osc_range run folders: the transient grid at fine 0 with both ends of the
+range, and every band's fine span from the DC band sweep.
 
-    python3 benches/plot_tuning.py OUT.png LABEL=RUN.log [LABEL=RUN.log ...]
+    python3 benches/plot_tuning.py OUT.png LABEL=RUN_FOLDER [LABEL=RUN_FOLDER ...]
 
-Writes doc/osc_tuning.png when given the osc_range logs of a signoff run at tt.
+Each folder holds the run.log and post.log of one osc_range run.
 """
 import re
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -38,17 +39,18 @@ def main():
     figure, (tuning, span) = plt.subplots(2, 1, figsize=(6, 5.6), dpi=100, sharex=True,
                                           gridspec_kw={"height_ratios": [3, 2]})
     for index, item in enumerate(sys.argv[2:]):
-        label, _, path = item.partition("=")
-        log = open(path, errors="replace").read()
-        m1 = row(log, "run 1 mhz", path)
-        c2, m2 = row(log, "run 2 coarse", path), row(log, "run 2 mhz", path)
-        bands = row(log, "dc band coarse", path)
-        ratios = row(log, "dc band span", path)
-        counted = row(log, "dc band counted", path)
+        label, _, folder = item.partition("=")
+        run_path, post_path = Path(folder) / "run.log", Path(folder) / "post.log"
+        run = run_path.read_text(errors="replace")
+        post = post_path.read_text(errors="replace")
+        grid = sorted(zip(row(run, "run 1 coarse", run_path), row(run, "run 1 mhz", run_path)))
+        bands = row(post, "dc band coarse", post_path)
+        ratios = row(post, "dc band span", post_path)
+        counted = row(post, "dc band counted", post_path)
         colour = f"C{index}"
 
         # TRANSIENT GRID
-        tuning.plot([0] + c2 + [255], [m1[0]] + m2 + [m1[1]], "o-", color=colour, ms=3, lw=0.6,
+        tuning.plot(*zip(*grid), "o-", color=colour, ms=3, lw=0.6,
                     label=f"{label}: grid at fine 0, ends (0, 0) and (255, 63)")
 
         # DC FINE SPAN
@@ -57,7 +59,8 @@ def main():
         span.plot(*zip(*inside), ".", color=colour, ms=3, label=f"{label}: DC, bands in 600 to 900 MHz")
         if outside:
             span.plot(*zip(*outside), "x", color=colour, ms=3)
-        span.plot(figure_value(log, "band_coarse", path), figure_value(log, "fine_span_800_transient", path),
+        span.plot(figure_value(run, "band_coarse", run_path),
+                  figure_value(post, "fine_span_800_transient", post_path),
                   "D", color=colour, mfc="none", ms=6, label=f"{label}: transient, band near 800 MHz")
 
     for level in (600, 900):

@@ -1,84 +1,108 @@
 # Oscillator benches: settling, solver noise and run time
 
-## What was seen
+The oscillator rows are read by three benches on the schematic of the core, its bias and the kit
+buffers at every code input. Each deck writes its measured tables with wrdata, and a post script
+(benches/osc_post.py) turns them into figures with the tested functions of benches/measure.py, so
+no worst or sign is picked in the decks' control language.
 
-1. With 16 cycles a code (8 to settle, 8 measured) one osc_range run took about 20 CPU minutes at
-   tt and one osc_fine run about 8, and the oscillator rows ask for 6 osc_range runs and 36
-   osc_fine runs. The hold was cut to 12.5 periods (3 to settle, 8 measured) and the band sweep
-   of osc_range was left out, so fine_span printed nothing.
-2. After that cut, the first fine codes of the osc_fine sweep read wrong: the step from fine 0 to
-   1 came out at -0.93 MHz at tt and -2.47 MHz at ss, -40 C.
-3. With the bias made faster (bias-vbp-recovery.md) and a lead-in on the first code, the steps at
-   tt lay between 0.013 and 0.169 MHz, but at ss, 125 C and ff, -40 C single codes still read up
-   to 0.1 MHz off (steps of 0.257 and -0.051 MHz beside their neighbours' 0.14). The errors came
-   in pairs of opposite sign, so one code's reading was off, not its current.
-4. With 9 whole periods a code at reltol 1e-4, a single code at the slow corner still read about
-   0.07 MHz off, so fine_monotonic failed on one reading (ss sample 3 in CI). Each osc_fine run
-   took 6 to 10 CPU minutes, most of it in the 65-code sweep, and CI runs osc_fine 36 times.
-
-## Cause
-
-1. The band sweep holds about 190 codes and the fine sweep 65, each at 50 time steps a period.
-2. Each transient starts from an operating point solved with the ring stopped, and vbp, then held
-   by a slow bias, took hundreds of nanoseconds to settle; the first codes were read during it.
-3. Two causes. A hold of 12.5 periods changes alternate codes at opposite phases of the ring, and
-   3 periods did not let the transient after a change die out, so alternate readings carried
-   different errors. And at reltol 1e-3 the solver's timing error on an edge is about 1 ps, which
-   over 8 periods is 0.1 MHz.
-4. A transient reads a code from a few periods, so the reading keeps the decay of the last code
-   change on vbp (about 0.1 mV for a change from fine 0 to 63, with a time constant near 20 ns) and
-   the solver's timing error. A longer count is paid 65 times over.
-
-## Fix
-
-- osc_fine no longer reads the fine steps from a transient sweep. It keeps the band search, then
-  runs a short transient and a DC sweep at the band (Fine steps from DC currents, below).
-- osc_range no longer times every band either. It keeps the ends of the range and the coarse grid,
-  and finds the fine span of every band at DC (Fine span from DC currents, below).
+| bench | transients | DC points | figures |
+|---|---|---|---|
+| osc_fine | 3 codes at fine 32 to place 800 MHz, then 4 neighbouring codes around it | 4 band codes at fine 32, every fine code at the band | fine_step_mhz, fine_step_min_mhz, fine_gain_mhz_per_ua |
+| osc_range | both ends and a grid of 7 codes at fine 0, then (c, 0), (c + 1, 0) and (c, 63) at the band nearest 800 MHz | (c, 63) and (c + 1, 0) of every band from 3 below 600 MHz to 2 above 900 MHz | f_low_mhz, f_high_mhz, vr_top_v, fine_span_coarse, fine_span_800_difference |
+| osc_carry | none | codes 0, 63, 64, 127, 128 and 255 | carry_64_ic, carry_128_ic, coarse_unit_ua |
 
 ## Fine steps from DC currents
 
 The ring's frequency is a function of the total current into vr. Over the 63 fine codes (under 1 %
 of the frequency) that function is linear, so the fine array's current steps, scaled by a measured
-gain, are the frequency steps. The bench now works as follows.
+gain, are the frequency steps.
 
-- Runs 1 and 2 search the band nearest 800 MHz at fine 32, as before, and also keep the average of
-  vr at that band.
-- A transient at the band counts 32 periods at fine 0, after 100 ns for vbp to settle from the
-  operating point, and 32 at fine 63, after 32 periods for the kick on vbp to decay (reltol 1e-4).
-- The fine array has its own supply and ground. vr is forced to the kept average through rforce,
-  which is 1e12 Ohm in the transients and 1 mOhm here, and an operating point at each of the 64
-  codes gives the array's current into vr as its supply current less its ground current.
-- The gain K = (f63 - f0) / (I63 - I0), and each step is K times its current step.
+- The placement run holds codes 48, 112 and 176 at fine 32 and counts 3 periods of each. 800 MHz is
+  placed on the parabola through the three readings.
+- The band run holds four codes, two below the estimate and one above, and counts 16 periods of
+  each after 8 to settle. The first code waits 30 ns more for vbp to settle from the operating
+  point, which is solved with the ring stopped. When 800 MHz is not between the first and last
+  code, a second run is placed from their slope (at most three runs, then the bench fails).
+- The band is the code nearest 800 MHz. vr is forced to its average there through rforce (1 TOhm
+  in the transients, 1 mOhm at DC), and operating points give the arrays' currents into vr at the
+  four band codes and at all 64 fine codes of the band. Each array has its own supply and ground,
+  so its current into vr is its supply current less its ground current.
+- The gain is the least-squares slope of the four band frequencies on their total currents. It
+  comes from coarse codes, not from the fine codes it is applied to, and the fine span row checks
+  it against a transient (below).
 
-In a transient of the bench's circuit at the band (ss, 125 C, schematic) vr moves by about 1.6 mV
-from fine 0 to fine 63. Since the branches are long-channel degenerated sources, this is an error
-common to every branch and not one between steps. In operating points of the same circuit, forcing
-vr 100 mV higher changes the array's range by 0.03 %. Without mismatch the steps repeat every four
-codes. The carry into a unary branch is the largest step (0.087 against 0.077 MHz at ss, 125 C, and
-0.110 against 0.103 MHz at tt, 27 C), because the two binary branches carry a little less than three
-quarters of a unary branch.
+The short placement counts read low after each jump of 64 codes, while vbp still recovers, which
+puts the estimate up to three codes high (ss mismatch samples). The band run therefore reaches two
+codes below it, and every run of the rows found its band in the first band run.
 
 ## Fine span from DC currents
 
-Runs 1 and 2 of osc_range still measure the ends of the range and a coarse grid at fine 0, and they
-now also keep the average vr at each grid code. A short transient at the band nearest 800 MHz gives
-the coarse step, fine range, power and duty; each of its codes settles 40 ns before 32 periods are
-counted, because vbp takes about 20 ns to recover from the kick of a code change. Each array has its
-own supply and ground, vr is forced to the grid's vr for the band, and operating points at (c, 63)
-and (c + 1, 0) give both arrays' currents into vr. The ring's frequency follows the total current
-and is linear within 1 % over a band and its neighbour, so the ratio of current steps is the ratio
-of frequency steps.
+osc_range measures both ends of the range and a grid at fine 0 in one transient. It counts every
+whole period in the last part of each hold, which lasts 2.8 periods of a low bound of the tuning
+curve (250 + 2.5 c MHz) after 2.5 ns to settle, so no hold depends on an expected frequency.
 
-At the 800 MHz band the DC ratio and the settled transient ratio agree within 0.7 % at tt, ss and
-ff, -40 and 125 C (osc_range, schematic). Against the earlier transient sweep the DC ratios are
-0.013 to 0.055 higher on average and up to 0.143 higher at single bands, because that sweep's
-3-period settle read the ratio low. The least fine span is 1.82 at ff, -40 C, against 1.78 before.
-One run takes 4 to 6 CPU minutes against 20 to 28, and the six runs 30 CPU minutes against 146.
+Operating points at (c, 63) and (c + 1, 0) of every band give both arrays' currents into vr, with
+vr forced to the grid's vr for the band. The ratio of the fine range to the coarse step in current
+is the ratio in frequency, because the frequency follows the total current and is linear within
+1 % over a band and its neighbour. A transient at the band nearest 800 MHz reads the same ratio from
+frequencies, with 40 ns for each code to settle and 16 periods counted at reltol 2e-4. The row
+osc_span_check holds their difference to 0.05 coarse steps at every corner and both temperature
+ends, so a gain that is wrong in the DC method cannot pass unseen.
 
-## fine_monotonic at the slow corner
+## Load on ck_dco
 
-Recorded attempts at the least fine step (fine_step_min_mhz), schematic:
+ck_dco is loaded by out_buf driving the 1 pF spine and by div8, both whole, and by the clock input
+inverters of div_fb and pd as drawn in their netlists, each with a capacitor for the gates and wire
+behind it (20 fF and 17 fF). The whole div_fb and pd made one run three times slower. Because the
+restoring stage isolates the ring from ck_dco, the load moves no frequency: at tt the placement
+readings of codes 48, 112 and 176 agree within 0.003 MHz between this load, the four whole blocks
+and the 28 fF capacitor of the previous benches (osc_fine, placement run with 8 periods counted).
+After div8 and pd were redrawn (pd now has 6 fF behind its clock inverter, where the runs of this
+note had 17 fF), osc_fine at tt, 27 C read its four band codes within 0.006 MHz of the run before,
+and the largest step moved by 0.04 % (0.11039 against 0.11044 MHz).
+
+The load supply is set to 0 V for the DC points, since the loads draw nothing from vr. The
+operating points of osc_fine at tt, 27 C took 17.6 s with it on and 4.5 s with it off.
+
+## Comparison with the previous bench
+
+We ran the previous osc_fine deck (attempt 5 below, ck_dco loaded by 28 fF) and the new one on
+the same mismatch draws (osc_fine, schematic, `signoff sim` with fixed seeds).
+
+| run | previous: band (MHz at fine 32), gain (MHz/uA), largest and least step (MHz) | new: the same | largest step, change |
+|---|---|---|---|
+| tt, 27 C | 97 (799.907), 0.4757, 0.11040, 0.10330 | 97 (799.960), 0.4758, 0.11044, 0.10333 | +0.03 % |
+| ss sample 1, 125 C | 145 (800.557), 0.3910, 0.08983, 0.07845 | 145 (798.771), 0.3908, 0.08978, 0.07840 | -0.06 % |
+| ss sample 2, 125 C | 146 (800.136), 0.3922, 0.09048, 0.07824 | 147 (800.864), 0.3911, 0.09023, 0.07802 | -0.28 % |
+
+The previous gain came from 32 periods at fine 0 and fine 63 of the band, the new one from four
+neighbouring coarse codes, and they agree within 0.3 %. The current steps are the same in both, so
+the steps move with the gain alone. The band readings differ by up to 1.8 MHz, because the previous
+band search read its codes before vbp had settled (osc_fine picked its band from unsettled
+readings, a note of its own). At ss sample 2 that moved the band by one code.
+
+The DC and transient fine spans of osc_range at the band nearest 800 MHz (row osc_span_check):
+
+| run | DC | transient | difference |
+|---|---|---|---|
+| tt, -40 C | 1.8653 | 1.8646 | 0.0006 |
+| tt, 125 C | 1.9291 | 1.9217 | 0.0073 |
+| ss, -40 C | 2.0772 | 2.0587 | 0.0184 |
+| ss, 125 C | 1.9800 | 1.9643 | 0.0156 |
+| ff, -40 C | 1.8171 | 1.8141 | 0.0030 |
+| ff, 125 C | 1.8796 | 1.8743 | 0.0053 |
+
+The transient took three tries. With the codes in the order (c, 0), (c, 63), (c + 1, 0) and 20 ns
+to settle, (c + 1, 0) was read 0.06 MHz fast just after the whole fine array switched off, and the
+difference reached 0.049 at ss, 125 C. With (c + 1, 0) before (c, 63), 40 ns to settle and
+reltol 1e-3 it reached 0.036 at ff, -40 C. At reltol 2e-4 the largest difference is 0.018 (ss,
+-40 C). The same corner gave 0.002 in a run made before div8 was redrawn in its netlist, so the
+transient still scatters by about 0.02 between runs that differ only in the load on ck_dco, well
+inside the row's 0.05.
+
+## Earlier attempts
+
+Reading each fine code from a transient failed at the slow corner, and the DC method replaced it.
 
 | attempt | method | reltol | ss 125 C | ff -40 C | other |
 |---|---|---|---|---|---|
@@ -88,53 +112,34 @@ Recorded attempts at the least fine step (fine_step_min_mhz), schematic:
 | 4 | 9 whole periods a code, 4 counted | 1e-4 | 0.046 | 0.121 | CI run: ss sample 3 -0.002, ss -40 C -0.014 |
 | 5 | DC currents of 64 codes, gain from 32 periods at fine 0 and 63 | 1e-4 | 0.077 | 0.137 | ss sample 3 0.074, ss -40 C 0.089 |
 
-The fifth attempt's figures come from `signoff sim signoff/annlock.toml osc_fine` with
-`--corner ss --samples 3` (ss 125 C, ss -40 C and samples 1 to 3) and with
-`--corner ff --at temp=-40 --samples 0`. The same bench with `--corner tt,ss,ff --samples 10` (the
-rows' 6 corner runs and 30 samples, schematic) meets all three rows:
+The table gives the least fine step (fine_step_min_mhz, MHz, schematic). A transient reads a code
+from a few periods, so the reading keeps the decay of the last code change on vbp (about 0.1 mV for
+a change from fine 0 to 63, with a time constant near 20 ns) and the solver's timing error (about
+1 ps an edge at reltol 1e-3, 0.1 MHz over 8 periods). At ss sample 3 the fourth attempt read 0.099,
+-0.002 and 0.116 MHz from fine 43 to 46, where the currents give 0.082, 0.075 and 0.074 MHz, so the
+negative step was a reading error and not a non-monotonic step.
 
-| row | worst figure | run |
-|---|---|---|
-| fine_step | 0.140 MHz | ff, -40 C |
-| fine_step_mismatch | 0.146 MHz | ff sample 1 |
-| fine_monotonic | 0.074 MHz | ss sample 3 |
-
-We ran the fourth attempt's bench and the fifth's on the same corners and compared the 63 steps
-code by code (osc_fine, schematic):
-
-| run | attempt 4, least and largest step (MHz) | attempt 5, least and largest step (MHz) | largest difference (MHz) |
-|---|---|---|---|
-| tt, 27 C | 0.078, 0.141 | 0.103, 0.110 | 0.031 (fine 3 to 4) |
-| ss, 125 C | 0.046, 0.125 | 0.077, 0.087 | 0.038 (fine 3 to 4) |
-| ss, -40 C | -0.014, 0.199 | 0.089, 0.091 | 0.110 (fine 57 to 58) |
-| ss sample 1 | 0.024, 0.131 | 0.078, 0.090 | 0.054 (fine 4 to 5) |
-| ss sample 2 | 0.042, 0.130 | 0.078, 0.090 | 0.040 (fine 19 to 20) |
-| ss sample 3 | -0.002, 0.138 | 0.074, 0.087 | 0.077 (fine 44 to 45) |
-
-The mean steps agree within 0.001 MHz. At ss sample 3 the fourth attempt read 0.099, -0.002 and
-0.116 MHz from fine 43 to 46, where the currents give 0.082, 0.075 and 0.074 MHz. The current
-steps by 0.19 uA from fine 44 to 45, as from 45 to 46, so the -0.002 MHz was a reading error and
-not a non-monotonic step. The same holds for -0.014 MHz at ss, -40 C, which sits beside a reading of
-0.199 MHz.
+The fifth attempt still spent most of a run in its band search (8 grid codes and 3 band codes at a
+fixed 12.5 ps step) and in a third transient of 225 ns at reltol 1e-4 for the gain. CI ran it 36
+times for 234 CPU minutes (5 to 9 minutes a run on a loaded machine).
 
 ## Run time
 
-CPU time of one osc_fine run (ngspice's analysis time), measured with other runs on the machine, so
-the figures are upper bounds:
+CPU time of each run is ngspice's analysis time. The runs were made two at a time, with other
+work on the machine (load average near 10 on 8 cores), so they are what CI sees rather than a quiet
+machine. The osc_fine and osc_carry runs come from
+`signoff sim signoff/annlock.toml osc_range osc_fine osc_carry -j 2`, which took 25.2 minutes wall
+and 44.8 CPU minutes in all, an earlier osc_range included. The osc_range runs come from
+`signoff sim signoff/annlock.toml osc_range -j 2`, 6.1 minutes wall.
 
-| run | attempt 4 | attempt 5 |
-|---|---|---|
-| tt, 27 C | 602 s | 214 s |
-| ss, 125 C | 435 s | 249 s |
-| ss, -40 C | 462 s | 303 s |
-| ss samples 1 to 3 | 353 to 495 s | 185 to 231 s |
+| bench | runs in CI | tt, s a run | ss, s a run | ff, s a run | CPU minutes | budget |
+|---|---|---|---|---|---|---|
+| osc_fine | 36 | 42 to 61 | 38 to 72 | 47 to 90 | 37.2 | 54 |
+| osc_range | 6 | 94 to 124 | 98 to 100 | 105 to 160 | 11.3 | 12 |
+| osc_carry | 60 | 0.3 to 1.3 | 0.4 to 1.0 | 1.3 to 2.0 | 0.9 (about 2.5 with start-up) | part of 25 |
 
-The band search (runs 1 and 2) is now most of a run. At ss, 125 C the transient at the band
-takes about 70 s and the 64 operating points about 5 s. The 36 runs of the rows took 157 CPU
-minutes in all (195 to 313 s a run), about 20 minutes on 8 cores. At the mean of the fourth
-attempt's runs above (452 s), the same 36 runs come to about 4.5 CPU hours.
-
-At -40 C at ff (nominal and samples) and at tt, each operating point of the bench, those of the
-transients included, is reached only by dynamic gmin stepping, which ngspice notes and completes.
-The fourth attempt's circuit needs it there as well (an operating point at coarse 32 and fine 32,
-ff, -40 C).
+The runs at -40 C are the slowest (the ff corner and its mismatch samples run there), because
+every operating point needs gmin stepping there, those of the DC sweeps included: the 68 points of
+osc_fine took 19 s at ff, -40 C, against 3 s at ss, 125 C. Going straight to gmin stepping
+(option noopiter) saved 3 s of those 19, so it is not used. The previous benches took 234 CPU
+minutes for osc_fine and 42 for osc_range in CI.

@@ -56,35 +56,57 @@ The core holds 214 devices counted with m (529 units): osc_ring 15, osc_coarse 9
 
 ## Results
 
-Schematic with junction areas and estimated wire loads, bias of sixteen units. The ck_dco load is
-28 fF standing in for div_fb, div8, pd and out_buf with wire. Runs of this release:
-`signoff sim signoff/annlock.toml osc_range` and `osc_fine` at the corners and temperatures shown.
+Schematic with junction areas and estimated wire loads, bias of sixteen units. ck_dco is loaded by
+out_buf into the 1 pF spine, by div8, and by the clock input inverters of div_fb and pd. Runs of this
+release: `signoff sim signoff/annlock.toml osc_range osc_fine osc_carry -j 2` at every corner and
+temperature of the rows, and `signoff sim signoff/annlock.toml osc_range -j 2` after the last change
+to osc_range's transient at the band.
 
-| figure | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
+| figure (osc_range) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
-| f(0, 0), MHz | 398 | 396 | 324 | 338 | 483 | 468 |
-| f(255, 63), MHz | 1299 | 1186 | 1108 | 1038 | 1530 | 1370 |
-| vr at the top code, V | 0.922 | 0.919 | 0.948 | 0.922 | 0.914 | 0.931 |
-| least fine range over coarse step (DC) | 1.87 | 1.93 | 1.92 | 1.98 | 1.82 | 1.88 |
+| f(0, 0), MHz | 397.6 | 395.9 | 323.6 | 337.9 | 483.4 | 467.9 |
+| f(255, 63), MHz | 1297.9 | 1184.8 | 1107.2 | 1036.6 | 1530.3 | 1368.3 |
+| vr at the top code, V | 0.922 | 0.917 | 0.947 | 0.921 | 0.913 | 0.929 |
+| least fine range over coarse step (DC) | 1.865 | 1.928 | 1.916 | 1.979 | 1.817 | 1.879 |
+| coarse-bit skew at the step to (255, 63), ps | 8.0 | 7.2 | 10.1 | 8.8 | 6.5 | 6.4 |
 
 | figure (osc_fine) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
-| band nearest 800 MHz at fine 32 | 95 (799.73 MHz) | 108 (799.00 MHz) | 138 (801.55 MHz) | 149 (800.86 MHz) | 60 (799.82 MHz) | 73 (800.59 MHz) |
-| mean fine step (Kdco per fine code), MHz | 0.110 | 0.096 | 0.090 | 0.079 | 0.138 | 0.118 |
-| largest fine step (fine_step_mhz), MHz | 0.112 | 0.105 | 0.091 | 0.087 | 0.140 | 0.128 |
-| least fine step (fine_step_min_mhz), MHz | 0.109 | 0.093 | 0.089 | 0.077 | 0.137 | 0.115 |
-| oscillator power at 800 MHz, mW | 4.04 | 4.63 | 3.19 | 3.64 | 5.30 | 6.14 |
+| band nearest 800 MHz at fine 32 | 95 (799.85 MHz) | 109 (801.39 MHz) | 138 (799.11 MHz) | 149 (799.09 MHz) | 60 (799.79 MHz) | 73 (800.85 MHz) |
+| gain from the band's neighbours, MHz/uA | 0.539 | 0.402 | 0.523 | 0.392 | 0.555 | 0.408 |
+| mean fine step (Kdco per fine code), MHz | 0.109 | 0.096 | 0.090 | 0.080 | 0.137 | 0.119 |
+| largest fine step (fine_step_mhz), MHz | 0.111 | 0.105 | 0.091 | 0.087 | 0.140 | 0.129 |
+| least fine step (fine_step_min_mhz), MHz | 0.109 | 0.093 | 0.089 | 0.077 | 0.136 | 0.116 |
+| oscillator power at 800 MHz, mW | 4.02 | 4.61 | 3.16 | 3.63 | 5.27 | 6.12 |
 
-Both benches read steps from DC branch currents (osc-bench-run-time.md). Over the 30 mismatch
-samples of osc_fine at tt, ss and ff the largest step is 0.146 MHz (ff sample 1) and the least
-0.074 MHz (ss sample 3).
+Over the 30 mismatch samples of osc_fine at tt, ss and ff the largest step is 0.147 MHz (ff
+sample 1) and the least 0.075 MHz (ss sample 3). The largest step is the carry into a unary branch,
+because the two binary branches carry a little less than three quarters of a unary branch.
 
-Mismatch, 20 samples of a DC check of the arrays at tt, made while designing with a deck that is
-not committed (no bench of the project runs it yet): the 127 to 128 step has a sigma of
-0.092 Ic, and the 31 to 32 fine step a sigma of 0.021 If. A Pelgrom estimate gives 0.11 Ic for the
-coarse step (0.34 % for a 4 Ic unit, mostly threshold mismatch of its source).
+## Carries
+
+The carry bench (osc_carry) reads the coarse array's current into vr at DC at codes 0, 63, 64, 127,
+128 and 255, with the ring stopped and vr left where the ring holds it. The unit Ic of each sample is
+(I(255) - I(0)) / 255. Over 20 mismatch samples at each corner:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| Ic, mean, uA | 7.19 | 6.31 | 8.37 |
+| 127 to 128 step, mean, Ic | 0.922 | 0.933 | 0.911 |
+| 127 to 128 step, sigma, Ic (row carry_128_sigma, 0.10 max) | 0.092 | 0.084 | 0.098 |
+| 63 to 64 step, mean, Ic | 0.951 | 0.962 | 0.942 |
+| 63 to 64 step, sigma, Ic | 0.040 | 0.037 | 0.043 |
+
+The sigma at ff is within 3 % of the row's limit, and 20 samples estimate a sigma only to about
+16 %, so another draw of seeds can miss it. Both carries step by less than one unit on average,
+which drift tracking takes up in its learned R_c per carry depth. A Pelgrom estimate gives 0.11 Ic
+for the 127 to 128 step (0.34 % for a 4 Ic unit, mostly threshold mismatch of its source).
 
 ## Run time
 
-One osc_fine run takes 3 to 5 CPU minutes and one osc_range run 4 to 6 on this machine, most of it
-in the transients of the band search (osc-bench-run-time.md).
+Runs of this release on a loaded machine (load average near 10 on 8 cores), analysis time from
+ngspice: osc_fine 38 to 90 s a run (36 runs, 37 CPU minutes), osc_range 94 to 160 s (6 runs,
+11.3 CPU minutes) and osc_carry about 1 s of analysis and 2 s in all (60 runs). The runs at -40 C
+are the slowest, because every operating point there needs gmin stepping. The Oscillator benches
+note (settling, solver noise and run time) has the method and the comparison with the previous
+benches.
