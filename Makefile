@@ -5,11 +5,15 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all build test pytest pending signoff clean
+.PHONY: all whole build test pytest pending signoff clean
 
 all: build
-	signoff sim benches/loop.toml loop --corner tt
-	cp build/signoff/loop.sim.loop/spec/loop/tt/lock_transient.png doc/lock_transient.png
+
+# WHOLE LOOP ON TRANSISTORS
+# About two CPU hours a corner, so it stays out of CI: make whole CORNER=ss
+CORNER ?= tt
+whole: build
+	signoff sim benches/loop.toml loop --corner $(CORNER)
 
 # BUILD FROM SOURCE
 build: $(BUILD)/model/osc.osdi $(BUILD)/rtl/annlock_logic.vvp $(BUILD)/rtl/synth.log
@@ -44,3 +48,10 @@ signoff:
 
 clean:
 	rm -rf $(BUILD)
+
+# PHASE NOISE BY SOURCE
+# One model run at the slow corner, where random jitter is judged, redraws the plot.
+.PHONY: phase-noise
+phase-noise: build
+	signoff sim signoff/annlock.toml model --corner ss
+	cp build/signoff/annlock.sim.model/spec/model/ss/phase_noise.png doc/phase_noise.png

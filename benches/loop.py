@@ -17,19 +17,23 @@ from measure import MeasureError  # noqa: E402
 # LOOP SETTINGS
 REF_FREQUENCY = 50e6
 REF_PERIOD = 1 / REF_FREQUENCY
-REF_EDGE = 1e-9                 # reference source edge, through 50 ohm
+REF_EDGE = 1.667e-9             # 0 to 100 %, so 1 ns from 20 to 80 %
+REF_PIN = 10e-15                # pin and wire at ref_in
 STEP = 100e-12                  # reference phase step, later reference
-LEAD_CYCLES = 4                 # tracking cycles between alignment and the step
+LEAD_CYCLES = 12                # tracking cycles between the placed reference and the step
 SETTLE_CYCLES = 40
 HELD_CYCLES = 32
-SHORT_CYCLES = 10               # cycles on transistors with --short, from the step on
+SHORT_CYCLES = 10               # cycles on transistors after the step in the two-run form
 SETTLE_BAND = 20e-12            # settled when the phase error stays this close to its held mean
 SETUP_PERIOD = 5e-9             # reference period while the registers are written and div_fb aligned
-FROZEN_STOP = 200e-9            # the frozen run ends here, after the first aligned feedback edge
+SETUP_EDGES = 80
+FROZEN_STOP = 200e-9            # the behavioural frozen run of bench model ends here
 FROZEN_WINDOW = 40e-9           # the frozen run reads the oscillator over this span before align
+PLACE_GUARD = 400e-9            # a placed run stops if align has not risen by then
+REF_TOLERANCE = 1e-3            # placed reference against 50 MHz
 KP_LOG2 = 0
 KI_SHIFT = 7
-FROZEN_CYCLES = 2
+FROZEN_CYCLES = 0
 RESET_CYCLES = 1
 LOGIC_DELAY = 0.25e-9           # clock to output of the logic, inside d_cosim
 
@@ -45,12 +49,12 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 CODE_HOLD = 24e-9               # each code: 14 ns to settle from the code step, 10 ns measured
 CODE_MEASURED = 10e-9
 CODE_START = 10e-9              # extra time for the ring to start on the first code
+STEP_HOLDS = (60e-9, 100e-9)    # fine 0 and 63 in the band run, long enough for vbp to recover
 COARSE_SWEEP = (0, 85, 170, 255)
-FINE_POINTS = (0, 32, 63)
+FINE_POINTS = (0, 63)
 FINE_MID = 32
 FINE_LIMITS = (8, 55)           # a preset outside this leaves too little fine range to track
-PRESET_ATTEMPTS = 2             # frozen runs to bring the preset within PRESET_STEPS fine steps
-PRESET_STEPS = 1.5              # the frozen reading itself moves by about one step while vbp settles
+LAG_SPAN = 80e-9                # periods after the fine step used for the lag fit
 
 COARSE_BITS = [f"coarse{k}" for k in range(7, -1, -1)]
 FINE_BITS = [f"fine_t{k}" for k in range(14, -1, -1)] + ["fine_b1", "fine_b0"]
@@ -132,11 +136,11 @@ def compile_logic(corner, name, parameters):
     return target
 
 
-# A failed dynamic gmin step is not an error: ngspice goes on to true gmin and source stepping, and
-# says so when those fail too. Every wave file is also checked to reach its stop time.
+# A failed gmin step is not an error: ngspice goes on to source stepping, and says so when that
+# fails too. Every wave file is also checked to reach its stop time.
 NGSPICE_ERRORS = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
                             r"singular matrix|no such vector|cannot open|unable to open|mismatched xspice|"
-                            r"(?<!dynamic gmin stepping )failed",
+                            r"(?<!gmin stepping )failed",
                             re.IGNORECASE | re.MULTILINE)
 
 
@@ -263,32 +267,40 @@ def core_instances():
 
 
 def oscillator_core():
-    """Bias, arrays and ring as in the oscillator benches, with ck_dco loaded by a capacitor.
-
-    The dividers, the detector and out_buf load ck_dco with a pattern that repeats every feedback
-    period and moves an 8-period window by up to 1 MHz, so the tuning is measured without them.
-    The frozen loop run then reads the oscillator at the preset with its real load.
-    """
+    """Bias, arrays and ring as in the oscillator benches, with ck_dco loaded by its next stages."""
     return "\n".join([
         "* OSCILLATOR CORE",
         *core_instances(),
-        "cload ck_dco 0 28f  $ div_fb 8, div8 6, pd 4 and out_buf 10 fF inputs with wire",
+        "",
+        "* NEXT STAGES ON CK_DCO",
+        "* align holds div_fb at the start of its count and pd sees no feedback edge, so both load",
+        "* ck_dco with their input stages alone and the load does not change from one period to the next.",
+        "xdiv_fb ck_dco 0 0 0 0 0 vdd fb vdd 0 div_fb",
+        "xdiv8 ck_dco dsp_ck vdd 0 div8",
+        "xpd 0 vdd 0 ck_dco dsp_ck bb_d bb_t vdd 0 pd",
+        "xout_buf ck_dco clk_out vdd 0 out_buf",
+        "cspine clk_out 0 1p",
         "",
         "* LOGIC PINS",
         *[f"xbuf_{pin} drive_{pin} 0 0 vio vio {pin} {BUFFER}" for pin in COARSE_BITS + FINE_BITS + ["en"]],
     ])
 
 
-def oscillator_frequencies(corner, name, codes):
-    """Frequency at ck_dco for each (coarse, fine), stepped inside one transient.
+def oscillator_run(corner, name, codes, holds=None):
+    """Codes stepped inside one transient; the frequency over the last CODE_MEASURED of each hold.
 
     The first code is held twice and its first hold is dropped: the step from the all-zero
-    operating point disturbs vbp for longer than one hold.
+    operating point disturbs vbp for longer than one hold. Gives the frequencies, the wave and
+    the start of each kept hold.
     """
+    holds = [CODE_HOLD] * len(codes) if holds is None else list(holds)
+    if len(holds) != len(codes):
+        raise ValueError(f"{len(holds)} holds for {len(codes)} codes")
     codes = [codes[0]] + list(codes)
+    holds = [CODE_START + CODE_HOLD] + holds
     edge = 50e-12
-    starts = [0.2e-9] + [CODE_START + 0.2e-9 + index * CODE_HOLD for index in range(1, len(codes))]
-    ends = starts[1:] + [CODE_START + 0.2e-9 + len(codes) * CODE_HOLD]
+    starts = 0.2e-9 + np.concatenate(([0.0], np.cumsum(holds)[:-1]))
+    ends = starts + np.array(holds)
 
     # every code bit steps from the all-zero operating point, which also kicks the ring
     levels = [code_levels(*code) for code in codes]
@@ -309,9 +321,28 @@ def oscillator_frequencies(corner, name, codes):
     ])
     run_deck(corner, name, text)
     wave = read_single(corner.folder / f"{name}.dat", ends[-1])
+    rises = measure.crossings(wave["t"], wave["v(ck_dco)"], corner.vdd / 2, "rise")
+    # a long hold is read over its second half
+    windows = [CODE_MEASURED if hold <= CODE_HOLD else hold / 2 for hold in holds[1:]]
+    frequencies = np.array([whole_cycles(rises, end - window, end) for end, window in zip(ends[1:], windows)])
+    return frequencies, wave, starts[1:]
 
-    return np.array([measure.frequency(wave["t"], wave["v(ck_dco)"], corner.vdd / 2, end - CODE_MEASURED, end)
-                     for end in ends[1:]])
+
+def whole_cycles(rises, start, stop, group=8):
+    """Frequency over whole filter-clock cycles (group periods each) ending at the last rise in the window.
+
+    A window too short for one cycle, as at the slow end of the coarse sweep, takes its whole periods.
+    """
+    inside = rises[(rises >= start) & (rises <= stop)]
+    if inside.size < 2:
+        raise MeasureError(f"fewer than two rising edges between {start:g} and {stop:g} s")
+    periods = (inside.size - 1) // group * group or inside.size - 1
+    return periods / (inside[-1] - inside[-1 - periods])
+
+
+def oscillator_frequencies(corner, name, codes):
+    """Frequency at ck_dco for each (coarse, fine), stepped inside one transient."""
+    return oscillator_run(corner, name, codes)[0]
 
 
 @dataclass
@@ -322,6 +353,8 @@ class Fit:
     k_f: float
     k_ff: float
     points: list
+    lag_share: float = 0.0
+    lag_tau: float = 0.0
 
     def frequency(self, coarse, fine):
         dc, df = coarse - self.coarse_mid, fine - FINE_MID
@@ -329,16 +362,25 @@ class Fit:
 
     def parameters(self):
         return (f"f_mid={self.f_mid:.9g} coarse_mid={self.coarse_mid} fine_mid={FINE_MID} "
-                f"k_c={self.k_c:.6g} k_f={self.k_f:.6g} k_ff={self.k_ff:.6g}")
+                f"k_c={self.k_c:.6g} k_f={self.k_f:.6g} k_ff={self.k_ff:.6g} "
+                f"lag_share={self.lag_share:.4f} lag_tau={self.lag_tau:.4g}")
 
     def fine_for(self, target):
         """Fine code nearest the target at coarse_mid, from the fitted quadratic."""
         fines = np.arange(64)
         return int(fines[np.argmin(np.abs(self.frequency(self.coarse_mid, fines) - target))])
 
+    def pin(self, coarse, fine, frequency):
+        """Move f_mid so that the fit gives frequency at a possibly fractional fine code."""
+        self.f_mid += frequency - self.frequency(coarse, fine)
+
 
 def fit_oscillator(corner, divide, log):
-    """Coarse sweep, then codes around the target band; returns the fit and the preset codes."""
+    """Coarse sweep, then codes around the target band; returns the fit and the preset codes.
+
+    The band run steps fine from 0 to 63 and holds each long enough for vbp to recover, so the
+    fine step comes from settled frequencies and the step response gives the lag of osc.va.
+    """
     target = divide * REF_FREQUENCY
     sweep = [(coarse, FINE_MID) for coarse in COARSE_SWEEP]
     swept = oscillator_frequencies(corner, "osc_sweep", sweep)
@@ -354,36 +396,45 @@ def fit_oscillator(corner, divide, log):
     for attempt in range(3):
         coarse = min(max(coarse, 1), 254)
         codes = [(coarse + 1, FINE_MID)] + [(coarse, fine) for fine in FINE_POINTS]
-        f = oscillator_frequencies(corner, f"osc_band{attempt}", codes)
+        f, wave, starts = oscillator_run(corner, f"osc_band{attempt}", codes, [CODE_HOLD, *STEP_HOLDS])
         points = list(zip(codes, f))
-        fines = np.array(FINE_POINTS) - FINE_MID
+        k_f = (f[2] - f[1]) / (FINE_POINTS[1] - FINE_POINTS[0])
+        f_mid = f[1] + k_f * (FINE_MID - FINE_POINTS[0])
         # A straight line: the curvature over the fine span is below what 10 ns windows resolve.
-        k_f, f_mid = np.polyfit(fines, f[1:], 1)
-        k_ff = 0.0
-        k_c = f[0] - f_mid
-        fit = Fit(coarse, float(f_mid), float(k_c), float(k_f), float(k_ff), points)
+        fit = Fit(coarse, float(f_mid), float(f[0] - f_mid), float(k_f), 0.0, points)
         log(f"oscillator at coarse {coarse}: " + ", ".join(
             f"({c}, {fn}) {value / 1e6:.3f} MHz" for (c, fn), value in points))
-        if k_c <= 0 or k_f <= 0:
-            raise MeasureError(f"coarse step {k_c / 1e6:.3f} MHz or fine step {k_f / 1e6:.4f} MHz is not positive")
+        if fit.k_c <= 0 or k_f <= 0:
+            raise MeasureError(f"coarse step {fit.k_c / 1e6:.3f} MHz or fine step {k_f / 1e6:.4f} MHz is not positive")
+
+        rises = measure.crossings(wave["t"], wave["v(ck_dco)"], corner.vdd / 2, "rise")
+        fit.lag_share, fit.lag_tau, _ = measure.fit_lag(rises, starts[2], starts[2] + LAG_SPAN, f[1], f[2])
+        log(f"fine step 0 to 63 at coarse {coarse}: {(1 - fit.lag_share) * 100:.0f} % at once, "
+            f"the rest with a time constant of {fit.lag_tau * 1e9:.1f} ns")
+
         fine = fit.fine_for(target)
         if FINE_LIMITS[0] <= fine <= FINE_LIMITS[1]:
             return fit, coarse, fine
-        shift = int(round((target - f_mid) / k_c))
+        shift = int(round((target - f_mid) / fit.k_c))
         coarse += shift if shift else (1 if fine > FINE_MID else -1)
     raise MeasureError(f"no coarse code puts {target / 1e6:.0f} MHz inside fine {FINE_LIMITS}")
 
 
 # REFERENCE
 
-def reference_source(rises, vdd, rise=REF_EDGE):
-    """PWL of a reference with the given rising edges, each falling midway to the next."""
+def reference_points(rises, vdd, rise=REF_EDGE):
+    """Corners of a reference with the given rising edges, each falling midway to the next."""
     rises = np.asarray(rises, float)
     falls = np.append(0.5 * (rises[:-1] + rises[1:]), rises[-1] + REF_PERIOD / 2)
     points = [(0, 0)]
     for up, down in zip(rises, falls):
         points += [(up - rise / 2, 0), (up + rise / 2, vdd), (down - rise / 2, vdd), (down + rise / 2, 0)]
-    return pwl(points)
+    return points
+
+
+def reference_source(rises, vdd, rise=REF_EDGE):
+    """PWL of a reference with the given rising edges, each falling midway to the next."""
+    return pwl(reference_points(rises, vdd, rise))
 
 
 def setup_edges(count):
@@ -395,6 +446,39 @@ def tracking_edges(setup, first, count, step_index):
     edges = np.append(setup, first + REF_PERIOD * np.arange(count))
     edges[len(setup) + step_index:] += STEP
     return edges
+
+
+def placed_edges(lead, cycles):
+    """Tracking edges in units of the reference period from the placed first edge, STEP later from lead on."""
+    edges = REF_PERIOD * np.arange(lead + cycles + 1)
+    edges[lead:] += STEP
+    return edges
+
+
+def placed_reference(vdd, lead, cycles):
+    """The reference pin driven through 50 ohm, its tracking edges placed while the run is stopped.
+
+    The setup edges run until the source is held at ref_hold. The tracking edges start at ref_shift
+    and run at ref_scale times the reference period. Both are DC sources that the control script
+    alters, so the source is a B-source reading their voltages.
+    """
+    # A B-source pwl carries its end segments on past the table, so both ends are made flat far out.
+    def table(points):
+        points = [(-10.0, 0.0)] + points[1:] + [(10.0, 0.0)]
+        return ", ".join(f"{t:.9g}, {v:.6g}" for t, v in points)
+
+    setup = reference_points(setup_edges(SETUP_EDGES), vdd, REF_EDGE)
+    track = reference_points(placed_edges(lead, cycles), vdd, REF_EDGE)
+    return "\n".join([
+        "* REFERENCE, 50 OHM SOURCE AND PIN",
+        "vhold ref_hold 0 1",
+        "vshift ref_shift 0 1",
+        "vscale ref_scale 0 1",
+        f"bref ref_src 0 v = pwl(min(time, v(ref_hold)), {table(setup)})"
+        f" + pwl((time - v(ref_shift)) / v(ref_scale), {table(track)})",
+        "rref ref_src ref_in 50",
+        f"cpin ref_in 0 {REF_PIN:.3g}",
+    ])
 
 
 # LOGIC IN CO-SIMULATION
@@ -419,14 +503,20 @@ def logic_parameters(divide, coarse, fine, mode=2):
 
 # BEHAVIOURAL LOOP
 
-def divider_model(divide, clock, reset, out):
+def divider_model(divide, clock, reset, out, delay=60e-12, dsp=None, dsp_phase=0, dsp_delay=60e-12):
     """A synchronous modulo-N counter of XSPICE flip-flops and look-up tables.
 
     Held cleared while reset is high; the first rising edge of out comes N clocks after release.
+    With dsp given and N a multiple of 8, the same counter also gives the filter clock, rising
+    dsp_phase clocks after each rise of out.
     """
     bits = 5
     names = [f"divs{k}" for k in range(bits)] + ["divrun"]
     tables = {name: [] for name in names + ["divout"]}
+    if dsp is not None:
+        if divide % 8:
+            raise ValueError(f"the filter clock follows the counter only for N a multiple of 8, not {divide}")
+        tables["divdsp"] = []
     for index in range(2 ** (bits + 1)):
         state, started = index & (2 ** bits - 1), index >> bits
         following = (state + 1) % divide if state < divide else 0
@@ -435,15 +525,20 @@ def divider_model(divide, clock, reset, out):
             tables[f"divs{k}"].append((following >> k) & 1)
         tables["divrun"].append(int(started))
         tables["divout"].append(int(started and following < divide // 2))
+        if dsp is not None:
+            tables["divdsp"].append(int((following - dsp_phase) % 8 < 4))
     inputs = " ".join(names)
     lines = []
     for name, table in tables.items():
-        target = out if name == "divout" else name
+        target = {"divout": out, "divdsp": dsp}.get(name, name)
         values = "".join(str(v) for v in table)
         lines.append(f"a{name}_next [{inputs}] {name}_next lut_{name}")
         lines.append(f".model lut_{name} d_lut table_values=\"{values}\" rise_delay=10e-12 fall_delay=10e-12")
-        lines.append(f"a{name} {name}_next {clock} null {reset} {target} null divider_flop")
-    lines.append(".model divider_flop d_dff clk_delay=60e-12 reset_delay=60e-12 rise_delay=10e-12 fall_delay=10e-12")
+        flop = "dsp_flop" if name == "divdsp" else "divider_flop"
+        lines.append(f"a{name} {name}_next {clock} null {reset} {target} null {flop}")
+    lines.append(f".model divider_flop d_dff clk_delay={delay:.4g} reset_delay=60e-12 rise_delay=10e-12 fall_delay=10e-12")
+    if dsp is not None:
+        lines.append(f".model dsp_flop d_dff clk_delay={dsp_delay:.4g} reset_delay=60e-12 rise_delay=10e-12 fall_delay=10e-12")
     return "\n".join(lines)
 
 
@@ -456,7 +551,9 @@ pre_osdi {osdi}
 .endc
 
 vsup vdd 0 {vdd}
-vref ref_in 0 {reference_source(edges, vdd, rise=2e-12)}
+vref ref_src 0 {reference_source(edges, vdd)}
+rref ref_src ref_in 50
+cpin ref_in 0 {REF_PIN:.3g}
 
 * BRIDGES
 .model sense adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12
@@ -495,6 +592,42 @@ aprobe [d_ref_ck d_fb d_bb_t d_align d_lock] [ref fb bb_t align lock] probe
          corner.folder / f"{name}.dat")}"""
 
 
+def logic_pins(corner):
+    """Kit clock buffers ahead of the bridges into the logic, as on the die."""
+    vdd = corner.vdd
+    return "\n".join([
+        "* LOGIC PINS",
+        "* Buffers run from their own supply, so vsup carries the analog blocks and the spine alone.",
+        *[f"xclk_{pin} {pin} 0 0 vio vio sense_{pin} {CLOCK_BUFFER}" for pin in ("ref_ck", "dsp_ck", "bb_d", "bb_t")],
+        f".model sense adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10e-12 fall_delay=10e-12",
+        f".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=60e-12 t_fall=60e-12",
+        "asense [sense_ref_ck sense_dsp_ck sense_bb_d sense_bb_t] [d_ref_ck d_dsp_ck d_bb_d d_bb_t] sense",
+    ])
+
+
+def placed_transistor_deck(corner, name, vvp, divide, lead, cycles):
+    """The whole loop on transistors with the placed reference."""
+    outputs = " ".join(f"d_{pin}" for pin in LOGIC_OUTPUTS[:-2])
+    drives = " ".join(f"drive_{pin}" for pin in LOGIC_OUTPUTS[:-2])
+    vectors = ["v(ref)", "v(fb)", "v(bb_t)", "v(bb_d)", "v(align)", "v(ck_dco)", "v(dsp_ck)", "v(xpd.q)", "i(vsup)"]
+    vectors += [f"v({pin})" for pin in FINE_BITS + COARSE_BITS]
+    core = analog_core(corner)
+    return "\n".join([
+        deck_head(corner, f"closed loop {name} on transistors at {corner.name}"),
+        "",
+        placed_reference(corner.vdd, lead, cycles),
+        "",
+        core[:core.index("* LOGIC PINS")],
+        logic_pins(corner),
+        *[f"xbuf_{pin} drive_{pin} 0 0 vio vio {pin} {BUFFER}" for pin in COARSE_BITS + FINE_BITS + DIVIDER_BITS + ["en"]],
+        f"adrive [{outputs} d_en] [{drives} drive_en] drive",
+        "",
+        logic_instance(vvp),
+        placed_control(corner, 1 / (divide * REF_FREQUENCY) / 50, vectors, corner.folder / f"{name}.dat",
+                       divide, lead, cycles, reltol=corner.reltol),
+    ])
+
+
 def transistor_deck(corner, name, vvp, edges, stop, divide, oscillator=None):
     vdd = corner.vdd
     outputs = " ".join(f"d_{pin}" for pin in LOGIC_OUTPUTS[:-2])
@@ -504,9 +637,10 @@ def transistor_deck(corner, name, vvp, edges, stop, divide, oscillator=None):
     return "\n".join([
         deck_head(corner, f"closed loop {name} on transistors at {corner.name}", oscillator),
         "",
-        "* REFERENCE, 50 OHM SOURCE",
+        "* REFERENCE, 50 OHM SOURCE AND PIN",
         f"vref ref_src 0 {reference_source(edges, vdd)}",
         "rref ref_src ref_in 50",
+        f"cpin ref_in 0 {REF_PIN:.3g}",
         "",
         analog_core(corner, oscillator),
         "",
@@ -520,6 +654,226 @@ def transistor_deck(corner, name, vvp, edges, stop, divide, oscillator=None):
         control(corner, stop, 1 / (divide * REF_FREQUENCY) / 50, vectors, corner.folder / f"{name}.dat",
                 reltol=corner.reltol),
     ])
+
+
+@dataclass
+class Dividers:
+    """Divider timing read from the loop on transistors, for the behavioural dividers."""
+    fb_delay: float             # ck_dco rise to fb rise, both at vdd/2
+    fb_edge: float              # fb 20-80 % rise
+    dsp_delay: float            # ck_dco rise to dsp_ck rise
+    dsp_edge: float
+    dsp_phase: int              # ck_dco rises from the one that launches fb to the one that launches dsp_ck
+
+
+def settling_deck(corner, name, fit, vvp, osdi, divide, lead, cycles, dividers, scale):
+    """osc.va and behavioural dividers, ref_buf and pd on transistors, the same logic and reference."""
+    vdd = corner.vdd
+    codes = COARSE_BITS + FINE_BITS
+    # A dac_bridge ramps linearly over t_rise, so its 50 % point comes t_rise / 2 after the event.
+    fb_ramp = dividers.fb_edge / 0.6
+    dsp_ramp = dividers.dsp_edge / 0.6
+    # The flops add their own 10 ps output delay and the bridge on ck_dco 1 ps.
+    fb_delay = max(dividers.fb_delay - 11e-12 - fb_ramp / 2, 1e-12)
+    dsp_delay = max(dividers.dsp_delay - 11e-12 - dsp_ramp / 2, 1e-12)
+    if divide % 8 == 0:
+        # The counter is free-running: the run places the reference on fb wherever it falls, and
+        # dsp_ck keeps the phase to fb that the transistor run showed.
+        dividers_text = divider_model(divide, "d_ck", "null", "d_fb_div", delay=fb_delay,
+                                      dsp="d_dsp_div", dsp_phase=dividers.dsp_phase, dsp_delay=dsp_delay)
+    else:
+        dividers_text = "\n".join([
+            divider_model(divide, "d_ck", "null", "d_fb_div", delay=fb_delay),
+            "adiv8 d_ck d_dsp_div div8",
+            f".model div8 d_fdiv div_factor=8 high_cycles=4 i_count=0 rise_delay={dsp_delay + 10e-12:.4g} "
+            f"fall_delay={dsp_delay + 10e-12:.4g}"])
+    vectors = ["v(ref)", "v(fb)", "v(bb_t)", "v(align)", "v(ck_dco)", "v(dsp_ck)", "v(xpd.q)"]
+    vectors += [f"v({pin})" for pin in FINE_BITS + COARSE_BITS]
+    # KLU stalls at the first time point with osc.va driving the detector, so this run keeps the
+    # default sparse solver.
+    cells = kit_cells(corner, [BUFFER, CLOCK_BUFFER])
+    return "\n".join([
+        f"settling run {name} at {corner.name}",
+        ".control", f"pre_osdi {osdi}", ".endc",
+        f".include {corner.header}", f".include {corner.netlist}", f".include {cells}",
+        "", f"vsup vdd 0 {vdd}", f"vio vio 0 {vdd}", "",
+        placed_reference(vdd, lead, cycles),
+        "",
+        "* BLOCKS ON TRANSISTORS",
+        "xref_buf ref_in ref ref_b ref_ck vdd 0 ref_buf",
+        "xpd ref ref_b fb ck_dco dsp_ck bb_d bb_t vdd 0 pd",
+        "",
+        "* OSCILLATOR",
+        "* The bridge into the dividers sees each edge of ck_dco within edge_step. Finer steps than",
+        "* 2 ps cost several times the run time with pd on transistors.",
+        f"ndco {' '.join(codes)} ck_dco dco_fit",
+        f".model dco_fit osc {fit.parameters()} vdd={vdd} edge_step=2e-12",
+        "",
+        "* DIVIDERS",
+        ".model dco_sense adc_bridge in_low={0} in_high={0} rise_delay=1e-12 fall_delay=1e-12".format(vdd / 2),
+        "adco [ck_dco] [d_ck] dco_sense",
+        dividers_text,
+        f".model fb_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise={fb_ramp:.4g} t_fall={fb_ramp:.4g}",
+        f".model dsp_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise={dsp_ramp:.4g} t_fall={dsp_ramp:.4g}",
+        "afb [d_fb_div] [fb] fb_drive",
+        "adsp [d_dsp_div] [dsp_ck] dsp_drive",
+        "",
+        logic_pins(corner),
+        f"acodes [{' '.join('d_' + pin for pin in codes)}] [{' '.join(codes)}] drive",
+        f".model probe dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=10e-12 t_fall=10e-12",
+        "aprobe [d_align] [align] probe",
+        "",
+        logic_instance(vvp),
+        placed_control(corner, 1 / (divide * REF_FREQUENCY) / 50, vectors, corner.folder / f"{name}.dat",
+                       divide, lead, cycles, scale=scale, reltol=corner.reltol, klu=False),
+    ])
+
+
+def placed_control(corner, tmax, vectors, data, divide, lead, cycles, scale=None, reltol=1e-3, klu=True):
+    """One transient that stops to place the tracking reference on the second aligned fb edge.
+
+    The setup reference is held low after the edge that releases align. The first fb edge after
+    the release and the N oscillator periods that follow it give the feedback period, and the
+    reference then runs at that period (or at scale times the reference period, where given),
+    reaching the detector with the next fb edge. The decision of the first fb edge meets a
+    reference held low, before the filter tracks.
+    """
+    vh = corner.vdd / 2
+    limit = PLACE_GUARD + (lead + cycles + 8) * REF_PERIOD
+    if scale is None:
+        wait = "fb_first + 3n"
+        period = "\n".join([
+            f"meas tran dco_first when v(ck_dco)={vh} rise=1 td=$&align_fall",
+            f"meas tran dco_last when v(ck_dco)={vh} rise={divide + 1} td=$&align_fall",
+            "let period = dco_last - dco_first",
+            f"let scale = period / {REF_PERIOD:.9g}"])
+    else:
+        wait = "fb_first + 1n"
+        period = f"let scale = {scale:.12g}\nlet period = scale * {REF_PERIOD:.9g}"
+    last = (lead + cycles - 1) * REF_PERIOD + STEP
+    return f"""
+.options method=trap bypass=0 reltol={reltol}
+.control
+set num_threads=1
+set numdgt=12
+{"option klu" if klu else ""}
+set wr_singlescale
+set wr_vecnames
+
+* ALIGN
+stop when v(align) > {vh}
+stop when time > {PLACE_GUARD:.6g}
+tran {tmax / 10:.4g} {limit:.9g} 0 {tmax:.4g}
+let last = length(time) - 1
+if v(align)[last] < {vh}
+  echo "placement failed: align did not rise within {PLACE_GUARD * 1e9:.0f} ns"
+  quit
+end
+delete all
+stop when v(align) < {vh}
+let guard = time[last] + 100n
+stop when time > $&guard
+resume
+let last = length(time) - 1
+if v(align)[last] > {vh}
+  echo "placement failed: align did not fall within 100 ns"
+  quit
+end
+
+* HOLD THE SETUP REFERENCE AFTER THE RELEASE
+meas tran align_fall when v(align)={vh} fall=last
+let release = (floor(align_fall / {SETUP_PERIOD:.6g} - 0.5) + 0.5) * {SETUP_PERIOD:.6g}
+let hold = release + {0.75 * SETUP_PERIOD:.6g}
+alter vhold dc = $&hold
+
+* FIRST ALIGNED FB EDGE
+delete all
+let guard = align_fall + {2 * REF_PERIOD:.6g}
+stop when v(fb) < {vh}
+stop when time > $&guard
+resume
+delete all
+stop when v(fb) > {vh}
+stop when time > $&guard
+resume
+let last = length(time) - 1
+if v(fb)[last] < {vh}
+  echo "placement failed: no feedback edge within two reference periods of the release"
+  quit
+end
+meas tran fb_first when v(fb)={vh} rise=last
+let wait = {wait}
+delete all
+stop when time > $&wait
+resume
+
+* PLACE THE TRACKING REFERENCE
+{period}
+meas tran ref_delay trig v(ref_src) val={vh} rise=3 targ v(ref) val={vh} rise=3
+let shift = fb_first + {REF_PERIOD:.9g} * scale - ref_delay
+alter vshift dc = $&shift
+alter vscale dc = $&scale
+let t_end = shift + scale * {last:.9g} + ref_delay + 3n
+print align_fall release hold fb_first period ref_delay scale shift t_end
+delete all
+stop when time > $&t_end
+resume
+wrdata {data} {' '.join(vectors)}
+.endc
+.end
+"""
+
+
+# PLACED RUNS
+
+PLACEMENT = re.compile(r"^(align_fall|release|hold|fb_first|period|ref_delay|scale|shift|t_end) = (\S+)$", re.MULTILINE)
+
+
+def placement(log):
+    """The values that the control script printed when it placed the reference."""
+    found = {name: float(value) for name, value in PLACEMENT.findall(log)}
+    missing = [name for name in ("align_fall", "release", "fb_first", "period", "ref_delay", "scale", "shift", "t_end")
+               if name not in found]
+    if missing:
+        raise MeasureError(f"the run printed no placement for {' '.join(missing)}")
+    if not 0 <= found["align_fall"] - found["release"] < 0.5 * SETUP_PERIOD:
+        raise MeasureError(f"align fell {(found['align_fall'] - found['release']) * 1e9:.2f} ns after a reference edge")
+    return found
+
+
+@dataclass
+class Placed:
+    """A placed run: the phase error at every tracking reference edge, and where the step falls."""
+    times: np.ndarray           # tracking reference edges at the detector
+    errors: np.ndarray          # fb minus ref at the detector
+    wave: dict
+    place: dict
+    fb: np.ndarray
+    ref: np.ndarray
+    step_time: float
+    lead: int
+
+
+def placed_run(corner, name, text, lead, cycles):
+    run_deck(corner, name, text)
+    return read_placed(corner, name, lead, cycles)
+
+
+def read_placed(corner, name, lead, cycles=None):
+    """A finished placed run from its log and waveforms; cycles None takes what the run holds."""
+    place = placement((corner.folder / f"{name}.log").read_text())
+    wave = read_single(corner.folder / f"{name}.dat", place["t_end"])
+    ref, fb, times, errors = loop_response(corner, wave)
+
+    first = place["shift"] + place["ref_delay"]
+    keep = times > first - 1e-9
+    times, errors = times[keep], errors[keep]
+    if cycles is None:
+        cycles = times.size - lead
+    edges = first + place["scale"] * placed_edges(lead, cycles)[:-1]
+    if times.size != edges.size or np.max(np.abs(times - edges)) > 0.5e-9:
+        raise MeasureError(f"{name}: {times.size} phase errors from the placed reference on, {edges.size} expected")
+    return Placed(times, errors, wave, place, fb, ref, edges[lead] - 1e-9, lead)
 
 
 # RUNS AND FIGURES
@@ -668,43 +1022,87 @@ def latency(corner, run):
     return measure.latencies(run.fb, toggles, changes)
 
 
-def short_checks(corner, run, divide):
-    """Feedback periods that miss N oscillator cycles, and code changes against their error's sign."""
-    level = corner.vdd / 2
+def gate(corner, run, divide):
+    """The count, the moves before the step and the corrections after it, in a run started in lock."""
     wave = run.wave
-    dco = measure.crossings(wave["t"], wave["v(ck_dco)"], level, "rise")
-    fb = run.fb[run.fb > run.times[0] - REF_PERIOD / 2]
-    if fb.size < 3:
-        raise MeasureError(f"{fb.size} feedback edges in the short run")
-    counts = np.array([np.count_nonzero((dco > first) & (dco < second)) for first, second in zip(fb[:-1], fb[1:])])
+    dco = measure.crossings(wave["t"], wave["v(ck_dco)"], corner.vdd / 2, "rise")
+    fb = run.fb[run.fb > run.place["fb_first"] - 0.1e-9]
+    counts = measure.cycle_counts(dco, fb)
 
     changes, toggles = code_changes(corner, run)
+    changes = changes[changes < wave["t"][-1] - 1e-9]
     if changes.size == 0:
-        raise MeasureError("the loop made no correction in the short run")
-    code = fine_code(corner, wave).astype(int)
-    steps = [code[np.searchsorted(wave["t"], change + 0.5e-9)] - code[np.searchsorted(wave["t"], change - 0.5e-9)]
-             for change in changes]
+        raise MeasureError("the loop made no correction")
+    steps = measure.code_steps(wave["t"], fine_code(corner, wave), changes)
     causes = changes - measure.latencies(run.fb, toggles, changes)
-    signs = [np.sign(run.errors[np.argmin(np.abs(run.times - cause))]) for cause in causes]
-    wrong = sum(1 for step, sign in zip(steps, signs) if np.sign(step) != sign)
-    return int(np.count_nonzero(counts != divide)), wrong, len(steps)
+    after = causes > run.step_time
+    errors = np.array([run.errors[np.argmin(np.abs(run.times - cause))] for cause in causes[after]])
+    return measure.lock_gate(counts, divide, steps[~after], steps[after], errors)
 
 
-def slew(run):
-    """Mean change of the phase error a reference cycle over the cycles after the step."""
-    return measure.slope(run.times, run.errors, run.step_time, SHORT_CYCLES) * REF_PERIOD
+def dividers_of(corner, run, divide):
+    wave = run.wave
+    t, level = wave["t"], corner.vdd / 2
+    dco = measure.crossings(t, wave["v(ck_dco)"], level, "rise")
+    start = run.place["fb_first"] - 0.1e-9
+    fb = run.fb[run.fb > start]
+    dsp = measure.crossings(t, wave["v(dsp_ck)"], level, "rise")
+    dsp = dsp[dsp > start]
+    fb_delays, _ = measure.launch_delays(dco, fb)
+    dsp_delays, _ = measure.launch_delays(dco, dsp)
+    phase, phases = measure.launch_phase(dco, fb, dsp)
+    if divide % 8 == 0 and np.any(phases != phase):
+        raise MeasureError(f"dsp_ck moves against fb at N = {divide}: phases {sorted(set(phases.tolist()))}")
+    return Dividers(float(np.median(fb_delays)), measure.edge_time(t, wave["v(fb)"], corner.vdd),
+                    float(np.median(dsp_delays)), measure.edge_time(t, wave["v(dsp_ck)"], corner.vdd), phase)
+
+
+def decisions(corner, run):
+    """Phase errors and the decisions on them, read from the detector's latch 2 ns after fb.
+
+    A cycle whose latch is read after the run's end is left out.
+    """
+    wave = run.wave
+    fb = np.array([run.fb[np.argmin(np.abs(run.fb - time))] for time in run.times])
+    index = np.searchsorted(wave["t"], fb + 2e-9)
+    inside = index < wave["t"].size
+    return run.errors[inside], wave["v(xpd.q)"][index[inside]] > corner.vdd / 2
+
+
+def mean_code(corner, run, start, stop):
+    """Time-weighted fine code over a span."""
+    t = run.wave["t"]
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("no samples in the span")
+    code = fine_code(corner, run.wave)[inside].astype(float)
+    times = t[inside]
+    return float(np.sum(0.5 * (code[1:] + code[:-1]) * np.diff(times)) / (times[-1] - times[0]))
+
+
+def flip(errors, late, name, log):
+    """Print the detector's flip point where the decisions give one, else say why not."""
+    try:
+        print(f"{name} = {measure.flip_point(errors, late) * 1e12:.2f}")
+    except MeasureError as error:
+        log(f"no {name}: {error}")
+
+
+def recovered(run):
+    return measure.recovered_phase(run.times, run.errors, run.step_time, SHORT_CYCLES)
 
 
 def analog_power(corner, run):
     wave = run.wave
-    return measure.average_power(wave["t"], wave["i(vsup)"], corner.vdd, run.held_start, wave["t"][-1])
+    return measure.average_power(wave["t"], wave["i(vsup)"], corner.vdd, run.times[0], wave["t"][-1])
 
 
 # BENCHES
 
 def describe(fit, coarse, fine, corner, log):
     log(f"osc.va fitted at {corner.name}: {fit.f_mid / 1e6:.3f} MHz at ({fit.coarse_mid}, {FINE_MID}), "
-        f"coarse step {fit.k_c / 1e6:.3f} MHz, fine step {fit.k_f / 1e6:.4f} MHz; preset ({coarse}, {fine})")
+        f"coarse step {fit.k_c / 1e6:.3f} MHz, fine step {fit.k_f / 1e6:.4f} MHz, lag {fit.lag_share:.2f} "
+        f"of a code step with {fit.lag_tau * 1e9:.1f} ns; preset ({coarse}, {fine})")
 
 
 def plot(corner, runs, divide, path, title):
@@ -734,46 +1132,148 @@ def plot(corner, runs, divide, path, title):
     figure.savefig(path)
 
 
-def replot(corner, divide, path):
-    """The plot of a finished run, from the waveforms it left in the corner's folder.
+LABELS = {"transistor_placed": "every analog block on transistors",
+          "model_settling": "settling run (osc.va and behavioural dividers, ref_buf and pd on transistors)"}
 
-    The tracking reference starts where the edges first lie a reference period apart, and the
-    step comes LEAD_CYCLES edges later in the behavioural and whole runs, at once in the short one.
-    """
-    runs, names = [], []
-    for name, lead, label in (("model_closed", LEAD_CYCLES, "behavioural loop (osc.va, XSPICE dividers and detector)"),
-                              ("transistor_closed", LEAD_CYCLES, "every analog block on transistors"),
-                              ("transistor_short", 0, f"{SHORT_CYCLES} cycles on transistors")):
-        data = corner.folder / f"{name}.dat"
-        if not data.exists():
-            continue
-        wave = read_single(data)
-        ref, fb, times, errors = loop_response(corner, wave)
-        spaced = np.nonzero(np.diff(ref) > 0.9 * REF_PERIOD)[0]
-        if spaced.size == 0:
-            raise MeasureError(f"{data}: no reference period of {REF_PERIOD * 1e9:.0f} ns")
-        keep = times > ref[spaced[0]] - 1e-9
-        run = LoopRun(times[keep], errors[keep], wave, fb, ref)
-        run.step_time = run.times[lead] - 1e-9
-        runs.append((run, label))
-        names.append(name)
+
+def replot(corner, divide, path):
+    """The plot of a finished run, from the waveforms and logs it left in the corner's folder."""
+    runs = [(read_placed(corner, name, LEAD_CYCLES), label) for name, label in LABELS.items()
+            if (corner.folder / f"{name}.dat").exists()]
     if not runs:
         raise MeasureError(f"no loop waveforms in {corner.folder}")
-    what = "100 ps reference step, settling, 32 held cycles" if "transistor_closed" in names else \
-        "100 ps reference step"
-    plot(corner, runs, divide, path, what)
+    plot(corner, runs, divide, path, "100 ps reference step")
+
+
+def model_bench(corner, fit, coarse, fine, osdi, divide, log):
+    """The fully behavioural loop: XSPICE dividers and detector, osc.va, the logic in d_cosim."""
+    model = Loop(corner, "model", divide, coarse, fine, fit=fit, osdi=osdi, log=log)
+    run = model.closed(model.frozen())
+    log(f"from the behavioural loop at {corner.name}, N {divide}: osc.va fitted to the transistor "
+        "oscillator, XSPICE dividers and detector, logic in d_cosim")
+    print(f"model_settle_ns = {settle(run) * 1e9:.2f}")
+    print(f"model_phase_pp_ps = {measure.peak_to_peak(held_errors(run)) * 1e12:.2f}")
+    print(f"model_fine_step_mhz = {fit.k_f / 1e6:.4f}")
+
+
+def loop_bench(corner, fit, coarse, fine, osdi, divide, short, log, plot_path=None):
+    """The transistor run started in lock, then the settling run pinned to it."""
+    parameters = logic_parameters(divide, coarse, fine)
+    cycles = SHORT_CYCLES if short else SETTLE_CYCLES + HELD_CYCLES
+    failures = []
+
+    # TRANSISTOR RUN
+    name = "transistor_placed"
+    vvp = compile_logic(corner, "transistor_logic", parameters)
+    run = placed_run(corner, name, placed_transistor_deck(corner, name, vvp, divide, LEAD_CYCLES, cycles),
+                     LEAD_CYCLES, cycles)
+    place = run.place
+    held = divide / place["period"]
+    log(f"transistor run: align released at {place['release'] * 1e9:.2f} ns, first fb at "
+        f"{place['fb_first'] * 1e9:.3f} ns, oscillator {held / 1e6:.4f} MHz at ({coarse}, {fine}) with the "
+        f"filter held, reference placed at {REF_FREQUENCY / place['scale'] / 1e6:.5f} MHz")
+    log("transistor run, phase error from the placed reference: " +
+        " ".join(f"{e * 1e12:.1f}" for e in run.errors) + " ps")
+    if abs(place["scale"] - 1) > REF_TOLERANCE:
+        failures.append(f"the oscillator at the preset needs a reference {(1 / place['scale'] - 1) * 1e6:+.0f} ppm "
+                        f"off 50 MHz, beyond {REF_TOLERANCE * 1e6:.0f} ppm")
+    figures, gate_failures = gate(corner, run, divide)
+    failures += gate_failures
+    pre_step = run.times < run.step_time
+    transistor_recovered = recovered(run)
+    dividers = dividers_of(corner, run, divide)
+
+    log(f"from the closed loop on transistors at {corner.name}, N {divide}: every analog block a schematic, "
+        f"kit buffers at the logic pins, logic in d_cosim, {LEAD_CYCLES} cycles in lock, the 100 ps step "
+        f"and {cycles} cycles after it")
+    print(f"ref_offset_ppm = {(1 / place['scale'] - 1) * 1e6:.1f}")
+    print(f"short_count_errors = {figures['count_errors']}")
+    print(f"short_moves_up = {figures['moves_up']}")
+    print(f"short_moves_down = {figures['moves_down']}")
+    print(f"short_corrections = {figures['corrections']}")
+    print(f"short_sign_errors = {figures['sign_errors']}")
+    print(f"latency_ns = {float(np.max(latency(corner, run))) * 1e9:.2f}")
+    print(f"analog_mw = {analog_power(corner, run) * 1e3:.3f}")
+    print(f"recovered_ps = {transistor_recovered * 1e12:.2f}")
+    print(f"lock_mean_ps = {float(np.mean(run.errors[pre_step])) * 1e12:.2f}")
+    flip(*decisions(corner, run), "pd_flip_ps", log)
+    f_ref = REF_FREQUENCY / place["scale"]
+    lock_code = mean_code(corner, run, run.times[0], run.times[LEAD_CYCLES - 1])
+    ideal = measure.ideal_code(lock_code, run.errors[0], run.errors[LEAD_CYCLES - 1],
+                               run.times[LEAD_CYCLES - 1] - run.times[0], fit.k_f / (divide * f_ref))
+    print(f"lock_code = {lock_code:.2f}")
+    print(f"ideal_code = {ideal:.2f}")
+    print(f"fb_delay_ps = {dividers.fb_delay * 1e12:.1f}")
+    print(f"fb_edge_ps = {dividers.fb_edge * 1e12:.1f}")
+    print(f"dsp_delay_ps = {dividers.dsp_delay * 1e12:.1f}")
+    if not short:
+        transistor_settle = settle(run)
+        print(f"transistor_settle_ns = {transistor_settle * 1e9:.2f}")
+        print(f"transistor_phase_pp_ps = {measure.peak_to_peak(held_errors(run)) * 1e12:.2f}")
+
+    # SETTLING RUN
+    # Pinned to the ideal code that the transistor run tracked before the step, and driven by the
+    # same reference, so both loops share the fraction of the ideal code that sets the slew.
+    fit.pin(coarse, ideal, divide * f_ref)
+    name = "model_settling"
+    settling_cycles = SETTLE_CYCLES + HELD_CYCLES
+    vvp = compile_logic(corner, "model_logic", parameters)
+    model = placed_run(corner, name, settling_deck(corner, name, fit, vvp, osdi, divide, LEAD_CYCLES, settling_cycles,
+                                                   dividers, place["scale"]), LEAD_CYCLES, settling_cycles)
+    model_dividers = dividers_of(corner, model, divide)
+    log(f"settling run: osc.va {fit.parameters()}; divider delays fb {model_dividers.fb_delay * 1e12:.1f} ps, "
+        f"dsp_ck {model_dividers.dsp_delay * 1e12:.1f} ps, phase {model_dividers.dsp_phase} "
+        f"(transistors {dividers.fb_delay * 1e12:.1f} ps, {dividers.dsp_delay * 1e12:.1f} ps, {dividers.dsp_phase})")
+    log("settling run, phase error from the placed reference: " +
+        " ".join(f"{e * 1e12:.1f}" for e in model.errors) + " ps")
+    model_recovered = recovered(model)
+    log(f"from the settling run at {corner.name}, N {divide}: osc.va and behavioural dividers fitted at the "
+        "corner, ref_buf and pd on transistors, logic in d_cosim")
+    print(f"model_recovered_ps = {model_recovered * 1e12:.2f}")
+    print(f"model_lock_mean_ps = {float(np.mean(model.errors[-HELD_CYCLES:])) * 1e12:.2f}")
+    flip(*decisions(corner, model), "model_pd_flip_ps", log)
+    print(f"model_fine_step_mhz = {fit.k_f / 1e6:.4f}")
+    print(f"model_lag_tau_ns = {fit.lag_tau * 1e9:.2f}")
+    print(f"model_lag_share = {fit.lag_share:.3f}")
+    try:
+        model_settle = settle(model)
+        model_held = measure.peak_to_peak(held_errors(model))
+    except MeasureError as error:
+        model_settle = model_held = None
+        failures.append(f"settling run: {error}")
+    log(f"from both runs: phase recovered over the {SHORT_CYCLES} cycles after the step, settling run "
+        "against transistors")
+    print(f"agree_pct = {measure.agreement(model_recovered, transistor_recovered):.2f}")
+
+    if failures:
+        log("no lock figures: " + "; ".join(failures))
+    elif short:
+        log(f"from the two runs at {corner.name}: settling and holding in the settling run, count, moves and "
+            "corrections in the run on transistors")
+        print(f"phase_pp_ps = {model_held * 1e12:.2f}")
+        print(f"settle_ns = {model_settle * 1e9:.2f}")
+    else:
+        log(f"from the closed loop on transistors at {corner.name}")
+        print(f"phase_pp_ps = {measure.peak_to_peak(held_errors(run)) * 1e12:.2f}")
+        print(f"settle_ns = {transistor_settle * 1e9:.2f}")
+        print(f"model_settle_ns = {model_settle * 1e9:.2f}")
+
+    if plot_path:
+        plot(corner, [(run, LABELS["transistor_placed"]), (model, LABELS["model_settling"])], divide, plot_path,
+             "100 ps reference step")
+    return failures
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=("model", "loop"))
     parser.add_argument("--divide", type=int, default=16, help="N; 12 records the latency at the longest filter period")
-    parser.add_argument("--plot", type=Path, help="PNG of the transistor run's phase error and fine code")
+    parser.add_argument("--plot", type=Path, help="PNG of the phase error and fine code of both runs")
     parser.add_argument("--reltol", type=float, default=LOOP_RELTOL, help="ngspice reltol of the loop runs")
     parser.add_argument("--replot", action="store_true",
                         help="only plot the waveforms that a finished run left in $SIGNOFF_DIR (needs --plot)")
     parser.add_argument("--short", action="store_true",
-                        help=f"{SHORT_CYCLES} cycles on transistors from the step, in place of settling and holding")
+                        help=f"{SHORT_CYCLES} cycles on transistors after the step, in place of settling and holding")
     arguments = parser.parse_args()
 
     try:
@@ -789,100 +1289,15 @@ def main():
         def log(text):
             print(text, flush=True)
 
-        # OSCILLATOR ON TRANSISTORS: preset codes and the fit of osc.va
         osdi = compile_oscillator(corner)
         fit, coarse, fine = fit_oscillator(corner, arguments.divide, log)
         describe(fit, coarse, fine, corner, log)
-
-        # FROZEN RUN ON TRANSISTORS
-        # The oscillator runs are at reltol 1e-3 and without the loop around them, which moves the
-        # frequency by up to 0.1 %. The preset is therefore corrected from the frozen run, whose
-        # deck is the closed run's, and the model is pinned to what that run shows.
-        if arguments.bench == "loop":
-            target = arguments.divide * REF_FREQUENCY
-            for attempt in range(PRESET_ATTEMPTS):
-                transistors = Loop(corner, "transistor", arguments.divide, coarse, fine, log=log)
-                frozen = transistors.frozen()
-                offset = frozen.f_dco - fit.frequency(coarse, fine)
-                log(f"oscillator runs against the frozen loop at ({coarse}, {fine}): {offset / 1e6:+.4f} MHz")
-                fit.f_mid += offset
-                if abs(frozen.f_dco - target) <= PRESET_STEPS * fit.k_f:
-                    break
-                if attempt == PRESET_ATTEMPTS - 1:
-                    raise MeasureError(f"the preset stays {(frozen.f_dco - target) / 1e6:+.3f} MHz off "
-                                       f"after {PRESET_ATTEMPTS} frozen runs")
-                fine = fit.fine_for(target)
-                if not FINE_LIMITS[0] <= fine <= FINE_LIMITS[1]:
-                    coarse += int(round((target - fit.frequency(coarse, FINE_MID)) / fit.k_c))
-                    fit.f_mid += fit.frequency(coarse, FINE_MID) - fit.f_mid
-                    fit.coarse_mid = coarse
-                    fine = fit.fine_for(target)
-
-        # BEHAVIOURAL LOOP
-        # A model that fails is reported at the end, so that the transistor run still gives its figures.
         failures = []
-        model = Loop(corner, "model", arguments.divide, coarse, fine, fit=fit, osdi=osdi, log=log)
-        model_run = model.closed(model.frozen())
-        log(f"from the behavioural loop at {corner.name}, N {arguments.divide}: osc.va fitted to the "
-            "transistor oscillator, XSPICE dividers and detector, logic in d_cosim")
-        try:
-            model_settle = settle(model_run)
-            print(f"model_settle_ns = {model_settle * 1e9:.2f}")
-            print(f"model_phase_pp_ps = {measure.peak_to_peak(held_errors(model_run)) * 1e12:.2f}")
-        except MeasureError as error:
-            model_settle = None
-            failures.append(f"behavioural loop: {error}")
-        print(f"model_fine_step_mhz = {fit.k_f / 1e6:.4f}")
-
-        # CLOSED LOOP ON TRANSISTORS
-        if arguments.bench == "loop" and arguments.short:
-            run = transistors.closed(frozen, lead=0, cycles=SHORT_CYCLES, name="short")
-            counts, signs, corrections = short_checks(corner, run, arguments.divide)
-            log(f"from {SHORT_CYCLES} cycles of the closed loop on transistors at {corner.name}, N {arguments.divide}, "
-                f"started in lock with the 100 ps step: every analog block a schematic, logic in d_cosim; "
-                f"{corrections} corrections")
-            print(f"short_count_errors = {counts}")
-            print(f"short_sign_errors = {signs}")
-            print(f"short_corrections = {corrections}")
-            print(f"latency_ns = {float(np.max(latency(corner, run))) * 1e9:.2f}")
-            print(f"short_slew_ps = {slew(run) * 1e12:.3f}")
-            print(f"analog_mw = {analog_power(corner, run) * 1e3:.3f}")
-            log(f"from the behavioural loop over the same {SHORT_CYCLES} cycles after its step")
-            print(f"model_slew_ps = {slew(model_run) * 1e12:.3f}")
-            # The specification's two runs in place of the whole loop on transistors: the lock
-            # figures come from the behavioural settling run, and stand only when the ten cycles on
-            # transistors hold N every feedback period and correct with the right sign.
-            if model_settle is None:
-                log("no lock figures: the behavioural settling run did not settle")
-            elif counts or signs:
-                log(f"no lock figures: the ten cycles on transistors show {counts} count errors and "
-                    f"{signs} corrections of the wrong sign")
-            else:
-                log(f"from the two runs at {corner.name}: settling and holding in the behavioural loop, "
-                    f"count and sign in {SHORT_CYCLES} cycles on transistors")
-                print(f"phase_pp_ps = {measure.peak_to_peak(held_errors(model_run)) * 1e12:.2f}")
-                print(f"settle_ns = {model_settle * 1e9:.2f}")
-            if arguments.plot:
-                plot(corner, [(model_run, "behavioural settling run (osc.va, XSPICE dividers and detector)"),
-                              (run, f"{SHORT_CYCLES} cycles on transistors")],
-                     arguments.divide, arguments.plot, "100 ps reference step")
-        elif arguments.bench == "loop":
-            run = transistors.closed(frozen)
-            loop_settle = settle(run)
-            delays = latency(corner, run)
-            log(f"from the closed loop on transistors at {corner.name}, N {arguments.divide}: every analog "
-                "block a schematic, kit buffers at the logic pins, logic in d_cosim")
-            print(f"phase_pp_ps = {measure.peak_to_peak(held_errors(run)) * 1e12:.2f}")
-            print(f"analog_mw = {analog_power(corner, run) * 1e3:.3f}")
-            print(f"settle_ns = {loop_settle * 1e9:.2f}")
-            print(f"latency_ns = {float(np.max(delays)) * 1e9:.2f}")
-            if model_settle is not None:
-                log("from both loops: the model against the transistors, same corner, same step")
-                print(f"agree_pct = {abs(model_settle - loop_settle) / loop_settle * 100:.2f}")
-            if arguments.plot:
-                plot(corner, [(run, "every analog block on transistors"), (model_run, "behavioural loop")],
-                     arguments.divide, arguments.plot, "100 ps reference step, settling, 32 held cycles")
-
+        if arguments.bench == "model":
+            model_bench(corner, fit, coarse, fine, osdi, arguments.divide, log)
+        else:
+            failures = loop_bench(corner, fit, coarse, fine, osdi, arguments.divide, arguments.short, log,
+                                  arguments.plot)
         log("ngspice CPU: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in corner.cpu.items()))
         if failures:
             raise MeasureError("; ".join(failures))

@@ -12,7 +12,7 @@ module osc(coarse7, coarse6, coarse5, coarse4, coarse3, coarse2, coarse1, coarse
   electrical coarse7, coarse6, coarse5, coarse4, coarse3, coarse2, coarse1, coarse0;
   electrical fine_t14, fine_t13, fine_t12, fine_t11, fine_t10, fine_t9, fine_t8, fine_t7;
   electrical fine_t6, fine_t5, fine_t4, fine_t3, fine_t2, fine_t1, fine_t0, fine_b1, fine_b0;
-  electrical ck_dco, phase;
+  electrical ck_dco, phase, lag;
 
   // FITTED FREQUENCY, POLYNOMIAL ABOUT (coarse_mid, fine_mid)
   parameter real f_mid = 800e6;
@@ -25,11 +25,18 @@ module osc(coarse7, coarse6, coarse5, coarse4, coarse3, coarse2, coarse1, coarse
   parameter real k_cf = 0;
   parameter real f_min = 100e6 from (0:inf);
 
+  // CODE-STEP RESPONSE
+  // A fine-code step moves the frequency by (1 - lag_share) of the step at once and by the rest
+  // with time constant lag_tau, as vbp recovers. A negative share is an overshoot. Coarse steps
+  // take effect at once: the lag is fitted on a fine step and the loop moves only the fine code.
+  parameter real lag_share = 0 from (-1:1);
+  parameter real lag_tau = 0 from [0:inf);
+
   parameter real vdd = 1.8 from (0:inf);
   parameter real sharpness = 8 from (0:inf);
   parameter real edge_step = 0.1e-12 from (0:inf);
 
-  real c, f, df, dc, cycles, half, to_edge;
+  real c, f, f_code, f_fine, df, dc, cycles, half, to_edge;
 
   analog begin
     // CODES FROM THE DRIVER LEVELS
@@ -40,7 +47,14 @@ module osc(coarse7, coarse6, coarse5, coarse4, coarse3, coarse2, coarse1, coarse
              + V(fine_t4) + V(fine_t3) + V(fine_t2) + V(fine_t1) + V(fine_t0))
           + 2*V(fine_b1) + V(fine_b0)) / vdd - fine_mid;
     dc = c - coarse_mid;
-    f = max(f_min, f_mid + k_c*dc + k_cc*dc*dc + k_f*df + k_ff*df*df + k_cf*dc*df);
+    f_fine = k_f*df + k_ff*df*df + k_cf*dc*df;
+    f_code = f_mid + k_c*dc + k_cc*dc*dc + f_fine;
+
+    // LAGGED SHARE
+    // The node holds the fine part in MHz and follows it through lag_tau.
+    I(lag) <+ V(lag) - 1e-6*f_fine;
+    I(lag) <+ ddt(lag_tau*V(lag));
+    f = max(f_min, f_code + lag_share*(1e6*V(lag) - f_fine));
 
     // PHASE IN KILOCYCLES
     // Scaled so that a few thousand cycles stay well inside the node tolerances.

@@ -1,57 +1,87 @@
 # Closed-loop bench
 
-benches/loop.py runs the whole loop in ngspice at one corner. As bench `model` it measures the
-oscillator on transistors, fits osc.va to it and runs the behavioural loop. As bench `loop` it goes
-on to the loop with every analog block on transistors and compares the two on the same reference
-phase step. The logic is the product RTL (rtl/annlock_logic.sv) in d_cosim under Icarus, wrapped by
-model/annlock_cosim.sv, which resets it and writes its registers.
+benches/loop.py runs the loop in ngspice at one corner with the product RTL in d_cosim under
+Icarus, wrapped by model/annlock_cosim.sv, which resets the logic and writes its registers. As
+bench `loop` it gives the lock, agreement and power rows. In CI it runs the two runs that the
+specification allows in place of a closed loop on transistors over 30 minutes a corner
+(`--short`), and `make whole` runs the whole loop on transistors (benches/loop.toml).
 
 ## Runs
 
+Each bench run makes these ngspice runs, in order. Every run takes the same reference source: a
+50 MHz square wave with 1 ns edges from 20 to 80 %, through 50 ohm into ref_in, with 10 fF of pin
+and wire at the pin beside ref_buf's own input.
+
 | run | contents | gives |
 |---|---|---|
-| oscillator codes | bias, both arrays and the ring, ck_dco loaded by 28 fF as in the oscillator benches, codes through the kit buffers | first preset codes, osc.va fit |
-| transistor frozen | whole transistor loop, DCO mode, then preset mode up to the first aligned feedback edge; repeated once with a corrected preset when the oscillator is more than 1.5 fine steps off | preset codes, reference phase, oscillator at the preset |
-| model frozen, model closed | osc.va, XSPICE dividers and detector, the same logic and sequence | `model_settle_ns`, `model_phase_pp_ps` |
-| transistor closed | whole transistor loop, 100 ps step, settling, 32 held cycles | `phase_pp_ps`, `analog_mw`, `settle_ns`, `latency_ns` |
-| transistor short (`--short`) | whole transistor loop, 10 cycles from the 100 ps step | `short_count_errors`, `short_sign_errors`, `short_corrections`, `short_slew_ps`, `analog_mw`, `latency_ns`; with the model closed run, `phase_pp_ps` and `settle_ns` |
+| oscillator sweep and band | bias, both arrays and the ring, codes through the kit buffers, ck_dco loaded by div_fb (held by align), div8, pd and out_buf into 1 pF | preset codes, osc.va fit, code-step lag |
+| transistor run (`transistor_placed`) | every analog block on transistors, kit buffers at the logic pins, preset mode, 12 cycles in lock, the 100 ps step and 10 cycles (72 with `make whole`) | gate, `analog_mw`, `latency_ns`, `recovered_ps`, divider timing, ideal code |
+| settling run (`model_settling`) | osc.va and behavioural dividers with the transistor run's divider timing, ref_buf and pd on transistors, the same logic and reference, 12 cycles, the step, 40 settling and 32 held cycles | `phase_pp_ps`, `settle_ns` (two-run form), `model_recovered_ps` |
 
-`agree_pct` compares the settling of the two closed runs. `model_fine_step_mhz` is the fitted fine
-step. With `--short`, `model_slew_ps` is the behavioural loop's mean phase change a cycle over the
-same ten cycles. The script prints, on a line without a figure, which run each figure comes from.
+The transistor run is one ngspice run from the operating point. The logic comes out of reset
+holding the preset codes and the bias is held on from power-up, so the operating point has the
+arrays and the bias settled. The registers are written with the reference at 200 MHz, which
+the logic does not depend on, and preset mode goes from align straight to TRACK.
 
-The full closed run on transistors takes hours of CPU (loop-run-time.md), so `--short` is the form
-that runs in CI. It is the specification's substitute for a closed loop that would take over 30
-minutes a corner: the behavioural settling run at the corner, and ten cycles on transistors started
-in lock that show the right count (`short_count_errors`, feedback periods that do not hold N
-oscillator cycles) and corrections of the right sign (`short_sign_errors`, code changes whose
-direction disagrees with the sign of the phase error that caused them). In that form the lock
-figures `phase_pp_ps` and `settle_ns` come from the behavioural settling run, and are printed only
-when the ten cycles on transistors have no count error and no correction of the wrong sign; the
-script says so on a line of its own. `agree_pct` needs the whole run on transistors and is not
-printed in the short form.
+## Placing the reference
 
-## Sequence
+The control script stops the transient three times and then places the tracking reference:
 
-The registers are written in a fixed order after reset: DIV, BAND (with the override), PRESET,
-GAIN, then CTRL in DCO mode and, a few cycles later, in preset mode. Preset mode asserts align, and
-div_fb restarts a clock-to-output delay after the reference edge that releases it. The register
-writes and the alignment handshake take about 25 reference cycles, so the reference runs at
-200 MHz (5 ns) until align is released, and at 50 MHz from the next edge on. This keeps the
-transistor runs short. The logic does not depend on the reference rate during that time.
+1. When align falls, the setup reference is held low after the edge that released it.
+2. At the first feedback edge after the release, the script reads that edge and the N oscillator
+   periods from align falling, which is one feedback period at the preset codes with the
+   dividers' real load pattern.
+3. The tracking reference then starts so that its first edge reaches the detector with the next
+   feedback edge, and it runs at that feedback period.
 
-The simulation is deterministic, so the frozen run gives the time of the first feedback edge after
-alignment exactly. The closed run repeats the same reference up to the releasing edge and then
-places its first 50 MHz edge so that it reaches the detector together with that feedback edge. The
-loop tracks for four cycles, the reference then steps 100 ps later, and the loop settles for 40
-cycles and holds for 32.
+The reference is a B-source whose start, period and hold are DC sources that the script alters
+while the run is stopped. Its frequency is therefore the oscillator's frequency at the preset
+over N, and the bench fails if that is more than 1000 ppm from 50 MHz (`ref_offset_ppm`). With
+the ideal code exactly at the preset, the transistor run starts in lock whatever the fit's
+error, and no separate frozen run corrects the preset. The tracking loop reads a slightly
+different ideal code (39.67 against the preset 40 at tt, 43 ppm of frequency), and where that
+difference comes from has not been traced. The first feedback edge meets a reference held
+low, and the filter is still in ACQUIRE then.
 
-The bias is held on from power-up by the test shell (pin `bias_off`, active low), so the operating
-point starts with the bias settled. The logic comes out of reset holding the preset codes (its
-parameters BAND_RESET and PRESET_RESET, set by the test shell), so the codes step only once, from
-the operating point's zero to the preset, within the first nanosecond, and vbp has settled long
-before the loop closes. The register writes then load the same codes. The loop therefore starts
-from preset codes and voltages.
+The settling run is placed the same way but on its own first feedback edge, and runs at the
+transistor run's reference period. Its behavioural divider is not restarted by align, because
+the placement follows fb wherever it falls.
+
+## Gate
+
+The transistor run shows a loop that tracks only if all of these hold:
+
+- every feedback period from the first aligned edge holds N oscillator cycles (`short_count_errors`);
+- the fine code moves both up and down in the 12 cycles before the step (`short_moves_up`,
+  `short_moves_down`);
+- every move of the code after the step has the sign of the phase error behind it
+  (`short_sign_errors`). `short_corrections` counts those moves, and none is a pass: after a step
+  well above the dither the code can hold at its lower value for tens of cycles.
+
+Each code change is traced to its cause through the last bb_t toggle before it and the last
+feedback edge before that toggle. A loop that stops correcting shows no moves both ways before the
+step, and a loop that corrects once and then stops recovers less phase than the settling run. The
+lock figures `phase_pp_ps` and `settle_ns` are printed only when the gate passes and the settling
+run settles, and the bench exits with an error otherwise.
+
+## Agreement
+
+After a step well above its dither a bang-bang loop slews at (code - ideal code) dtau a cycle, so
+the ideal code's fraction sets the slew. The transistor run gives its ideal code from the 12
+cycles before the step: the time-weighted fine code over that span, corrected by the phase the
+loop gained or lost over it (`ideal_code`). Over a span T the error moves by T (k_f / f) times the
+ideal code less the mean code, so the reading holds while the loop is still walking to its flip
+point, and a reading of 0.1 ps over 220 ns resolves 0.004 of a fine step at tt. The settling run is
+pinned so that osc.va runs at N times the reference at that code, and it is driven at the same
+reference period, so both loops share the fraction.
+
+`agree_pct` is the difference between the phase recovered over the 10 cycles after the step in the
+two runs, in percent of the transistors' figure, each read from a straight line through the 10
+phase errors.
+
+The 8 cycles first planned before the step were too few at tt: the loop walked from the placed
+zero to its flip point near +10 ps (Held phase error of about 10 ps) and moved the code one way
+only, so the gate failed a loop that was tracking. With 12 cycles it shows moves both ways.
 
 ## Measurements
 
@@ -59,24 +89,66 @@ from preset codes and voltages.
   reference cycle. A positive error means a late feedback edge.
 - Settling is counted from the reference edge that carries the step to the first edge after which
   the error stays within 20 ps of its mean over the held cycles.
-- Power is the mean of vdd times the current of the analog supply over the held cycles. The kit
-  buffers at the logic pins run from a separate source and are left out, as they belong to the
-  logic's share.
-- Latency runs from the feedback edge that made a decision to the fine array's control input that
-  the decision switched (50 % crossing after the kit buffer). Each code change is traced through
-  the last bb_t toggle before it to the last feedback edge before that toggle. The figure is the
-  longest. `--divide 12` reruns the loop at N = 12, where the filter clock is slowest.
-
-## Accuracy
-
-Every run takes reltol 1e-3 with device bypass off (loop-vbp-tolerance.md). The oscillator runs hold
-each code for 24 ns and measure its last 10 ns; two runs at the same codes agree within 0.02 MHz.
+- Power is the mean of vdd times the current of the analog supply from the first tracking edge to
+  the end of the transistor run, with out_buf and the 1 pF spine. The kit buffers at the logic
+  pins run from a separate source, as they belong to the logic's share.
+- Latency runs from the feedback edge behind a code change to the change at the fine array's input
+  (50 % after the kit buffer). The figure is the longest.
+- `lock_mean_ps` is the mean phase error over the cycles before the step, `pd_flip_ps` the error at
+  which the detector's latch output turns from early to late over the run's tracking cycles, and
+  `lock_code` the time-weighted fine code before the step.
+- `fb_delay_ps`, `fb_edge_ps` and `dsp_delay_ps` are div_fb's and div8's delays from the rising
+  edge of ck_dco and fb's 20-80 % rise, which the settling run's dividers take.
 
 ## Model
 
-osc.va integrates the fitted frequency into a phase node and drives a smooth function of the phase.
-It is fitted at each corner from the oscillator runs: a coarse sweep at fine 32 picks the band, then
-the coarse step and a straight line over fine 0, 32 and 63 are measured in that band. In bench `loop`
-the model is pinned to the frequency that the frozen transistor run shows at the preset codes, so
-that both loops start from the same frequency error. The dividers and the detector are XSPICE
-flip-flops and look-up tables with delays of 10 to 350 ps.
+osc.va integrates the fitted frequency into a phase node and drives a smooth function of the
+phase. The band run steps the fine code from 0 to 63 and holds each for 60 and 100 ns, so the
+fine step comes from settled frequencies read over whole div8 cycles. The same step gives the
+code-step lag: the frequency over 8-period windows from 3 ns to 80 ns after the step is fitted to
+a first-order lag, and osc.va moves (1 - lag_share) of a code step at once and the rest with
+lag_tau. The first 3 ns are left out because the drivers and the ring take two or three periods to
+follow a code.
+
+The settling run's dividers are XSPICE flip-flops and look-up tables. Their delays from ck_dco and
+their output edges are the transistor run's, and at N = 16 the filter clock comes from the same
+counter as fb, with the phase between them that the transistor run showed. ref_buf and pd are the
+transistor subcircuits, driven by osc.va and the divider bridges.
+
+## Accuracy
+
+Every run takes reltol 1e-3 with device bypass off (the note on oscillator ringing from device
+bypass). osc.va bounds its time step so that the bridge into the dividers sees each edge of
+ck_dco within 2 ps.
+
+## Results
+
+Bench loop, two-run form, N = 16, every block a schematic (`signoff sim signoff/annlock.toml loop
+--corner CORNER`, scratch copies of this release; the tt run's waveforms were read again after
+the gate stopped requiring a move after the step). The transistor run at ss did not finish (Run
+time of the transistor loop, Where it stands).
+
+| figure | tt | ff | run |
+|---|---|---|---|
+| phase_pp_ps | 13.17 ps | 11.78 ps | settling run |
+| settle_ns | 381 ns | 281 ns | settling run |
+| agree_pct | 2.02 % | 11.28 % | both runs, recovered phase over 10 cycles |
+| recovered_ps, model_recovered_ps | 38.79, 38.01 ps | 45.74, 50.90 ps | transistor run, settling run |
+| analog_mw | 10.18 mW | 10.84 mW | transistor run, 1 pF load included |
+| latency_ns | 17.00 ns | 8.17 ns | transistor run |
+| short_count_errors, short_sign_errors | 0, 0 | 0, 0 | transistor run |
+| short_moves_up, short_moves_down, short_corrections | 2, 2, 0 | 5, 3, 2 | transistor run |
+| ideal_code, preset | 39.67, 40 | 33.66, 34 | transistor run |
+| model_lag_share, model_lag_tau_ns | 0.009, 50 ns | -0.016, 7.5 ns | band run |
+
+The oscillator's response to a fine-code step is almost all immediate: the fitted lag carries
+-2 to 5 % of the step in the band runs at tt, ss and ff, and its time constant is poorly defined
+(7.5 to 38 ns). A recovery of vbp with a time constant near 20 ns, as the plan expected, moves
+the frequency by little.
+
+What set the agreement was the pin. Pinned to the frequency that the transistor run read at the
+preset with the filter held, the settling run at tt recovered 46.1 ps against 31.7 ps (45 %),
+because the ideal code in tracking lay 0.58 of a fine step below the preset (an earlier tt run of
+this release). Pinned to the ideal
+code, the same transistor run gave 34.5 ps against 31.7 ps (8.8 %), and the run in the table 2.0 %.
+At ff the model recovers 11 % more than the transistors, and why has not been traced.

@@ -15,8 +15,15 @@ gmin stepping, which converged. The warning was taken for the failure it recover
 
 ## Fix
 
-- A failed dynamic gmin step no longer counts as an error. A failed true gmin or source step,
-  which ngspice reports only when the operating point is lost, still does.
+- A failed dynamic gmin step no longer counts as an error. A failed source step, which ngspice
+  reports only when the operating point is lost, still does.
 - Every wave file must now reach the transient's stop time, so a run that ends early fails
   whatever its log says. The stop is written into the deck with nine digits so that the check
   compares like with like.
+
+## True gmin stepping
+
+With div8's keepers and the detector whose toggle moves on rising ck_dco, the placed transistor run
+at tt failed true gmin stepping as well, and source stepping then found the operating point. The
+run reached its end, and the bench threw it away on the warning. A failed true gmin step no longer
+counts as an error either, since source stepping follows it and reports its own failure.

@@ -4,39 +4,47 @@
 
 The whole loop on transistors holds about 1000 devices: the nine blocks, 32 kit buffers at the
 logic outputs and four kit clock buffers at its inputs. The first version of the bench took about
-5.7 CPU seconds a simulated nanosecond at reltol 1e-4 with device bypass on, so the whole run
-(setup, 4 + 40 + 32 reference cycles) was estimated at 2.7 hours a corner and its short form at
-75 minutes. A profile of 60 ns of the frozen run at tt showed 11730 accepted and 4521 rejected time
-points, an average step of 5 ps against the 25 ps allowed: the step is set by the truncation error
-of the many fast edges (detector, dividers, out_buf), not by the limit. Each time point took about
-3.6 Newton iterations. Against that run (421 s), KLU saved 13 %, bypass off cost 17 % and reltol
-1e-3 saved 48 %.
+5.7 CPU seconds a simulated nanosecond at reltol 1e-4 with device bypass on. A profile of 60 ns of
+the frozen run at tt showed 11730 accepted and 4521 rejected time points, an average step of 5 ps
+against the 25 ps allowed: the step is set by the truncation error of the many fast edges
+(detector, dividers, out_buf), not by the limit. Against that run (421 s), KLU saved 13 %, bypass
+off cost 17 % and reltol 1e-3 saved 48 %. The two-run form then took about 40 minutes a corner in
+CI, against a budget of 28: three oscillator runs, one or two frozen runs of 200 ns on transistors
+(12 minutes each) and a second transistor run of the setup and ten cycles (20 minutes).
 
 ## Changes
 
-- The reference runs at 200 MHz until the edge that releases align, so the setup takes about
-  140 ns in both transistor runs.
-- The frozen run stops at 200 ns. The first aligned feedback edge comes at 153 to 164 ns at
-  N = 16 and at 180 ns at N = 12 and 600 MHz.
-- The loop runs are back at reltol 1e-3, with bypass off: the wander that had called for 1e-4 came
-  from device bypass (loop-vbp-tolerance.md).
-- The oscillator runs use the oscillator core alone, about 1 CPU minute each.
-- The loop decks use KLU.
+- The frozen run and the ten cycles are one transistor run. It stops when the first aligned
+  feedback edge has come, places the reference and goes on (Closed-loop bench, Placing the
+  reference), so the setup is simulated once and no second frozen run corrects the preset.
+- The reference runs at 200 MHz until the edge that releases align.
+- The loop decks use KLU, except the settling run (the note on the settling run under KLU).
+- The settling run has ref_buf and pd on transistors. osc.va bounds its time step near each edge
+  of ck_dco to 2 ps: at 0.1 ps the run took 1.4 CPU seconds a simulated nanosecond, at 0.5 ps
+  0.62 and at 2 ps 0.21 (30 ns at tt).
 
 ## Where it stands
 
-With KLU and the 200 ns frozen run, at about 3.5 CPU seconds a simulated nanosecond (tt, bypass
-off, reltol 1e-3), with other runs beside it (loop bench and `make`, tt, this release):
+Bench loop in scratch copies of this release on a machine shared with other runs
+(`signoff sim signoff/annlock.toml loop --corner CORNER`), ngspice CPU time of each run:
 
-| part | simulated | CPU at tt |
-|---|---|---|
-| oscillator runs (three) | 100 to 130 ns each | about 1 min each |
-| transistor frozen run, each preset attempt | 200 ns | 12 min |
-| behavioural loop, frozen and closed | 1.7 us | 25 s |
-| transistor short run, 10 cycles from the step | 0.36 us | 21 min |
-| transistor closed run, 4 + 40 + 32 cycles | 1.68 us | 91 min |
+| part | simulated | tt | ff |
+|---|---|---|---|
+| oscillator sweep | 130 ns | 1.3 min | 1.5 min |
+| band runs, two at each corner | 190 ns each | 4.2 min | 4.8 min |
+| transistor run, setup, 12 cycles, the step and 10 cycles | 690 ns | 15.4 min | 17.7 min |
+| settling run, setup, 12 cycles, the step and 72 cycles | 1.9 us | 5.5 min | 5.5 min |
+| the whole bench, wall and CPU | | 26.5 min, 26.3 min | 30.3 min, 29.4 min |
 
-The short form is about 35 minutes a corner at tt and about 50 at ss, which needs two frozen
-runs, over the architecture's 15 minutes a corner; the whole run takes about 1 h 50 min. The
-specification allows the two runs in place of a closed loop on transistors that would take over
-30 minutes a corner, so CI runs the short form and `make` the whole run.
+The budget is 28 minutes a run. The setup takes about 220 ns of the transistor run where 130 ns
+would do: the logic's preset sequence first starts a band search on the reset value of the mode
+and sets the codes to (0, 0) for 40 ns before preset mode arrives, which also kicks the oscillator
+100 ns before the reference is placed. That is about 3.5 minutes of the transistor run. A second
+band run at every corner, because the sweep's interpolation lands one or two coarse codes off,
+costs about 2.3 minutes more.
+
+At ss the transistor run was stopped after 44 CPU minutes without having finished. An earlier
+version of the run, with 8 cycles before the step and the detector and div8 from before the
+rising-edge toggle and the keepers, took about 8 minutes at ss, and there the detector's latch
+output stayed high from 165 ns on, so the code never moved after the step. Neither has been
+traced, and the bench has no figure at ss from this release.

@@ -26,7 +26,9 @@ and vbp moves by 0.03 mV (osc_range deck, tt, with both the first and the sixtee
 Every loop deck sets bypass=0. The same fit deck then reads (98, 32) at 803.20 and 803.22 MHz in
 two runs, with fine 0 to 63 spanning 6.6 MHz, as the oscillator benches do, and the ringing is
 gone. The loop runs are back at reltol 1e-3; bypass=0 costs about 17 % of CPU time, against
-about 100 % for reltol 1e-4. loop.py measures the tuning on the oscillator core with a 28 fF load,
-as the oscillator benches do: the dividers, detector and out_buf load ck_dco with a pattern that
-repeats every feedback period and moves an 8-period window by up to 1 MHz. The frozen loop run
-then reads the oscillator at the preset with its real load.
+about 100 % for reltol 1e-4. The running dividers and detector load ck_dco with a pattern that
+repeats every feedback period and moves an 8-period window by up to 1 MHz. loop.py therefore
+measures the tuning on the oscillator core with div_fb held by align and pd without a feedback
+edge, which load ck_dco with their input stages alone, beside div8 and out_buf, and reads each
+code over whole div8 cycles. The transistor run then reads the oscillator at the preset with the
+loop's own load.
