@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it and read only the
-requirements and the plan. A second reading of the plan and the specification added cases S1 to S5.
-Each row gives the failing case, its severity, the change made, and the test or run that covers it.
-A row whose cover is marked *later* belongs to a part that is not built yet and stands in the pending
-list of the sign-off configuration until it is.
+requirements and the plan (R1 to R14). A second reading of the plan and the specification added
+cases S1 to S5. The first closed loop on transistors was then reviewed against the specification
+and the plan (F1 to F17), and the revised plan once more (P1 to P6). Each row gives the failing
+case, its severity, the change made, and the test or run that covers it. A cover that is not built
+yet, or a row that is not met, stands in the pending list of the sign-off configuration (listed).
 
 .. list-table::
    :header-rows: 1
@@ -22,93 +23,98 @@ list of the sign-off configuration until it is.
      - serious
      - Candidates are formed combinationally from the I register, with drift and gear writes
        merged into the same next state.
-     - Logic bench, lost-update cases at N = 12, 13, 14, 15 and 16 (none may be lost).
+     - Logic bench, lost-update cases at N = 12, 13, 14, 15 and 16 (none may be lost); the fault
+       stale_candidates registers the candidates one filter edge early and fails six cases.
    * - R2
      - Jitter-transfer peaking grows with g_p and latency. g_p = 0.35 at 1.4 T_ref peaks at 2 dB.
      - serious
      - bb_d and bb_t retimed on the falling edge of dsp_ck (latency 1.1 T_ref at N = 12),
        Ki = 2^-7, fine step 0.08 to 0.14 MHz, peaking taken as the worst of N = 12, 16 and 18.
-     - Loop bench prints the feedback-edge-to-current latency (fb edge to the fine array's
-       input), ten cycles on transistors at tt: 9.33 ns at N = 16 and 23.92 ns at N = 12
-       (``loop.py loop --short --divide 12``), which is 1.20 T_ref against the 1.1 T_ref planned.
-       Peaking per N and corner at that latency comes with the jitter budget (*later*).
+     - Model bench prints peaking at N = 12, 16 and 18 at every corner, at each alignment of div_fb
+       and div8, with the measured least latency and the fitted lag. N = 12 peaks at 2.60 dB at ss
+       (unmet, listed), see Jitter-transfer peaking at N = 12.
    * - R3
      - pd retimes on raw dsp_ck while the logic sees dsp_ck after its clock tree, so hold slack is
        about zero and a fresh decision can be a glitch.
      - serious
      - bb_d and bb_t are launched on the falling edge of dsp_ck and sampled on the next rising edge.
-     - pd retiming flops on the falling edge (detector bench). Flow slack rows with those input
-       delays at slow and fast come with the flow (*later*).
+     - bb_d and bb_t launched on the falling edge of dsp_ck (detector bench). Flow slack rows at
+       slow and fast with those input delays: 0.164 and 0.133 ns on the whole sequencer.
    * - R4
      - A drift-tracking coarse step drops lock. The step error against a fixed R has a sigma of 11
        fine codes at the 127/128 carry, and bit 7 switches 0.75 ns after bit 0.
      - serious
      - R_c learned per carry depth, acquisition gains and a held loss test for 128 decisions
        around a step, a step back only after the opposite threshold, one driver per bit.
-     - Drift tracking and its model ramp across carries (*later*). Oscillator bench of the
-       127 to 128 change (*later*).
+     - Carry bench (osc_carry, 20 samples): sigma of the 127 to 128 step 0.092, 0.084 and 0.098 Ic
+       at tt, ss and ff. Logic bench drift_carry_first and drift_carry_learned with a 10-code step
+       error. Model drift ramp across the 63/64 and 127/128 carries. The transistor bench of the
+       127 to 128 phase hit is not built (listed).
    * - R5
      - The binary band search ends up to 108 fine codes away and nothing recovers it.
      - serious
      - End counts at (0, 0) and (255, 63), a redundant search with two-count overlaps,
        Kp_acq = 32 and Ki_acq = 1 geared down.
-     - Model cold start at every corner over start phases and offsets (*later*).
+     - Model cold start in auto mode over three start cases at every corner (row cold_start); logic
+       bench search_counts, cal_fail_high, cal_fail_low and reach_above_fine32.
    * - R6
      - Acquisition starts from an arbitrary divider phase with up to 10 ns error, and winds I up.
      - serious
      - div_fb restarts on a reference edge at the start of tracking (align), drift tracking tests
        I, gear-down waits for I to settle.
-     - div_fb bench, first fb edge N cycles after align is released, at N = 12 and 18.
+     - div_fb bench, first fb edge N cycles after align is released, at N = 12 and 18; logic bench
+       preset_start cases.
    * - R7
      - LOCK is indicated on a slipping loop, and stays through a DIV write.
      - serious
      - The window counter runs in every state, lock also needs a count within one of M N / 8,
        a write to DIV, BAND or PRESET restarts.
-     - Logic bench cases with a frequency offset and a DIV write while locked (*later*).
+     - Logic bench slip_no_lock, offset_after_search, div_while_locked and div_reserved_locked.
    * - R8
      - If the ring stops, dsp_ck stops and LOCK freezes at 1.
      - serious
      - A ref_ck watchdog on a dsp_ck toggle drops LOCK, LOCK driven from ref_ck, BIAS_WAIT
        timed in ref_ck.
-     - Logic bench case with the oscillator stopped while locked (*later*).
+     - Logic bench oscillator_stopped (NO_CLOCK, LOCK falls) and bias_off_start.
    * - R9
      - The headroom rule left no room for extraction at the slow corner.
      - serious
      - Branch drop budget 0.40 V, the ring reaching its top frequency with vr at 1.31 V or less,
        schematic top of 1050 MHz.
-     - Oscillator benches print vr and the branch headroom at the top code.
+     - Oscillator benches print vr at the top code (row osc_vr_top, 0.947 V at ss, -40 C). osc_high
+       on the extracted core comes with the layout (listed).
    * - R10
      - Dividers and logic see frequencies far above 900 MHz during the search.
      - serious
      - Dividers count right from f(0, 0) to f(255, 63) at every corner, logic timed at
        f(255, 63) / 8.
-     - div_fb and div8 benches at the oscillator's lowest and highest frequencies. Flow period
-       from the measured maximum (*later*).
+     - div_fb bench at 300 and 1500 MHz, div8 at 300, 800 and 1550 MHz, detector at 550 and 1550
+       MHz, every corner. The flow's periods are not yet taken from the oscillator's top (listed
+       under F10).
    * - R11
      - CAL_FAIL refused reachable targets at N = 18, slow corner.
      - minor
      - End counts at (0, 0) and (255, 63) with a one-count guard.
-     - Logic bench cases reachable only above fine 32, and one that cannot succeed (*later*).
+     - Logic bench reach_above_fine32 (locks) and cal_fail_high, cal_fail_low (CAL_FAIL).
    * - R12
      - Drift tracking could not fire in ACQUIRE, because the code swings by Kp around I.
      - minor
      - The drift rule tests I.
-     - Cold-start cases of R5 (*later*).
+     - Logic bench drift cases, where the rule tests I in every gear; model cold start with drift
+       tracking on.
    * - R13
      - CI time of about 80 minutes.
      - minor
      - 300 devices or fewer in the core, 16 cycles a code, transistor loop within 15 minutes a
        corner.
-     - Bench times and the CI wall time recorded in the README. The core holds 214 devices.
-       The oscillator benches time only the band search and one band, and read fine steps and
-       fine span from DC branch currents (doc/osc-bench-run-time.md). The loop on transistors
-       takes about 40 minutes a corner in its two-run form and about 1 h 50 min whole, so CI runs
-       the two-run form. CI took 84 minutes on 8 cores, not 30.
+     - Bench times and the CI wall time in the README. The core holds 214 devices. The transistor
+       loop is one placed run of about 690 ns a corner.
    * - R14
      - The quantization budget holds only for small fine steps (11 ps at 0.25 MHz).
      - minor
      - Fine step 0.14 MHz or less at the slow corner.
-     - Jitter row at ss on the extracted fine step (*later*). Fine-step rows now.
+     - Row jitter at ss on the schematic fine step: 6.13 ps rms in the model, of which 2.74 ps is
+       the noiseless limit cycle.
    * - S1
      - A 5 to 10 mV supply step moves the oscillator by 23 fine codes while locked. The loop then
        slips cycles, e reverses every half slip, the count error stays near one count, and LOCK
@@ -116,30 +122,172 @@ list of the sign-off configuration until it is.
      - serious
      - In LOCKED, a sum of e over 64 decisions above 48 in magnitude is loss of lock, and the
        sequencer returns to ACQUIRE.
-     - Logic bench case with a frequency step while locked (*later*).
+     - Logic bench supply_step: the sum of e over 64 decisions passes 48, LOCK falls, the loop
+       returns to ACQUIRE.
    * - S2
      - A 127 to 128 step of 1.6 Ic (51 fine codes, allowed by a sigma of 0.35 Ic) makes drift
        tracking step up and back for ever.
      - serious
      - Coarse step sigma at the major carries held near 0.10 Ic, benched with mismatch.
-     - Oscillator bench of the major carries with mismatch samples (*later*).
+     - Carry bench osc_carry, row carry_128_sigma (0.10 Ic max over 20 fixed-seed samples).
    * - S3
      - A decision toggle made from latch completion can go metastable in the retiming flop, and a
        partial load corrupts I.
      - serious
      - t is made from fb retimed on ck_dco, toggling one DCO period after fb on the ck_dco edge
        opposite to the one that clocks div8, so it never changes near the falling edge of dsp_ck.
-     - Detector bench, t edge to capturing edge at the worst alignment: 212, 180 and 274 ps at
-       tt, ss and ff at 1120 MHz. The margin moves with the DCO period against div8's ripple
-       delay, so toggling t on the rising edge is still to come (*later*,
-       doc/div8-toggle-margin.md).
+     - t moves on the rising edge of ck_dco (see F4). Row pd_toggle_margin.
    * - S4
      - Every drift step puts 128 decisions at Kp = 32 on a locked clock, about 150 ps peak to peak.
      - serious
      - In LOCKED, step gains that keep the phase error within 50 ps.
-     - Model bench of a major carry with LOCK high (*later*).
+     - Logic bench drift_carry_learned: a learned step keeps Kp and Ki and holds the detector phase
+       within 36 to 40 ps peak to peak.
    * - S5
      - With the reference stopped, the LOCK pin, driven from ref_ck, can never fall.
      - serious
      - A dsp_ck watchdog on reference toggles clears LOCK asynchronously and freezes the codes.
-     - Logic bench case with the reference stopped while locked (*later*).
+     - Logic bench reference_stopped: NO_REF, LOCK cleared without a reference edge, codes frozen.
+   * - F1
+     - CI took 84 min wall and 436 CPU min, with osc_fine alone at 234 CPU min and the loop bench
+       starting 40 min in.
+     - serious
+     - Locked rows start the loop and model first. osc_fine places its band from two short
+       transients and takes its gain from neighbouring codes, osc_range reads both ends and the
+       grid in one transient, pd's mismatch samples run the offset search alone, and the loop's
+       frozen run and ten cycles are one transistor run.
+     - Run-time table of the README from the clean-clone CI run. Over-budget benches are listed.
+   * - F2
+     - The settling run had an XSPICE detector with fixed delays, no ref_buf, fixed divider delays
+       and 2 ps reference edges.
+     - serious
+     - Only osc.va and the dividers are behavioural. ref_buf and pd are on transistors, and the
+       divider delays, edge rates and the fb to dsp_ck phase come from the transistor run at the
+       corner.
+     - Loop bench at every corner (settling run reproduces the measured divider timing within about
+       1 ps).
+   * - F3
+     - The ten cycles on transistors passed a loop that corrects once and then freezes.
+     - serious
+     - The transistor run tracks in lock for 12 cycles before the step, and the code must move both
+       ways there. The model is pinned to the ideal code tracked before the step, and agree_pct
+       compares the phase recovered over the ten cycles.
+     - Loop bench gate and row model_agreement. Tests of the gate with a frozen loop, a count error
+       and a wrong-sign move.
+   * - F4
+     - t moved on a falling edge of ck_dco, so its distance to the capturing edge of dsp_ck moved
+       with the DCO period.
+     - serious
+     - t toggles on a rising edge of ck_dco, as div8 is clocked, two DCO periods after the edge
+       that launches fb.
+     - Row pd_toggle_margin (150 ps min) at 550 and 1550 MHz at every corner: 235 to 296 ps.
+   * - F5
+     - div8 had no keepers, and an undriven TSPC node droops at the fast corner when hot.
+     - serious
+     - Keepers on the two slower stages, with clocked pull-downs (see Keeper fight in div8).
+     - Row div8_count at -40 and 125 C, 300 to 1550 MHz, every corner. Corner crossings.
+   * - F6
+     - DIV accepted 44 as 12 and 0xFFF0 as 16.
+     - serious
+     - A DIV word other than 12 to 18 with every other bit zero is refused whole and sets the error
+       bit.
+     - Logic bench div_range and div_reserved_locked.
+   * - F7
+     - The first decision after align was lost, and the bench's reference lost it too.
+     - serious
+     - Decisions count from the first feedback edge after align.
+     - Logic bench reference follows the detector, not the design's state (lost_updates,
+       preset_start).
+   * - F8
+     - Preset mode tracked before the bias settled.
+     - serious
+     - BIAS_WAIT in every mode that runs the loop, its length a CTRL field.
+     - Logic bench bias_off_start. The loop bench starts from a settled operating point with
+       BIAS_WAIT at its least.
+   * - F9
+     - A stopped filter clock left stale state and could give an unrequested align.
+     - serious
+     - The dsp_ck side is held in reset while disabled or after NO_CLOCK, both ends of each
+       handshake reset together, and nothing is sent across while it is held.
+     - Logic bench oscillator_stopped, enable_cycle and reset_mid_search.
+   * - F10
+     - The flow's periods were constants with 0.040 ns of slow slack.
+     - serious
+     - Decoded gains and R_c sums are registered a cycle ahead.
+     - Rows slack_slow and slack_fast on the whole sequencer (0.164 and 0.133 ns). Periods from the
+       oscillator's measured top, both slow libraries and the duty allowance are not built yet
+       (listed).
+   * - F11
+     - Some logic-bench checks could not fail.
+     - minor
+     - Case equality, a bounded and checked wait, a reference from the plan's equations in real
+       arithmetic.
+     - Logic bench; the fault stale_candidates fails six cases.
+   * - F12
+     - Benches loaded blocks with a linear 28 fF or a controlled source.
+     - minor
+     - ck_dco is loaded by out_buf into 1 pF and div8 whole and the clock inputs of div_fb and pd,
+       the bias bench by the arrays and the ring.
+     - Oscillator, bias and loop benches.
+   * - F13
+     - The oscillator gain was never cross-checked.
+     - minor
+     - osc_fine takes its gain from neighbouring coarse codes, and osc_range compares its DC fine
+       span with a transient.
+     - Row osc_span_check (0.05 coarse steps max): 0.018 at ss, -40 C.
+   * - F14
+     - The transistor loop held 10 ps above zero and recovered 8 to 10 % faster than the model.
+     - minor
+     - osc.va carries the fitted lag of the fine code (-2 to 5 % of a step). The held error is the
+       detector's flip point in the loop (see Held phase error of about 10 ps).
+     - Row model_agreement at every corner. The 7 to 11 ps between the detector bench and the in-
+       loop flip point is not traced yet (listed).
+   * - F15
+     - f(255, 63) of the schematic is 1038 MHz at ss and 125 C, short of 1050 MHz.
+     - minor
+     - The ring is resized if the extracted core misses 900 MHz.
+     - osc_high on the extracted core, with the layout (listed). Schematic 1036.6 MHz.
+   * - F16
+     - Two reference sources in the benches.
+     - minor
+     - One source in every bench: 1 ns 20-80 % edges through 50 ohm into 10 fF at the pin.
+     - pd, ref_buf, oscillator and loop benches.
+   * - F17
+     - Measurement tests had gaps.
+     - minor
+     - Worst and sign picks move into the Python measurement code, tested on synthetic and recorded
+       cases.
+     - pytest in CI (tests/, cases in tests/cases).
+   * - P1
+     - Acquisition never left its first gear.
+     - serious
+     - A gear ends after 64 decisions once the sum of e over 64 is within 16. ACQUIRE returns to
+       BAND_SEARCH after 1024 decisions, a second return is CAL_FAIL.
+     - Logic bench lock_n12_latency (1.2 T_ref), lock_n16, lock_n18; model cold start.
+   * - P2
+     - The ten cycles and the slew comparison could pass a frozen loop and fail a good one.
+     - serious
+     - Code moves both ways in lock before the step, and the model is pinned to the tracked ideal
+       code.
+     - Loop bench gate and agree_pct (see F3).
+   * - P3
+     - Peaking at N = 12 exceeds 1 dB.
+     - serious
+     - The model takes the latency decision by decision and the fitted lag.
+     - Model bench: 2.60 dB at N = 12, ss. Unmet and listed with the attempts in Jitter-transfer
+       peaking at N = 12.
+   * - P4
+     - The cold-start budget did not close.
+     - serious
+     - End counts at M = 32, an interpolated start and two corrections at M = 64 and 128.
+     - Row cold_start, slowest of three start cases at every corner.
+   * - P5
+     - The transistor run could not start in lock, and the CI budget did not add up.
+     - serious
+     - Preset mode goes from align to TRACK with I from PRESET, and BIAS_WAIT has a CTRL length.
+     - Loop bench transistor run, one run a corner; the README's run-time table.
+   * - P6
+     - The middle gear at an unlearned carry broke lock by itself.
+     - serious
+     - Gains step through 8, 4, 2 and 1 with the loss test held until the last has settled.
+     - Logic bench drift_carry_first; model drift ramp at a first and a learned step.

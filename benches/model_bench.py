@@ -1,0 +1,709 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import budget  # noqa: E402
+import loop  # noqa: E402
+import measure  # noqa: E402
+from loop import COARSE_BITS, FINE_BITS, FINE_MID, REF_FREQUENCY, MeasureError, SimulationError  # noqa: E402
+
+DIVIDES = (12, 16, 18)
+JITTER_DIVIDE = 16
+LATENCY_DIVIDE = 12
+LAG_DIVIDE = 16
+LATENCY_CYCLES = 8
+LATENCY_FIRST_EDGE = 10e-9
+
+# IMPULSE SENSITIVITY RUN
+SETTLE_TIME = 30e-9
+KICKS = 24
+KICK_SPACING = 8                # DCO periods from one kick to the next
+KICK_RECOVERY = 3               # periods after a kick left out of the edge fit
+KICK_CHARGE = 10e-15            # about 1 % of the charge a ring node swings
+KICK_WIDTH = 20e-12
+PATTERN_PERIODS = 8             # div8's load on ck_dco repeats after this many periods
+STEPS_PER_PERIOD = 100
+
+# DEVICE NOISE
+BIAS_POINTS = 16
+NOISE_SWEEP = "dec 10 100 1e9"
+WHITE_FROM = 300e6              # the noise above this is taken as white
+
+FOLLOW_DB = 1.0                 # gain at the lowest tone, from unity, for peaking to be judged
+
+# COLD START CASES: label, N, reference phase, oscillator offset
+COLD_CASES = (("N = 16, reference phase 0", 16, 0.0, 0.0),
+              ("N = 16, reference phase 10 ns, oscillator +3 MHz", 16, 10e-9, 3e6),
+              ("N = 12, reference phase 5 ns, oscillator -3 MHz", 12, 5e-9, -3e6))
+COLD_LOGIC = {"MODE": 0, "FROZEN_CYCLES": 0, "BAND_OVERRIDE": 0, "BIAS_PRESET": 0, "BIAS_WAIT": 75,
+              "KP_ACQ_LOG2": 5, "KI_ACQ_SHIFT": 0, "KP_LOG2": 0, "KI_SHIFT": 7}
+COLD_FIRST_EDGE = 5e-9
+COLD_STOP = 30e-6
+
+# CARRY STEPS FOR THE DRIFT RAMP
+# Typed in from a recorded run of the carry bench (osc_carry, 20 mismatch samples a corner, as the
+# Oscillator design note gives them under Carries): mean and sigma of each step, in Ic.
+CARRY_RUN = "osc_carry, 20 mismatch samples"
+CARRY_STEPS = {"tt": {"63/64": (0.951, 0.040), "127/128": (0.922, 0.092)},
+               "ss": {"63/64": (0.962, 0.037), "127/128": (0.933, 0.084)},
+               "ff": {"63/64": (0.942, 0.043), "127/128": (0.911, 0.098)}}
+RATIO_RESET = 32.0              # R_c of the logic at reset, fine codes
+DRIFT_RATE = 1 / 1024           # ideal fine code per reference cycle
+DRIFT_START_MARGIN = 24         # codes of ramp beyond the two steps
+
+
+@dataclass
+class Band:
+    divide: int
+    fit: loop.Fit
+    coarse: int
+    fine: int
+
+    @property
+    def target(self):
+        return self.divide * REF_FREQUENCY
+
+    @property
+    def ideal_code(self):
+        return FINE_MID + (self.target - self.fit.f_mid) / self.fit.k_f
+
+
+# OSCILLATOR ON TRANSISTORS
+
+def fit_bands(corner, log):
+    """osc.va fits at the codes that give N = 12, 16 and 18, and the coarse sweep, from two or three runs.
+
+    As in the loop bench, the step from fine 0 to 63 gives the lag of the frequency, which every
+    band then takes.
+    """
+    sweep = [(coarse, FINE_MID) for coarse in loop.COARSE_SWEEP]
+    swept = loop.oscillator_frequencies(corner, "osc_sweep", sweep)
+    log("oscillator sweep at fine 32: " + ", ".join(f"coarse {c} {f / 1e6:.1f} MHz" for (c, _), f in zip(sweep, swept)))
+    if not np.all(np.diff(swept) > 0):
+        raise MeasureError("the oscillator is not monotonic in the coarse code")
+    # a quadratic through the sweep starts each band closer than a straight line would
+    curve = np.polyfit(swept, np.array(loop.COARSE_SWEEP, float), 2)
+    coarse = {}
+    for divide in DIVIDES:
+        target = divide * REF_FREQUENCY
+        if not swept[0] < target < swept[-1]:
+            raise MeasureError(f"{target / 1e6:.0f} MHz is outside the swept {swept[0] / 1e6:.0f} to {swept[-1] / 1e6:.0f} MHz")
+        coarse[divide] = int(round(np.polyval(curve, target)))
+
+    # Only the N = 16 band holds fine 0 and 63 long enough for the lag fit; the others take the
+    # loop bench's short hold, which keeps this run within a few minutes.
+    bands = {}
+    low, high = loop.FINE_POINTS
+    for attempt in range(3):
+        todo = [divide for divide in DIVIDES if divide not in bands]
+        if not todo:
+            break
+        codes, holds = [], []
+        for divide in todo:
+            coarse[divide] = min(max(coarse[divide], 1), 254)
+            codes += [(coarse[divide] + 1, FINE_MID), (coarse[divide], low), (coarse[divide], high)]
+            holds += [loop.CODE_HOLD, *(loop.STEP_HOLDS if divide == LAG_DIVIDE else (loop.CODE_HOLD,) * 2)]
+        frequencies, wave, starts = loop.oscillator_run(corner, f"osc_bands{attempt}", codes, holds)
+        rises = measure.crossings(wave["t"], wave["v(ck_dco)"], corner.vdd / 2, "rise")
+        for index, divide in enumerate(todo):
+            above, bottom, top = frequencies[3 * index:3 * index + 3]
+            k_f = (top - bottom) / (high - low)
+            f_mid = bottom + k_f * (FINE_MID - low)
+            fit = loop.Fit(coarse[divide], float(f_mid), float(above - f_mid), float(k_f), 0.0,
+                           list(zip(codes[3 * index:3 * index + 3], (above, bottom, top))))
+            if fit.k_c <= 0 or fit.k_f <= 0:
+                raise MeasureError(f"N = {divide}: coarse step {fit.k_c / 1e6:.3f} MHz or fine step "
+                                   f"{fit.k_f / 1e6:.4f} MHz is not positive")
+            fine = fit.fine_for(divide * REF_FREQUENCY)
+            if loop.FINE_LIMITS[0] <= fine <= loop.FINE_LIMITS[1]:
+                bands[divide] = Band(divide, fit, coarse[divide], fine)
+                if divide == LAG_DIVIDE:
+                    step = starts[3 * index + 2]
+                    lag = step_lag(rises, step, bottom, top, log)
+                log(f"band for N = {divide}: osc.va fitted at ({coarse[divide]}, {FINE_MID}) {f_mid / 1e6:.3f} MHz, "
+                    f"coarse step {fit.k_c / 1e6:.3f} MHz, fine step {k_f / 1e6:.4f} MHz, preset fine {fine}")
+            else:
+                shift = int(round((divide * REF_FREQUENCY - f_mid) / fit.k_c))
+                coarse[divide] += shift if shift else (1 if fine > FINE_MID else -1)
+    missing = [divide for divide in DIVIDES if divide not in bands]
+    if missing:
+        raise MeasureError(f"no coarse code puts N = {missing} inside fine {loop.FINE_LIMITS}")
+    if LAG_DIVIDE not in bands:
+        raise MeasureError(f"the N = {LAG_DIVIDE} band gave no lag")
+    for band in bands.values():
+        band.fit.lag_share, band.fit.lag_tau = lag
+    log(f"fine 0 to 63 at N = {LAG_DIVIDE}: {(1 - lag[0]) * 100:.0f} % at once, the rest with a time constant "
+        f"of {lag[1] * 1e9:.1f} ns")
+    return bands, swept
+
+
+def step_lag(rises, step, before, after, log):
+    """Lagged share and time constant of the step from fine 0 to 63.
+
+    The lag is a few per cent of the step at most, and where it is too small to fit the model
+    runs without it and says so.
+    """
+    try:
+        return measure.fit_lag(rises, step, step + loop.LAG_SPAN, before, after)[:2]
+    except MeasureError as error:
+        log(f"NO LAG: the step from fine 0 to 63 gave no lag to fit ({error}), so the model runs without one")
+        return 0.0, 0.0
+
+
+def code_sources(corner, steps):
+    """PWL drives for the code pins, given as [(time, (coarse, fine))] from the all-zero state."""
+    edge = 50e-12
+    lines = []
+    levels = [(time, loop.code_levels(*code)) for time, code in steps]
+    for bit, pin in enumerate(COARSE_BITS + FINE_BITS):
+        points, level = [(0, 0)], 0
+        for time, code in levels:
+            if code[bit] != level:
+                points += [(time, level * corner.vdd), (time + edge, code[bit] * corner.vdd)]
+                level = code[bit]
+        lines.append(f"vdrive_{pin} drive_{pin} 0 {loop.pwl(points)}")
+    lines.append(f"vdrive_en drive_en 0 {corner.vdd}")
+    return lines
+
+
+@dataclass
+class KickRun:
+    phases: np.ndarray              # kick times in cycles after a rising edge of ck_dco
+    sensitivity: np.ndarray         # rad/C
+    bias: np.ndarray                # rows of (phase, v(n3), v(n1), v(vr)) over one quiet cycle
+    vr: float
+    residual: float
+
+
+def kick_run(corner, band, log):
+    """Charge kicks on one ring node in one transient at the N = 16 codes."""
+    period = 1 / band.fit.frequency(band.coarse, band.fine)
+    kicks = np.array([SETTLE_TIME + (KICK_SPACING * k + (k + 0.5) / KICKS) * period for k in range(KICKS)])
+    stop = kicks[-1] + KICK_SPACING * period
+
+    # a triangle of current into n1 for each kick
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    points = [(0, 0)]
+    for kick in kicks:
+        points += [(kick - KICK_WIDTH / 2, 0), (kick, peak), (kick + KICK_WIDTH / 2, 0)]
+    vectors = ["v(ck_dco)", "v(xring.n1)", "v(xring.n3)", "v(vr)"]
+    text = "\n".join([
+        loop.deck_head(corner, f"impulse sensitivity and code-step lag at {corner.name}"),
+        "", "* CODES", *code_sources(corner, [(0.2e-9, (band.coarse, band.fine))]),
+        "", loop.oscillator_core(),
+        "", "* KICKS", f"ikick 0 xring.n1 {loop.pwl(points)}",
+        loop.control(corner, stop, period / STEPS_PER_PERIOD, vectors, corner.folder / "kicks.dat"),
+    ])
+    loop.run_deck(corner, "kicks", text)
+    wave = loop.read_single(corner.folder / "kicks.dat", stop)
+    edges = measure.crossings(wave["t"], wave["v(ck_dco)"], corner.vdd / 2, "rise")
+
+    phases, shifts, measured_period, residual = kick_shifts(edges, kicks, period, stop)
+    sensitivity = -2 * math.pi * shifts / measured_period / KICK_CHARGE
+    log(f"impulse sensitivity: {KICKS} kicks of {KICK_CHARGE * 1e15:.0f} fC on n1, edge fit residual "
+        f"{residual * 1e15:.1f} fs, phase shift {shifts.min() * 1e12:+.3f} to {shifts.max() * 1e12:+.3f} ps")
+
+    # BIAS POINTS OVER ONE QUIET CYCLE before the first kick
+    quiet = edges[edges < kicks[0] - period]
+    first, second = quiet[-2], quiet[-1]
+    grid = (np.arange(BIAS_POINTS) + 0.5) / BIAS_POINTS
+    times = first + grid * (second - first)
+    bias = np.column_stack([grid] + [np.interp(times, wave["t"], wave[name])
+                                     for name in ("v(xring.n3)", "v(xring.n1)", "v(vr)")])
+    window = (wave["t"] > quiet[-9]) & (wave["t"] < second)
+    vr = float(np.mean(wave["v(vr)"][window]))
+
+    return KickRun(phases, sensitivity, bias, vr, residual)
+
+
+def kick_shifts(edges, kicks, period, stop):
+    """Phase of each kick in the cycle and the edge shift it leaves, from rising edges up to stop.
+
+    The edges are fitted with a slow quadratic trend, an offset for each phase of div8's load and
+    one step per kick, leaving out the edges within KICK_RECOVERY periods after a kick.
+    """
+    edges = np.asarray(edges, float)
+    kicks = np.asarray(kicks, float)
+    start = kicks[0] - 2 * KICK_SPACING * period
+    used = edges[(edges > start) & (edges < stop)]
+    if used.size < 4 * kicks.size or np.any(np.diff(used) <= 0):
+        raise MeasureError(f"{used.size} rising edges around {kicks.size} kicks")
+    index = np.arange(used.size)
+    after = (used[:, None] > kicks[None, :]).astype(float)
+    since = np.array([edge - kicks[kicks < edge].max() if np.any(kicks < edge) else np.inf for edge in used])
+    keep = since > KICK_RECOVERY * period
+    bounds = np.append(kicks[1:], stop)
+    for kick, following in zip(kicks, bounds):
+        if np.count_nonzero(keep & (used > kick) & (used < following)) < 2:
+            raise MeasureError(f"fewer than two settled edges after the kick at {kick * 1e9:.3f} ns")
+    # div8 loads ck_dco in a pattern that repeats every 8 periods, so each phase of it gets an offset
+    pattern = (index[:, None] % PATTERN_PERIODS == np.arange(1, PATTERN_PERIODS)[None, :]).astype(float)
+    matrix = np.column_stack([np.ones(used.size), index, index ** 2, pattern, after])[keep]
+    solution, *_ = np.linalg.lstsq(matrix, used[keep], rcond=None)
+    residual = float(np.std(used[keep] - matrix @ solution))
+    measured = float(solution[1])
+    phases = np.array([((kick - used[used < kick].max()) / measured) % 1 for kick in kicks])
+    return phases, solution[2 + PATTERN_PERIODS:], measured, residual
+
+
+# DEVICE NOISE
+
+def noise_commands(name, count, alters):
+    """Control lines for one noise sweep a bias point, each written to its own file."""
+    lines = []
+    for point in range(count):
+        lines += [f"alter {line}" for line in alters(point)]
+        lines += [f"noise v(probe) vin {NOISE_SWEEP}", "setplot previous",
+                  f"wrdata {name}_{point}.dat onoise_spectrum"]
+    return lines
+
+
+def read_noise(path):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.shape[0] < 10 or data.shape[1] < 2 or not np.all(np.isfinite(data[:, 1])):
+        raise MeasureError(f"{path}: no noise spectrum")
+    return data[:, 0], data[:, 1] ** 2
+
+
+def stage_noise(corner, run):
+    """Noise current of the stage that drives n1 at each bias point of the cycle, A^2/Hz."""
+    rows = run.bias
+    text = "\n".join([
+        f"ring stage noise at the cycle's bias points at {corner.name}",
+        f".include {corner.header}", f".include {corner.netlist}", "",
+        "xstage out in vrs 0 osc_ring_stage",
+        f"vin in 0 dc {rows[0, 1]:.6f} ac 1",
+        f"vvr vrs 0 dc {rows[0, 3]:.6f}",
+        f"vout out 0 dc {rows[0, 2]:.6f}",
+        "hprobe probe 0 vout 1",
+        "",
+        ".control",
+        "set num_threads=1",
+        *noise_commands("stage", len(rows), lambda k: [f"vin dc={rows[k, 1]:.6f}", f"vout dc={rows[k, 2]:.6f}",
+                                                      f"vvr dc={rows[k, 3]:.6f}"]),
+        ".endc", ".end", ""])
+    loop.run_deck(corner, "stage_noise", text)
+    spectra = [read_noise(corner.folder / f"stage_{k}.dat") for k in range(len(rows))]
+    return spectra[0][0], np.array([density for _, density in spectra])
+
+
+def array_noise(corner, band, run):
+    """Noise current of the bias and both arrays into vr held at its running level, and the current
+    that four fine codes add."""
+    step_bit = f"fine_t{band.fine >> 2}"
+    if band.fine + 4 > 63:
+        raise MeasureError("the N = 16 preset is too high for a four-code step")
+    text = "\n".join([
+        loop.deck_head(corner, f"array and bias noise into vr at {corner.name}"),
+        "", "* CODES",
+        *[f"vdrive_{pin} drive_{pin} 0 dc {level * corner.vdd}"
+          for pin, level in zip(COARSE_BITS + FINE_BITS, loop.code_levels(band.coarse, band.fine))],
+        f"vdrive_en drive_en 0 dc {corner.vdd}",
+        "", "* BIAS AND ARRAYS", *loop.core_instances()[:3],
+        *[f"xbuf_{pin} drive_{pin} 0 0 vio vio {pin} {loop.BUFFER}" for pin in COARSE_BITS + FINE_BITS + ["en"]],
+        f"vin vr 0 dc {run.vr:.6f} ac 1",
+        "hprobe probe 0 vin 1",
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print i(vin)",
+        f"alter vdrive_{step_bit} dc={corner.vdd}",
+        "op",
+        "print i(vin)",
+        f"alter vdrive_{step_bit} dc=0",
+        f"noise v(probe) vin {NOISE_SWEEP}",
+        "setplot previous",
+        "wrdata vr_noise.dat onoise_spectrum",
+        ".endc", ".end", ""])
+    loop.run_deck(corner, "array_noise", text)
+    log_text = (corner.folder / "array_noise.log").read_text()
+    currents = [float(line.split("=")[1]) for line in log_text.splitlines()
+                if line.strip().lower().startswith("i(vin) =")]
+    if len(currents) != 2:
+        raise MeasureError(f"the array noise run printed {len(currents)} currents into vr, two expected")
+    frequencies, density = read_noise(corner.folder / "vr_noise.dat")
+    unit = (currents[1] - currents[0]) / 4
+    if unit <= 0:
+        raise MeasureError(f"four fine codes add {unit * 4:g} A into vr")
+    return frequencies, density, unit
+
+
+def oscillator_sources(corner, band, run, stage, array, log):
+    """Free-running time-error densities of the oscillator at the N = 16 codes, by source."""
+    frequencies, stage_density = stage
+    array_frequencies, array_density, unit = array
+    if not np.allclose(frequencies, array_frequencies):
+        raise MeasureError("the stage and array noise sweeps differ")
+    f_out = band.fit.frequency(band.coarse, band.fine)
+
+    # sensitivity at the bias points, periodic in the cycle
+    order = np.argsort(run.phases)
+    phases, values = run.phases[order], run.sensitivity[order]
+    sensitivity = np.interp(run.bias[:, 0], np.concatenate([phases - 1, phases, phases + 1]),
+                            np.tile(values, 3))
+
+    high = frequencies >= WHITE_FROM
+    if not np.any(high):
+        raise MeasureError("the noise sweep stops below the white region")
+    white = stage_density[:, high].mean(axis=1)
+    flicker = np.clip(stage_density - white[:, None], 0, None)
+    ring_white, ring_flicker = budget.ring_density(frequencies, sensitivity, white, flicker, f_out)
+
+    hertz_per_amp = band.fit.k_f / unit
+    bias = budget.current_density(frequencies, array_density, hertz_per_amp, f_out)
+    log(f"vr: {unit * 1e6:.3f} uA a fine code, {hertz_per_amp * 1e-12:.4f} MHz/uA; noise current into vr "
+        + ", ".join(f"{math.sqrt(np.interp(f, frequencies, array_density)) * 1e12:.0f} pA/rtHz at {label}"
+                    for f, label in ((10e3, "10 kHz"), (1e6, "1 MHz"), (100e6, "100 MHz"))))
+    # a floor keeps the log interpolation away from zero where a stage has no flicker
+    densities = {"ring thermal": ring_white, "ring flicker": ring_flicker + 1e-60, "bias and arrays": bias}
+    return frequencies, densities, f_out
+
+
+# LATENCY ON TRANSISTORS
+
+def latency_deck(corner, name, band, osdi):
+    """Detector, dividers and reference buffer on transistors, clocked by osc.va at fixed codes.
+
+    div_fb counts freely with align low. The path from the rising edge of dsp_ck to a code pin is
+    rebuilt beside the loop: the kit clock buffer into the logic, the logic's own clock-to-output
+    delay in d_cosim, the bridge and the kit buffer that drives the array input. out_buf and the
+    spine are left out, since osc.va drives ck_dco.
+    """
+    vdd = corner.vdd
+    oscillator = (band.fit, osdi)
+    core = loop.analog_core(corner, oscillator)
+    for line in ("xout_buf ck_dco clk_out vdd 0 out_buf", "cspine clk_out 0 1p"):
+        if line not in core:
+            raise SimulationError(f"the loop's analog core no longer holds {line!r}")
+        core = core.replace(line + "\n", "", 1)
+    levels = loop.code_levels(band.coarse, band.fine) + loop.divider_pins(band.divide) + [0, 1]
+    pins = COARSE_BITS + FINE_BITS + loop.DIVIDER_BITS + ["en"]
+    edges = LATENCY_FIRST_EDGE + loop.REF_PERIOD * np.arange(LATENCY_CYCLES + 2)
+    stop = edges[-1]
+    vectors = ["v(fb)", "v(xpd.t)", "v(dsp_ck)", "v(bb_t)", "v(code_probe)", "v(ck_dco)"]
+    control = loop.control(corner, stop, 1 / (band.divide * REF_FREQUENCY) / 50, vectors,
+                           corner.folder / f"{name}.dat", reltol=corner.reltol)
+    # At ff and -40 C neither gmin nor source stepping finds an operating point with osc.va driving
+    # the dividers, so the run starts from zero and the first reference cycles are left out.
+    lines = control.split("\n")
+    start = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    if len(start) != 1:
+        raise SimulationError("the loop's control block no longer holds one tran line")
+    lines[start[0]] += " uic"
+    return "\n".join([
+        loop.deck_head(corner, f"latency {name} at {corner.name}", oscillator),
+        "",
+        "* REFERENCE, 50 OHM SOURCE AND PIN",
+        f"vref ref_src 0 {loop.reference_source(edges, vdd)}",
+        "rref ref_src ref_in 50",
+        f"cpin ref_in 0 {loop.REF_PIN:.3g}",
+        "",
+        core,
+        "",
+        "* STATIC PINS",
+        *[f"vdrive_{pin} drive_{pin} 0 {level * vdd}" for pin, level in zip(pins, levels)],
+        "",
+        "* PATH FROM DSP_CK TO A CODE PIN",
+        f".model sense adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10e-12 fall_delay=10e-12",
+        f".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=60e-12 t_fall=60e-12",
+        "asense [sense_dsp_ck] [d_dsp_ck] sense",
+        "alogic d_dsp_ck d_code logic_delay",
+        f".model logic_delay d_buffer rise_delay={loop.LOGIC_DELAY} fall_delay={loop.LOGIC_DELAY}",
+        "adrive [d_code] [drive_probe] drive",
+        f"xbuf_probe drive_probe 0 0 vio vio code_probe {loop.BUFFER}",
+        "\n".join(lines),
+    ]), stop
+
+
+def least_latency(corner, band, osdi, log):
+    """Least latency from a feedback edge to a code pin, in DCO periods and a fixed delay, at N = 12.
+
+    Every feedback edge's wait for the falling edge of dsp_ck that captures its decision is taken
+    out, so the figure holds for any alignment of div_fb and div8.
+    """
+    text, stop = latency_deck(corner, "latency", band, osdi)
+    loop.run_deck(corner, "latency", text)
+    wave = loop.read_single(corner.folder / "latency.dat", stop)
+    t, level = wave["t"], corner.vdd / 2
+    dco = measure.crossings(t, wave["v(ck_dco)"], level, "rise")
+    f_dco = (dco.size - 1) / (dco[-1] - dco[0])
+    fbs = measure.crossings(t, wave["v(fb)"], level, "rise")
+    toggles = measure.merged_crossings(t, [wave["v(xpd.t)"]], level, 0.1e-9)
+    captures = measure.merged_crossings(t, [wave["v(bb_t)"]], level, 0.1e-9)
+    falls = measure.crossings(t, wave["v(dsp_ck)"], level, "fall")
+    rises = measure.crossings(t, wave["v(dsp_ck)"], level, "rise")
+    probes = measure.merged_crossings(t, [wave["v(code_probe)"]], level, 0.1e-9)
+
+    cycles, fixed = [], []
+    for fb in fbs[fbs > LATENCY_FIRST_EDGE + loop.REF_PERIOD][:-1]:
+        toggle = toggles[toggles > fb]
+        if toggle.size == 0 or toggle[0] > fb + 8 / f_dco:
+            raise MeasureError(f"no toggle of t within 8 DCO periods of the feedback edge at {fb * 1e9:.3f} ns")
+        edge = falls[falls > toggle[0]]
+        bb_t = captures[captures > toggle[0]]
+        if edge.size == 0 or bb_t.size == 0 or not 0 < bb_t[0] - edge[0] < 2 / f_dco:
+            raise MeasureError(f"bb_t does not follow a falling edge of dsp_ck after the toggle at {toggle[0] * 1e9:.3f} ns")
+        load = rises[rises > edge[0]][0]
+        probe = probes[probes > load][0]
+        wait = math.floor((edge[0] - toggle[0]) * f_dco)
+        cycles.append((load - fb) * f_dco - wait)
+        fixed.append(probe - load)
+    if len(cycles) < 4:
+        raise MeasureError(f"{len(cycles)} feedback edges in the latency run, 4 needed")
+    spread = max(cycles) - min(cycles)
+    if spread > 0.2:
+        raise MeasureError(f"the least latency moves by {spread:.2f} DCO periods from one feedback edge to the next")
+    count = len(cycles)
+    cycles, fixed = float(np.median(cycles)), float(np.median(fixed))
+    log(f"latency at N = {band.divide}, osc.va with the detector, dividers and buffers on transistors, "
+        f"{count} feedback edges: least latency {cycles:.2f} DCO periods and {fixed * 1e9:.3f} ns from "
+        f"dsp_ck to the code pin")
+    return cycles, fixed
+
+
+# DRIFT RAMP
+
+def drift_ramp(corner, band, sources, pattern, log):
+    """Excursions at a first and at a learned coarse step across each carry, noise on.
+
+    The true step is the carry bench's mean plus three of its sigmas, in the fitted coarse step.
+    """
+    if corner.name not in CARRY_STEPS:
+        raise MeasureError(f"no recorded carry steps for corner {corner.name}")
+    results = {}
+    nominal = band.fit.k_c / band.fit.k_f
+    cycles_per_code = round(1 / DRIFT_RATE)
+    for carry, (mean, sigma) in CARRY_STEPS[corner.name].items():
+        for sign, side in ((1, "plus"), (-1, "minus")):
+            step = (mean + 3 * sign * sigma) * nominal
+            base_loop = budget.Loop(band.divide, band.fit.k_f, pattern, band.fit.lag_share, band.fit.lag_tau,
+                                    ideal_code=50.0)
+            # up across the carry with R_c at its reset value, then back down with R_c learned
+            cycles = int((DRIFT_START_MARGIN + step + 16) * cycles_per_code)
+            oscillator, reference = sources.records(budget.SOURCES, [0], cycles)
+            drift = budget.Drift(DRIFT_RATE, step, RATIO_RESET)
+            run = budget.simulate(base_loop, cycles, budget.Noise(oscillator[0], reference[0]), drift=drift)
+            if len(run.steps) < 2:
+                raise MeasureError(f"carry {carry}: the ramp made {len(run.steps)} coarse steps, two expected")
+            (first, _), (second, _) = run.steps[:2]
+            window = 2048
+            results[f"{carry.replace('/', '_')}_{side}"] = (
+                budget.excursion(run, first - 64, first + window),
+                budget.excursion(run, second - 64, second + window), len(run.lock_lost))
+            log(f"drift ramp across {carry}, model estimate: true step {step:.1f} fine codes (mean "
+                f"{'+' if sign > 0 else '-'} 3 sigma, {CARRY_RUN}), R_c {RATIO_RESET:.0f} at reset and "
+                f"{run.ratio:.1f} learned; {len(run.lock_lost)} decisions with loss of lock")
+    return results
+
+
+# COLD START
+
+@dataclass
+class WideFit(loop.Fit):
+    """The band fit with a coarse curvature from the sweep, so osc.va holds over the whole search."""
+    k_cc: float = 0.0
+
+    def parameters(self):
+        return super().parameters() + f" k_cc={self.k_cc:.6g}"
+
+
+def wide_fit(band, swept, offset):
+    offsets = np.array(loop.COARSE_SWEEP, float) - band.coarse
+    matrix = np.column_stack([offsets, offsets ** 2])
+    (k_c, k_cc), *_ = np.linalg.lstsq(matrix, np.asarray(swept) - band.fit.f_mid, rcond=None)
+    fit = band.fit
+    return WideFit(fit.coarse_mid, fit.f_mid + offset, float(k_c), fit.k_f, fit.k_ff, fit.points, fit.lag_share,
+                   fit.lag_tau, float(k_cc))
+
+
+def cold_start(corner, bands, swept, osdi, log):
+    """Power-up to LOCK in the behavioural loop with the logic in auto mode, for each start case.
+
+    The run stops when LOCK rises, so a case costs its own lock time and no more.
+    """
+    times = {}
+    for index, (label, divide, phase, offset) in enumerate(COLD_CASES):
+        name = f"cold{index}"
+        fit = wide_fit(bands[divide], swept, offset)
+        parameters = {**loop.logic_parameters(divide, 0, FINE_MID, mode=0), **COLD_LOGIC}
+        vvp = loop.compile_logic(corner, f"{name}_logic", parameters)
+        edges = COLD_FIRST_EDGE + phase + loop.REF_PERIOD * np.arange(int(COLD_STOP / loop.REF_PERIOD) + 2)
+        text = loop.model_deck(corner, name, fit, vvp, osdi, edges, COLD_STOP, divide)
+        marker = "\n.options method=trap"
+        if marker not in text:
+            raise SimulationError("the behavioural loop deck no longer ends in the expected control block")
+        tmax = 1 / (divide * REF_FREQUENCY) / 50
+        text = text[:text.index(marker)] + f"""
+.options method=trap bypass=0 reltol=1e-3
+.control
+set num_threads=1
+option klu
+stop when v(lock) > {corner.vdd / 2}
+tran {tmax / 10:.4g} {COLD_STOP:.6g} 0 {tmax:.4g}
+let last = length(time) - 1
+let lock_time = time[last]
+print lock_time
+.endc
+.end
+"""
+        loop.run_deck(corner, name, text)
+        output = (corner.folder / f"{name}.log").read_text()
+        found = [line for line in output.splitlines() if line.strip().startswith("lock_time =")]
+        if len(found) != 1:
+            raise MeasureError(f"cold start {name} printed no end time")
+        end = float(found[0].split("=")[1])
+        if "condition met" not in output or end >= COLD_STOP * (1 - 1e-6):
+            log(f"cold start, {label}: no LOCK within {COLD_STOP * 1e6:.0f} us")
+            times[label] = None
+        else:
+            log(f"cold start, {label}: LOCK at {end * 1e6:.2f} us")
+            times[label] = end * 1e6
+    return times
+
+
+# PLOT
+
+def plot_noise(path, frequencies, densities, spectra, f_out, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    to_dbc = (2 * math.pi * f_out) ** 2 / 2
+    figure, axis = plt.subplots(figsize=(7, 4.2), dpi=100)
+    for name, density in densities.items():
+        axis.semilogx(frequencies, 10 * np.log10(density * to_dbc), linewidth=1, label=f"{name}, free-running")
+    grid = np.geomspace(1e3, 25e6, 200)
+    axis.semilogx(grid, 10 * np.log10(budget.reference_density(grid) * to_dbc), linewidth=1, linestyle="--",
+                  label=f"reference at {f_out / 1e6:.0f} MHz")
+    bins, density = spectra["all sources"]
+    keep = bins > 0
+    smooth = np.convolve(density[keep], np.ones(16) / 16, mode="same")
+    axis.semilogx(bins[keep], 10 * np.log10(smooth * to_dbc), color="black", linewidth=1.2,
+                  label="closed loop, every source, quantization included")
+    axis.axvspan(budget.BAND[0], budget.BAND[1], color="grey", alpha=0.08)
+    axis.set_xlim(1e3, 25e6)
+    axis.set_ylim(-170, 0)
+    axis.set_xlabel("offset frequency (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title(f"bench model, {corner}, schematic: phase noise at {f_out / 1e6:.0f} MHz by source\n"
+                   "model estimate from simulated impulse sensitivity and device noise", fontsize=9)
+    axis.legend(fontsize=7, loc="lower left")
+    axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+# BENCH
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--plot", type=Path, help="PNG of the phase noise by source at N = 16")
+    parser.add_argument("--seeds", type=int, default=16, help="noise records averaged for each transfer point")
+    arguments = parser.parse_args()
+
+    def log(text):
+        print(text, flush=True)
+
+    try:
+        corner = loop.Corner.from_environment()
+        corner.folder.mkdir(parents=True, exist_ok=True)
+        osdi = loop.compile_oscillator(corner)
+
+        # BLOCKS ON TRANSISTORS
+        bands, swept = fit_bands(corner, log)
+        jitter_band = bands[JITTER_DIVIDE]
+        kicks = kick_run(corner, jitter_band, log)
+        stage = stage_noise(corner, kicks)
+        array = array_noise(corner, jitter_band, kicks)
+        frequencies, densities, f_out = oscillator_sources(corner, jitter_band, kicks, stage, array, log)
+        least = least_latency(corner, bands[LATENCY_DIVIDE], osdi, log)
+        sources = budget.Sources(frequencies, densities)
+
+        # RANDOM JITTER AT 800 MHZ
+        def model_loop(band, latencies):
+            return budget.Loop(band.divide, band.fit.k_f, latencies, band.fit.lag_share, band.fit.lag_tau,
+                               ideal_code=band.ideal_code)
+
+        patterns = {divide: budget.latency_patterns(divide, least[0] / (divide * REF_FREQUENCY) + least[1],
+                                                    divide * REF_FREQUENCY) for divide in DIVIDES}
+        slowest_pattern = max(patterns[JITTER_DIVIDE], key=lambda pattern: np.mean(pattern))
+        rj, fraction, breakdown, detector_rms, spectra = budget.jitter(model_loop(jitter_band, slowest_pattern),
+                                                                       sources)
+        log(f"model estimate at {corner.name}, N = 16, {budget.CYCLES} reference cycles, seed {budget.SEED}, "
+            f"10 kHz to 25 MHz, latency {slowest_pattern[0] * 1e9:.2f} ns, ideal code fraction {fraction:.2f}:")
+        for name, value in breakdown.items():
+            note = " (noiseless run: quantization and dither, not random jitter)" if name == "no noise" else ""
+            log(f"  {name:16s} {value * 1e12:6.2f} ps rms{note}")
+        print(f"rj_ps = {rj * 1e12:.3f}")
+        print(f"detector_rms_ps = {detector_rms * 1e12:.2f}")
+        for name in budget.SOURCES:
+            print(f"rj_{name.replace(' and ', '_').replace(' ', '_')}_ps = {breakdown[name] * 1e12:.3f}")
+        print(f"quantization_noiseless_ps = {breakdown['no noise'] * 1e12:.3f}")
+
+        # JITTER TRANSFER
+        # Peaking is judged against the gain at the lowest tone. A loop whose gain there is already
+        # well below unity does not follow the reference in the band, and gets no peaking figure.
+        worst, followed = [], True
+        for divide in DIVIDES:
+            band = bands[divide]
+            value, pattern, points, gains, amplitude, _ = budget.peaking(model_loop(band, patterns[divide][0]),
+                                                                         sources, patterns[divide], arguments.seeds)
+            worst.append(value)
+            top = points[np.argmax(np.abs(gains))]
+            log(f"jitter transfer, model estimate, N = {divide}: fine step {band.fit.k_f / 1e6:.4f} MHz, "
+                f"latency {', '.join(f'{value * 1e9:.2f}' for value in pattern)} ns (worst of "
+                f"{len(patterns[divide])} alignments), tone {amplitude * 1e12:.2f} ps, peak at {top / 1e6:.2f} MHz")
+            low = 20 * math.log10(abs(gains[np.argmin(points)]))
+            print(f"transfer_low_n{divide}_db = {low:.2f}")
+            print(f"peaking_n{divide}_db = {value:.3f}")
+            followed = followed and abs(low) <= FOLLOW_DB
+        if followed:
+            print(f"peaking_db = {max(worst):.3f}")
+        else:
+            message = (f"PEAKING NOT JUDGED: at {points.min() / 1e3:.0f} kHz the loop's gain is more than "
+                       f"{FOLLOW_DB:.0f} dB from unity at some N, so it does not follow the reference")
+            print(message, flush=True)
+
+        # DRIFT RAMP
+        drift = drift_ramp(corner, jitter_band, sources, slowest_pattern, log)
+        for key, (first, learned, lost) in drift.items():
+            print(f"drift_first_{key}_pp_ps = {first * 1e12:.1f}")
+            print(f"drift_learned_{key}_pp_ps = {learned * 1e12:.1f}")
+            print(f"drift_lost_{key} = {lost}")
+
+        if arguments.plot:
+            plot_noise(arguments.plot, frequencies, densities, spectra, f_out, corner.name)
+
+        # COLD START
+        # A case without LOCK prints no lock_us, so the row fails as not measured while the figures
+        # above still stand.
+        times = cold_start(corner, bands, swept, osdi, log)
+        if None in times.values():
+            message = f"COLD START FAILED: no LOCK within {COLD_STOP * 1e6:.0f} us in " + ", ".join(
+                label for label, value in times.items() if value is None)
+            print(message, flush=True)
+        else:
+            case, lock_us = budget.slowest(times)
+            log(f"from the behavioural loop at {corner.name} (osc.va fitted over the whole coarse range, "
+                f"behavioural dividers and detector, logic in d_cosim in auto mode): slowest cold start {case}")
+            print(f"lock_us = {lock_us:.2f}")
+        log("ngspice CPU: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in corner.cpu.items()))
+    except (SimulationError, MeasureError, budget.BudgetError, OSError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,526 @@
+import math
+from collections import deque
+from dataclasses import dataclass, field
+
+import numpy as np
+
+REF_FREQUENCY = 50e6
+REF_PERIOD = 1 / REF_FREQUENCY
+CYCLES = 2 ** 16
+WARMUP = 2 ** 12
+SEED = 1
+BAND = (10e3, 25e6)
+
+# reference crystal oscillator, as the datasheet states it
+REF_NOISE_NEAR = -140.0         # dBc/Hz at 10 kHz, falling 20 dB a decade
+REF_NOISE_FLOOR = -155.0        # dBc/Hz far out
+
+# jitter transfer
+TRANSFER_RANGE = (100e3, 20e6)
+TRANSFER_POINTS = 16
+TRANSFER_SHARE = 0.1            # sinusoid amplitude over the detector-input rms
+
+# drift tracking, as the sequencer does it
+DRIFT_LOW, DRIFT_HIGH = 8, 55
+DRIFT_HOLD = 16
+GEAR_DECISIONS = 64
+GEAR_BALANCE = 16
+LOSS_SUM = 48
+FIRST_STEP_GEARS = ((8, 2.0 ** -2), (4, 2.0 ** -4), (2, 2.0 ** -5), (1, 2.0 ** -7))
+FINE_CODES = 64
+
+
+class BudgetError(ValueError):
+    pass
+
+
+# SPECTRA
+
+def spectrum(samples, rate):
+    """Single-sided power spectral density of a sampled sequence, Hann window, in units^2/Hz."""
+    samples = np.asarray(samples, float)
+    if samples.ndim != 1 or samples.size < 16 or not np.all(np.isfinite(samples)):
+        raise BudgetError("a spectrum needs 16 or more finite samples in one row")
+    if rate <= 0:
+        raise BudgetError("the sample rate must be positive")
+    window = np.hanning(samples.size)
+    transform = np.fft.rfft((samples - samples.mean()) * window)
+    density = 2 * np.abs(transform) ** 2 / (rate * np.sum(window ** 2))
+    density[0] /= 2
+    if samples.size % 2 == 0:
+        density[-1] /= 2
+    return np.fft.rfftfreq(samples.size, 1 / rate), density
+
+
+def band_power(frequencies, density, low=BAND[0], high=BAND[1]):
+    """Integral of a density over low to high, trapezoidal on the given points."""
+    frequencies = np.asarray(frequencies, float)
+    density = np.asarray(density, float)
+    if frequencies.shape != density.shape or frequencies.size < 2:
+        raise BudgetError("frequencies and density must be equal rows of two or more")
+    if not (np.all(np.isfinite(density)) and np.all(np.isfinite(frequencies))):
+        raise BudgetError("the density is not finite")
+    if np.any(np.diff(frequencies) <= 0) or np.any(density < 0):
+        raise BudgetError("frequencies must rise and the density must not be negative")
+    if low < frequencies[0] or high > frequencies[-1] or high <= low:
+        raise BudgetError(f"band {low:g} to {high:g} Hz lies outside {frequencies[0]:g} to {frequencies[-1]:g} Hz")
+    inside = (frequencies > low) & (frequencies < high)
+    points = np.concatenate(([low], frequencies[inside], [high]))
+    values = np.interp(points, frequencies, density)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)))
+
+
+def band_rms(samples, rate, low=BAND[0], high=BAND[1]):
+    return math.sqrt(band_power(*spectrum(samples, rate), low, high))
+
+
+def synthesize(frequencies, density, count, rate, generator):
+    """A real sequence whose single-sided density follows the given one (log interpolation)."""
+    frequencies = np.asarray(frequencies, float)
+    density = np.asarray(density, float)
+    if frequencies.size < 2 or np.any(density <= 0) or not np.all(np.isfinite(density)):
+        raise BudgetError("a noise density needs two or more positive, finite points")
+    bins = np.fft.rfftfreq(count, 1 / rate)[1:]
+    level = np.exp(np.interp(np.log(bins), np.log(frequencies), np.log(density)))
+    # a density given only from a higher frequency is extended at its first slope
+    below = bins < frequencies[0]
+    if np.any(below):
+        slope = math.log(density[1] / density[0]) / math.log(frequencies[1] / frequencies[0])
+        level[below] = density[0] * (bins[below] / frequencies[0]) ** slope
+    amplitude = np.sqrt(level * rate * count / 2)
+    phases = generator.normal(size=bins.size) + 1j * generator.normal(size=bins.size)
+    transform = np.concatenate(([0], amplitude * phases / math.sqrt(2)))
+    if count % 2 == 0:
+        transform[-1] = transform[-1].real * math.sqrt(2)
+    return np.fft.irfft(transform, count)
+
+
+def reference_density(frequencies):
+    """Time-error density of the reference crystal oscillator edges, s^2/Hz."""
+    frequencies = np.asarray(frequencies, float)
+    ssb = 10 ** (REF_NOISE_NEAR / 10) * (10e3 / frequencies) ** 2 + 10 ** (REF_NOISE_FLOOR / 10)
+    return 2 * ssb / (2 * math.pi * REF_FREQUENCY) ** 2
+
+
+# OSCILLATOR PHASE NOISE
+
+def ring_density(frequencies, sensitivity, white, flicker, f_out, stages=3):
+    """Time-error density of the free-running ring from its stage noise, s^2/Hz (white, flicker).
+
+    sensitivity: phase shift per injected charge (rad/C) at evenly spaced points of the cycle.
+    white: noise current density (A^2/Hz) at those points; flicker: a row of densities for each
+    point, one column per frequency, already less the white level.
+    """
+    sensitivity = np.asarray(sensitivity, float)
+    white = np.asarray(white, float)
+    flicker = np.asarray(flicker, float)
+    if sensitivity.shape != white.shape or flicker.shape != (sensitivity.size, np.size(frequencies)):
+        raise BudgetError("sensitivity, white and flicker do not share the cycle's points")
+    if np.any(white < 0) or np.any(flicker < 0):
+        raise BudgetError("a noise current density is negative")
+    omega = 2 * math.pi * np.asarray(frequencies, float)
+    to_time = 1 / (2 * math.pi * f_out) ** 2
+    white_phase = stages * np.mean(sensitivity ** 2 * white) / omega ** 2
+    flicker_phase = stages * np.mean(sensitivity[:, None] * np.sqrt(flicker), axis=0) ** 2 / omega ** 2
+    return white_phase * to_time, flicker_phase * to_time
+
+
+def current_density(frequencies, density, hertz_per_amp, f_out):
+    """Time-error density of the ring from noise current into vr (frequency modulation), s^2/Hz."""
+    frequencies = np.asarray(frequencies, float)
+    frequency_noise = hertz_per_amp ** 2 * np.asarray(density, float)
+    return frequency_noise / frequencies ** 2 / (2 * math.pi * f_out) ** 2
+
+
+# LOOP PER REFERENCE CYCLE
+
+@dataclass
+class Loop:
+    divide: int
+    fine_step: float                # Hz per fine code at the output frequency
+    latencies: tuple                # s, from the feedback edge to the array input, decision by decision
+    lag_share: float = 0.0          # part of a code step that arrives through the lag
+    lag_tau: float = 20e-9
+    kp: float = 1
+    ki: float = 2.0 ** -7
+    ideal_code: float = 32.3        # fine code, fractional, that holds N times the reference
+
+    @property
+    def f_out(self):
+        return self.divide * REF_FREQUENCY
+
+    @property
+    def code_shift(self):
+        """Feedback edge shift per fine code and reference cycle, s."""
+        return REF_PERIOD * self.fine_step / self.f_out
+
+
+@dataclass
+class Noise:
+    oscillator: np.ndarray = None   # free-running time error at each feedback edge, s
+    reference: np.ndarray = None    # reference edge time error, s
+
+    def at(self, name, index):
+        row = getattr(self, name)
+        return 0.0 if row is None else row[index]
+
+
+@dataclass
+class Drift:
+    """A ramp of the ideal code that turns once, with coarse steps whose true size differs from R_c."""
+    rate: float                     # ideal code change per reference cycle, up first
+    step_codes: float               # true fine codes of one coarse step at this carry
+    ratio: float                    # R_c the logic holds for the carry before it learns
+    turn_after: int = 4096          # cycles after the first step at which the ramp turns down
+
+
+@dataclass
+class Run:
+    output: np.ndarray              # oscillator time error at each feedback edge, s
+    detector: np.ndarray            # feedback minus reference at the detector, s
+    codes: np.ndarray
+    decisions: np.ndarray
+    steps: list = field(default_factory=list)
+    lock_lost: list = field(default_factory=list)
+    ratio: float = 0.0              # R_c at the end of the run
+
+
+def simulate(loop, cycles, noise=None, modulation=None, drift=None):
+    """The loop, one reference cycle at a time, with code changes placed inside the cycle.
+
+    A decision made at feedback edge n loads the filter latencies[n % len] later. The oscillator
+    follows a code step at once by 1 - lag_share and through a first-order lag by lag_share. With a
+    drift, the integrator is watched as the sequencer does it: a first step at a carry gears the
+    gains down with the loss test held, and learns R_c once the last gear has settled.
+    """
+    noise = noise or Noise()
+    t_ref, shift = REF_PERIOD, loop.code_shift
+    share, tau = loop.lag_share, loop.lag_tau
+    pattern = [float(value) for value in loop.latencies]
+    if not pattern or min(pattern) <= 0 or max(pattern) >= 2 * t_ref:
+        raise BudgetError("latencies must lie between 0 and two reference periods")
+
+    ideal = loop.ideal_code
+    integrator = ideal
+    code = math.floor(integrator)
+    lagged = float(code)
+    kp, ki = loop.kp, loop.ki
+    error = 0.0
+    pending = deque()
+
+    output = np.empty(cycles)
+    detector = np.empty(cycles)
+    codes = np.empty(cycles)
+    decisions = np.empty(cycles)
+    reference = np.zeros(cycles) if modulation is None else np.asarray(modulation, float)
+
+    # DRIFT TRACKING STATE
+    history = deque(maxlen=GEAR_DECISIONS)
+    high_count = low_count = 0
+    gears, gear_count, learned = [], 0, False
+    ratio = drift.ratio if drift else 0.0
+    rate = drift.rate if drift else 0.0
+    pre_step = 0.0
+    steps, lost = [], []
+
+    def advance(span, target):
+        nonlocal lagged, error
+        if tau > 0 and share != 0:
+            decay = math.exp(-span / tau)
+            mean_lag = target + (lagged - target) * tau * (1 - decay) / span
+            lagged = target + (lagged - target) * decay
+        else:
+            mean_lag, lagged = target, target
+        level = (1 - share) * target + share * mean_lag
+        error -= span * (level - ideal) * shift / t_ref
+
+    for n in range(cycles):
+        # FEEDBACK EDGE AND DECISION
+        total = error + noise.at("oscillator", n)
+        seen = total - reference[n] - noise.at("reference", n)
+        decision = 1 if seen >= 0 else -1
+        output[n], detector[n], codes[n], decisions[n] = total, seen, code, decision
+        pending.append((n * t_ref + pattern[n % len(pattern)], decision))
+
+        # CYCLE UP TO THE NEXT EDGE
+        now, end = n * t_ref, (n + 1) * t_ref
+        while pending and pending[0][0] < end:
+            when, sign = pending.popleft()
+            if when > now:
+                advance(when - now, code)
+                now = when
+            integrator = min(max(integrator + sign * ki, 0.0), FINE_CODES - 2.0 ** -8)
+            code = min(max(math.floor(integrator) + sign * kp, 0), FINE_CODES - 1)
+            if drift is None:
+                continue
+            history.append(sign)
+
+            # DRIFT TRACKING
+            high_count = high_count + 1 if integrator > DRIFT_HIGH else 0
+            low_count = low_count + 1 if integrator < DRIFT_LOW else 0
+            direction = 1 if high_count >= DRIFT_HOLD else -1 if low_count >= DRIFT_HOLD else 0
+            if direction and not gears:
+                pre_step = integrator
+                integrator -= direction * ratio
+                ideal -= direction * drift.step_codes
+                steps.append((n, direction))
+                high_count = low_count = 0
+                if not learned:
+                    gears = list(FIRST_STEP_GEARS)
+                    kp, ki = gears[0]
+                    gear_count = 0
+                code = min(max(math.floor(integrator) + sign * kp, 0), FINE_CODES - 1)
+            elif gears:
+                gear_count += 1
+                if gear_count >= GEAR_DECISIONS and abs(sum(history)) <= GEAR_BALANCE:
+                    gears.pop(0)
+                    gear_count = 0
+                    if gears:
+                        kp, ki = gears[0]
+                    else:
+                        kp, ki = loop.kp, loop.ki
+                        ratio = abs(pre_step - integrator)
+                        learned = True
+            if not gears and len(history) == GEAR_DECISIONS and abs(sum(history)) > LOSS_SUM:
+                lost.append(n)
+
+        advance(end - now, code)
+        if drift is not None:
+            if steps and n == steps[0][0] + drift.turn_after:
+                rate = -drift.rate
+            ideal += rate
+    return Run(output, detector, codes, decisions, steps, lost, ratio)
+
+
+def simulate_batch(loop, cycles, oscillator=None, reference=None, ideal=None):
+    """simulate for many records at once, without drift tracking.
+
+    Each noise argument is an array of shape (records, cycles) or None. The code changes fall at
+    the same times in every record, so the records run in step.
+    """
+    rows = [row for row in (oscillator, reference) if row is not None]
+    records = rows[0].shape[0] if rows else 1
+    for row in rows:
+        if row.shape != (records, cycles):
+            raise BudgetError(f"a noise record has shape {row.shape}, not {(records, cycles)}")
+    t_ref, shift = REF_PERIOD, loop.code_shift
+    share, tau = loop.lag_share, loop.lag_tau
+    pattern = [float(value) for value in loop.latencies]
+    if not pattern or min(pattern) <= 0 or max(pattern) >= 2 * t_ref:
+        raise BudgetError("latencies must lie between 0 and two reference periods")
+    zeros = np.zeros(records)
+    ideal = np.full(records, loop.ideal_code) if ideal is None else np.asarray(ideal, float)
+    if ideal.shape != (records,):
+        raise BudgetError(f"{ideal.size} ideal codes for {records} records")
+
+    integrator = ideal.copy()
+    code = np.floor(integrator)
+    lagged = code.copy()
+    error = zeros.copy()
+    output = np.empty((records, cycles))
+    seen_all = np.empty((records, cycles))
+    pending = deque()
+
+    def advance(span):
+        nonlocal lagged, error
+        if tau > 0 and share != 0:
+            decay = math.exp(-span / tau)
+            mean_lag = code + (lagged - code) * (tau * (1 - decay) / span)
+            lagged = code + (lagged - code) * decay
+        else:
+            mean_lag = lagged = code
+        level = (1 - share) * code + share * mean_lag
+        error = error - (span * shift / t_ref) * (level - ideal)
+
+    for n in range(cycles):
+        total = error + (oscillator[:, n] if oscillator is not None else zeros)
+        seen = total - (reference[:, n] if reference is not None else zeros)
+        output[:, n], seen_all[:, n] = total, seen
+        pending.append((n * t_ref + pattern[n % len(pattern)], np.where(seen >= 0, 1.0, -1.0)))
+
+        now, end = n * t_ref, (n + 1) * t_ref
+        while pending and pending[0][0] < end:
+            when, sign = pending.popleft()
+            if when > now:
+                advance(when - now)
+                now = when
+            integrator = np.clip(integrator + sign * loop.ki, 0.0, FINE_CODES - 2.0 ** -8)
+            code = np.clip(np.floor(integrator) + sign * loop.kp, 0, FINE_CODES - 1)
+        advance(end - now)
+    return output, seen_all
+
+
+# FIGURES FROM RUNS
+
+def transfer_frequencies(count=CYCLES, rate=REF_FREQUENCY, low=TRANSFER_RANGE[0], high=TRANSFER_RANGE[1],
+                         points=TRANSFER_POINTS):
+    """Log-spaced frequencies moved to the nearest bins of a record of count samples."""
+    width = rate / count
+    bins = np.unique(np.round(np.geomspace(low, high, points) / width).astype(int))
+    return bins * width
+
+
+def tone(frequency, amplitude, count, start=0):
+    n = np.arange(start, start + count)
+    return amplitude * np.sin(2 * np.pi * frequency * n / REF_FREQUENCY)
+
+
+def transfer_gain(response, base, stimulus, frequency, rate=REF_FREQUENCY):
+    """Gain at one frequency from a run with a sinusoidal input and the same run without it.
+
+    Both runs hold the same noise, so their difference is mostly the response to the sinusoid.
+    The frequency must sit on a bin of the record.
+    """
+    response, base, stimulus = (np.asarray(row, float) for row in (response, base, stimulus))
+    if not response.shape == base.shape == stimulus.shape or response.size < 16:
+        raise BudgetError("transfer needs three equal records")
+    if not np.all(np.isfinite(response - base)) or not np.all(np.isfinite(stimulus)):
+        raise BudgetError("a transfer record is not finite")
+    count = response.size
+    index = frequency * count / rate
+    if abs(index - round(index)) > 1e-6 or not 0 < round(index) < count // 2:
+        raise BudgetError(f"{frequency:g} Hz is not on a bin of {count} samples at {rate:g} Hz")
+    phasor = np.exp(-2j * np.pi * round(index) * np.arange(count) / count)
+    drive = np.sum(stimulus * phasor)
+    if abs(drive) < 0.5 * math.sqrt(2) * np.std(stimulus) * count / 2 or np.std(stimulus) == 0:
+        raise BudgetError(f"the stimulus has nothing at {frequency:g} Hz")
+    return complex(np.sum((response - base) * phasor) / drive)
+
+
+def peaking_db(frequencies, gains):
+    """Largest gain in dB over the gain at the lowest frequency."""
+    frequencies = np.asarray(frequencies, float)
+    gains = np.abs(np.asarray(gains, complex))
+    if frequencies.shape != gains.shape or frequencies.size < 2:
+        raise BudgetError("peaking needs two or more frequencies with one gain each")
+    if not np.all(np.isfinite(gains)) or np.any(gains <= 0):
+        raise BudgetError("a gain is zero or not finite")
+    decibels = 20 * np.log10(gains)
+    return float(decibels.max() - decibels[np.argmin(frequencies)])
+
+
+def slowest(cases):
+    """Name and value of the largest figure among named cases; every case must have a finite one."""
+    if not cases:
+        raise BudgetError("no cases to pick from")
+    for name, value in cases.items():
+        if value is None or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BudgetError(f"case {name} has no finite figure ({value!r})")
+    name = max(cases, key=lambda key: cases[key])
+    return name, cases[name]
+
+
+def excursion(run, start, stop):
+    """Peak-to-peak detector phase error over cycles start to stop."""
+    window = run.detector[max(start, 0):stop]
+    if window.size < 2:
+        raise BudgetError("no cycles in the excursion window")
+    return float(window.max() - window.min())
+
+
+# BUDGET
+
+SOURCES = ("ring thermal", "ring flicker", "bias and arrays", "reference")
+
+
+@dataclass
+class Sources:
+    frequencies: np.ndarray         # grid of the oscillator densities, Hz
+    oscillator: dict                # source name: free-running time-error density, s^2/Hz
+
+    def records(self, names, seeds, cycles):
+        """Noise records for each seed, each source drawn from its own fixed stream."""
+        unknown = set(names) - set(SOURCES)
+        if unknown:
+            raise BudgetError(f"unknown noise sources: {sorted(unknown)}")
+        oscillator = np.zeros((len(seeds), cycles))
+        reference = np.zeros((len(seeds), cycles))
+        grid = np.geomspace(REF_FREQUENCY / cycles / 2, REF_FREQUENCY / 2, 200)
+        for row, seed in enumerate(seeds):
+            for index, name in enumerate(SOURCES):
+                if name not in names:
+                    continue
+                generator = np.random.default_rng([SEED, seed, index])
+                if name == "reference":
+                    reference[row] = synthesize(grid, reference_density(grid), cycles, REF_FREQUENCY, generator)
+                else:
+                    oscillator[row] = oscillator[row] + synthesize(self.frequencies, self.oscillator[name], cycles,
+                                                                   REF_FREQUENCY, generator)
+        # every record starts from zero time error, as a loop that has just locked does
+        return oscillator - oscillator[:, :1], reference - reference[:, :1]
+
+
+def jitter(loop, sources, fractions=(0.0, 0.25, 0.5, 0.75)):
+    """Random jitter with every source on, worst over the ideal code's fraction, and each source alone.
+
+    Returns the worst figure, the fraction that gave it, a breakdown by source at the loop's own
+    fraction, and the detector-input rms of that run.
+    """
+    cycles = WARMUP + CYCLES
+    mixes = [SOURCES] * (len(fractions) + 1) + [(name,) for name in SOURCES] + [()]
+    base = math.floor(loop.ideal_code)
+    ideal = [base + fraction for fraction in fractions] + [loop.ideal_code] * (len(SOURCES) + 2)
+    records = [sources.records(mix, [0], cycles) for mix in mixes]
+    oscillator, reference = (np.vstack([record[k] for record in records]) for k in range(2))
+    output, seen = simulate_batch(loop, cycles, oscillator, reference, ideal=ideal)
+    figures = [band_rms(row[WARMUP:], REF_FREQUENCY) for row in output]
+
+    worst = int(np.argmax(figures[:len(fractions) + 1]))
+    breakdown = {"all sources": figures[len(fractions)]}
+    for index, name in enumerate(SOURCES):
+        breakdown[name] = figures[len(fractions) + 1 + index]
+    breakdown["no noise"] = figures[-1]
+    spectra = {"all sources": spectrum(output[len(fractions)][WARMUP:], REF_FREQUENCY)}
+    fraction = (ideal[worst] - base)
+    return figures[worst], fraction, breakdown, float(np.std(seen[len(fractions)][WARMUP:])), spectra
+
+
+def latency_patterns(divide, base, f_out):
+    """Latency rows for every alignment of div_fb against div8.
+
+    The capturing edge of dsp_ck falls every 8 DCO periods while feedback edges come every N, so
+    decision n waits (alignment + n N) mod 8 periods more than the least latency, base.
+    """
+    patterns = {}
+    for alignment in range(8):
+        length = 8 // math.gcd(divide, 8)
+        waits = tuple(((alignment + n * divide) % 8) for n in range(length))
+        key = min(waits[k:] + waits[:k] for k in range(length))
+        patterns.setdefault(key, tuple(base + wait / f_out for wait in waits))
+    return list(patterns.values())
+
+
+def peaking(loop, sources, patterns, seeds=16, frequencies=None):
+    """Worst jitter-transfer peaking over the latency patterns, every source on.
+
+    Every tone has a tenth of the detector-input rms, and each is compared with a run of the same
+    noise without it. Returns the worst peaking, its pattern, the gains and the tone amplitude.
+    """
+    cycles = WARMUP + CYCLES
+    frequencies = transfer_frequencies() if frequencies is None else np.asarray(frequencies)
+    oscillator, reference = sources.records(SOURCES, range(seeds), cycles)
+
+    # detector-input rms with the first pattern
+    first = Loop(**{**loop.__dict__, "latencies": patterns[0]})
+    _, seen = simulate_batch(first, cycles, oscillator, reference)
+    amplitude = TRANSFER_SHARE * float(np.mean(np.std(seen[:, WARMUP:], axis=1)))
+
+    tones = np.array([tone(frequency, amplitude, cycles) for frequency in frequencies])
+    count = len(frequencies) + 1
+    stacked_reference = np.repeat(reference, count, axis=0)
+    stacked_reference += np.tile(np.vstack([np.zeros(cycles), tones]), (seeds, 1))
+    stacked_oscillator = np.repeat(oscillator, count, axis=0)
+
+    results = []
+    for pattern in patterns:
+        trial = Loop(**{**loop.__dict__, "latencies": pattern})
+        output, _ = simulate_batch(trial, cycles, stacked_oscillator, stacked_reference)
+        gains = np.zeros(len(frequencies), complex)
+        for seed in range(seeds):
+            base = output[seed * count, WARMUP:]
+            for index, frequency in enumerate(frequencies):
+                response = output[seed * count + 1 + index, WARMUP:]
+                gains[index] += transfer_gain(response, base, tones[index, WARMUP:], frequency) / seeds
+        results.append((peaking_db(frequencies, gains), pattern, gains))
+    worst = max(results, key=lambda result: result[0])
+    return worst[0], worst[1], frequencies, worst[2], amplitude, results

@@ -1,0 +1,256 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import budget  # noqa: E402
+from budget import BudgetError  # noqa: E402
+
+RATE = budget.REF_FREQUENCY
+
+
+# INTEGRATION BAND
+
+def test_band_power_integrates_only_inside_the_band():
+    frequencies = np.linspace(0, 50e6, 501)
+    density = np.where(frequencies < 30e6, 2.0, 100.0)
+    assert budget.band_power(frequencies, density, 10e3, 25e6) == pytest.approx(2.0 * (25e6 - 10e3))
+
+
+def test_band_power_is_exact_for_a_straight_density():
+    frequencies = np.array([0.0, 1e6, 2e6, 3e6])
+    density = frequencies * 1e-6
+    # integral of f from 0.5 to 2.5 MHz, in units of 1e-6
+    assert budget.band_power(frequencies, density, 0.5e6, 2.5e6) == pytest.approx(3e6)
+
+
+def test_band_power_refuses_a_band_outside_the_points_and_garbled_rows():
+    frequencies = np.linspace(1e3, 1e6, 10)
+    with pytest.raises(BudgetError):
+        budget.band_power(frequencies, np.ones(10), 10, 1e5)
+    with pytest.raises(BudgetError):
+        budget.band_power(frequencies, np.ones(9))
+    with pytest.raises(BudgetError):
+        budget.band_power(frequencies, np.full(10, np.nan), 2e3, 1e5)
+    with pytest.raises(BudgetError):
+        budget.band_power(frequencies[::-1], np.ones(10), 2e3, 1e5)
+
+
+# RMS OF A KNOWN SPECTRUM
+
+def test_band_rms_of_a_tone_inside_and_outside_the_band():
+    count = 2 ** 14
+    n = np.arange(count)
+    inside = 3e-12 * np.sin(2 * np.pi * 1e6 * n / RATE)
+    outside = 3e-12 * np.sin(2 * np.pi * 2e3 * n / RATE)
+    assert budget.band_rms(inside, RATE) == pytest.approx(3e-12 / math.sqrt(2), rel=0.02)
+    assert budget.band_rms(outside, RATE) < 0.05e-12
+
+
+def test_band_rms_of_white_noise_follows_the_share_of_the_band():
+    generator = np.random.default_rng(3)
+    samples = 5e-12 * generator.standard_normal(2 ** 16)
+    assert budget.band_rms(samples, RATE, 10e3, 25e6) == pytest.approx(5e-12, rel=0.02)
+    # a quarter of the band carries a quarter of the power, so half the rms
+    assert budget.band_rms(samples, RATE, 0.25e6, 6.5e6) == pytest.approx(2.5e-12, rel=0.03)
+
+
+def test_synthesized_noise_has_the_density_asked_for():
+    generator = np.random.default_rng(5)
+    frequencies = np.geomspace(100, 25e6, 50)
+    density = 1e-30 * (1e6 / frequencies) ** 2
+    samples = budget.synthesize(frequencies, density, 2 ** 16, RATE, generator)
+    expected = math.sqrt(budget.band_power(frequencies, density, 100e3, 20e6))
+    assert budget.band_rms(samples, RATE, 100e3, 20e6) == pytest.approx(expected, rel=0.05)
+
+
+def test_spectrum_refuses_garbled_samples():
+    with pytest.raises(BudgetError):
+        budget.spectrum([1.0, 2.0], RATE)
+    with pytest.raises(BudgetError):
+        budget.spectrum(np.append(np.zeros(40), np.nan), RATE)
+    with pytest.raises(BudgetError):
+        budget.spectrum(np.zeros(40), 0)
+
+
+# NOISE SOURCES
+
+def test_reference_density_at_10_khz_and_far_out():
+    to_dbc = (2 * math.pi * RATE) ** 2 / 2
+    near = budget.reference_density(np.array([10e3]))[0] * to_dbc
+    far = budget.reference_density(np.array([10e6]))[0] * to_dbc
+    # the floor adds 0.14 dB at 10 kHz
+    assert 10 * math.log10(near) == pytest.approx(10 * math.log10(1e-14 + 10 ** -15.5), abs=0.01)
+    assert 10 * math.log10(far) == pytest.approx(-155, abs=0.01)
+
+
+def test_ring_density_from_a_flat_sensitivity():
+    frequencies = np.array([1e5, 1e6])
+    sensitivity = np.full(4, 2e12)
+    white = np.full(4, 1e-22)
+    flicker = np.zeros((4, 2))
+    ring_white, ring_flicker = budget.ring_density(frequencies, sensitivity, white, flicker, 800e6)
+    expected = 3 * (2e12) ** 2 * 1e-22 / (2 * math.pi * frequencies) ** 2 / (2 * math.pi * 800e6) ** 2
+    assert ring_white == pytest.approx(expected)
+    assert np.all(ring_flicker == 0)
+
+
+def test_ring_density_flicker_follows_the_mean_sensitivity():
+    frequencies = np.array([1e5])
+    sensitivity = np.array([1e12, -1e12, 3e12, 1e12])
+    flicker = np.full((4, 1), 4e-22)
+    _, ring_flicker = budget.ring_density(frequencies, sensitivity, np.zeros(4), flicker, 800e6)
+    expected = 3 * (1e12 * 2e-11) ** 2 / (2 * math.pi * 1e5) ** 2 / (2 * math.pi * 800e6) ** 2
+    assert ring_flicker[0] == pytest.approx(expected)
+
+
+def test_ring_density_refuses_unequal_points_and_negative_noise():
+    with pytest.raises(BudgetError):
+        budget.ring_density([1e5], np.ones(4), np.ones(3), np.zeros((4, 1)), 800e6)
+    with pytest.raises(BudgetError):
+        budget.ring_density([1e5], np.ones(2), np.array([1.0, -1.0]), np.zeros((2, 1)), 800e6)
+
+
+# PEAKING OF A KNOWN TRANSFER
+
+def second_order(frequencies, natural, damping):
+    s = 2j * np.pi * np.asarray(frequencies) / natural
+    return (1 + 2 * damping * s) / (s ** 2 + 2 * damping * s + 1)
+
+
+def test_peaking_of_a_second_order_transfer():
+    frequencies = np.geomspace(1e3, 1e8, 4001)
+    gains = second_order(frequencies, 2 * np.pi * 1e6, 0.5)
+    # closed form of the peak of (1 + 2 z s) / (s^2 + 2 z s + 1)
+    damping = 0.5
+    peak = (math.sqrt(1 + 8 * damping ** 2) - 1) / (4 * damping ** 2)
+    expected = 10 * math.log10((1 + 4 * damping ** 2 * peak) / ((1 - peak) ** 2 + 4 * damping ** 2 * peak))
+    assert expected == pytest.approx(3.33, abs=0.01)
+    assert budget.peaking_db(frequencies, gains) == pytest.approx(expected, abs=1e-4)
+    # the same points in the other order
+    assert budget.peaking_db(frequencies[::-1], gains[::-1]) == pytest.approx(expected, abs=1e-4)
+
+
+def test_peaking_is_taken_over_the_lowest_frequency():
+    frequencies = np.array([1e5, 1e6, 5e6])
+    assert budget.peaking_db(frequencies, [0.5, 0.6, 0.4]) == pytest.approx(20 * math.log10(1.2))
+    assert budget.peaking_db(frequencies[::-1], [0.4, 0.6, 0.5]) == pytest.approx(20 * math.log10(1.2))
+
+
+def test_peaking_refuses_missing_or_garbled_gains():
+    with pytest.raises(BudgetError):
+        budget.peaking_db([1e5], [1.0])
+    with pytest.raises(BudgetError):
+        budget.peaking_db([1e5, 1e6], [1.0, 0.0])
+    with pytest.raises(BudgetError):
+        budget.peaking_db([1e5, 1e6], [1.0, np.nan])
+    with pytest.raises(BudgetError):
+        budget.peaking_db([1e5, 1e6, 2e6], [1.0, 1.0])
+
+
+def test_transfer_gain_of_a_delayed_and_scaled_copy():
+    count = 2 ** 12
+    frequency = budget.transfer_frequencies(count, low=1e6, high=1e6, points=1)[0]
+    stimulus = budget.tone(frequency, 1e-12, count)
+    base = np.random.default_rng(1).standard_normal(count) * 1e-12
+    delayed = budget.tone(frequency, 1e-12, count, start=-3)
+    gain = budget.transfer_gain(base + 2 * delayed, base, stimulus, frequency)
+    assert abs(gain) == pytest.approx(2, rel=1e-6)
+    assert np.angle(gain) == pytest.approx(-2 * np.pi * frequency * 3 / RATE, abs=1e-6)
+
+
+def test_transfer_gain_refuses_a_frequency_off_the_bins_and_a_silent_stimulus():
+    count = 2 ** 10
+    stimulus = budget.tone(RATE / count * 7, 1e-12, count)
+    with pytest.raises(BudgetError):
+        budget.transfer_gain(stimulus, np.zeros(count), stimulus, RATE / count * 7.5)
+    with pytest.raises(BudgetError):
+        budget.transfer_gain(stimulus, np.zeros(count), np.zeros(count), RATE / count * 7)
+    with pytest.raises(BudgetError):
+        budget.transfer_gain(stimulus[:-1], np.zeros(count), stimulus, RATE / count * 7)
+
+
+# SLOWEST CASE
+
+def test_slowest_picks_the_largest_in_either_order():
+    assert budget.slowest({"phase 0": 11.5, "offset +2 MHz": 14.25}) == ("offset +2 MHz", 14.25)
+    assert budget.slowest({"offset +2 MHz": 14.25, "phase 0": 11.5}) == ("offset +2 MHz", 14.25)
+
+
+def test_slowest_refuses_a_case_without_a_figure():
+    with pytest.raises(BudgetError):
+        budget.slowest({})
+    with pytest.raises(BudgetError):
+        budget.slowest({"phase 0": 11.5, "phase 10 ns": None})
+    with pytest.raises(BudgetError):
+        budget.slowest({"phase 0": float("nan")})
+    with pytest.raises(BudgetError):
+        budget.slowest({"phase 0": "12.0"})
+
+
+# LOOP MODEL
+
+def loop_at(divide=16, latency=9.3e-9, share=0.0):
+    return budget.Loop(divide, 0.12e6, (latency,), lag_share=share, ideal_code=32.4)
+
+
+def test_latency_patterns_follow_the_divider_against_div8():
+    f_out = 800e6
+    sixteen = budget.latency_patterns(16, 10e-9, f_out)
+    assert len(sixteen) == 8 and all(len(pattern) == 1 for pattern in sixteen)
+    assert max(pattern[0] for pattern in sixteen) == pytest.approx(10e-9 + 7 / f_out)
+    twelve = budget.latency_patterns(12, 10e-9, 600e6)
+    assert len(twelve) == 4
+    assert all(abs(pattern[1] - pattern[0]) == pytest.approx(4 / 600e6) for pattern in twelve)
+    assert len(budget.latency_patterns(18, 10e-9, 900e6)) == 2
+
+
+def test_loop_follows_a_later_reference_with_its_output():
+    cycles = 400
+    step = np.where(np.arange(cycles) >= 50, 100e-12, 0.0)
+    run = budget.simulate(loop_at(), cycles, modulation=step)
+    assert np.mean(run.output[-100:]) == pytest.approx(100e-12, abs=10e-12)
+    assert run.decisions[55] == -1
+
+
+def test_batch_and_single_runs_agree():
+    cycles = 3000
+    generator = np.random.default_rng(2)
+    oscillator = np.cumsum(generator.standard_normal(cycles)) * 0.3e-12
+    loop = loop_at(12, 23.9e-9, 0.4)
+    single = budget.simulate(loop, cycles, budget.Noise(oscillator=oscillator))
+    output, _ = budget.simulate_batch(loop, cycles, oscillator=np.vstack([oscillator, oscillator]))
+    assert output[1] == pytest.approx(single.output, abs=1e-18)
+
+
+def test_loop_refuses_a_latency_beyond_two_periods():
+    with pytest.raises(BudgetError):
+        budget.simulate(loop_at(latency=45e-9), 10)
+    with pytest.raises(BudgetError):
+        budget.simulate_batch(loop_at(latency=0.0), 10)
+
+
+def test_excursion_of_a_learned_step_is_smaller_than_of_a_first_step():
+    loop = budget.Loop(16, 0.12e6, (9.3e-9,), ideal_code=50.0)
+    run = budget.simulate(loop, 40000, drift=budget.Drift(1 / 1024, 44.5, 34.0))
+    assert len(run.steps) >= 2 and run.steps[0][1] == 1 and run.steps[1][1] == -1
+    first = budget.excursion(run, run.steps[0][0] - 64, run.steps[0][0] + 2048)
+    learned = budget.excursion(run, run.steps[1][0] - 64, run.steps[1][0] + 2048)
+    assert run.ratio == pytest.approx(44.5, abs=1.0)
+    assert learned < first
+
+
+def test_noise_records_start_at_zero_and_repeat_by_seed():
+    frequencies = np.geomspace(100, 1e9, 20)
+    sources = budget.Sources(frequencies, {"ring thermal": 1e-28 * (1e6 / frequencies) ** 2})
+    oscillator, reference = sources.records(("ring thermal", "reference"), [0, 1], 4096)
+    assert np.all(oscillator[:, 0] == 0) and np.all(reference[:, 0] == 0)
+    assert np.std(oscillator[0]) > 0 and np.std(reference[0]) > 0
+    again, _ = sources.records(("ring thermal",), [0], 4096)
+    assert np.array_equal(again[0], oscillator[0])
+    assert np.max(np.abs(oscillator[0] - oscillator[1])) > 0.5 * np.std(oscillator[0])
+    with pytest.raises(BudgetError):
+        sources.records(("ring noise",), [0], 4096)
