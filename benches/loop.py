@@ -375,6 +375,19 @@ class Fit:
         self.f_mid += frequency - self.frequency(coarse, fine)
 
 
+def step_lag(rises, step, before, after, log):
+    """Lagged share and time constant of the step from fine 0 to 63.
+
+    The lag is a few per cent of the step at most, and where it is too small to fit the model
+    runs without it and says so.
+    """
+    try:
+        return measure.fit_lag(rises, step, step + LAG_SPAN, before, after)[:2]
+    except MeasureError as error:
+        log(f"NO LAG: the step from fine 0 to 63 gave no lag to fit ({error}), so the model runs without one")
+        return 0.0, 0.0
+
+
 def fit_oscillator(corner, divide, log):
     """Coarse sweep, then codes around the target band; returns the fit and the preset codes.
 
@@ -408,9 +421,10 @@ def fit_oscillator(corner, divide, log):
             raise MeasureError(f"coarse step {fit.k_c / 1e6:.3f} MHz or fine step {k_f / 1e6:.4f} MHz is not positive")
 
         rises = measure.crossings(wave["t"], wave["v(ck_dco)"], corner.vdd / 2, "rise")
-        fit.lag_share, fit.lag_tau, _ = measure.fit_lag(rises, starts[2], starts[2] + LAG_SPAN, f[1], f[2])
-        log(f"fine step 0 to 63 at coarse {coarse}: {(1 - fit.lag_share) * 100:.0f} % at once, "
-            f"the rest with a time constant of {fit.lag_tau * 1e9:.1f} ns")
+        fit.lag_share, fit.lag_tau = step_lag(rises, starts[2], f[1], f[2], log)
+        if fit.lag_tau:
+            log(f"fine step 0 to 63 at coarse {coarse}: {(1 - fit.lag_share) * 100:.0f} % at once, "
+                f"the rest with a time constant of {fit.lag_tau * 1e9:.1f} ns")
 
         fine = fit.fine_for(target)
         if FINE_LIMITS[0] <= fine <= FINE_LIMITS[1]:

@@ -127,7 +127,7 @@ def fit_bands(corner, log):
                 bands[divide] = Band(divide, fit, coarse[divide], fine)
                 if divide == LAG_DIVIDE:
                     step = starts[3 * index + 2]
-                    lag = step_lag(rises, step, bottom, top, log)
+                    lag = loop.step_lag(rises, step, bottom, top, log)
                 log(f"band for N = {divide}: osc.va fitted at ({coarse[divide]}, {FINE_MID}) {f_mid / 1e6:.3f} MHz, "
                     f"coarse step {fit.k_c / 1e6:.3f} MHz, fine step {k_f / 1e6:.4f} MHz, preset fine {fine}")
             else:
@@ -143,19 +143,6 @@ def fit_bands(corner, log):
     log(f"fine 0 to 63 at N = {LAG_DIVIDE}: {(1 - lag[0]) * 100:.0f} % at once, the rest with a time constant "
         f"of {lag[1] * 1e9:.1f} ns")
     return bands, swept
-
-
-def step_lag(rises, step, before, after, log):
-    """Lagged share and time constant of the step from fine 0 to 63.
-
-    The lag is a few per cent of the step at most, and where it is too small to fit the model
-    runs without it and says so.
-    """
-    try:
-        return measure.fit_lag(rises, step, step + loop.LAG_SPAN, before, after)[:2]
-    except MeasureError as error:
-        log(f"NO LAG: the step from fine 0 to 63 gave no lag to fit ({error}), so the model runs without one")
-        return 0.0, 0.0
 
 
 def code_sources(corner, steps):

@@ -36,7 +36,8 @@ override export LIB_FILES = $(SLOW_LIB_FILES)
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 35
 export CORE_MARGIN      = 4
-export PLACE_DENSITY    = 0.55
+# At 0.55 the detailed router left one short li1 piece (NS Metal) at a cell pin.
+export PLACE_DENSITY    = 0.50
 
 # TIMING REPAIR
 export SETUP_SLACK_MARGIN = 0.4

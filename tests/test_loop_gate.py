@@ -182,6 +182,16 @@ def test_fit_lag_refuses_a_short_span_or_no_step():
         measure.fit_lag(rises, 100e-9, 200e-9, 800e6, 800e6)
 
 
+def test_step_lag_fits_a_lag_and_runs_without_one_it_cannot_fit():
+    said = []
+    share, tau = loop.step_lag(lagged_rises(0.3, 20e-9), 100e-9, 800e6, 806.5e6, said.append)
+    assert share == pytest.approx(0.3, abs=0.01) and tau == pytest.approx(20e-9, rel=0.05)
+    assert not said
+    # the code step moved nothing, so there is no lag to fit
+    assert loop.step_lag(lagged_rises(0.3, 20e-9), 100e-9, 806.5e6, 806.5e6, said.append) == (0.0, 0.0)
+    assert len(said) == 1 and said[0].startswith("NO LAG")
+
+
 def test_whole_cycles_spans_whole_filter_cycles():
     rises = np.arange(40) * 1.25e-9
     assert loop.whole_cycles(rises, 0.0, 12e-9) == pytest.approx(800e6)

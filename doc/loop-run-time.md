@@ -36,15 +36,16 @@ Bench loop in scratch copies of this release on a machine shared with other runs
 | settling run, setup, 12 cycles, the step and 72 cycles | 1.9 us | 5.5 min | 5.5 min |
 | the whole bench, wall and CPU | | 26.5 min, 26.3 min | 30.3 min, 29.4 min |
 
-The budget is 28 minutes a run. The setup takes about 220 ns of the transistor run where 130 ns
-would do: the logic's preset sequence first starts a band search on the reset value of the mode
-and sets the codes to (0, 0) for 40 ns before preset mode arrives, which also kicks the oscillator
-100 ns before the reference is placed. That is about 3.5 minutes of the transistor run. A second
-band run at every corner, because the sweep's interpolation lands one or two coarse codes off,
-costs about 2.3 minutes more.
+The budget is 28 minutes a run. The setup took about 220 ns of the transistor run where 130 ns
+would do: the logic's preset sequence first started a band search on the mode that the dsp_ck
+side had been sent before enable, and set the codes to (0, 0) for 40 ns before preset mode arrived,
+which also kicked the oscillator 100 ns before the reference was placed. That was about 3.5
+minutes of the transistor run. The ref_ck side now sends nothing while the dsp_ck side is held,
+so the first word after enable carries the mode written with it, and align comes at 128 ns in
+place of 178 ns (shell alone in Icarus). A second band run at every corner, because the sweep's
+interpolation lands one or two coarse codes off, costs about 2 minutes more.
 
-At ss the transistor run was stopped after 44 CPU minutes without having finished. An earlier
-version of the run, with 8 cycles before the step and the detector and div8 from before the
-rising-edge toggle and the keepers, took about 8 minutes at ss, and there the detector's latch
-output stayed high from 165 ns on, so the code never moved after the step. Neither has been
-traced, and the bench has no figure at ss from this release.
+At ss the transistor run was stopped after 44 CPU minutes without having finished, on the logic
+with the detour. With the detour gone the bench finished at ss in 23.2 min wall and 23.1 min CPU
+(transistor run 13.2 min, settling run 4.9 min, oscillator runs 5 min; scratch copy of this
+release, `signoff sim signoff/annlock.toml loop --corner ss`), and met every row there.
