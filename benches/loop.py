@@ -827,7 +827,8 @@ meas tran ref_delay trig v(ref_src) val={vh} rise=3 targ v(ref) val={vh} rise=3
 let shift = fb_first + {REF_PERIOD:.9g} * scale - ref_delay
 alter vshift dc = $&shift
 alter vscale dc = $&scale
-let t_end = shift + scale * {last:.9g} + ref_delay + 3n
+* The stop time goes into the command with six digits, so it is rounded up to a whole ns.
+let t_end = floor((shift + scale * {last:.9g} + ref_delay + 3n) / 1n + 1) * 1n
 print align_fall release hold fb_first period ref_delay scale shift t_end
 delete all
 stop when time > $&t_end

@@ -8,7 +8,10 @@ decisions and selects one when the decision arrives, so the code moves one filte
 detector resolves. The proportional step is one fine code.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices. The logic is
-SystemVerilog, and the closed loop runs in ngspice with the logic in co-simulation.
+SystemVerilog: the look-ahead filter, a sequencer that calibrates the band from power-up (band
+search against the reference, acquisition gears, lock detection, drift tracking across coarse
+bands), both clock watchdogs and a register port. The closed loop runs in ngspice with the logic
+in co-simulation.
 
 ```
 REF_IN -> ref_buf --ref, ref_b--> pd (SAFF, SR latch, toggle, retiming) --bb_d, bb_t--> logic
@@ -25,116 +28,57 @@ bias --vbp--> osc_coarse (8 b) --+                                              
 
 ## Results
 
-Figures are from the schematics with junction areas and estimated wire loads, since no block is
-drawn yet. Each names the bench and the corner or temperature where it is worst; every one comes
-from `signoff sim signoff/annlock.toml BENCH` runs on the files of this release, unless it says
-otherwise. Rows marked pending stand in signoff/pending with their reason.
-
-| row | limit | figure | run | status |
-|---|---|---|---|---|
-| osc_low | 600 MHz max | 483.4 MHz | osc_range, ff, -40 °C | met |
-| osc_high | 900 MHz min | 1038.3 MHz | osc_range, ss, 125 °C | met |
-| fine_span | 1.5 coarse steps min | 1.82 | osc_range, ff, -40 °C (tt 1.87, ss 1.92; DC branch currents) | met |
-| fine_step | 0.25 MHz max | 0.140 MHz | osc_fine, ff, -40 °C (DC branch currents) | met |
-| fine_step_mismatch | 0.25 MHz max, 10 samples | 0.146 MHz | osc_fine, ff sample 1 (all 30 samples) | met |
-| fine_monotonic | 0 MHz min, 10 samples | 0.074 MHz | osc_fine, ss sample 3 (all 30 samples) | met |
-| detector_offset | 20 ps max, 10 samples | 6.29 ps | pd, ss sample 7 (CI run, all 30 samples) | met |
-| duty_cycle | 45 to 55 % | 48.2 to 49.6 % | out_buf, tt, ss, ff | met |
-| lock_typical | 50 ps pp max | 5.69 ps | loop (two-run form), tt; 7.44 ps in the whole loop on transistors (`make`) | met |
-| lock_corners | 50 ps pp max | 15.84 ps | loop (two-run form), ff (tt 5.69, ss 3.79) | met |
-| model_agreement | 20 % max | 10.5 % | whole loop on transistors (`make`), tt | pending: CI runs the two-run form, which prints no settling on transistors, and ss and ff are not run whole |
-| power_analog | 22 mW max | 9.27 mW | loop, ten cycles on transistors, tt | met |
-| goal power_mw | 22 mW max | 11.8 mW | power_analog plus power_logic | met |
-| jitter, jitter_stretch | 15 ps rms max (12 stretch) | none | model | pending: no jitter budget yet |
-| peaking | 1 dB max | none | model | pending: no jitter-transfer model yet |
-| cold_start | 25 us max | none | model | pending: no band search yet |
-| logic_bench, logic_cases, logic_reset | 0 failed, 6 cases min, 0 unknown | 0, 11, 0 | logic (Icarus) | met, with no failing-calibration case yet |
-| slack_slow, slack_fast | 0 ns min | 0.040 ns, 0.145 ns | flow (routed, 5 % derate) | met |
-| route_clean | 0 max | 0 | flow | met |
-| power_logic | 22 mW max | 2.49 mW | flow (OpenSTA, tt, stated activity) | met |
-| osc_vr_top (own) | 1.31 V max | 0.948 V | osc_range, ss, -40 °C | met |
-| bias_settle (own) | 1.5 us max | 0.48 us | bias, ss | met |
-| div_fb_count, div_fb_align (own) | 0 max | 0, 0 | div_fb, tt, ss, ff | met |
-| div8_count (own) | 0 max | 0 | div8, tt, ss, ff | met |
-| pd_decisions (own) | 0 max | 0 | pd, every sample at tt, ss, ff | met |
-| ref_skew, ref_edge (own) | 5 ps, 60 ps max | 1.7 ps, 48.0 ps | ref_buf, ff and ss | met |
-| out_edge (own) | 150 ps max | 101.0 ps | out_buf, ss, 900 MHz | met |
+RESULTS_TABLE
 
 doc/osc_tuning.png shows the tuning curves and every band's fine span at tt, -40 and 125 °C
-(bench osc_range, schematic), and doc/lock_transient.png the 100 ps reference step at tt in the
-whole loop on transistors and in the behavioural loop (`make`). The short spikes of the fine code
-to 34 are changes from 30 to 32 whose bits cross mid-supply 20 to 35 ps apart at the array
-inputs, so the code read from them is 34 in between.
+(bench osc_range, schematic), doc/lock_transient.png the 100 ps reference step at tt in the
+transistor run and in the settling run (bench loop), and doc/phase_noise.png the oscillator's
+phase noise by source and the closed loop's output at ss (bench model, an estimate from simulated
+sensitivities and device noise).
 
 ## Closed loop
 
-benches/loop.py measures the oscillator core on transistors at the corner, fits osc.va to it, and
-runs the loop with every analog block on transistors, kit buffers at the logic pins and the
-product RTL in co-simulation (d_cosim under Icarus): first a frozen-filter run that sets the
-reference phase and corrects the preset codes, then the closed loop through a 100 ps reference
-phase step. The same script runs the behavioural loop (osc.va, XSPICE dividers and detector, the
-same RTL) through the same step (doc/loop-bench.md).
+benches/loop.py runs the specification's two runs in place of a closed loop on transistors, which
+would take about two CPU hours a corner (doc/loop-bench.md):
 
-On transistors ngspice takes about 3.5 CPU seconds a simulated nanosecond at tt for the deck of about
-1000 devices, so settling and 32 held cycles take about two hours a corner. CI therefore runs the
-two runs that the specification allows in place of a loop over 30 minutes (`loop.py loop
---short`): the behavioural settling run at the corner, and ten reference cycles on transistors
-started in lock with the 100 ps step, which must hold N oscillator cycles every feedback period
-and correct with the right sign. Its lock figures come from the settling run and are printed only
-when the ten cycles on transistors pass both checks. The CI run of this release gives:
+1. The transistor run: every analog block on transistors, kit buffers at the logic pins and the
+   product RTL in d_cosim, in preset mode from a settled operating point. The control script
+   places the reference on the first aligned feedback edge, the loop tracks for 12 cycles, takes
+   the 100 ps step and runs 10 more. It passes only with N oscillator cycles in every feedback
+   period, code moves both ways before the step, and every move after the step of the right
+   sign.
+2. The settling run: osc.va and behavioural dividers with the divider timing that the transistor
+   run measured, ref_buf and pd on transistors, the same logic. It takes the same step, settles
+   and holds 32 cycles, and gives the lock figures.
 
-| figure | tt | ss | ff | run |
-|---|---|---|---|---|
-| phase_pp_ps (last 32 cycles) | 5.69 ps | 3.79 ps | 15.84 ps | behavioural settling run |
-| settle_ns (within 20 ps) | 421 ns | 421 ns | 661 ns | behavioural settling run |
-| short_count_errors, short_sign_errors | 0, 0 | 0, 0 | 0, 0 | ten cycles on transistors |
-| phase error recovery after the step | 4.03 ps a cycle | 4.13 ps | 8.67 ps | ten cycles on transistors |
-| the same, behavioural | 4.11 ps a cycle | 3.77 ps | 8.05 ps | behavioural settling run, same ten cycles |
-| analog_mw | 9.27 mW | 8.07 mW | 10.79 mW | ten cycles on transistors, 1 pF load included |
-| latency_ns, feedback edge to fine-array input | 9.33 ns | 14.47 ns | 9.29 ns | ten cycles on transistors, N = 16 |
+The model is pinned to the ideal code that the transistor run tracked before the step, and
+agree_pct compares the phase recovered over the ten cycles after it. `make whole CORNER=...` runs
+the whole loop on transistors.
 
-The transistors recover 10 % faster than the model at ss and 8 % at ff, and why is not known yet;
-the model is pinned to the frozen run's reading at the preset. The held error of the behavioural
-loop depends on where that reading leaves the oscillator between fine codes: at ff, a run before
-the loop decks moved to KLU read the oscillator 0.02 MHz higher and held 4.75 ps. The bench's
-output names the run of every figure, line by line.
+LOOP_TABLE
 
-The whole loop on transistors (`make`, benches/loop.toml, tt, N = 16) runs the 100 ps step, 40
-settling cycles and 32 held cycles with every analog block on transistors. It gives 7.44 ps peak
-to peak over the held cycles, settles in 381 ns against the behavioural loop's 421 ns (agree_pct
-10.5 %), and draws 9.28 mW with a latency of 9.36 ns. Its closed run took 91 CPU minutes. It
-settles about 10 ps above zero, where the behavioural loop settles near zero; whether that is
-the detector's offset or a delay between the detector inputs and the measured nodes has not
-been looked into.
+The loop holds where its detector flips, 8 to 13 ps late, while the detector bench reads the same
+detector within 2 ps of zero. The difference is not traced yet (doc/loop-held-offset.md).
+
+## Model
+
+benches/model_bench.py fits osc.va at the corner and runs the model: the random-jitter budget
+(impulse sensitivity from charge kicks and .noise of the ring stage, the bias and arrays and the
+reference, through model/budget.py over 2^16 reference cycles), jitter transfer at N = 12, 16 and
+18, a drift ramp across the major carries, and three cold starts in auto mode from power-up to
+LOCK (doc/model-bench.md, doc/jitter-budget.md). Every figure is a model estimate.
+
+MODEL_TABLE
+
+Random jitter was in the nanoseconds until the bias was filtered: the flicker noise of the bias
+core, mirrored 60 times into vbp, moved the whole ring current (doc/model-bias-noise.md,
+doc/bias-noise.md). Peaking at N = 12 is above 1 dB at every corner. With the bias quiet the
+detector-input jitter is about 5 ps, half the plan's, so the bang-bang gain at 600 MHz is about
+twice the plan's (doc/model-peaking-n12.md).
 
 ## Run time
 
-The CI run of this release on this machine (8 cores, clean clone, empty HOME) took 83 min 45 s
-wall and 436 CPU minutes, with one `make` run beside it for its first hour. signoff starts the
-benches in the order of the rows, so the loop bench, the longest, started 40 minutes in, after
-osc_range, osc_fine and pd, and its three corners ran to the end. That is nearly three times the
-specification's aim of 30 minutes; the release before this one timed out at two hours, with the
-oscillator benches timing every code in transients.
-
-Wall time of one run of each bench in that CI run, with the machine full, so the figures are upper
-bounds:
-
-| bench | runs in CI | a run | all runs |
-|---|---|---|---|
-| osc_range | 6 | 6 to 9 min (DC band sweep) | 42 min |
-| osc_fine | 36 | 5 to 9 min (DC fine sweep) | 234 min |
-| pd | 30 samples and 3 nominal | 1.5 to 2.3 min | 61 min |
-| div_fb | 3 | 6 to 14 min | 26 min |
-| loop (two-run form) | 3 | 38 min at tt, 41 at ss (two frozen runs), 42 at ff | 121 min |
-| model | 3 | about 3.3 min | 10 min |
-| flow | 1 | 14 min on 2 cores | 14 min |
-| div8, bias, ref_buf, out_buf | 3 each | 1.3 min or less | 7 min |
-| logic | 1 | 24 s | 0.4 min |
-| loop, whole run on transistors (`make`) | none | 107 CPU min at tt | |
-
-Inside the loop bench at tt: the oscillator runs take about 1 min each (three), the frozen run on
-transistors 11 min, the behavioural runs 21 s and the ten cycles on transistors 20 min (ngspice
-CPU time in the CI run).
+RUN_TIME
 
 ## Sign-off
 
@@ -149,12 +93,13 @@ signoff/pending, which also lists every part of the specification not built yet.
 
 | command | what it does |
 |---|---|
-| `make` | builds the model and the logic, runs the whole loop on transistors at tt (benches/loop.toml: oscillator fit, frozen run, behavioural loop, then the 100 ps step, settling and 32 held cycles; about 1 h 50 min of CPU), prints its figures and copies its plot to doc/lock_transient.png |
-| `python3 benches/loop.py loop --replot --plot FILE` | redraws the plot of a finished loop run from the waveforms in $SIGNOFF_DIR (doc/lock_transient.png was drawn this way from the tt run of the two-run form) |
-| `python3 benches/plot_tuning.py doc/osc_tuning.png "-40 C=LOG" "125 C=LOG"` | draws the tuning curves from osc_range run logs |
+| `make` | builds the model and the logic |
+| `make whole CORNER=tt` | the whole loop on transistors at one corner (benches/loop.toml: the step, 40 settling and 32 held cycles on transistors; about two CPU hours) |
+| `make phase-noise` | one model run at ss, and its plot copied to doc/phase_noise.png |
 | `make test` | CI's test: builds from source, runs the tests of the measurement code, prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
 | `signoff sim signoff/annlock.toml BENCH --corner tt` | one bench at one corner while designing |
-| `tclsh flow/run.tcl` | the logic through the stock OpenROAD flow, timed at slow and fast |
+| `python3 benches/plot_tuning.py doc/osc_tuning.png "-40 C=RUN_FOLDER" "125 C=RUN_FOLDER"` | draws the tuning curves from osc_range run folders |
+| `tclsh flow/run.tcl` | the logic through the stock OpenROAD flow, timed at slow and fast, with power from the logic bench's activity in lock |
 
 .ci/run installs what the checks use and calls `make test`.
 
