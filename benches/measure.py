@@ -197,16 +197,21 @@ def latencies(fb_edges, toggle_edges, change_times):
     return np.array(delays)
 
 
-def slope(times, values, start, count):
-    """Least-squares slope of the first count values at or after start, per unit of time."""
+def samples_after(times, values, start, count, what):
+    """The first count samples at or after start, as arrays of times and values."""
     times = np.asarray(times, float)
     values = np.asarray(values, float)
     if times.shape != values.shape or not np.all(np.isfinite(values)) or count < 2:
-        raise MeasureError("a slope needs equal, finite samples and two or more of them")
+        raise MeasureError(f"{what} needs equal, finite samples and two or more of them")
     after = np.nonzero(times >= start)[0][:count]
     if after.size < count:
         raise MeasureError(f"{after.size} samples after {start:g} s, {count} needed")
-    return float(np.polyfit(times[after], values[after], 1)[0])
+    return times[after], values[after]
+
+
+def slope(times, values, start, count):
+    """Least-squares slope of the first count values at or after start, per unit of time."""
+    return float(np.polyfit(*samples_after(times, values, start, count, "a slope"), 1)[0])
 
 
 # CLOSED-LOOP GATE
@@ -270,16 +275,10 @@ def lock_gate(counts, divide, steps_before, steps_after, errors_after):
 
 def recovered_phase(times, errors, start, count):
     """Phase error taken back towards zero over count samples from start, along a fitted line."""
-    times = np.asarray(times, float)
-    errors = np.asarray(errors, float)
-    if times.shape != errors.shape or not np.all(np.isfinite(errors)) or count < 2:
-        raise MeasureError("a recovery needs equal, finite samples and two or more of them")
-    after = np.nonzero(times >= start)[0][:count]
-    if after.size < count:
-        raise MeasureError(f"{after.size} samples after {start:g} s, {count} needed")
-    slope, intercept = np.polyfit(times[after], errors[after], 1)
-    first = slope * times[after[0]] + intercept
-    last = slope * times[after[-1]] + intercept
+    times, errors = samples_after(times, errors, start, count, "a recovery")
+    slope, intercept = np.polyfit(times, errors, 1)
+    first = slope * times[0] + intercept
+    last = slope * times[-1] + intercept
     if first == 0:
         raise MeasureError("the error starts at zero, so nothing is recovered")
     return float((first - last) * np.sign(first))
