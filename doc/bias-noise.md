@@ -111,3 +111,13 @@ The same run printed peaking_db of 2.60 (N = 12) and lock_us of 14.62.
 - The deep n-well around the switch is not in the schematic. Its junction to the p-well leaks
   into nb, which the core holds.
 - Bias power doubles (0.87 to 1.76 mW at tt) for the 32-copy core.
+
+## Planted fault
+
+The fault bias_bypass_gate takes the bypass switch's gate from dl, the one-shot's timing node,
+in place of the inverter output sw. The switch then stays on once dl has charged, the filter is
+shorted in operation, and the model bench at ss gives rj_ps of 35.5 ps (the bias and arrays alone
+32.7 ps), so row jitter fails (scratch copy with the patch applied, `signoff sim
+signoff/annlock.toml model --corner ss`, 17.4 CPU min). The bias bench does not catch it, because
+the filter still settles within its window. With the detector-input rms at 32 ps the bang-bang
+gain falls, and the same run gave 0.26 dB of peaking at N = 12.
