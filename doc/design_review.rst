@@ -31,7 +31,7 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
      - bb_d and bb_t retimed on the falling edge of dsp_ck (latency 1.1 T_ref at N = 12),
        Ki = 2^-7, fine step 0.08 to 0.14 MHz, peaking taken as the worst of N = 12, 16 and 18.
      - Model bench prints peaking at N = 12, 16 and 18 at every corner, at each alignment of div_fb
-       and div8, with the measured least latency and the fitted lag. N = 12 peaks at 2.60 dB at ss
+       and div8, with the measured least latency and the fitted lag. N = 12 peaks at 2.60 to 6.00 dB
        (unmet, listed), see Jitter-transfer peaking at N = 12.
    * - R3
      - pd retimes on raw dsp_ck while the logic sees dsp_ck after its clock tree, so hold slack is
@@ -46,10 +46,12 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
      - serious
      - R_c learned per carry depth, acquisition gains and a held loss test for 128 decisions
        around a step, a step back only after the opposite threshold, one driver per bit.
-     - Carry bench (osc_carry, 20 samples): sigma of the 127 to 128 step 0.092, 0.084 and 0.098 Ic
-       at tt, ss and ff. Logic bench drift_carry_first and drift_carry_learned with a 10-code step
-       error. Model drift ramp across the 63/64 and 127/128 carries. The transistor bench of the
-       127 to 128 phase hit is not built (listed).
+     - Carry bench (osc_carry, 20 samples): sigma of the 127 to 128 step 0.073, 0.067 and 0.077 Ic
+       at tt, ss and ff in the clean-clone CI run, and 0.092, 0.084 and 0.098 in the bench's own
+       runs made before the bias changed (why they differ was not looked into). Logic bench
+       drift_carry_first and drift_carry_learned with a 10-code step error. Model drift ramp across
+       the 63/64 and 127/128 carries. The transistor bench of the 127 to 128 phase hit is not built
+       (listed).
    * - R5
      - The binary band search ends up to 108 fine codes away and nothing recovers it.
      - serious
@@ -274,8 +276,8 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
      - Peaking at N = 12 exceeds 1 dB.
      - serious
      - The model takes the latency decision by decision and the fitted lag.
-     - Model bench: 2.60 dB at N = 12, ss. Unmet and listed with the attempts in Jitter-transfer
-       peaking at N = 12.
+     - Model bench at N = 12: 4.84, 2.60 and 6.00 dB at tt, ss and ff (CI run). Unmet and listed
+       with the attempts in Jitter-transfer peaking at N = 12.
    * - P4
      - The cold-start budget did not close.
      - serious

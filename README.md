@@ -28,47 +28,49 @@ bias --vbp--> osc_coarse (8 b) --+                                              
 
 ## Results
 
-Figures are from the schematics with junction areas and estimated wire loads, since no block is
-drawn yet, and the model rows are model estimates. Each names the bench and the corner or
+Figures are from the clean-clone CI run of this release (commit a191359, SIGNOFF OPEN with
+peaking alone failing), on the schematics with junction areas and estimated wire loads, since no
+block is drawn yet. The model rows are model estimates. Each names the bench and the corner or
 temperature where it is worst. Rows marked pending stand in signoff/pending with their reason.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
 | lock_typical | 50 ps pp max | 5.83 ps | loop, settling run, tt | met |
-| lock_corners | 50 ps pp max | 9.48 ps | loop, settling run, ss (tt 5.83) | met |
-| model_agreement | 20 % max | 4.7 % | loop, phase recovered over ten cycles, tt (ss 2.38) | met |
+| lock_corners | 50 ps pp max | 10.51 ps | loop, settling run, ff (tt 5.83, ss 9.48) | met |
+| model_agreement | 20 % max | 7.01 % | loop, phase recovered over ten cycles, ff (tt 4.70, ss 2.38) | met |
 | power_analog | 22 mW max | 10.19 mW | loop, transistor run, tt | met |
-| goal power_mw | 22 mW max | 18.4 mW | power_analog plus power_logic | met |
-| jitter | 15 ps rms max | 6.13 ps | model, ss (tt 5.01, ff 5.39) | met |
+| goal power_mw | 22 mW max | 18.38 mW | power_analog plus power_logic | met |
+| jitter | 15 ps rms max | 6.13 ps | model, ss | met |
 | jitter_stretch | 12 ps rms max | 6.13 ps | model, ss | met |
 | peaking | 1 dB max | 6.00 dB | model, N = 12, ff (tt 4.84, ss 2.60) | pending |
-| cold_start | 25 us max | 16.63 us | model, slowest of three starts, tt (ff 16.57, ss 14.62) | met |
+| cold_start | 25 us max | 16.63 us | model, slowest of three starts, tt (ss 14.62, ff 16.57) | met |
 | osc_low | 600 MHz max | 483.4 MHz | osc_range, ff, -40 °C | met |
 | osc_high | 900 MHz min | 1036.6 MHz | osc_range, ss, 125 °C | met |
 | fine_span | 1.5 coarse steps min | 1.817 | osc_range, ff, -40 °C | met |
 | fine_step | 0.25 MHz max | 0.140 MHz | osc_fine, ff, -40 °C | met |
-| fine_step_mismatch | 0.25 MHz max, 10 samples | 0.147 MHz | osc_fine, ff sample 1 | met |
-| fine_monotonic | 0 MHz min, 10 samples | 0.075 MHz | osc_fine, ss sample 3 | met |
+| fine_step_mismatch | 0.25 MHz max, 10 samples | 0.145 MHz | osc_fine, ff sample 5 | met |
+| fine_monotonic | 0 MHz min, 10 samples | 0.077 MHz | osc_fine, ss sample 9 | met |
 | detector_offset | 20 ps max, 10 samples | 5.92 ps | pd, ss sample 8 | met |
-| duty_cycle | 45 to 55 % | 48.2 to 49.6 % | out_buf, tt, ss, ff | met |
+| duty_cycle | 45 to 55 % | 48.2 to 49.6 % | out_buf, ff and ss | met |
 | logic_bench, logic_cases, logic_reset | 0 failed, 6 cases min, 0 unknown | 0, 31, 0 | logic (Icarus) | met |
 | slack_slow, slack_fast | 0 ns min | 0.205 ns, 0.146 ns | flow (routed, 5 % derate) | met |
 | route_clean | 0 max | 0 | flow | met |
 | power_logic | 22 mW max | 8.20 mW | flow (OpenSTA, tt, activity of the logic bench in lock) | met |
 | ripple_jitter (stretch) | 20 ps pp max | none | osc_ripple | pending: no bench yet |
 | osc_vr_top (own) | 1.31 V max | 0.947 V | osc_range, ss, -40 °C | met |
-| osc_span_check (own) | 0.05 coarse steps max | 0.018 | osc_range, ss, -40 °C | met |
-| carry_128_sigma (own) | 0.10 Ic max, 20 samples | 0.098 Ic | osc_carry, ff | met |
+| osc_span_check (own) | 0.05 coarse steps max | 0.021 | osc_range, ss, 125 °C | met |
+| carry_128_sigma (own) | 0.10 Ic max, 20 samples | 0.077 Ic | osc_carry, ff | met |
 | bias_settle (own) | 1.5 us max | 0.614 us | bias, ss | met |
 | pd_toggle_margin (own) | 150 ps min | 235 ps | pd, ff | met |
 | div_fb_count, div_fb_align (own) | 0 max | 0, 0 | div_fb, tt, ss, ff | met |
 | div8_count (own) | 0 max | 0 | div8, every corner at -40 and 125 °C | met |
-| pd_decisions (own) | 0 max | 0 | pd, every sample at tt, ss, ff | met |
-| ref_skew, ref_edge (own) | 5 ps, 60 ps max | 1.7 ps, 48.0 ps | ref_buf, ff and ss | met |
+| pd_decisions (own) | 0 max | 0 | pd, tt, ss, ff | met |
+| ref_skew, ref_edge (own) | 5 ps, 60 ps max | 1.72 ps, 48.0 ps | ref_buf, ff and ss | met |
 | out_edge (own) | 150 ps max | 101.0 ps | out_buf, ss, 900 MHz | met |
 
-The figures come from `signoff sim signoff/annlock.toml BENCH --corner C` runs on the files of
-this release, made while it was built; the CI run's own figures are in the next section.
+The fault stale_candidates (logic) was caught in that run. The fault bias_bypass_gate came after
+it: with its patch applied, bench model at ss gives rj_ps of 35.5 ps, so row jitter fails
+(`signoff sim`, scratch copy of this release).
 
 doc/osc_tuning.png shows the tuning curves and every band's fine span at tt, -40 and 125 °C
 (bench osc_range, schematic), doc/lock_transient.png the 100 ps reference step at tt in the
@@ -97,12 +99,16 @@ the whole loop on transistors.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| phase_pp_ps, last 32 cycles | 5.83 ps | 9.48 ps | | settling run |
-| settle_ns, within 20 ps | | 481 ns | | settling run |
-| agree_pct | 4.7 % | 2.38 % | | both runs, ten cycles after the step |
+| phase_pp_ps, last 32 cycles | 5.83 ps | 9.48 ps | 10.51 ps | settling run |
+| settle_ns, within 20 ps | 361 ns | 481 ns | 261 ns | settling run |
+| recovered_ps over ten cycles, transistors against model | 40.3 against 42.2 ps | 30.0 against 29.3 ps | 60.3 against 56.0 ps | both runs |
+| agree_pct | 4.70 % | 2.38 % | 7.01 % | both runs |
 | count errors, sign errors | 0, 0 | 0, 0 | 0, 0 | transistor run |
-| analog_mw | 10.19 mW | 8.84 mW | 11.91 mW | transistor run, 1 pF load included |
-| latency_ns, feedback edge to fine-array input | | 17.09 ns | 15.68 ns | transistor run, N = 16 |
+| analog_mw | 10.19 mW | 8.83 mW | 11.91 mW | transistor run, 1 pF load included |
+| latency_ns, feedback edge to fine-array input | 9.49 ns | 17.09 ns | 15.68 ns | transistor run, N = 16 |
+| held mean, detector flip point | 9.11, 8.25 ps | 10.25, 10.31 ps | 9.13, 8.79 ps | transistor run |
+
+All from the clean-clone CI run of this release.
 
 The loop holds where its detector flips, 8 to 13 ps late, while the detector bench reads the same
 detector within 2 ps of zero. The difference is not traced yet (doc/loop-held-offset.md).
@@ -119,8 +125,11 @@ LOCK (doc/model-bench.md, doc/jitter-budget.md). Every figure is a model estimat
 |---|---|---|---|
 | rj_ps, 10 kHz to 25 MHz, 800 MHz | 5.01 ps | 6.13 ps | 5.39 ps |
 | of it the noiseless limit cycle (never random jitter) | 2.87 ps | 2.74 ps | 4.90 ps |
-| peaking_db at N = 12, 16, 18 | 4.84, 1.97, 0.56 dB | 2.60 dB at N = 12 | 6.00, 3.78, 1.99 dB |
+| detector-input rms | 4.91 ps | 5.86 ps | 5.29 ps |
+| peaking_db at N = 12, 16, 18 | 4.84, 1.97, 0.56 dB | 2.60, 0.44, 0.29 dB | 6.00, 3.78, 1.99 dB |
 | lock_us, slowest of three cold starts | 16.63 us | 14.62 us | 16.57 us |
+
+All from the clean-clone CI run of this release (bench model).
 
 Random jitter was in the nanoseconds until the bias was filtered: the flicker noise of the bias
 core, mirrored 60 times into vbp, moved the whole ring current (doc/model-bias-noise.md,
@@ -130,7 +139,33 @@ twice the plan's (doc/model-peaking-n12.md).
 
 ## Run time
 
-The clean-clone CI run of this release and its time a bench are recorded here once it has run.
+The clean-clone CI run of commit a191359 on this machine (8 cores, empty HOME, `bash .ci/run`)
+took 43 min 43 s wall and 276 CPU minutes (16160 s user, 418 s system), against the plan's
+budget of 45 minutes and 320 CPU minutes. It ran nothing but the model fault's scratch run beside
+it for its first 20 minutes. The fault bias_bypass_gate was added after that run. signoff runs the
+faults after every row, so it adds one model run at ss, about 17 CPU minutes and as much wall time,
+and the next CI run is expected near an hour wall.
+
+Wall time of each bench's runs in that CI run, read from its run folders, with the machine full,
+so the figures are upper bounds:
+
+| bench | runs in CI | a run | all runs |
+|---|---|---|---|
+| loop (two-run form) | 3 | 28.7 min at tt, 38.6 at ff | 100 min |
+| model | 3 | 20.9 to 24.7 min | 68 min |
+| osc_fine | 36 | 0.9 to 1.9 min | 46 min |
+| pd | 30 samples and 3 nominal | 0.5 to 2.1 min | 24 min |
+| osc_range | 6 | 2.4 to 4.2 min | 19 min |
+| flow | 1 | 13.5 min on 2 cores | 13.5 min |
+| bias | 3 | 1.4 to 2.8 min | 6 min |
+| div_fb | 3 | 0.8 to 2.7 min | 4.5 min |
+| osc_carry | 60 samples | 0.1 min or less | 3.2 min |
+| div8 | 6 | 0.4 to 0.7 min | 3.1 min |
+| ref_buf, out_buf, logic | 3, 3, 1 | 0.4 min or less | 1.5 min |
+
+ngspice CPU inside the loop bench at ff, the slowest: oscillator runs 8.7 min, transistor run
+20.5 min, settling run 6.4 min.
+
 
 ## Sign-off
 

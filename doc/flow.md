@@ -186,6 +186,11 @@ corner (logic.md, Synthesis and flow).
 | violations | 0 |
 | logic_mw | 7.887 |
 
+A later change to the configuration crossing moved a few gates, and at a placement density of 0.55
+the router then left one li1 violation (flow-route-drc.md). At 0.50 the clean-clone CI run of the
+release gives slack_slow_ns 0.205, slack_fast_ns 0.146, no violation and logic_mw 8.197, in
+13.5 min wall. The breakdown below is from the run at 0.55.
+
 | power at tt_025C_1v80 | internal | switching | total |
 |---|---|---|---|
 | sequential | 3.48 mW | 0.08 mW | 3.56 mW |
@@ -196,8 +201,8 @@ corner (logic.md, Synthesis and flow).
 Leakage is 0.02 uW. In lock most of the sequencer holds, so the clocks set the figure. The clock
 tree takes 3.51 mW and the internal power of the 920 flip-flops 3.48 mW, against 4.02 mW with the
 flat input activity of 0.1 used before, which gave 13.874 mW in all on the same routed design.
-With the analog share of 9.27 mW (loop bench, ten cycles on transistors, tt) the total is 17.2 mW
-against the specification's 22 mW. The logic share stays above the plan's budget of 4.0 mW.
+With the analog share of 10.19 mW (loop bench, transistor run, tt, CI run) and 8.197 mW of logic
+the total is 18.4 mW against the specification's 22 mW. The logic share stays above the plan's budget of 4.0 mW.
 
 The tables below are from the earlier filter-only logic, run with `tclsh flow/run.tcl` on two cores
 in 593 s (slack_slow_ns 0.040, slack_fast_ns 0.145, violations 0, logic_mw 2.486).

@@ -312,6 +312,10 @@ gives these figures for the routed logic:
 | violations | 0 | 0 max |
 | logic_mw | 7.887 (activity of the logic bench in lock, N = 16) | 22 max |
 
+After the change that sends no configuration while the dsp_ck side is held, the flow places at a
+density of 0.50, and the clean-clone CI run of the release gives 0.205 ns, 0.146 ns, no violation
+and 8.197 mW (flow-route-drc.md).
+
 Synthesis gives 4922 cells and 48567 um^2 at ss_100C_1v60, against 708 cells and 9150 um^2 for the
 filter-only logic. The power step takes its switching activity from 4 us of the logic bench's case
 lock_n16 after LOCK rises (800 MHz, dsp_ck at 100 MHz), as the flow notes describe. With the flow's

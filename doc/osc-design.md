@@ -97,6 +97,9 @@ The carry bench (osc_carry) reads the coarse array's current into vr at DC at co
 | 63 to 64 step, mean, Ic | 0.951 | 0.962 | 0.942 |
 | 63 to 64 step, sigma, Ic | 0.040 | 0.037 | 0.043 |
 
+The clean-clone CI run of the release, made after the bias changed, gives 0.073, 0.067 and
+0.077 Ic at tt, ss and ff. Why it differs from the runs above was not looked into.
+
 The sigma at ff is within 3 % of the row's limit, and 20 samples estimate a sigma only to about
 16 %, so another draw of seeds can miss it. Both carries step by less than one unit on average,
 which drift tracking takes up in its learned R_c per carry depth. A Pelgrom estimate gives 0.11 Ic
