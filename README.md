@@ -199,10 +199,10 @@ packages are in requirements.txt.
 | folder | contents |
 |---|---|
 | spice/ | one block a file, hand-written subcircuits with sizing reasons beside the devices |
-| benches/ | ngspice decks for the blocks, loop.py for the model and the closed loop, measure.py for waveform measurements |
-| model/ | osc.va (behavioural oscillator) and the co-simulation wrapper of the logic |
+| benches/ | ngspice decks for the blocks with their post scripts, loop.py for the closed loop, model_bench.py for the model, measure.py for waveform measurements |
+| model/ | osc.va (behavioural oscillator), the co-simulation wrapper of the logic, budget.py (the loop per reference cycle for jitter, peaking and the drift ramp) |
 | rtl/, tb/ | the logic and its self-checking benches |
 | flow/ | OpenROAD-flow-scripts settings, constraints and the flow script |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code, and faults/ with the planted test bugs |
+| tests/ | tests of the measurement code, cases/ with their inputs, and faults/ with the planted test bugs |
 | doc/ | design review, engineering notes and one note per design failure |
