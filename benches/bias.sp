@@ -1,9 +1,8 @@
-annlock bias start-up and vbp settling
+annlock bias: vbp settling after en
 
 * SUPPLIES
-* The bias supply is a PWL so that the second transient can ramp it from zero.
-vdd_bias vdd_bias 0 pwl(0 {vdd} 1 {vdd})
-vdd_arr vdd_arr 0 pwl(0 {vdd} 1 {vdd})
+vdd_bias vdd_bias 0 {vdd}
+vdd_arr vdd_arr 0 {vdd}
 
 * BIAS WITH THE ARRAYS AS ITS LOAD
 xbias en vbp vdd_bias 0 bias
@@ -44,21 +43,6 @@ meas tran ibias avg i(vdd_bias) from=1.6u to=2u
 let pbias = -ibias*vsup*1e3
 echo "bias_power_mw = $&pbias"
 wrdata bias_en.txt v(vbp) v(en) v(vdd_bias)
-destroy all
-
-* SUPPLY RAMPS FROM ZERO IN 0.1 US WITH EN HIGH
-let ps = vector(6)
-let ps[0] = 0
-let ps[1] = 0
-let ps[2] = 100n
-let ps[3] = 0
-let ps[4] = 200n
-let ps[5] = vsup
-alter @vdd_bias[pwl] = ps
-alter @vdd_arr[pwl] = ps
-alter @ven[pwl] = ps
-tran 1n 1.2u 0 2n uic
-wrdata bias_supply.txt v(vbp) v(vdd_bias)
 .endc
 
 .end

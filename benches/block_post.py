@@ -14,6 +14,7 @@ SEARCH_RUNS = 8
 SLOT_RUNS = {11: "f550", 31: "f1550"}  # N at 50 MHz, and the figure suffix
 DIV8_RUNS = (300, 1550, 800)  # MHz
 DIV_FB_RUNS = ((12, 300), (18, 300), (12, 1500), (15, 1500), (18, 1500), (16, 800))  # N, MHz
+DIV_FB_TOP_RUNS = ((12, 800), (12, 1600), (15, 1600), (18, 1600))
 
 
 def pd_figures(folder, sample):
@@ -73,12 +74,12 @@ def div8_figures(folder, sample):
     return lines
 
 
-def div_fb_figures(folder, sample):
+def div_fb_figures(folder, sample, runs=DIV_FB_RUNS, prefix="div_fb"):
     lines = []
     clock_to_q = None
     periods = errors = align_error = 0
-    for case, (modulus, fmhz) in enumerate(DIV_FB_RUNS):
-        restart = restart_cycles(read_wrdata(folder / f"div_fb_{case}.txt", ["vdd", "ck", "align", "fb"]), clock_to_q)
+    for case, (modulus, fmhz) in enumerate(runs):
+        restart = restart_cycles(read_wrdata(folder / f"{prefix}_{case}.txt", ["vdd", "ck", "align", "fb"]), clock_to_q)
         if clock_to_q is None:
             clock_to_q = restart["clock_to_q"]
         periods += len(restart["periods"])
@@ -90,27 +91,35 @@ def div_fb_figures(folder, sample):
     return lines
 
 
+def _bias_settling(folder, name, names, start_column, level, label):
+    run = read_wrdata(folder / f"bias_{name}.txt", names)
+    supply = float(run["vdd_bias"][-1])
+    starts = crossings(run["t"], run[start_column], level * supply, "rise")
+    if starts.size != 1:
+        raise MeasureError(f"{start_column} rose {starts.size} times in the {name} run, once expected")
+
+    # final value over the last 0.2 us, which must lie after the settling
+    final = float(np.mean(run["vbp"][run["t"] >= run["t"][-1] - 0.2e-6]))
+    settle = settling_time(run["t"], run["vbp"], starts[0], 1e-3 * abs(final), final)
+    if starts[0] + settle > run["t"][-1] - 0.2e-6:
+        raise MeasureError(f"vbp settles {settle * 1e6:.2f} us after {start_column}, inside the window of its final value")
+    return [f"settle_{name}_us = {settle * 1e6:.4f}", f"{label} = {final:.5f}"]
+
+
 def bias_figures(folder, sample):
-    lines = []
-    for name, start_column, level in (("en", "en", 0.5), ("supply", "vdd_bias", 0.9)):
-        names = ["vbp", "en", "vdd_bias"] if name == "en" else ["vbp", "vdd_bias"]
-        run = read_wrdata(folder / f"bias_{name}.txt", names)
-        supply = float(run["vdd_bias"][-1])
-        starts = crossings(run["t"], run[start_column], level * supply, "rise")
-        if starts.size != 1:
-            raise MeasureError(f"{start_column} rose {starts.size} times in the {name} run, once expected")
-
-        # final value over the last 0.2 us, which must lie after the settling
-        final = float(np.mean(run["vbp"][run["t"] >= run["t"][-1] - 0.2e-6]))
-        settle = settling_time(run["t"], run["vbp"], starts[0], 1e-3 * abs(final), final)
-        if starts[0] + settle > run["t"][-1] - 0.2e-6:
-            raise MeasureError(f"vbp settles {settle * 1e6:.2f} us after {start_column}, inside the window of its final value")
-        label = "vbp_v" if name == "en" else "vbp_supply_v"
-        lines += [f"settle_{name}_us = {settle * 1e6:.4f}", f"{label} = {final:.5f}"]
-    return lines
+    return _bias_settling(folder, "en", ["vbp", "en", "vdd_bias"], "en", 0.5, "vbp_v")
 
 
-BENCHES = {"pd": pd_figures, "div8": div8_figures, "div_fb": div_fb_figures, "bias": bias_figures}
+def bias_start_figures(folder, sample):
+    return _bias_settling(folder, "supply", ["vbp", "vdd_bias"], "vdd_bias", 0.9, "vbp_supply_v")
+
+
+def div_fb_top_figures(folder, sample):
+    return div_fb_figures(folder, sample, DIV_FB_TOP_RUNS, "div_fb_top")
+
+
+BENCHES = {"pd": pd_figures, "div8": div8_figures, "div_fb": div_fb_figures, "div_fb_top": div_fb_top_figures,
+           "bias": bias_figures, "bias_start": bias_start_figures}
 
 
 def main(argv):

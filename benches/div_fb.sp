@@ -34,12 +34,16 @@ xbal aligns 0 0 vdd vdd align sky130_fd_sc_hd__buf_2
 xdut ck_dco p3 p2 p1 p0 ext align fb vddiv 0 div_fb
 
 * LOAD
-* pd, with its reference held low and its own clocks stopped, so that only its fb input moves
-* and the run stays short.
-xpd ref ref_b fb pd_ck pd_ck bb_d bb_t vdd 0 pd
-vref ref 0 0
-vrefb ref_b 0 {vdd}
-vpdck pd_ck 0 0
+* pd's fb input as drawn in its netlist: the first inverters of its clock path and of its toggle
+* path, with the gates behind each as a capacitor. The whole pd, held with its clocks stopped,
+* took half the run time at ff, -40 C.
+xpd_ckn pd_fbb fb 0 0 sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xpd_ckp pd_fbb fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cpd_fbb pd_fbb 0 7.5f  $ pd: 4.2 um of gate of the second clock inverter
+xpd_tn pd_fbn fb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd_tp pd_fbn fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cpd_fbn pd_fbn 0 2.5f  $ pd: the input of its fb retiming flop
+cpd_wire fb 0 1f  $ pd: wire estimate at its fb pin
 
 .control
 set num_threads=1
@@ -49,13 +53,13 @@ let half = 0.5*vddv
 
 * CASES
 * 300 MHz lies below f(0, 0) at every corner and temperature. 1500 MHz lies above f(255, 63)
-* at every corner but ff at -40 C, which reaches 1530 MHz. At ss the restart after align comes
-* one cycle late at 1550 MHz, far above the 1108 MHz that this corner reaches, so the top case
-* stays at 1500 MHz. N = 15 sets all three lower program bits, so the first cell's swallow is
-* timed at the top frequency. The first case sets the clock-to-q for the later ones, whose
-* period may be shorter than it. The last case, N = 16 at 800 MHz, also gives the power and the
-* clock input capacitance. Each run is written out, and the counts and the restart are read
-* from the files after the run.
+* at every corner but ff at -40 C, which reaches 1530 MHz and has its own bench at 1600 MHz
+* (div_fb_top). At ss the restart after align comes one cycle late at 1550 MHz, far above the
+* 1108 MHz that this corner reaches, so the top case here stays at 1500 MHz. N = 15 sets all
+* three lower program bits, so the first cell's swallow is timed at the top frequency. The first
+* case sets the clock-to-q for the later ones, whose period may be shorter than it. The last
+* case, N = 16 at 800 MHz, also gives the power and the clock input capacitance. Each run is
+* written out, and the counts and the restart are read from the files after the run.
 compose nlist values 12 18 12 15 18 16
 compose flist values 300e6 300e6 1500e6 1500e6 1500e6 800e6
 compose plist values 2 2 2 2 2 1

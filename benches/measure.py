@@ -239,20 +239,24 @@ def code_steps(t, codes, changes, settle=0.5e-9):
     return after - before
 
 
-def lock_gate(counts, divide, steps_before, steps_after, errors_after):
+def lock_gate(counts, divide, steps_before, steps_after, errors_after, flip=0.0):
     """Figures of a run started in lock, and the reasons it fails as a loop that tracks.
 
     Every feedback period must hold divide clock cycles, the code must move both ways before the
     step, and every move after it must have the sign of the phase error behind it (positive, a
-    late feedback edge, calls for a higher code). A run with no move after the step passes: after
-    a step well above the dither the code can hold at its lower value for tens of cycles.
+    late feedback edge, calls for a higher code). The error is taken from flip, the detector's
+    flip point in the same run, since a loop holds there and its dither crosses mid-rail at the
+    pins on either side of it. A run with no move after the step passes: after a step well above
+    the dither the code can hold at its lower value for tens of cycles.
     """
     counts = np.asarray(counts)
     steps_before = np.asarray(steps_before)
     steps_after = np.asarray(steps_after)
-    errors_after = np.asarray(errors_after, float)
+    errors_after = np.asarray(errors_after, float) - flip
     if steps_after.shape != errors_after.shape:
         raise MeasureError("every move after the step needs the phase error behind it")
+    if not np.isfinite(flip):
+        raise MeasureError("the detector's flip point is not finite")
     figures = {
         "count_errors": int(np.count_nonzero(counts != divide)),
         "moves_up": int(np.count_nonzero(steps_before > 0)),
@@ -514,6 +518,65 @@ def carry_steps(codes, currents):
     if not unit > 0:
         raise MeasureError("the coarse array's current does not rise from code 0 to 255")
     return unit, (table[64] - table[63]) / unit, (table[128] - table[127]) / unit
+
+
+def crossing_near(t, v, level, start, within):
+    """The one time v crosses level, either way, between start and start + within."""
+    times = np.concatenate([crossings(t, v, level, edge) for edge in ("rise", "fall")])
+    times = times[(times > start) & (times <= start + within)]
+    if times.size != 1:
+        raise MeasureError(f"{times.size} crossings of {level:g} V within {within:g} s of {start:g} s, one expected")
+    return float(times[0])
+
+
+def _edge_line(index, rises, start, stop, origin, least):
+    inside = (rises >= start) & (rises <= stop)
+    if np.count_nonzero(inside) < least:
+        raise MeasureError(f"{np.count_nonzero(inside)} edges between {start:g} and {stop:g} s, {least} needed")
+    period, offset = np.polyfit(index[inside], rises[inside] - origin, 1)
+    residual = rises[inside] - origin - (offset + period * index[inside])
+    return period, offset, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def phase_hit(rises, change, before, settled, peak_span, least=8):
+    """Time error of a clock's rising edges after a code change, against the ideal response.
+
+    The ideal edges keep the phase fitted over the window before (start, stop) up to change, and
+    from there advance at the period fitted over the window settled (start, stop), so only the
+    phase that the change itself adds or loses is left. An error is positive where the edge comes
+    late. Gives the error of largest magnitude within peak_span after the change (peak), the mean
+    error over the settled window (settled), the error of largest magnitude up to the end of that
+    window (worst), both frequencies and the rms residual of the fit before the change.
+    """
+    rises = np.sort(np.asarray(rises, float))
+    if not np.all(np.isfinite(rises)) or not all(np.isfinite([change, *before, *settled, peak_span])):
+        raise MeasureError("edges and windows of a phase hit must be finite")
+    if not before[0] < before[1] <= change < settled[0] < settled[1] or peak_span <= 0:
+        raise MeasureError("the windows must run before, change, settled, in that order")
+
+    # edges are numbered by position, so a lost or extra edge must fail
+    used = (rises >= before[0]) & (rises <= settled[1])
+    if np.count_nonzero(used) < 2 * least:
+        raise MeasureError(f"{np.count_nonzero(used)} edges from {before[0]:g} to {settled[1]:g} s")
+    periods = np.diff(rises[used])
+    if np.any(np.abs(periods / np.median(periods) - 1) > 0.25):
+        raise MeasureError("a period differs from the median by over 25 %, an edge is missing or extra")
+    index = np.arange(rises.size, dtype=float)
+
+    period_before, offset_before, residual = _edge_line(index, rises, *before, change, least)
+    period_after, _, _ = _edge_line(index, rises, *settled, change, least)
+    phase = -offset_before / period_before
+
+    after = (rises > change) & (rises <= settled[1])
+    errors = rises[after] - change - (index[after] - phase) * period_after
+    times = rises[after]
+    early = errors[times <= change + peak_span]
+    if early.size == 0:
+        raise MeasureError(f"no edge within {peak_span:g} s of the change")
+    return {"peak": float(early[np.argmax(np.abs(early))]),
+            "settled": float(np.mean(errors[times >= settled[0]])),
+            "worst": float(errors[np.argmax(np.abs(errors))]),
+            "f_before": 1.0 / period_before, "f_after": 1.0 / period_after, "residual": residual}
 
 
 # DETECTOR AND DIVIDER BENCHES

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the oscillator benches from the tables their decks write.
 
-    python3 benches/osc_post.py fine|range|carry [FOLDER]
+    python3 benches/osc_post.py fine|range|carry|hit [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR, the run's folder.
 """
@@ -72,14 +72,52 @@ def carry(folder):
     print(f"carry_128_ic = {step128:.6g}")
 
 
+# windows of the hit bench, from each step
+HIT_BEFORE = (-20e-9, -1e-9)
+HIT_PEAK = 20e-9
+HIT_SETTLED = (20e-9, 35e-9)
+
+
+def hit(folder):
+    codes = measure.read_table(folder / "osc_carry_hit_codes.dat", ["time", "coarse", "fine"], rows=3)
+    coarse, fine = codes["coarse"], codes["fine"]
+    if list(coarse) != [127, 128, 127] or fine[2] != fine[0] or not 0 < fine[0] - fine[1] < 64:
+        raise MeasureError("the codes are not a step from coarse 127 to 128 with the fine code moved down, and back")
+    wave = measure.read_wrdata(folder / "osc_carry_hit.dat", ["vdd", "ck_dco", "gon0", "gon7", "gdump0", "gdump7"])
+    t = wave["t"]
+    half = 0.5 * float(np.median(wave["vdd"]))
+    rises = measure.crossings(t, wave["ck_dco"], half, "rise")
+
+    # each step is placed where bit 7's switch gate and bit 0's cross mid-rail
+    worst = 0.0
+    for step, name in ((1, "up"), (2, "down")):
+        requested = float(codes["time"][step])
+        gates = {line: measure.crossing_near(t, wave[line], half, requested, 1e-9)
+                 for line in ("gon0", "gon7", "gdump0", "gdump7")}
+        change = 0.5 * (gates["gon0"] + gates["gon7"])
+        result = measure.phase_hit(rises, change, [change + offset for offset in HIT_BEFORE],
+                                   [change + offset for offset in HIT_SETTLED], HIT_PEAK)
+        worst = max(worst, abs(result["worst"]))
+        print(f"hit_{name}_peak_ps = {result['peak'] * 1e12:.3f}")
+        print(f"hit_{name}_settled_ps = {result['settled'] * 1e12:.3f}")
+        print(f"skew_on_{name}_ps = {(gates['gon7'] - gates['gon0']) * 1e12:.2f}")
+        print(f"skew_dump_{name}_ps = {(gates['gdump7'] - gates['gdump0']) * 1e12:.2f}")
+        print(f"step_{name}_mhz = {(result['f_after'] - result['f_before']) / 1e6:.4f}")
+        print(f"fit_residual_{name}_ps = {result['residual'] * 1e12:.3f}")
+        if step == 1:
+            print(f"f_before_mhz = {result['f_before'] / 1e6:.4f}")
+    print(f"hit_ps = {worst * 1e12:.3f}")
+    print(f"steps between ({coarse[0]:.0f}, {fine[0]:.0f}) and ({coarse[1]:.0f}, {fine[1]:.0f})")
+
+
 def main():
-    if len(sys.argv) not in (2, 3) or sys.argv[1] not in ("fine", "range", "carry"):
+    if len(sys.argv) not in (2, 3) or sys.argv[1] not in ("fine", "range", "carry", "hit"):
         raise SystemExit(__doc__)
     folder = Path(sys.argv[2] if len(sys.argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
     if not folder.is_dir():
         raise SystemExit(f"error: no run folder {folder}")
     try:
-        {"fine": fine, "range": span, "carry": carry}[sys.argv[1]](folder)
+        {"fine": fine, "range": span, "carry": carry, "hit": hit}[sys.argv[1]](folder)
     except MeasureError as error:
         raise SystemExit(f"error: {error}") from None
 

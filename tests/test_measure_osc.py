@@ -176,6 +176,157 @@ def test_carry_steps_refuse_missing_repeated_and_falling_codes():
         measure.carry_steps([0, 63, 64, 127, 128, 255], [6.0, 5, 4, 3, 2, 1])
 
 
+# PHASE HIT
+
+CHANGE = 50.3e-9
+BEFORE = (30e-9, 49.3e-9)
+SETTLED = (75e-9, 95e-9)
+
+
+def drift_step(hit=(), f_before=900e6, f_after=900.4e6, start=25e-9, stop=100e-9):
+    """Rising edges whose phase runs on through a frequency step at CHANGE, plus hit[k] on edge k after it."""
+    before = np.arange(start, CHANGE, 1 / f_before)
+    phase = (CHANGE - before[0]) * f_before - (before.size - 1)
+    count = int((stop - CHANGE) * f_after)
+    after = CHANGE + (np.arange(1, count + 1) - phase) / f_after
+    errors = np.zeros(count)
+    errors[:len(hit)] = hit[:count]
+    return np.concatenate([before, after + errors])
+
+
+def hit_of(edges, peak_span=20e-9):
+    return measure.phase_hit(edges, CHANGE, BEFORE, SETTLED, peak_span)
+
+
+def test_a_frequency_step_alone_leaves_no_hit():
+    result = hit_of(drift_step())
+    assert abs(result["peak"]) < 1e-15 and abs(result["settled"]) < 1e-15 and abs(result["worst"]) < 1e-15
+    assert result["f_before"] == pytest.approx(900e6, rel=1e-9)
+    assert result["f_after"] == pytest.approx(900.4e6, rel=1e-9)
+    assert result["residual"] < 1e-15
+
+
+def test_a_late_hit_gives_its_peak_and_settled_offset():
+    edges = drift_step([14e-12] + [4e-12] * 200)
+    result = hit_of(edges)
+    assert result["peak"] == pytest.approx(14e-12, abs=1e-15)
+    assert result["settled"] == pytest.approx(4e-12, abs=1e-15)
+    assert result["worst"] == pytest.approx(14e-12, abs=1e-15)
+
+
+def test_an_early_hit_is_negative():
+    result = hit_of(drift_step([-6e-12] + [-2.5e-12] * 200))
+    assert result["peak"] == pytest.approx(-6e-12, abs=1e-15)
+    assert result["settled"] == pytest.approx(-2.5e-12, abs=1e-15)
+
+
+def test_the_peak_is_the_largest_magnitude_in_either_order():
+    assert hit_of(drift_step([-9e-12, 6e-12]))["peak"] == pytest.approx(-9e-12, abs=1e-15)
+    assert hit_of(drift_step([6e-12, -9e-12]))["peak"] == pytest.approx(-9e-12, abs=1e-15)
+    assert hit_of(drift_step([9e-12, -6e-12]))["peak"] == pytest.approx(9e-12, abs=1e-15)
+
+
+def test_the_peak_stays_inside_its_span_and_the_worst_does_not():
+    edges = drift_step([3e-12] + [0.0] * 19 + [-7e-12])
+    result = hit_of(edges, peak_span=20e-9)
+    assert result["peak"] == pytest.approx(3e-12, abs=1e-15)
+    assert result["worst"] == pytest.approx(-7e-12, abs=1e-15)
+
+
+def test_a_lost_edge_garbled_edges_or_windows_out_of_order_fail():
+    edges = drift_step([5e-12])
+    with pytest.raises(MeasureError):
+        hit_of(np.delete(edges, 60))
+    with pytest.raises(MeasureError):
+        hit_of(np.where(np.arange(edges.size) == 40, np.nan, edges))
+    with pytest.raises(MeasureError):
+        measure.phase_hit(edges, CHANGE, SETTLED, BEFORE, 20e-9)
+    with pytest.raises(MeasureError):
+        measure.phase_hit(edges, CHANGE, (48e-9, 49.3e-9), SETTLED, 20e-9)
+    with pytest.raises(MeasureError):
+        measure.phase_hit(edges[edges < 80e-9], CHANGE, BEFORE, SETTLED, 20e-9)
+
+
+def test_crossing_near_finds_one_crossing_either_way():
+    t = np.array([0.0, 1e-9, 1.1e-9, 3e-9, 3.1e-9, 5e-9])
+    v = np.array([0.0, 0.0, 1.8, 1.8, 0.0, 0.0])
+    assert measure.crossing_near(t, v, 0.9, 0.5e-9, 1e-9) == pytest.approx(1.05e-9)
+    assert measure.crossing_near(t, v, 0.9, 2.5e-9, 1e-9) == pytest.approx(3.05e-9)
+    with pytest.raises(MeasureError):
+        measure.crossing_near(t, v, 0.9, 0.5e-9, 3e-9)
+    with pytest.raises(MeasureError):
+        measure.crossing_near(t, v, 0.9, 1.5e-9, 1e-9)
+
+
+def square(rises, vdd, ramp=20e-12):
+    """Breakpoints of a clock that rises at each time given and falls half a period later."""
+    period = float(np.median(np.diff(rises)))
+    times, values = [0.0], [0.0]
+    for rise in rises:
+        for at, level in ((rise - ramp / 2, 0.0), (rise + ramp / 2, vdd), (rise + period / 2 - ramp / 2, vdd),
+                          (rise + period / 2 + ramp / 2, 0.0)):
+            times.append(at)
+            values.append(level)
+    return np.array(times), np.array(values)
+
+
+def write_hit_run(folder, hit_up, hit_down, codes=((127, 56), (128, 25), (127, 56)), vdd=1.8):
+    """A run of the hit bench: gate lines that switch 0.1 to 0.2 ns after each requested step and
+    clock edges that keep their phase through it, plus a time error on every edge after each step."""
+    requested = (0.0, 45e-9, 80e-9)
+    frequencies = (900e6, 900.02e6, 900e6)
+    gate_delay = {"gon0": 0.20e-9, "gon7": 0.14e-9, "gdump0": 0.10e-9, "gdump7": 0.12e-9}
+    changes = [0.0] + [at + 0.5 * (gate_delay["gon0"] + gate_delay["gon7"]) for at in requested[1:]]
+
+    rises, edge, segment, error = [], 20e-9, 0, 0.0
+    while edge < 116e-9:
+        while segment < 2 and edge > changes[segment + 1]:
+            segment += 1
+            error += (hit_up, hit_down)[segment - 1]
+        rises.append(edge + error)
+        edge += 1 / frequencies[segment]
+    rises = np.array(rises)
+
+    grid = np.unique(np.concatenate([np.linspace(0, 116e-9, 2321), *[[at + d - 15e-12, at + d + 15e-12]
+                                     for at in requested[1:] for d in gate_delay.values()]]))
+    clock_times, clock_values = square(rises, vdd)
+    grid = np.unique(np.concatenate([grid, clock_times[clock_times < 116e-9]]))
+    columns = [np.full_like(grid, vdd), np.interp(grid, clock_times, clock_values)]
+    for line, delay in gate_delay.items():
+        low, high = (0.0, vdd) if line in ("gon0", "gdump7") else (vdd, 0.0)
+        up, down = requested[1] + delay, requested[2] + delay
+        columns.append(np.interp(grid, [up - 15e-12, up + 15e-12, down - 15e-12, down + 15e-12], [low, high, high, low]))
+    np.savetxt(folder / "osc_carry_hit.dat", np.column_stack([part for column in columns for part in (grid, column)]))
+    write_table(folder / "osc_carry_hit_codes.dat", requested, [code[0] for code in codes], [code[1] for code in codes])
+    return folder
+
+
+def test_post_hit_reads_both_steps_and_takes_the_worst(tmp_path):
+    result = post("hit", write_hit_run(tmp_path, 6e-12, -9e-12))
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["hit_up_settled_ps"] == pytest.approx(6.0, abs=0.05)
+    assert found["hit_down_settled_ps"] == pytest.approx(-9.0, abs=0.05)
+    assert found["hit_ps"] == pytest.approx(9.0, abs=0.05)
+    assert found["skew_on_up_ps"] == pytest.approx(-60.0, abs=2)
+    assert found["skew_dump_up_ps"] == pytest.approx(20.0, abs=2)
+    assert found["f_before_mhz"] == pytest.approx(900.0, abs=0.01)
+    swapped = figures(post("hit", write_hit_run(tmp_path, -9e-12, 6e-12)).stdout)
+    assert swapped["hit_ps"] == pytest.approx(9.0, abs=0.05)
+    assert swapped["hit_up_peak_ps"] == pytest.approx(-9.0, abs=0.05)
+
+
+def test_post_hit_fails_on_wrong_codes_or_missing_files(tmp_path):
+    write_hit_run(tmp_path, 2e-12, 2e-12, codes=((127, 56), (128, 25), (127, 57)))
+    assert post("hit", tmp_path).returncode != 0
+    write_hit_run(tmp_path, 2e-12, 2e-12, codes=((63, 56), (64, 25), (63, 56)))
+    assert post("hit", tmp_path).returncode != 0
+    write_hit_run(tmp_path, 2e-12, 2e-12)
+    assert post("hit", tmp_path).returncode == 0
+    (tmp_path / "osc_carry_hit.dat").unlink()
+    assert post("hit", tmp_path).returncode != 0
+
+
 # POST SCRIPT ON RUN TABLES
 
 def copy_case(tmp_path, pairs):

@@ -268,6 +268,26 @@ def test_post_of_a_sample_reads_no_slot_runs(tmp_path):
         block_post.pd_figures(tmp_path, sample=False)
 
 
+@pytest.mark.parametrize("late_case", [1, 3])
+def test_top_divider_post_reads_every_case_and_a_late_restart(tmp_path, late_case):
+    for case, (modulus, fmhz) in enumerate(block_post.DIV_FB_TOP_RUNS):
+        write_columns(tmp_path / f"div_fb_top_{case}.txt", restart(modulus, fmhz * 1e6, 0.25e-9, periods=2),
+                      ["vdd", "ck", "align", "fb"])
+    lines = block_post.div_fb_top_figures(tmp_path, sample=False)
+    assert figure(lines, "align_error") == 0
+    assert figure(lines, "count_errors") == 0
+    assert figure(lines, "align_cycles_n15_f1600") == 15
+    modulus, fmhz = block_post.DIV_FB_TOP_RUNS[late_case]
+    write_columns(tmp_path / f"div_fb_top_{late_case}.txt", restart(modulus + 1, fmhz * 1e6, 0.25e-9, periods=2),
+                  ["vdd", "ck", "align", "fb"])
+    lines = block_post.div_fb_top_figures(tmp_path, sample=False)
+    assert figure(lines, "align_error") == 1
+    assert figure(lines, "count_errors") == 2
+    (tmp_path / "div_fb_top_2.txt").unlink()
+    with pytest.raises(MeasureError):
+        block_post.div_fb_top_figures(tmp_path, sample=False)
+
+
 def bias_run(settle, start=0.2e-6, stop=2e-6, final=0.46):
     """vbp from vdd down to final, reaching it exactly settle after start and resting there."""
     t = np.linspace(0, stop, 4001)
@@ -282,17 +302,26 @@ def test_bias_post_reads_each_settling(tmp_path, settle_en, settle_supply):
     write_columns(tmp_path / "bias_supply.txt", bias_run(settle_supply, stop=1.2e-6), ["vbp", "vdd_bias"])
     lines = block_post.bias_figures(tmp_path, sample=False)
     assert figure(lines, "settle_en_us") == pytest.approx(settle_en * 1e6, abs=0.005)
-    assert figure(lines, "settle_supply_us") == pytest.approx(settle_supply * 1e6, abs=0.005)
     assert figure(lines, "vbp_v") == pytest.approx(0.46, abs=1e-4)
+    lines = block_post.bias_start_figures(tmp_path, sample=False)
+    assert figure(lines, "settle_supply_us") == pytest.approx(settle_supply * 1e6, abs=0.005)
+    assert figure(lines, "vbp_supply_v") == pytest.approx(0.46, abs=1e-4)
 
 
 def test_bias_post_fails_when_vbp_settles_too_late(tmp_path):
     write_columns(tmp_path / "bias_en.txt", bias_run(1.7e-6), ["vbp", "en", "vdd_bias"])
-    write_columns(tmp_path / "bias_supply.txt", bias_run(0.3e-6, stop=1.2e-6), ["vbp", "vdd_bias"])
+    write_columns(tmp_path / "bias_supply.txt", bias_run(1.05e-6, stop=1.2e-6), ["vbp", "vdd_bias"])
     with pytest.raises(MeasureError):
         block_post.bias_figures(tmp_path, sample=False)
+    with pytest.raises(MeasureError):
+        block_post.bias_start_figures(tmp_path, sample=False)
     write_columns(tmp_path / "bias_en.txt", bias_run(0.35e-6), ["vbp", "en", "vdd_bias"])
+    write_columns(tmp_path / "bias_supply.txt", bias_run(0.3e-6, stop=1.2e-6), ["vbp", "vdd_bias"])
     assert block_post.bias_figures(tmp_path, sample=False)
+    assert block_post.bias_start_figures(tmp_path, sample=False)
     (tmp_path / "bias_supply.txt").unlink()
+    with pytest.raises(MeasureError):
+        block_post.bias_start_figures(tmp_path, sample=False)
+    (tmp_path / "bias_en.txt").write_text("garbled\n")
     with pytest.raises(MeasureError):
         block_post.bias_figures(tmp_path, sample=False)

@@ -52,24 +52,32 @@ the core out of the ring current.
 benches/bias.sp loads vbp with both arrays at code (128, 32), whose branches feed osc_ring, so
 the ring sets vr and its swing reaches vbp through the array devices as it does in the loop.
 ck_dco carries 20 fF, the measured clock input capacitance of pd, div8, div_fb and out_buf with
-8 fF of wire. en comes from a kit buffer.
+8 fF of wire. en comes from a kit buffer. benches/bias_start.sp is the same circuit with both
+supplies as ramps.
 
-The deck runs two transients and writes vbp with wrdata, and benches/block_post.py reads the
-settling from the files.
+Each deck runs one transient and writes vbp with wrdata, and benches/block_post.py reads the
+settling from the file.
 
-1. en rises at 0.2 us with the supply up, over 2 us. settle_en_us runs from en at mid-rail to the
-   last time vbp lies outside 0.1 % of its mean over the last 0.2 us, so settling up to 1.6 us
-   can be read.
-2. The supply ramps from zero in 0.1 us with en high, over 1.2 us. settle_supply_us runs from the
-   supply at 90 %.
+| bench | transient | figure | row |
+|---|---|---|---|
+| bias | en rises at 0.2 us with the supply up, 2 us in all | settle_en_us from en at mid-rail | bias_settle, 1.5 us max |
+| bias_start | the supplies ramp from zero in 0.1 us with en high, 1.2 us in all | settle_supply_us from the supply at 90 % | bias_start_settle, 1.5 us max |
 
-A run whose settling falls inside the window of the final value fails.
+Settling runs to the last time vbp lies outside 0.1 % of its mean over the last 0.2 us, so the en
+run can read settling up to 1.6 us. A run whose settling falls inside the window of the final value
+fails. The filter's bypass opens 1.0 us (ff) to 2.7 us (ss) after en, so at ss both runs end
+before it opens. Its channel charge moves vbp by 0.06 % at most, inside the band.
+
+The two transients were one deck until the bench took 2.7 to 2.8 minutes at ff in CI. They are
+two benches now, so CI can run them side by side, and the start-up from a supply ramp has its own
+row, because BIAS_WAIT gives the bias 1.5 us from power-up as well as from enable.
 
 ## Results
 
-Schematic with junction areas and estimated wire loads, bias bench with the ring
-(`signoff sim signoff/annlock.toml bias --corner C`), filtered mirror gate. The settling figures
-were read by benches/block_post.py from the waveforms that these runs wrote.
+Schematic with junction areas and estimated wire loads, bias benches with the ring
+(`signoff sim signoff/annlock.toml BENCH --corner C` in a scratch copy of the tree), filtered
+mirror gate. The settling figures were read by benches/block_post.py from the waveforms that these
+runs wrote. Run times are the user time of each command, with other runs on the machine.
 
 | figure | tt 27 C | ss 125 C | ff -40 C |
 |---|---|---|---|
@@ -77,9 +85,20 @@ were read by benches/block_post.py from the waveforms that these runs wrote.
 | vbp_v | 0.4587 | 0.5003 | 0.4605 |
 | settle_en_us (vbp within 0.1 % after en) | 0.419 | 0.614 | 0.284 |
 | settle_supply_us (after a 0.1 us supply ramp) | 0.449 | 0.614 | 0.311 |
-| run time, CPU | 91 s | 75 s | 159 s |
+| run time of bias, CPU | 66 s | 50 s | 118 s |
+| run time of bias_start, CPU | 40 s | 26 s | 59 s |
 
 Before the filter the same bench read vbp of 0.459, 0.500 and 0.460 V and bias power of 0.87,
 0.72 and 1.06 mW. The noise current into vr and the release of the filter switch are in Bias: core
-noise on vbp. Most of the run time goes to the ring's cycles, about 35 CPU seconds a simulated
-microsecond at tt, so the bench takes longer than the minute that the other block benches take.
+noise on vbp.
+
+Most of the run time goes to the ring's cycles, about 3 to 4 ms of CPU a time point and some
+15 time points a ring period, so the en run at ff still takes about two minutes. Looser timestep
+control did not help: trtol 15 and 30 cut the time points of the en run at ff from 30037 to 19623
+and 12004 but took longer (157 and 129 s of analysis for the en run alone, against 132 s for both
+runs of the previous deck, on a loaded machine), because each point needed more iterations. The
+default sparse solver in place of KLU took 110 s against 118 s, inside the scatter of a loaded
+machine. The code (128, 32) and the 2 us of the en run were kept, so the row reads what it read
+before.
+
+The corner crossings of the bias are in Corner crossings of the block benches.

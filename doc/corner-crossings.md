@@ -31,9 +31,10 @@ rows (no mismatch samples, no temperature sweep). Each bench ran with
 | ref_buf edge_ps (ref_edge, 60 max) | 47.4 | 41.5 | 48.0 | 33.1 |
 | out_buf duty_pct (duty_cycle, 45 to 55) | 46.3 | 49.9 | 49.6 | 48.2 |
 | out_buf edge900_ps (out_edge, 150 max) | 102.6 | 87.7 | 101.0 | 66.3 |
-| bias settle_en_us (bias_settle, 1.5 max) | 0.376 | 0.428 | 0.473 | 0.245 |
-| bias settle_supply_us | 0.385 | 0.438 | 0.483 | 0.250 |
-| bias vbp_v | 0.295 | 0.493 | 0.449 | 0.492 |
+| bias settle_en_us (bias_settle, 1.5 max) | 0.497 | 0.523 | 0.612 | 0.288 |
+| bias_start settle_supply_us (bias_start_settle, 1.5 max) | 0.538 | 0.525 | 0.612 | 0.318 |
+| bias vbp_v | 0.2946 | 0.4927 | 0.4492 | 0.4919 |
+| bias bias_power_mw | 1.50 | 1.78 | 2.09 | 1.53 |
 
 | bench, CPU seconds | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
@@ -42,9 +43,18 @@ rows (no mismatch samples, no temperature sweep). Each bench ran with
 | div_fb | 57.36 | 54.47 | 50.85 | 160.81 |
 | ref_buf | 16.47 | 17.56 | 20.37 | 19.87 |
 | out_buf | 1.86 | 1.51 | 1.65 | 1.77 |
-| bias | 83.60 | 69.12 | 86.35 | 153.90 |
+| bias | 63.1 | 61.0 | 64.8 | 88.3 |
+| bias_start | 33.1 | 32.4 | 35.7 | 53.4 |
 
 Every row was met at every crossing, so no block needed a change and no case was added to CI.
+
+The bias rows come from a later run on the present bias, with the RC filter on the gate of xm5 and
+its one-shot bypass, and with the supply ramp in its own bench (bias_start). It ran with
+`signoff sim CROSSINGS.toml bias --corner C --samples 0 -j 1` and the same for bias_start, one
+crossing at a time, and its CPU times are the user time of each command. The first run, on the
+bias before the filter, read settle_en_us of 0.376, 0.428, 0.473 and 0.245 us and the same vbp
+within 1 mV, so the present bias settles 0.04 to 0.14 us later at these crossings. ss_rc_low
+settles slowest, 0.612 us after en and after the supply ramp alike, 0.9 us inside the limit.
 
 ## Notes
 
@@ -60,11 +70,13 @@ Every row was met at every crossing, so no block needed a change and no case was
 - vbp is 0.295 V at ss_cold against 0.45 to 0.50 V at the other crossings, since the array
   devices need more gate drive when cold at ss. The headroom of the arrays at that point is a
   row of the oscillator bench (osc_vr_top at -40 C), not of these runs.
-- div_fb and the bias take more than the minute that their CI budget allows at ff and -40 C
+- div_fb and the bias took more than the minute that their CI budget allows at ff and -40 C
   (160 and 154 CPU seconds at ff_rc_high, and 139 and 137 at ff). For div_fb the two
   300 MHz cases take about 60 % of it, and the cause is not known yet. Going to source stepping
-  at once for the operating point saved no time and gave another starting state.
+  at once for the operating point saved no time and gave another starting state. The Feedback
+  divider at the top frequency note has what was done about it since.
 - div_fb restarts one cycle late after align at ss and 1550 MHz (N = 12 and 18 gave 13 and 19
-  cycles in two runs of an earlier revision of the divider bench). That frequency lies above
-  the 1108 MHz that ss reaches, so the bench's top case is 1500 MHz, which ff at -40 C exceeds
-  by 2 % (1530 MHz). div8 and pd run at 1550 MHz at every corner.
+  cycles in two runs of an earlier revision of the divider bench, and 13, 16 and 19 at 1600 MHz
+  in the present one). That frequency lies above the 1108 MHz that ss reaches, so div_fb's top
+  case is 1500 MHz, and ff, which reaches 1530 MHz at -40 C, has its own bench at 1600 MHz
+  (div_fb_top). div8 and pd run at 1550 MHz at every corner.

@@ -10,6 +10,7 @@ no worst or sign is picked in the decks' control language.
 | osc_fine | 3 codes at fine 32 to place 800 MHz, then 4 neighbouring codes around it | 4 band codes at fine 32, every fine code at the band | fine_step_mhz, fine_step_min_mhz, fine_gain_mhz_per_ua |
 | osc_range | both ends and a grid of 7 codes at fine 0, then (c, 0), (c + 1, 0) and (c, 63) at the band nearest 800 MHz | (c, 63) and (c + 1, 0) of every band from 3 below 600 MHz to 2 above 900 MHz | f_low_mhz, f_high_mhz, vr_top_v, fine_span_coarse, fine_span_800_difference |
 | osc_carry | none | codes 0, 63, 64, 127, 128 and 255 | carry_64_ic, carry_128_ic, coarse_unit_ua |
+| osc_carry_hit | 116 ns with steps between (127, 56) and (128, 56 - R_c) at 45 and 80 ns | (127, 56) and (128, 24) for R_c | hit_ps and its parts (Oscillator: phase hit of the 127 to 128 carry) |
 
 ## Fine steps from DC currents
 
@@ -130,13 +131,16 @@ work on the machine (load average near 10 on 8 cores), so they are what CI sees 
 machine. The osc_fine and osc_carry runs come from
 `signoff sim signoff/annlock.toml osc_range osc_fine osc_carry -j 2`, which took 25.2 minutes wall
 and 44.8 CPU minutes in all, an earlier osc_range included. The osc_range runs come from
-`signoff sim signoff/annlock.toml osc_range -j 2`, 6.1 minutes wall.
+`signoff sim signoff/annlock.toml osc_range -j 2`, 6.1 minutes wall. The osc_carry_hit runs are
+one `signoff sim signoff/annlock.toml osc_carry_hit --corner C` at each corner (user time), made
+later with fewer runs beside them.
 
 | bench | runs in CI | tt, s a run | ss, s a run | ff, s a run | CPU minutes | budget |
 |---|---|---|---|---|---|---|
 | osc_fine | 36 | 42 to 61 | 38 to 72 | 47 to 90 | 37.2 | 54 |
 | osc_range | 6 | 94 to 124 | 98 to 100 | 105 to 160 | 11.3 | 12 |
 | osc_carry | 60 | 0.3 to 1.3 | 0.4 to 1.0 | 1.3 to 2.0 | 0.9 (about 2.5 with start-up) | part of 25 |
+| osc_carry_hit | 3 | 38 | 35 | 45 | 2.0 | part of 25 |
 
 The runs at -40 C are the slowest (the ff corner and its mismatch samples run there), because
 every operating point needs gmin stepping there, those of the DC sweeps included: the 68 points of
