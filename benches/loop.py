@@ -20,8 +20,8 @@ REF_PERIOD = 1 / REF_FREQUENCY
 REF_EDGE = 1.667e-9             # 0 to 100 %, so 1 ns from 20 to 80 %
 REF_PIN = 10e-15                # pin and wire at ref_in
 STEP = 100e-12                  # reference phase step, later reference
-LEAD_CYCLES = 12                # tracking cycles between the placed reference and the step
-SETTLE_CYCLES = 40
+LEAD_CYCLES = 8                 # tracking cycles between the placed reference and the step
+SETTLE_CYCLES = 32              # the slowest settling seen took 24 cycles (ss)
 HELD_CYCLES = 32
 SHORT_CYCLES = 10               # cycles on transistors after the step in the two-run form
 SETTLE_BAND = 20e-12            # settled when the phase error stays this close to its held mean
@@ -38,7 +38,8 @@ RESET_CYCLES = 1
 LOGIC_DELAY = 0.25e-9           # clock to output of the logic, inside d_cosim
 
 # Device bypass is off in every run: with it, the many array sources on vbp keep stale currents and
-# the oscillator rings by several MHz after a code step (doc/loop-vbp-tolerance.md).
+# the oscillator rings by several MHz after a code step (Oscillator ringing in the loop decks from
+# device bypass).
 LOOP_RELTOL = 1e-3
 
 BUFFER = "sky130_fd_sc_hd__buf_2"
@@ -77,6 +78,7 @@ class Corner:
     netlist: Path
     reltol: float = LOOP_RELTOL
     cpu: dict = field(default_factory=dict)
+    wall: dict = field(default_factory=dict)
 
     @classmethod
     def from_environment(cls):
@@ -116,8 +118,8 @@ def run_tool(command, log, what, cwd=None):
     if result.returncode != 0:
         tail = "\n".join(result.stdout.splitlines()[-15:])
         raise SimulationError(f"{what} failed (exit {result.returncode}), see {log}\n{tail}")
-    return result.stdout, (after.children_user + after.children_system
-                           - before.children_user - before.children_system)
+    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    return result.stdout, cpu, after.elapsed - before.elapsed
 
 
 def compile_oscillator(corner):
@@ -149,13 +151,14 @@ def run_deck(corner, name, text):
     deck.write_text(text)
     # ngspice runs in the corner's folder, which holds the logic's vvp: the netlist parser lowers
     # the case of d_cosim's sim_args, so the file is named there without a folder.
-    output, cpu = run_tool(["ngspice", "-b", str(deck)], corner.folder / f"{name}.log", f"ngspice {name}",
-                           cwd=corner.folder)
+    output, cpu, wall = run_tool(["ngspice", "-b", str(deck)], corner.folder / f"{name}.log", f"ngspice {name}",
+                                 cwd=corner.folder)
     found = NGSPICE_ERRORS.search(output)
     if found:
         line = output[output.rfind("\n", 0, found.start()) + 1:output.find("\n", found.end())]
         raise SimulationError(f"ngspice {name}: {line.strip()} (see {corner.folder / (name + '.log')})")
     corner.cpu[name] = cpu
+    corner.wall[name] = wall
     return deck
 
 
@@ -178,6 +181,16 @@ def kit_cells(corner, names):
 
 # ANALOG CORE ON TRANSISTORS
 
+# Wires between the blocks, as the block benches estimate them. pd is centred for the fb wire: its
+# offset follows the fb edge, and without the wire the loop holds about 8 ps late.
+WIRES = ["* WIRES BETWEEN BLOCKS",
+         "cw_ck_dco ck_dco 0 8f",
+         "cw_fb fb 0 5f",
+         "cw_dsp_ck dsp_ck 0 5f",
+         "cw_bb_d bb_d 0 5f",
+         "cw_bb_t bb_t 0 5f"]
+
+
 def analog_core(corner, oscillator=None):
     """The nine blocks as wired in the loop, with the kit buffers on every logic pin.
 
@@ -198,6 +211,8 @@ def analog_core(corner, oscillator=None):
         "xpd ref ref_b fb ck_dco dsp_ck bb_d bb_t vdd 0 pd",
         "xout_buf ck_dco clk_out vdd 0 out_buf",
         "cspine clk_out 0 1p",
+        "",
+        *WIRES,
         "",
         "* LOGIC PINS",
         "* Buffers run from their own supply, so vsup carries the analog blocks and the spine alone.",
@@ -280,6 +295,7 @@ def oscillator_core():
         "xpd 0 vdd 0 ck_dco dsp_ck bb_d bb_t vdd 0 pd",
         "xout_buf ck_dco clk_out vdd 0 out_buf",
         "cspine clk_out 0 1p",
+        WIRES[0], WIRES[1],
         "",
         "* LOGIC PINS",
         *[f"xbuf_{pin} drive_{pin} 0 0 vio vio {pin} {BUFFER}" for pin in COARSE_BITS + FINE_BITS + ["en"]],
@@ -388,6 +404,31 @@ def step_lag(rises, step, before, after, log):
         return 0.0, 0.0
 
 
+def coarse_for(target, codes, frequencies):
+    """Fractional coarse code at which a cubic through the swept points reaches the target.
+
+    The frequency bends down with the code, so a straight line between two swept points lands one
+    to three codes high and costs a second band run.
+    """
+    codes = np.asarray(codes, float)
+    frequencies = np.asarray(frequencies, float)
+    if codes.size != frequencies.size or codes.size < 4 or not np.all(np.isfinite(frequencies)):
+        raise MeasureError(f"{frequencies.size} swept frequencies for {codes.size} codes, four or more finite needed")
+    if not np.all(np.diff(frequencies) > 0):
+        raise MeasureError("the oscillator is not monotonic in the coarse code")
+    if not frequencies[0] < target < frequencies[-1]:
+        raise MeasureError(f"{target / 1e6:.0f} MHz is outside the swept {frequencies[0] / 1e6:.0f} "
+                           f"to {frequencies[-1] / 1e6:.0f} MHz")
+    scale = codes[-1] - codes[0]
+    curve = np.polyfit((codes - codes[0]) / scale, frequencies / target, 3)
+    curve[-1] -= 1.0
+    roots = [root.real * scale + codes[0] for root in np.roots(curve)
+             if abs(root.imag) < 1e-9 and -1e-9 <= root.real <= 1 + 1e-9]
+    if len(roots) != 1:
+        raise MeasureError(f"the cubic through the sweep reaches {target / 1e6:.0f} MHz {len(roots)} times")
+    return float(roots[0])
+
+
 def fit_oscillator(corner, divide, log):
     """Coarse sweep, then codes around the target band; returns the fit and the preset codes.
 
@@ -399,12 +440,9 @@ def fit_oscillator(corner, divide, log):
     swept = oscillator_frequencies(corner, "osc_sweep", sweep)
     log(f"oscillator sweep at fine {FINE_MID}: " + ", ".join(
         f"coarse {coarse} {f / 1e6:.1f} MHz" for (coarse, _), f in zip(sweep, swept)))
-    if not np.all(np.diff(swept) > 0):
-        raise MeasureError("the oscillator is not monotonic in the coarse code")
-    if not swept[0] < target < swept[-1]:
-        raise MeasureError(f"{target / 1e6:.0f} MHz is outside the swept {swept[0] / 1e6:.0f} "
-                           f"to {swept[-1] / 1e6:.0f} MHz")
-    coarse = int(round(np.interp(target, swept, COARSE_SWEEP)))
+    interpolated = coarse_for(target, COARSE_SWEEP, swept)
+    coarse = int(round(interpolated))
+    log(f"sweep interpolated: {target / 1e6:.0f} MHz at coarse {interpolated:.2f}")
 
     for attempt in range(3):
         coarse = min(max(coarse, 1), 254)
@@ -1052,7 +1090,8 @@ def gate(corner, run, divide):
     causes = changes - measure.latencies(run.fb, toggles, changes)
     after = causes > run.step_time
     errors = np.array([run.errors[np.argmin(np.abs(run.times - cause))] for cause in causes[after]])
-    return measure.lock_gate(counts, divide, steps[~after], steps[after], errors)
+    return measure.lock_gate(counts, divide, steps[~after], steps[after], errors,
+                             measure.flip_point(*decisions(corner, run)))
 
 
 def dividers_of(corner, run, divide):
@@ -1314,6 +1353,7 @@ def main():
             failures = loop_bench(corner, fit, coarse, fine, osdi, arguments.divide, arguments.short, log,
                                   arguments.plot)
         log("ngspice CPU: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in corner.cpu.items()))
+        log("ngspice wall: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in corner.wall.items()))
         if failures:
             raise MeasureError("; ".join(failures))
     except (SimulationError, MeasureError, OSError, ValueError) as error:

@@ -43,6 +43,25 @@ def test_lock_gate_takes_a_late_feedback_edge_as_a_call_for_a_higher_code():
     assert figures["sign_errors"] == 1 and failures
 
 
+def test_lock_gate_judges_the_sign_from_the_flip_point():
+    # held dither of a loop whose detector flips at +9.6 ps: a move down from +5.3 ps is right
+    figures, failures = measure.lock_gate([16] * 4, 16, [1, -1], [-2, 2], [5.3e-12, 10.8e-12], flip=9.6e-12)
+    assert figures["sign_errors"] == 0 and not failures
+    figures, _ = measure.lock_gate([16] * 4, 16, [1, -1], [-2, 2], [5.3e-12, 10.8e-12])
+    assert figures["sign_errors"] == 1
+    # the same flip the other way round makes the move up from +10.8 ps the wrong one
+    figures, failures = measure.lock_gate([16] * 4, 16, [1, -1], [-2, 2], [5.3e-12, 10.8e-12], flip=12e-12)
+    assert figures["sign_errors"] == 1 and failures
+    # a large error is judged the same whatever the flip point
+    figures, _ = measure.lock_gate([16] * 4, 16, [1, -1], [1], [-90e-12], flip=9.6e-12)
+    assert figures["sign_errors"] == 1
+
+
+def test_lock_gate_refuses_a_flip_point_that_is_not_finite():
+    with pytest.raises(MeasureError):
+        measure.lock_gate([16], 16, [1, -1], [-2], [-90e-12], flip=float("nan"))
+
+
 def test_lock_gate_refuses_moves_without_their_errors():
     with pytest.raises(MeasureError):
         measure.lock_gate([16], 16, [1, -1], [-2, -1], [-1e-12])

@@ -92,6 +92,58 @@ def test_fit_picks_the_fine_code_nearest_the_target():
     assert fit.frequency(101, 32) == pytest.approx(802.5e6)
 
 
+
+def bent_sweep(codes):
+    """A coarse sweep that bends down like the ring's: 400 MHz and 4.8 MHz a code at code 0."""
+    codes = np.asarray(codes, float)
+    return 400e6 + 4.8e6 * codes - 0.008e6 * codes ** 2
+
+
+@pytest.mark.parametrize("target", [600e6, 800e6, 1000e6])
+def test_coarse_for_finds_the_code_of_a_bent_sweep(target):
+    codes = (0, 85, 170, 255)
+    exact = (4.8e6 - np.sqrt(4.8e6 ** 2 - 4 * 0.008e6 * (target - 400e6))) / (2 * 0.008e6)
+    found = loop.coarse_for(target, codes, bent_sweep(codes))
+    assert found == pytest.approx(exact, abs=0.01)
+    # a straight line between neighbours lands three codes high
+    assert np.interp(target, bent_sweep(codes), codes) - exact > 3.0
+
+
+def test_coarse_for_reads_the_tt_sweep_of_the_ring():
+    # oscillator sweep of a tt loop bench run: the band run found 800.0 MHz at coarse 97, fine 32
+    swept = [409.3e6, 757.8e6, 1031.7e6, 1263.5e6]
+    assert round(loop.coarse_for(800e6, (0, 85, 170, 255), swept)) == 97
+
+
+def test_coarse_for_refuses_a_garbled_sweep():
+    codes = (0, 85, 170, 255)
+    with pytest.raises(MeasureError):
+        loop.coarse_for(800e6, codes, [409e6, 757e6, 740e6, 1263e6])
+    with pytest.raises(MeasureError):
+        loop.coarse_for(300e6, codes, bent_sweep(codes))
+    with pytest.raises(MeasureError):
+        loop.coarse_for(1400e6, codes, bent_sweep(codes))
+    with pytest.raises(MeasureError):
+        loop.coarse_for(800e6, codes, [409e6, np.nan, 1031e6, 1263e6])
+    with pytest.raises(MeasureError):
+        loop.coarse_for(800e6, codes[:3], bent_sweep(codes[:3]))
+    with pytest.raises(MeasureError):
+        loop.coarse_for(800e6, codes, bent_sweep(codes)[:3])
+
+
+
+# DECKS
+
+def test_loop_decks_carry_the_wires_between_blocks():
+    core = loop.analog_core(None).splitlines()
+    for net, farads in (("ck_dco", "8f"), ("fb", "5f"), ("dsp_ck", "5f"), ("bb_d", "5f"), ("bb_t", "5f")):
+        assert f"cw_{net} {net} 0 {farads}" in core
+    # the oscillator runs load ck_dco alone, as the loop does
+    oscillator = loop.oscillator_core().splitlines()
+    assert "cw_ck_dco ck_dco 0 8f" in oscillator
+    assert not any(line.startswith("cw_fb ") for line in oscillator)
+
+
 # WAVEFORM FILES
 
 def test_read_single_takes_names_from_the_header(tmp_path):

@@ -14,9 +14,17 @@ and wire at the pin beside ref_buf's own input.
 
 | run | contents | gives |
 |---|---|---|
-| oscillator sweep and band | bias, both arrays and the ring, codes through the kit buffers, ck_dco loaded by div_fb (held by align), div8, pd and out_buf into 1 pF | preset codes, osc.va fit, code-step lag |
-| transistor run (`transistor_placed`) | every analog block on transistors, kit buffers at the logic pins, preset mode, 12 cycles in lock, the 100 ps step and 10 cycles (72 with `make whole`) | gate, `analog_mw`, `latency_ns`, `recovered_ps`, divider timing, ideal code |
-| settling run (`model_settling`) | osc.va and behavioural dividers with the transistor run's divider timing, ref_buf and pd on transistors, the same logic and reference, 12 cycles, the step, 40 settling and 32 held cycles | `phase_pp_ps`, `settle_ns` (two-run form), `model_recovered_ps` |
+| oscillator sweep and band | bias, both arrays and the ring, codes through the kit buffers, ck_dco loaded by div_fb (held by align), div8, pd, out_buf into 1 pF and 8 fF of wire | preset codes, osc.va fit, code-step lag |
+| transistor run (`transistor_placed`) | every analog block on transistors with the wires between them, kit buffers at the logic pins, preset mode, 8 cycles in lock, the 100 ps step and 10 cycles (64 with `make whole`) | gate, `analog_mw`, `latency_ns`, `recovered_ps`, divider timing, ideal code |
+| settling run (`model_settling`) | osc.va and behavioural dividers with the transistor run's divider timing, ref_buf and pd on transistors, the same logic and reference, 8 cycles, the step, 32 settling and 32 held cycles | `phase_pp_ps`, `settle_ns` (two-run form), `model_recovered_ps` |
+
+The sweep holds four coarse codes at fine 32, and a cubic through them gives the coarse code of
+the band run, which steps the fine code from 0 to 63 there. A second band run follows only if the
+target then needs a fine code outside 8 to 55.
+
+Every loop deck carries the wires between the blocks that the block benches estimate: 8 fF on
+ck_dco, 5 fF on fb beside div_fb's own 2 fF, and 5 fF on each of dsp_ck, bb_d and bb_t. pd is
+centred for that fb load (Held phase error of about 10 ps).
 
 The transistor run is one ngspice run from the operating point. The logic comes out of reset
 holding the preset codes and the bias is held on from power-up, so the operating point has the
@@ -39,7 +47,7 @@ while the run is stopped. Its frequency is therefore the oscillator's frequency 
 over N, and the bench fails if that is more than 1000 ppm from 50 MHz (`ref_offset_ppm`). With
 the ideal code exactly at the preset, the transistor run starts in lock whatever the fit's
 error, and no separate frozen run corrects the preset. The tracking loop reads a slightly
-different ideal code (39.67 against the preset 40 at tt, 43 ppm of frequency), and where that
+different ideal code (32.09 against the preset 32 at tt, 12 ppm of frequency), and where that
 difference comes from has not been traced. The first feedback edge meets a reference held
 low, and the filter is still in ACQUIRE then.
 
@@ -52,10 +60,10 @@ the placement follows fb wherever it falls.
 The transistor run shows a loop that tracks only if all of these hold:
 
 - every feedback period from the first aligned edge holds N oscillator cycles (`short_count_errors`);
-- the fine code moves both up and down in the 12 cycles before the step (`short_moves_up`,
+- the fine code moves both up and down in the 8 cycles before the step (`short_moves_up`,
   `short_moves_down`);
-- every move of the code after the step has the sign of the phase error behind it
-  (`short_sign_errors`). `short_corrections` counts those moves, and none is a pass: after a step
+- every move of the code after the step has the sign of the phase error behind it, taken from
+  the detector's flip point in the same run (`short_sign_errors`). `short_corrections` counts those moves, and none is a pass: after a step
   well above the dither the code can hold at its lower value for tens of cycles.
 
 Each code change is traced to its cause through the last bb_t toggle before it and the last
@@ -67,11 +75,11 @@ run settles, and the bench exits with an error otherwise.
 ## Agreement
 
 After a step well above its dither a bang-bang loop slews at (code - ideal code) dtau a cycle, so
-the ideal code's fraction sets the slew. The transistor run gives its ideal code from the 12
+the ideal code's fraction sets the slew. The transistor run gives its ideal code from the 8
 cycles before the step: the time-weighted fine code over that span, corrected by the phase the
 loop gained or lost over it (`ideal_code`). Over a span T the error moves by T (k_f / f) times the
 ideal code less the mean code, so the reading holds while the loop is still walking to its flip
-point, and a reading of 0.1 ps over 220 ns resolves 0.004 of a fine step at tt. The settling run is
+point, and a reading of 0.1 ps over 140 ns resolves 0.005 of a fine step at tt. The settling run is
 pinned so that osc.va runs at N times the reference at that code, and it is driven at the same
 reference period, so both loops share the fraction.
 
@@ -79,9 +87,47 @@ reference period, so both loops share the fraction.
 two runs, in percent of the transistors' figure, each read from a straight line through the 10
 phase errors.
 
-The 8 cycles first planned before the step were too few at tt: the loop walked from the placed
-zero to its flip point near +10 ps (Held phase error of about 10 ps) and moved the code one way
-only, so the gate failed a loop that was tracking. With 12 cycles it shows moves both ways.
+The 8 cycles first planned before the step were too few at tt while the loop held 10 ps late
+(Held phase error of about 10 ps): it walked from the placed zero to its flip point and moved
+the code one way only, so 12 cycles were run. With the wires between the blocks the loop starts
+at its flip point. The cycles before the step do not depend on their number, and in the 12-cycle
+runs with the wires the code moved both ways within 8 cycles (up at cycle 0 and down at cycle 2 at
+tt, up at 1 and 2 and down at 7 at ff), so the lead is 8 cycles again.
+
+## Whole loop on transistors
+
+`make whole CORNER=ss` runs bench loop from benches/loop.toml: the transistor run goes on for the
+settling and held cycles, and the settling run is pinned to it. It was run at ss on the release
+before the wires between the blocks and the changes of Run time of the transistor loop (12 cycles
+before the step, 40 settling and 32 held), in a scratch copy on a machine shared with other runs.
+It took 58.2 min wall and 57.8 min CPU (ngspice CPU: oscillator sweep 109 s, two band runs 156 and
+160 s, transistor run 2712 s, settling run 312 s).
+
+| figure | transistors | settling run | difference |
+|---|---|---|---|
+| settling within 20 ps of the held mean | 500.95 ns | 480.96 ns | -4.0 % |
+| held peak-to-peak, last 32 cycles | 10.10 ps | 9.05 ps | |
+| held mean | +11.58 ps | +17.31 ps | |
+| phase recovered over 10 cycles after the step | 30.02 ps | 29.13 ps | -3.0 % (agree_pct 2.97) |
+| detector flip point | +9.63 ps | +15.26 ps | |
+
+The transistors settle and hold as the settling run does, within 4 % on settling. The bench still
+failed, on its own gate: 3 of the 9 moves after the step had the sign opposite to the phase error
+behind them (`short_sign_errors = 3`), so it printed no lock figures. All three came in the held
+cycles, from errors of +9.5, +7.3 and +5.3 ps, below the detector's flip point in that run
+(+9.63 ps). The detector judged them early, as a detector 9.6 ps off centre must, and the loop
+slowed down. The gate takes mid-rail at the pins as the zero of the error, which holds for the
+two-run form, where every move after the step has an error of 50 ps or more, but not for the
+held dither of the whole run.
+
+Two changes followed:
+
+- The wires between the blocks, now in the decks, bring the flip point to within 3 ps of zero,
+  which narrows the band of errors that the detector calls the other way but does not close it.
+- The sign test now takes the error against the run's own flip point (`pd_flip_ps`). Against it
+  all 9 moves of the ss run have the right sign (the gate run again on that run's waveforms). In
+  the two-run form every move after the step has an error of 50 ps or more, so its verdicts do
+  not change.
 
 ## Measurements
 
@@ -118,28 +164,50 @@ transistor subcircuits, driven by osc.va and the divider bridges.
 ## Accuracy
 
 Every run takes reltol 1e-3 with device bypass off (the note on oscillator ringing from device
-bypass). osc.va bounds its time step so that the bridge into the dividers sees each edge of
+bypass). ngspice runs the transistor and settling runs at trtol 1, because they hold XSPICE
+devices, and a looser tolerance left several ps of noise on the feedback edges (Run time of the
+transistor loop). osc.va bounds its time step so that the bridge into the dividers sees each edge of
 ck_dco within 2 ps.
 
 ## Results
 
-Bench loop, two-run form, N = 16, every block a schematic (`signoff sim signoff/annlock.toml loop
---corner CORNER`, scratch copies of this release; the tt run's waveforms were read again after
-the gate stopped requiring a move after the step). The transistor run at ss did not finish (Run
-time of the transistor loop, Where it stands).
+Bench loop, two-run form, N = 16, every block a schematic with the wires between the blocks
+(`signoff sim signoff/annlock.toml loop --corner CORNER`, scratch copies of this release). The
+release before, without the wires and with 12 cycles before the step and 40 settling cycles, is
+beside it (clean-clone CI run of that release).
 
-| figure | tt | ff | run |
-|---|---|---|---|
-| phase_pp_ps | 13.17 ps | 11.78 ps | settling run |
-| settle_ns | 381 ns | 281 ns | settling run |
-| agree_pct | 2.02 % | 11.28 % | both runs, recovered phase over 10 cycles |
-| recovered_ps, model_recovered_ps | 38.79, 38.01 ps | 45.74, 50.90 ps | transistor run, settling run |
-| analog_mw | 10.18 mW | 10.84 mW | transistor run, 1 pF load included |
-| latency_ns | 17.00 ns | 8.17 ns | transistor run |
-| short_count_errors, short_sign_errors | 0, 0 | 0, 0 | transistor run |
-| short_moves_up, short_moves_down, short_corrections | 2, 2, 0 | 5, 3, 2 | transistor run |
-| ideal_code, preset | 39.67, 40 | 33.66, 34 | transistor run |
-| model_lag_share, model_lag_tau_ns | 0.009, 50 ns | -0.016, 7.5 ns | band run |
+| figure | tt | tt before | ss | ss before | ff | ff before | run |
+|---|---|---|---|---|---|---|---|
+| phase_pp_ps | 13.14 | 5.83 | 7.91 | 9.48 | 19.48 | 10.51 | settling run |
+| settle_ns | 321 | 361 | 481 | 481 | 281 | 261 | settling run |
+| agree_pct | 5.52 | 4.70 | 0.92 | 2.38 | 10.83 | 7.01 | both runs |
+| recovered_ps | 44.90 | 40.33 | 27.81 | 30.02 | 49.31 | 60.26 | transistor run |
+| model_recovered_ps | 47.38 | 42.23 | 28.07 | 29.31 | 54.65 | 56.0 | settling run |
+| analog_mw | 10.21 | 10.19 | 8.85 | 8.84 | 11.94 | 11.91 | transistor run, 1 pF load included |
+| latency_ns | 9.50 | 9.49 | 17.11 | 17.09 | 15.69 | 15.68 | transistor run |
+| short_count_errors, short_sign_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | transistor run |
+| short_moves_up, short_moves_down | 3, 2 | 3, 2 | 2, 1 | 2, 1 | 2, 1 | 3, 2 | transistor run |
+| pd_flip_ps | 0.96 | 8.25 | -0.27 | 10.31 | 2.83 | 8.79 | transistor run |
+| lock_mean_ps | 0.98 | 9.11 | 2.66 | 10.25 | 7.82 | 9.13 | transistor run |
+| fb_edge_ps | 63.2 | 40.3 | 74.7 | 49.9 | 57.1 | 35.0 | transistor run |
+| ideal_code, preset | 32.11, 32 | 31.91, 32 | 42.96, 43 | 42.79, 43 | 34.05, 34 | 34.06, 34 | transistor run |
+
+The ff run repeated the first 8 cycles of a 12-cycle run with the wires to 0.1 ps (1.9, 9.1,
+14.3, 13.9, 11.1, 7.6, 3.8 and 0.9 ps), since the cycles before the step do not depend on how many
+there are.
+
+The wires moved the figures that depend on the detector. The flip point came to within 3 ps of
+zero at every corner. fb's edge is slower, so the settling run's bridge takes a slower ramp, and
+the recovered phase over the ten cycles after the step depends on where the dither stands when the
+step comes, which moved with the held phase. The phase recovered by the transistors at ff went from
+60.3 to 46.5 ps with the wires alone (12 cycles before the step) and 49.3 ps with 8,
+and agree_pct from 7.0 to 16.1 % and then 10.8 %. That spread of about 10 % from the dither's
+state at the step is the method's own, and it leaves the row with less than a factor of two of
+margin at ff.
+
+phase_pp_ps at ff doubled because the held cycles now start 8 cycles earlier: the settling run
+overshoots to +19.8 ps and drifts back over 16 cycles, and the last 32 cycles now hold the end of
+that drift. The settling time itself is unchanged.
 
 The oscillator's response to a fine-code step is almost all immediate: the fitted lag carries
 -2 to 5 % of the step in the band runs at tt, ss and ff, and its time constant is poorly defined
@@ -150,5 +218,5 @@ What set the agreement was the pin. Pinned to the frequency that the transistor 
 preset with the filter held, the settling run at tt recovered 46.1 ps against 31.7 ps (45 %),
 because the ideal code in tracking lay 0.58 of a fine step below the preset (an earlier tt run of
 this release). Pinned to the ideal
-code, the same transistor run gave 34.5 ps against 31.7 ps (8.8 %), and the run in the table 2.0 %.
-At ff the model recovers 11 % more than the transistors, and why has not been traced.
+code, the same transistor run gave 34.5 ps against 31.7 ps (8.8 %), and a later run of that
+release 2.0 %. What is left after the pin is mostly the dither's state at the step (Results).

@@ -9,43 +9,102 @@ the frozen run at tt showed 11730 accepted and 4521 rejected time points, an ave
 against the 25 ps allowed: the step is set by the truncation error of the many fast edges
 (detector, dividers, out_buf), not by the limit. Against that run (421 s), KLU saved 13 %, bypass
 off cost 17 % and reltol 1e-3 saved 48 %. The two-run form then took about 40 minutes a corner in
-CI, against a budget of 28: three oscillator runs, one or two frozen runs of 200 ns on transistors
-(12 minutes each) and a second transistor run of the setup and ten cycles (20 minutes).
+CI, against a budget of 28.
+
+The frozen run and the ten cycles were then made one transistor run, which stops when the first
+aligned feedback edge has come, places the reference and goes on (Closed-loop bench, Placing the
+reference). The reference runs at 200 MHz until the edge that releases align, the loop decks use
+KLU except the settling run (Settling run stalls under KLU), and osc.va bounds the
+settling run's time step near each edge of ck_dco to 2 ps. The logic no longer detours through a
+band search before preset mode (Stale mode after enable).
+
+## Profile
+
+That release took 29.0 min wall and 28.6 min CPU at tt and 31.9 min wall at ff, each with two
+other loop benches beside it (bench loop, two-run form, scratch copies of the release, ngspice
+CPU at tt and wall at ff from the run folder):
+
+| run | simulated | tt, CPU | ff, wall |
+|---|---|---|---|
+| oscillator sweep | 130 ns | 87 s | 92 s |
+| first band run | 218 ns | 143 s | 194 s |
+| second band run | 218 ns | 186 s | 199 s |
+| transistor run | 607 ns | 943 s | 1013 s |
+| settling run | 1.84 us | 365 s | 414 s |
+
+The transistor run is two thirds of the bench. Its first 120 ns at tt, rerun with `rusage`, spent
+24 s expanding the netlist and 218 s in the transient: 9135 accepted and 3736 rejected time
+points, 5.4 Newton iterations for each accepted point, 165 s of it loading the devices, 22 s
+factoring and 6 s solving. Over the whole run the step averages 13.3 ps in every 20 ns window,
+before the phase is set as after it, and only 9 % of the steps reach the 25 ps limit. The ring
+and its next stages switch in every period, so no span of the run lets a coarser limit act, and
+the limit is already the 50 steps a period that frequency needs.
+
+The truncation tolerance that sets the step is not the one the options give. ngspice cuts trtol
+from 7 to 1 in any deck that holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"
+in the log), and the placed runs hold the logic's bridges and d_cosim, so .options trtol of 3, 10
+or 14, and itl4 of 30, left exactly the same 9135 accepted and 3736 rejected points and 49825
+iterations. The control variable xtrtol sets it instead. With `set xtrtol=7`, the same 120 ns took
+5010 accepted and 331 rejected points and 24552 iterations, half the work (116 s). Saving only the
+written vectors in place of every node changed nothing (228 s against 218 s).
+
+We did not adopt xtrtol 7. A whole bench at tt with it (transistor run 516 s wall against 1166 s)
+left the feedback edges with several ps of numerical noise: the phase error over the ten cycles
+after the step moved by 0.9 to 9.6 ps from one cycle to the next with one code move in the span,
+where the same run at trtol 1 moved by 5.3 to 6.0 ps. It also moved the divider delays by 4 to
+5 ps and the detector's flip point by 2.2 ps. Those are the scale of the dither that the bench
+judges, so a looser tolerance would need its own check of the timing before it is used.
+
+The CPU time of one deck moved by up to 30 % from run to run with the load that other jobs put on
+the machine (160 to 228 s for the same 120 ns and the same work).
+
+The setup before the phase is set is 184 ns of the 607: the logic raises align 133 ns after
+reset with the reference at 200 MHz, align falls 10 ns later, and the first aligned feedback edge
+and one more period come before the tracking reference starts. The shell's register writes and the
+logic's own handshakes set that span. A faster setup reference does not shorten it: with the
+reference at 400 MHz the logic never raised align (Icarus, shell alone).
+
+The second band run was needed at every corner. A straight line between the four swept coarse
+codes lands one to three codes high, because the frequency bends down with the code (coarse 98
+for 97 at tt, 151 for 149 at ss, 62 for 60 at ff), and the first band then finds no fine code
+in 8 to 55.
 
 ## Changes
 
-- The frozen run and the ten cycles are one transistor run. It stops when the first aligned
-  feedback edge has come, places the reference and goes on (Closed-loop bench, Placing the
-  reference), so the setup is simulated once and no second frozen run corrects the preset.
-- The reference runs at 200 MHz until the edge that releases align.
-- The loop decks use KLU, except the settling run (the note on the settling run under KLU).
-- The settling run has ref_buf and pd on transistors. osc.va bounds its time step near each edge
-  of ck_dco to 2 ps: at 0.1 ps the run took 1.4 CPU seconds a simulated nanosecond, at 0.5 ps
-  0.62 and at 2 ps 0.21 (30 ns at tt).
+- The coarse code comes from a cubic through the four swept points (`coarse_for`). It lands within
+  0.3 of a code of the band that holds the target at every corner (96.93 for 97 at tt, 149.35 for
+  149 at ss, 60.35 for 60 at ff), so one band run serves.
+- The settling run holds 32 cycles after 32 for settling, where it had 40. The slowest settling
+  seen, at ss, took 24 cycles.
+- The transistor run tracks 8 cycles before the step, where it had 12. With the wires between
+  the blocks (Held phase error of about 10 ps) the loop starts at its flip point, and the code
+  moved both ways within the first 8 cycles at tt, ss and ff.
+- Every run's wall time is printed beside its CPU time.
 
 ## Where it stands
 
-Bench loop in scratch copies of this release on a machine shared with other runs
-(`signoff sim signoff/annlock.toml loop --corner CORNER`), ngspice CPU time of each run:
+The changes cut the simulated time of a bench by a fifth at every corner: one band run of 218 ns
+in place of two, a transistor run of 527 ns in place of 607 and a settling run of 1.60 us in place
+of 1.84. The wires cost little: the first 120 ns of the transistor run at tt, run side by side
+with and without them, took 9398 against 9135 accepted points and 222 against 205 s. Scaled run by
+run to the load under which the release's own figures were taken, with the transistor run 3 %
+dearer a ns, the bench would take about 24 min at tt, 19 min at ss and 26 min at ff.
 
-| part | simulated | tt | ff |
-|---|---|---|---|
-| oscillator sweep | 130 ns | 1.3 min | 1.5 min |
-| band runs, two at each corner | 190 ns each | 4.2 min | 4.8 min |
-| transistor run, setup, 12 cycles, the step and 10 cycles | 690 ns | 15.4 min | 17.7 min |
-| settling run, setup, 12 cycles, the step and 72 cycles | 1.9 us | 5.5 min | 5.5 min |
-| the whole bench, wall and CPU | | 26.5 min, 26.3 min | 30.3 min, 29.4 min |
+That was not shown on the machine as it was. Each corner ran alone in its own scratch copy of this
+release (`signoff sim signoff/annlock.toml loop --corner CORNER`), with five to seven other ngspice
+runs of other work beside it, and every ngspice run was 10 to 55 % slower per simulated ns than in
+the release's runs (the oscillator sweep, the same deck in both, took 136 s against 87 s at tt):
 
-The budget is 28 minutes a run. The setup took about 220 ns of the transistor run where 130 ns
-would do: the logic's preset sequence first started a band search on the mode that the dsp_ck
-side had been sent before enable, and set the codes to (0, 0) for 40 ns before preset mode arrived,
-which also kicked the oscillator 100 ns before the reference was placed. That was about 3.5
-minutes of the transistor run. The ref_ck side now sends nothing while the dsp_ck side is held,
-so the first word after enable carries the mode written with it, and align comes at 128 ns in
-place of 178 ns (shell alone in Icarus). A second band run at every corner, because the sweep's
-interpolation lands one or two coarse codes off, costs about 2 minutes more.
+| run | tt, CPU | ss, CPU | ff, CPU | release before, tt, ss, ff |
+|---|---|---|---|---|
+| oscillator sweep | 136 s | 73 s | 111 s | 87, 67, 92 s |
+| band runs | 141 s | 130 s | 182 s | 329, 233, 393 s (two each) |
+| transistor run | 1159 s | 880 s | 1345 s | 943, 789, 1013 s |
+| settling run | 280 s | 298 s | 327 s | 365, 295, 414 s |
+| the whole bench, wall | 28.8 min | 23.2 min | 33.0 min | 29.0, 23.2, 31.9 min |
+| the whole bench, CPU | 28.5 min | 22.9 min | 32.6 min | 28.6, 22.9, 31.5 min |
 
-At ss the transistor run was stopped after 44 CPU minutes without having finished, on the logic
-with the detour. With the detour gone the bench finished at ss in 23.2 min wall and 23.1 min CPU
-(transistor run 13.2 min, settling run 4.9 min, oscillator runs 5 min; scratch copy of this
-release, `signoff sim signoff/annlock.toml loop --corner ss`), and met every row there.
+The release's figures are ngspice CPU at tt and ss and wall at ff, from runs of three loop benches
+at once. As measured, the 28 minutes a run is met at ss and missed at tt by 0.8 min and at ff by
+5 min. It is met at every corner only on the scaled estimate. What is left to gain is in the
+transistor run, whose step is set by trtol 1, and a faster tolerance needs the check above.
