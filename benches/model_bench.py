@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -19,7 +20,7 @@ DIVIDES = (12, 16, 18)
 JITTER_DIVIDE = 16
 LATENCY_DIVIDE = 12
 LAG_DIVIDE = 16
-LATENCY_CYCLES = 8
+LATENCY_CYCLES = 6
 LATENCY_FIRST_EDGE = 10e-9
 
 # IMPULSE SENSITIVITY RUN
@@ -30,7 +31,7 @@ KICK_RECOVERY = 3               # periods after a kick left out of the edge fit
 KICK_CHARGE = 10e-15            # about 1 % of the charge a ring node swings
 KICK_WIDTH = 20e-12
 PATTERN_PERIODS = 8             # div8's load on ck_dco repeats after this many periods
-STEPS_PER_PERIOD = 100
+STEPS_PER_PERIOD = 50             # checked against 100 in Run time of the model bench
 
 # DEVICE NOISE
 BIAS_POINTS = 16
@@ -181,7 +182,7 @@ def kick_run(corner, band, log):
     points = [(0, 0)]
     for kick in kicks:
         points += [(kick - KICK_WIDTH / 2, 0), (kick, peak), (kick + KICK_WIDTH / 2, 0)]
-    vectors = ["v(ck_dco)", "v(xring.n1)", "v(xring.n3)", "v(vr)"]
+    vectors = ["v(ck_dco)", "v(xring.n1)", "v(xring.n3)", "v(vr)"] + edge_vectors((OUT_BUF,))[1:]
     text = "\n".join([
         loop.deck_head(corner, f"impulse sensitivity and code-step lag at {corner.name}"),
         "", "* CODES", *code_sources(corner, [(0.2e-9, (band.coarse, band.fine))]),
@@ -358,6 +359,379 @@ def oscillator_sources(corner, band, run, stage, array, log):
     return frequencies, densities, f_out
 
 
+# EDGE NOISE OF THE DETECTOR PATH, THE DIVIDER AND THE OUTPUT BUFFER
+
+EDGE_LEAD = 2e-9                # a node's crossing is sought this far ahead of its group's timed edge
+EDGE_LAG = 50e-12               # and this far after it, for the complementary path
+RAIL_SHARE = 0.1                # a node starts its transition when it leaves this share of vdd from its rail
+DRIVE_FLOOR = 1e-7              # A; less at a crossing means the node is not driven there
+INPUT_STEP = 2e-3               # V, for the input transconductance of a threshold stage
+
+
+@dataclass
+class EdgeNode:
+    node: str                   # node of the held deck (pin, or exposed node with _ for .)
+    edge: str                   # its crossing ahead of the timed edge, rise or fall
+    weight: float               # share of this node's time error in the block's timed edge
+    threshold: str = ""         # input node of a threshold stage, whose noise is referred to it
+
+
+@dataclass
+class EdgeGroup:
+    timed: str                  # node whose rising crossing is the timed edge
+    nodes: tuple
+
+
+@dataclass
+class EdgeBlock:
+    name: str                   # budget source
+    subckt: str
+    instance: str               # instance in the transient that gives the snapshot
+    pins: tuple                 # top-level nodes on the subckt's ports, in order
+    exposed: tuple              # internal nodes brought out, with . between levels
+    held: tuple                 # pins and exposed nodes that the noise decks hold
+    groups: tuple
+    rate: str = "reference"     # edges a second: the reference's, or the output frequency
+
+    def deck_node(self, name):
+        return name.replace(".", "_")
+
+    def wave_name(self, node):
+        exposed = {self.deck_node(name): name for name in self.exposed}
+        return f"v({self.instance}.{exposed[node]})" if node in exposed else f"v({node})"
+
+
+# The detector sees ref less ref_b (in_a less in_b), so each of the two paths counts half.
+REF_BUF = EdgeBlock(
+    "ref_buf", "ref_buf", "xref_buf", ("ref_in", "ref", "ref_b", "ref_ck", "vdd", "0"),
+    ("s", "a1", "a2", "a", "t", "c"), ("ref_in", "s", "a1", "a2", "a", "t", "c", "ref", "ref_b"),
+    (EdgeGroup("ref", (EdgeNode("s", "fall", 1.0, "ref_in"), EdgeNode("a1", "rise", 1.0), EdgeNode("a2", "fall", 1.0),
+                       EdgeNode("a", "rise", 1.0), EdgeNode("t", "fall", 0.5), EdgeNode("ref", "rise", 0.5),
+                       EdgeNode("c", "rise", 0.5), EdgeNode("ref_b", "fall", 0.5))),))
+PD = EdgeBlock(
+    "pd", "pd", "xpd", ("ref", "ref_b", "fb", "ck_dco", "dsp_ck", "bb_d", "bb_t", "vdd", "0"),
+    ("ra1", "ra2", "ra3", "in_a", "rb1", "rb2", "rb3", "in_b", "fbb", "clk", "sa_a", "sa_b"),
+    ("ref", "ref_b", "fb", "ck_dco", "dsp_ck", "ra1", "ra2", "ra3", "in_a", "rb1", "rb2", "rb3", "in_b", "fbb", "clk"),
+    (EdgeGroup("in_a", tuple(EdgeNode(node, edge, 0.5) for node, edge in (
+        ("ra1", "fall"), ("ra2", "rise"), ("ra3", "fall"), ("in_a", "rise"),
+        ("rb1", "rise"), ("rb2", "fall"), ("rb3", "rise"), ("in_b", "fall")))),
+     EdgeGroup("clk", (EdgeNode("fbb", "fall", 1.0), EdgeNode("clk", "rise", 1.0)))))
+# y3 and x3 are the stage-2 and stage-1 nodes of the first cell's modulus flop, which times fb.
+DIV_FB = EdgeBlock(
+    "div_fb", "div_fb", "xdiv_fb", ("ck_dco", "p3", "p2", "p1", "p0", "ext", "align", "fb", "vdd", "0"),
+    ("ckb", "ckg", "hold", "qm1", "fbb", "xc1.y3", "xc1.x3"),
+    ("ck_dco", "p3", "p2", "p1", "p0", "ext", "align", "fb", "ckb", "ckg", "hold", "qm1", "fbb", "xc1_y3", "xc1_x3"),
+    (EdgeGroup("fb", tuple(EdgeNode(node, edge, 1.0) for node, edge in (
+        ("ckb", "fall"), ("ckg", "rise"), ("xc1_y3", "fall"), ("qm1", "rise"), ("fbb", "fall"), ("fb", "rise")))),))
+OUT_BUF = EdgeBlock(
+    "out_buf", "out_buf", "xout_buf", ("ck_dco", "clk_out", "vdd", "0"), ("n1", "n2", "n3"),
+    ("ck_dco", "n1", "n2", "n3", "clk_out"),
+    (EdgeGroup("clk_out", tuple(EdgeNode(node, edge, 1.0) for node, edge in (
+        ("n1", "fall"), ("n2", "rise"), ("n3", "fall"), ("clk_out", "rise")))),), rate="output")
+
+
+def subckt_text(netlist, name):
+    found = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends.*?$", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise MeasureError(f"no subckt {name} in the cell netlist")
+    return found.group(0)
+
+
+def open_subckt(netlist, name, nodes):
+    """Copies of a subckt, and of those below it, with internal nodes brought out as extra ports.
+
+    A node inside an instance is given as instance.node. Returns the text of the copies and the
+    name of the top copy, whose extra ports follow its own in the order of nodes, dots as _.
+    """
+    text = subckt_text(netlist, name)
+    lines = text.split("\n")
+    header = lines[0].split()
+    copies = []
+    inner = {}
+    for node in nodes:
+        instance, _, rest = node.partition(".")
+        if rest:
+            inner.setdefault(instance, []).append(rest)
+        elif node in header[2:] or not re.search(rf"(?<![\w.]){re.escape(node)}(?![\w.])", "\n".join(lines[1:-1])):
+            raise MeasureError(f"{node} is not an internal node of {name}")
+    body = []
+    for line in lines[1:-1]:
+        words = line.split("$")[0].split()
+        if words and words[0].lower() in inner:
+            instance = words[0].lower()
+            position = next((k for k in range(len(words) - 1, 0, -1) if "=" not in words[k]), None)
+            child = words[position]
+            text_below, child_copy = open_subckt(netlist, child, inner.pop(instance))
+            copies.append(text_below)
+            extra = [node.replace(".", "_") for node in nodes if node.startswith(instance + ".")]
+            words = words[:position] + extra + [child_copy] + words[position + 1:]
+            line = " ".join(words)
+        body.append(line)
+    if inner:
+        raise MeasureError(f"no instance {', '.join(inner)} in {name}")
+    copy = f"{name}_open"
+    ports = header[2:] + [node.replace(".", "_") for node in nodes]
+    return "\n\n".join(copies + ["\n".join([f".subckt {copy} {' '.join(ports)}", *body, lines[-1]])]), copy
+
+
+def node_window(t, v, crossing, vdd):
+    """Time from where a node leaves its rail to its crossing of vdd / 2 at crossing."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    before = t < crossing
+    if np.count_nonzero(before) < 2:
+        raise MeasureError(f"no waveform ahead of the crossing at {crossing * 1e9:.3f} ns")
+    rising = np.interp(crossing - 1e-12, t, v) < vdd / 2
+    near = (v < RAIL_SHARE * vdd) if rising else (v > (1 - RAIL_SHARE) * vdd)
+    left = np.nonzero(before & near)[0]
+    if left.size == 0:
+        raise MeasureError(f"the node crossing at {crossing * 1e9:.3f} ns never came within "
+                           f"{RAIL_SHARE * 100:.0f} % of its rail")
+    last = left[-1]
+    level = RAIL_SHARE * vdd if rising else (1 - RAIL_SHARE) * vdd
+    start = np.interp(level, *((v[last:last + 2], t[last:last + 2]) if rising else (v[last:last + 2][::-1], t[last:last + 2][::-1])))
+    window = crossing - start
+    if not window > 0:
+        raise MeasureError(f"no transition ahead of the crossing at {crossing * 1e9:.3f} ns")
+    return float(window)
+
+
+def slope_at(t, v, time):
+    """dv/dt at time, from the two samples around it."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    index = int(np.searchsorted(t, time))
+    if not 0 < index < t.size:
+        raise MeasureError(f"{time * 1e9:.3f} ns lies outside the waveform")
+    return float((v[index] - v[index - 1]) / (t[index] - t[index - 1]))
+
+
+def edge_vectors(blocks):
+    """Waveforms that the snapshots of these blocks read, in a fixed order."""
+    vectors = []
+    for block in blocks:
+        names = list(block.held) + [group.timed for group in block.groups]
+        names += [node.node for group in block.groups for node in group.nodes]
+        for name in names:
+            if block.wave_name(name) not in vectors:
+                vectors.append(block.wave_name(name))
+    return vectors
+
+
+def crossing_ahead(t, v, level, edge, timed):
+    """The last crossing of level the given way from EDGE_LEAD ahead of timed to EDGE_LAG after it."""
+    edges = measure.crossings(t, v, level, edge)
+    inside = edges[(edges > timed - EDGE_LEAD) & (edges < timed + EDGE_LAG)]
+    if inside.size == 0:
+        raise MeasureError(f"no {edge} within {EDGE_LEAD * 1e9:.1f} ns ahead of the timed edge at {timed * 1e9:.3f} ns")
+    return float(inside[-1])
+
+
+def driven_jitter(white, flicker, window, drive):
+    """Time error of a node that integrates its noise current from leaving its rail to its crossing.
+
+    white: noise current density, A^2/Hz; flicker: the rest, a row over frequency. Returns the white
+    variance an edge (s^2) and the flicker time-error density (s^2/Hz).
+    """
+    if not (window > 0 and drive > 0 and white >= 0) or np.any(np.asarray(flicker) < 0):
+        raise MeasureError(f"window {window!r} s, drive {drive!r} A, white {white!r} A^2/Hz")
+    return white * window / (2 * drive ** 2), np.asarray(flicker, float) * (window / drive) ** 2
+
+
+def threshold_jitter(white, flicker, bandwidth, slew):
+    """Time error of a threshold whose input-referred noise (V^2/Hz) is seen over bandwidth, crossed
+    at slew (V/s). Returns the white variance an edge and the flicker time-error density."""
+    if not (bandwidth > 0 and slew != 0 and white >= 0) or np.any(np.asarray(flicker) < 0):
+        raise MeasureError(f"bandwidth {bandwidth!r} Hz, slew {slew!r} V/s, white {white!r} V^2/Hz")
+    return white * bandwidth / slew ** 2, np.asarray(flicker, float) / slew ** 2
+
+
+def white_and_flicker(frequencies, density):
+    high = frequencies >= WHITE_FROM
+    if not np.any(high):
+        raise MeasureError("the noise sweep stops below the white region")
+    white = float(density[high].mean())
+    return white, np.clip(density - white, 0, None)
+
+
+@dataclass
+class Snapshot:
+    node: EdgeNode
+    time: float
+    levels: dict                # held node: level at time
+    window: float
+    slew: float = 0.0           # of the threshold's input
+
+
+def snapshots(block, wave, vdd, after):
+    """The held levels at each node's crossing nearest the first timed edge after the given time."""
+    t = wave["t"]
+    found = []
+    for group in block.groups:
+        timed_edges = measure.crossings(t, wave[block.wave_name(group.timed)], vdd / 2, "rise")
+        timed_edges = timed_edges[timed_edges > after]
+        if timed_edges.size == 0:
+            raise MeasureError(f"{block.name}: no rising edge of {group.timed} after {after * 1e9:.1f} ns")
+        for node in group.nodes:
+            v = wave[block.wave_name(node.node)]
+            time = crossing_ahead(t, v, vdd / 2, node.edge, timed_edges[0])
+            levels = {held: float(np.interp(time, t, wave[block.wave_name(held)])) for held in block.held}
+            slew = slope_at(t, wave[block.wave_name(node.threshold)], time) if node.threshold else 0.0
+            found.append(Snapshot(node, time, levels, node_window(t, v, time, vdd), slew))
+    return found
+
+
+def edge_deck(corner, block, shots, extra=()):
+    netlist = corner.netlist.read_text()
+    copy_text, copy = open_subckt(netlist, block.subckt, block.exposed)
+    nodes = [block.deck_node(name) for name in block.exposed]
+    first = shots[0].levels
+    lines = [f"edge noise of {block.name} at {corner.name}", f".include {corner.header}", f".include {corner.netlist}",
+             "", copy_text, "",
+             f"vsup vdd 0 {corner.vdd}", f"x{block.name} {' '.join(block.pins + tuple(nodes))} {copy}", ""]
+    for index, held in enumerate(block.held):
+        source = index == 0 or (block is PD and held == "in_a")
+        lines.append(f"vhold_{held} {held} 0 dc {first[held]:.6f}" + (" ac 1" if source else ""))
+    lines += [f"hprobe_{shot.node.node} probe_{shot.node.node} 0 vhold_{shot.node.node} 1"
+              for shot in {shot.node.node: shot for shot in shots}.values()]
+    control = ["", ".control", "set num_threads=1"]
+    source = f"vhold_{block.held[0]}"
+    for index, shot in enumerate(shots):
+        node = shot.node.node
+        control += [f"alter vhold_{held} dc={level:.6f}" for held, level in shot.levels.items()]
+        control += ["op", f"let drive_{index} = i(vhold_{node})", f"print drive_{index}"]
+        if shot.node.threshold:
+            level = shot.levels[shot.node.threshold] + INPUT_STEP
+            control += [f"alter vhold_{shot.node.threshold} dc={level:.6f}", "op",
+                        f"let shifted_{index} = i(vhold_{node})", f"print shifted_{index}"]
+        control += [f"noise v(probe_{node}) {source} {NOISE_SWEEP}", "setplot previous",
+                    f"wrdata {block.name}_{index}.dat onoise_spectrum"]
+    lines += control + list(extra) + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+FALLBACK = re.compile(r"^Warning: (dynamic gmin|true gmin|source) stepping failed\n", re.IGNORECASE | re.MULTILINE)
+
+
+def edge_run(corner, name, text):
+    """run_deck for the held decks, where an operating point may need more than gmin stepping.
+
+    With most nodes of a dynamic circuit held, a gmin or source stepping can fail where the next
+    method that ngspice tries (true gmin stepping, the transient op) succeeds. Those warnings are
+    passed over, and a failed operating point still fails the run by ngspice's own error and by
+    the missing figures.
+    """
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text(text)
+    output, cpu, *_ = loop.run_tool(["ngspice", "-b", str(deck)], corner.folder / f"{name}.log",
+                                    f"ngspice {name}", cwd=corner.folder)
+    found = loop.NGSPICE_ERRORS.search(FALLBACK.sub("", output))
+    if found:
+        line = output[output.rfind("\n", 0, found.start()) + 1:output.find("\n", found.end())]
+        raise SimulationError(f"ngspice {name}: {line.strip()} (see {corner.folder / (name + '.log')})")
+    corner.cpu[name] = cpu
+
+
+def printed(log_text, name):
+    values = [float(line.split("=")[1]) for line in log_text.splitlines()
+              if line.strip().lower().startswith(f"{name} =")]
+    if len(values) != 1:
+        raise MeasureError(f"{len(values)} values of {name} in the edge noise run")
+    return values[0]
+
+
+def edge_results(corner, block, shots, frequencies):
+    """White variance an edge and flicker density of the block's timed edge, with each node's share."""
+    log_text = (corner.folder / f"edge_{block.name}.log").read_text()
+    white_total, flicker_total, shares = 0.0, np.zeros(frequencies.size), {}
+    for index, shot in enumerate(shots):
+        spectrum_frequencies, density = read_noise(corner.folder / f"{block.name}_{index}.dat")
+        if not np.allclose(spectrum_frequencies, frequencies):
+            raise MeasureError(f"the {block.name} noise sweep differs from the ring's")
+        white, flicker = white_and_flicker(frequencies, density)
+        drive = abs(printed(log_text, f"drive_{index}"))
+        if drive < DRIVE_FLOOR:
+            raise MeasureError(f"{block.name}: node {shot.node.node} carries {drive:g} A at its crossing")
+        if shot.node.threshold:
+            gain = abs(printed(log_text, f"shifted_{index}") - printed(log_text, f"drive_{index}")) / INPUT_STEP
+            if gain <= 0:
+                raise MeasureError(f"{block.name}: {shot.node.threshold} does not move the current of {shot.node.node}")
+            variance, flicker_time = threshold_jitter(white / gain ** 2, flicker / gain ** 2,
+                                                      1 / (2 * shot.window), shot.slew)
+        else:
+            variance, flicker_time = driven_jitter(white, flicker, shot.window, drive)
+        weight = shot.node.weight ** 2
+        white_total += weight * variance
+        flicker_total = flicker_total + weight * flicker_time
+        shares[shot.node.node] = weight * (variance + budget.band_power(frequencies, flicker_time + 1e-60))
+    return white_total, flicker_total, shares
+
+
+def sense_noise(corner, wave, after):
+    """The sense amplifier's sampling noise, referred to its input and over the slope of in_a less in_b.
+
+    The amplifier is held balanced with clk high. Its input-referred noise is seen over the
+    integration from the rising edge of clk to the fall of sa_a or sa_b.
+    """
+    t, vdd = wave["t"], corner.vdd
+    clock = measure.crossings(t, wave["v(xpd.clk)"], vdd / 2, "rise")
+    clock = clock[clock > after]
+    falls = np.sort(np.concatenate([measure.crossings(t, wave[f"v(xpd.{node})"], vdd / 2, "fall")
+                                    for node in ("sa_a", "sa_b")]))
+    if clock.size == 0 or not np.any(falls > clock[0]):
+        raise MeasureError("no decision of the sense amplifier after a rising edge of clk")
+    integration = float(falls[falls > clock[0]][0] - clock[0])
+    difference = wave["v(xpd.in_a)"] - wave["v(xpd.in_b)"]
+    rises = measure.crossings(t, difference, 0.0, "rise")
+    rises = rises[rises > after]
+    if rises.size == 0:
+        raise MeasureError("in_a never rises through in_b")
+    slope = slope_at(t, difference, rises[0])
+    level = float(np.interp(rises[0], t, wave["v(xpd.in_a)"]))
+    return integration, slope, level
+
+
+def sense_control(level, vdd):
+    return [f"alter vhold_in_a dc={level:.6f}", f"alter vhold_in_b dc={level:.6f}", f"alter vhold_clk dc={vdd}",
+            "alter vhold_fbb dc=0", "op", "let balance = v(sa_a) - v(sa_b)", "print balance",
+            f"noise v(sa_a, sa_b) vhold_in_a {NOISE_SWEEP}", "setplot previous", "wrdata pd_sense.dat inoise_spectrum"]
+
+
+def edge_noise(corner, latency_wave, kick_wave, frequencies, f_out, log):
+    """Time-error densities of ref_buf, pd, div_fb and out_buf at their timed edges, s^2/Hz."""
+    settled = LATENCY_FIRST_EDGE + loop.REF_PERIOD
+    densities = {}
+    for block, wave, after in ((REF_BUF, latency_wave, settled), (PD, latency_wave, settled),
+                               (DIV_FB, latency_wave, settled), (OUT_BUF, kick_wave, SETTLE_TIME / 2)):
+        shots = snapshots(block, wave, corner.vdd, after)
+        extra = []
+        if block is PD:
+            integration, slope, level = sense_noise(corner, wave, after)
+            extra = sense_control(level, corner.vdd)
+        edge_run(corner, f"edge_{block.name}", edge_deck(corner, block, shots, extra))
+        white, flicker, shares = edge_results(corner, block, shots, frequencies)
+        if block is PD:
+            balance = printed((corner.folder / "edge_pd.log").read_text(), "balance")
+            if abs(balance) > 0.01:
+                raise MeasureError(f"the sense amplifier held balanced sits {balance * 1e3:.1f} mV off")
+            sense_frequencies, sense_density = read_noise(corner.folder / "pd_sense.dat")
+            if not np.allclose(sense_frequencies, frequencies):
+                raise MeasureError("the sense amplifier noise sweep differs from the ring's")
+            input_white, input_flicker = white_and_flicker(frequencies, sense_density)
+            variance, flicker_time = threshold_jitter(input_white, input_flicker, 1 / (2 * integration), slope)
+            white += variance
+            flicker = flicker + flicker_time
+            shares["sense amplifier"] = variance + budget.band_power(frequencies, flicker_time + 1e-60)
+            log(f"pd sense amplifier: {math.sqrt(input_white) * 1e9:.2f} nV/rtHz at its input, integration "
+                f"{integration * 1e12:.0f} ps, in_a less in_b at {slope * 1e-9:.1f} V/ns")
+        rate = REF_FREQUENCY if block.rate == "reference" else f_out
+        densities[block.name] = budget.edge_density(frequencies, white, rate, flicker) + 1e-60
+        flicker_rms = math.sqrt(budget.band_power(frequencies, flicker + 1e-60))
+        largest = max(shares, key=shares.get)
+        log(f"edge noise of {block.name}, held nodes at their crossings: {math.sqrt(white) * 1e15:.0f} fs rms white "
+            f"an edge, {flicker_rms * 1e15:.0f} fs rms of flicker from 10 kHz to 25 MHz; largest share at "
+            f"{largest} ({math.sqrt(shares[largest]) * 1e15:.0f} fs)")
+    return densities
+
+
 # LATENCY ON TRANSISTORS
 
 def latency_deck(corner, name, band, osdi):
@@ -380,6 +754,8 @@ def latency_deck(corner, name, band, osdi):
     edges = LATENCY_FIRST_EDGE + loop.REF_PERIOD * np.arange(LATENCY_CYCLES + 2)
     stop = edges[-1]
     vectors = ["v(fb)", "v(xpd.t)", "v(dsp_ck)", "v(bb_t)", "v(code_probe)", "v(ck_dco)"]
+    vectors += [vector for vector in edge_vectors((REF_BUF, PD, DIV_FB)) if vector not in vectors]
+    vectors += [f"v(xpd.{node})" for node in ("sa_a", "sa_b")]
     control = loop.control(corner, stop, 1 / (band.divide * REF_FREQUENCY) / 50, vectors,
                            corner.folder / f"{name}.dat", reltol=corner.reltol)
     # At ff and -40 C neither gmin nor source stepping finds an operating point with osc.va driving
@@ -479,7 +855,7 @@ def drift_ramp(corner, band, sources, pattern, log):
                                     ideal_code=50.0)
             # up across the carry with R_c at its reset value, then back down with R_c learned
             cycles = int((DRIFT_START_MARGIN + step + 16) * cycles_per_code)
-            oscillator, reference = sources.records(budget.SOURCES, [0], cycles)
+            oscillator, reference, _ = sources.records(budget.SOURCES, [0], cycles)
             drift = budget.Drift(DRIFT_RATE, step, RATIO_RESET)
             run = budget.simulate(base_loop, cycles, budget.Noise(oscillator[0], reference[0]), drift=drift)
             if len(run.steps) < 2:
@@ -562,7 +938,7 @@ print lock_time
 
 # PLOT
 
-def plot_noise(path, frequencies, densities, spectra, f_out, corner):
+def plot_noise(path, frequencies, densities, spectra, f_out, corner, edges=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -571,6 +947,9 @@ def plot_noise(path, frequencies, densities, spectra, f_out, corner):
     figure, axis = plt.subplots(figsize=(7, 4.2), dpi=100)
     for name, density in densities.items():
         axis.semilogx(frequencies, 10 * np.log10(density * to_dbc), linewidth=1, label=f"{name}, free-running")
+    for name, density in (edges or {}).items():
+        axis.semilogx(frequencies, 10 * np.log10(density * to_dbc), linewidth=1, linestyle=":",
+                      label=f"{name}, at its edges")
     grid = np.geomspace(1e3, 25e6, 200)
     axis.semilogx(grid, 10 * np.log10(budget.reference_density(grid) * to_dbc), linewidth=1, linestyle="--",
                   label=f"reference at {f_out / 1e6:.0f} MHz")
@@ -616,7 +995,9 @@ def main():
         array = array_noise(corner, jitter_band, kicks)
         frequencies, densities, f_out = oscillator_sources(corner, jitter_band, kicks, stage, array, log)
         least = least_latency(corner, bands[LATENCY_DIVIDE], osdi, log)
-        sources = budget.Sources(frequencies, densities)
+        edges = edge_noise(corner, loop.read_single(corner.folder / "latency.dat"),
+                           loop.read_single(corner.folder / "kicks.dat"), frequencies, f_out, log)
+        sources = budget.Sources(frequencies, densities, edges)
 
         # RANDOM JITTER AT 800 MHZ
         def model_loop(band, latencies):
@@ -671,7 +1052,7 @@ def main():
             print(f"drift_lost_{key} = {lost}")
 
         if arguments.plot:
-            plot_noise(arguments.plot, frequencies, densities, spectra, f_out, corner.name)
+            plot_noise(arguments.plot, frequencies, densities, spectra, f_out, corner.name, edges)
 
         # COLD START
         # A case without LOCK prints no lock_us, so the row fails as not measured while the figures

@@ -292,11 +292,12 @@ def simulate(loop, cycles, noise=None, modulation=None, drift=None):
     return Run(output, detector, codes, decisions, steps, lost, ratio)
 
 
-def simulate_batch(loop, cycles, oscillator=None, reference=None, ideal=None):
+def simulate_batch(loop, cycles, oscillator=None, reference=None, ideal=None, keep_seen=True):
     """simulate for many records at once, without drift tracking.
 
     Each noise argument is an array of shape (records, cycles) or None. The code changes fall at
-    the same times in every record, so the records run in step.
+    the same times in every record, so the records run in step. Returns the output time error and
+    the detector input, each (records, cycles); the second is None without keep_seen.
     """
     rows = [row for row in (oscillator, reference) if row is not None]
     records = rows[0].shape[0] if rows else 1
@@ -308,34 +309,58 @@ def simulate_batch(loop, cycles, oscillator=None, reference=None, ideal=None):
     pattern = [float(value) for value in loop.latencies]
     if not pattern or min(pattern) <= 0 or max(pattern) >= 2 * t_ref:
         raise BudgetError("latencies must lie between 0 and two reference periods")
-    zeros = np.zeros(records)
     ideal = np.full(records, loop.ideal_code) if ideal is None else np.asarray(ideal, float)
     if ideal.shape != (records,):
         raise BudgetError(f"{ideal.size} ideal codes for {records} records")
 
+    # SEGMENT CONSTANTS
+    # Over a span s with the code held, the error moves by s (code - ideal) shift / t_ref and by
+    # the decay of the lagged part x = lagged - code, which falls by exp(-s / tau).
+    lagging = tau > 0 and share != 0
+    constants = {}
+
+    def segment(span):
+        if span not in constants:
+            decay = math.exp(-span / tau) if lagging else 0.0
+            constants[span] = (span * shift / t_ref, share * tau * (1 - decay) * shift / t_ref if lagging else 0.0,
+                               decay)
+        return constants[span]
+
+    # Records run along the second axis, so that every cycle reads and writes contiguous rows.
+    noise = np.zeros((cycles, records))
+    if oscillator is not None:
+        noise += oscillator.T
+    detector_noise = None if reference is None else np.ascontiguousarray(reference.T)
+    output = np.empty((cycles, records))
+    seen_all = np.empty((cycles, records)) if keep_seen else None
+
     integrator = ideal.copy()
     code = np.floor(integrator)
-    lagged = code.copy()
-    error = zeros.copy()
-    output = np.empty((records, cycles))
-    seen_all = np.empty((records, cycles))
+    offset = code - ideal
+    lagged = np.zeros(records)
+    error = np.zeros(records)
+    seen = np.empty(records)
+    step = np.empty(records)
+    top = FINE_CODES - 2.0 ** -8
     pending = deque()
 
     def advance(span):
-        nonlocal lagged, error
-        if tau > 0 and share != 0:
-            decay = math.exp(-span / tau)
-            mean_lag = code + (lagged - code) * (tau * (1 - decay) / span)
-            lagged = code + (lagged - code) * decay
-        else:
-            mean_lag = lagged = code
-        level = (1 - share) * code + share * mean_lag
-        error = error - (span * shift / t_ref) * (level - ideal)
+        slope, pull, decay = segment(span)
+        error_step = offset * slope
+        if lagging:
+            error_step += lagged * pull
+            np.multiply(lagged, decay, out=lagged)
+        np.subtract(error, error_step, out=error)
 
     for n in range(cycles):
-        total = error + (oscillator[:, n] if oscillator is not None else zeros)
-        seen = total - (reference[:, n] if reference is not None else zeros)
-        output[:, n], seen_all[:, n] = total, seen
+        total = output[n]
+        np.add(error, noise[n], out=total)
+        if detector_noise is not None:
+            np.subtract(total, detector_noise[n], out=seen)
+        else:
+            seen[:] = total
+        if keep_seen:
+            seen_all[n] = seen
         pending.append((n * t_ref + pattern[n % len(pattern)], np.where(seen >= 0, 1.0, -1.0)))
 
         now, end = n * t_ref, (n + 1) * t_ref
@@ -344,10 +369,20 @@ def simulate_batch(loop, cycles, oscillator=None, reference=None, ideal=None):
             if when > now:
                 advance(when - now)
                 now = when
-            integrator = np.clip(integrator + sign * loop.ki, 0.0, FINE_CODES - 2.0 ** -8)
-            code = np.clip(np.floor(integrator) + sign * loop.kp, 0, FINE_CODES - 1)
+            np.add(integrator, sign * loop.ki, out=integrator)
+            np.maximum(integrator, 0.0, out=integrator)
+            np.minimum(integrator, top, out=integrator)
+            np.floor(integrator, out=step)
+            step += sign * loop.kp
+            np.maximum(step, 0, out=step)
+            np.minimum(step, FINE_CODES - 1, out=step)
+            if lagging:
+                np.add(lagged, code, out=lagged)
+                np.subtract(lagged, step, out=lagged)
+            code, step = step, code
+            np.subtract(code, ideal, out=offset)
         advance(end - now)
-    return output, seen_all
+    return output.T, (seen_all.T if keep_seen else None)
 
 
 # FIGURES FROM RUNS
@@ -369,14 +404,17 @@ def transfer_gain(response, base, stimulus, frequency, rate=REF_FREQUENCY):
     """Gain at one frequency from a run with a sinusoidal input and the same run without it.
 
     Both runs hold the same noise, so their difference is mostly the response to the sinusoid.
-    The frequency must sit on a bin of the record.
+    The frequency must sit on a bin of the record. Rows of runs (response and base of equal
+    shape, one stimulus) give one gain a row.
     """
     response, base, stimulus = (np.asarray(row, float) for row in (response, base, stimulus))
-    if not response.shape == base.shape == stimulus.shape or response.size < 16:
-        raise BudgetError("transfer needs three equal records")
-    if not np.all(np.isfinite(response - base)) or not np.all(np.isfinite(stimulus)):
+    if response.shape != base.shape or response.ndim not in (1, 2) or stimulus.ndim != 1 \
+            or response.shape[-1] != stimulus.size or stimulus.size < 16:
+        raise BudgetError("transfer needs equal records of response, base and stimulus")
+    difference = response - base
+    if not np.all(np.isfinite(difference)) or not np.all(np.isfinite(stimulus)):
         raise BudgetError("a transfer record is not finite")
-    count = response.size
+    count = stimulus.size
     index = frequency * count / rate
     if abs(index - round(index)) > 1e-6 or not 0 < round(index) < count // 2:
         raise BudgetError(f"{frequency:g} Hz is not on a bin of {count} samples at {rate:g} Hz")
@@ -384,7 +422,8 @@ def transfer_gain(response, base, stimulus, frequency, rate=REF_FREQUENCY):
     drive = np.sum(stimulus * phasor)
     if abs(drive) < 0.5 * math.sqrt(2) * np.std(stimulus) * count / 2 or np.std(stimulus) == 0:
         raise BudgetError(f"the stimulus has nothing at {frequency:g} Hz")
-    return complex(np.sum((response - base) * phasor) / drive)
+    gains = difference @ phasor / drive
+    return complex(gains) if response.ndim == 1 else gains
 
 
 def peaking_db(frequencies, gains):
@@ -420,21 +459,45 @@ def excursion(run, start, stop):
 
 # BUDGET
 
-SOURCES = ("ring thermal", "ring flicker", "bias and arrays", "reference")
+# Each source acts at one place: the free-running oscillator, the detector (a time error of the
+# reference edge against the feedback edge) or the output buffer, which the loop never sees.
+OSCILLATOR_SOURCES = ("ring thermal", "ring flicker", "bias and arrays")
+DETECTOR_SOURCES = ("reference", "ref_buf", "pd", "div_fb")
+OUTPUT_SOURCES = ("out_buf",)
+SOURCES = ("ring thermal", "ring flicker", "bias and arrays", "reference", "ref_buf", "pd", "div_fb", "out_buf")
+FEEDBACK_SOURCES = ("div_fb",)     # a late feedback edge moves the detector input the other way
+
+
+def edge_density(frequencies, white, rate, flicker=None):
+    """Time-error density of an edge train, s^2/Hz: white of the given variance an edge at rate
+    edges a second, plus a flicker density already in s^2/Hz."""
+    frequencies = np.asarray(frequencies, float)
+    if not (math.isfinite(white) and white >= 0) or not rate > 0:
+        raise BudgetError(f"an edge variance of {white!r} s^2 at {rate!r} edges a second")
+    density = np.full(frequencies.shape, white / (rate / 2))
+    if flicker is not None:
+        flicker = np.asarray(flicker, float)
+        if flicker.shape != frequencies.shape or np.any(flicker < 0) or not np.all(np.isfinite(flicker)):
+            raise BudgetError("the flicker density does not fit the frequencies")
+        density = density + flicker
+    return density
 
 
 @dataclass
 class Sources:
-    frequencies: np.ndarray         # grid of the oscillator densities, Hz
+    frequencies: np.ndarray         # grid of the densities, Hz
     oscillator: dict                # source name: free-running time-error density, s^2/Hz
+    edges: dict = field(default_factory=dict)   # detector and output sources but the reference
 
     def records(self, names, seeds, cycles):
-        """Noise records for each seed, each source drawn from its own fixed stream."""
+        """Noise records for each seed, each source drawn from its own fixed stream: the oscillator's,
+        the detector's and the output buffer's time error."""
         unknown = set(names) - set(SOURCES)
         if unknown:
             raise BudgetError(f"unknown noise sources: {sorted(unknown)}")
         oscillator = np.zeros((len(seeds), cycles))
-        reference = np.zeros((len(seeds), cycles))
+        detector = np.zeros((len(seeds), cycles))
+        output = np.zeros((len(seeds), cycles))
         grid = np.geomspace(REF_FREQUENCY / cycles / 2, REF_FREQUENCY / 2, 200)
         for row, seed in enumerate(seeds):
             for index, name in enumerate(SOURCES):
@@ -442,12 +505,20 @@ class Sources:
                     continue
                 generator = np.random.default_rng([SEED, seed, index])
                 if name == "reference":
-                    reference[row] = synthesize(grid, reference_density(grid), cycles, REF_FREQUENCY, generator)
+                    detector[row] += synthesize(grid, reference_density(grid), cycles, REF_FREQUENCY, generator)
+                    continue
+                density = self.oscillator.get(name) if name in OSCILLATOR_SOURCES else self.edges.get(name)
+                if density is None:
+                    raise BudgetError(f"no density for noise source {name}")
+                record = synthesize(self.frequencies, density, cycles, REF_FREQUENCY, generator)
+                if name in OSCILLATOR_SOURCES:
+                    oscillator[row] += record
+                elif name in OUTPUT_SOURCES:
+                    output[row] += record
                 else:
-                    oscillator[row] = oscillator[row] + synthesize(self.frequencies, self.oscillator[name], cycles,
-                                                                   REF_FREQUENCY, generator)
+                    detector[row] += -record if name in FEEDBACK_SOURCES else record
         # every record starts from zero time error, as a loop that has just locked does
-        return oscillator - oscillator[:, :1], reference - reference[:, :1]
+        return oscillator - oscillator[:, :1], detector - detector[:, :1], output - output[:, :1]
 
 
 def jitter(loop, sources, fractions=(0.0, 0.25, 0.5, 0.75)):
@@ -461,8 +532,9 @@ def jitter(loop, sources, fractions=(0.0, 0.25, 0.5, 0.75)):
     base = math.floor(loop.ideal_code)
     ideal = [base + fraction for fraction in fractions] + [loop.ideal_code] * (len(SOURCES) + 2)
     records = [sources.records(mix, [0], cycles) for mix in mixes]
-    oscillator, reference = (np.vstack([record[k] for record in records]) for k in range(2))
-    output, seen = simulate_batch(loop, cycles, oscillator, reference, ideal=ideal)
+    oscillator, detector, buffer = (np.vstack([record[k] for record in records]) for k in range(3))
+    output, seen = simulate_batch(loop, cycles, oscillator, detector, ideal=ideal)
+    output = output + buffer
     figures = [band_rms(row[WARMUP:], REF_FREQUENCY) for row in output]
 
     worst = int(np.argmax(figures[:len(fractions) + 1]))
@@ -498,7 +570,8 @@ def peaking(loop, sources, patterns, seeds=16, frequencies=None):
     """
     cycles = WARMUP + CYCLES
     frequencies = transfer_frequencies() if frequencies is None else np.asarray(frequencies)
-    oscillator, reference = sources.records(SOURCES, range(seeds), cycles)
+    # The output buffer's record is left out: it adds the same to a tone run and to its base.
+    oscillator, reference, _ = sources.records(SOURCES, range(seeds), cycles)
 
     # detector-input rms with the first pattern
     first = Loop(**{**loop.__dict__, "latencies": patterns[0]})
@@ -514,13 +587,11 @@ def peaking(loop, sources, patterns, seeds=16, frequencies=None):
     results = []
     for pattern in patterns:
         trial = Loop(**{**loop.__dict__, "latencies": pattern})
-        output, _ = simulate_batch(trial, cycles, stacked_oscillator, stacked_reference)
-        gains = np.zeros(len(frequencies), complex)
-        for seed in range(seeds):
-            base = output[seed * count, WARMUP:]
-            for index, frequency in enumerate(frequencies):
-                response = output[seed * count + 1 + index, WARMUP:]
-                gains[index] += transfer_gain(response, base, tones[index, WARMUP:], frequency) / seeds
+        output, _ = simulate_batch(trial, cycles, stacked_oscillator, stacked_reference, keep_seen=False)
+        output = np.ascontiguousarray(output[:, WARMUP:])
+        base = output[0::count]
+        gains = np.array([np.mean(transfer_gain(output[1 + index::count], base, tones[index, WARMUP:], frequency))
+                          for index, frequency in enumerate(frequencies)])
         results.append((peaking_db(frequencies, gains), pattern, gains))
     worst = max(results, key=lambda result: result[0])
     return worst[0], worst[1], frequencies, worst[2], amplitude, results

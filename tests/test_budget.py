@@ -246,11 +246,86 @@ def test_excursion_of_a_learned_step_is_smaller_than_of_a_first_step():
 def test_noise_records_start_at_zero_and_repeat_by_seed():
     frequencies = np.geomspace(100, 1e9, 20)
     sources = budget.Sources(frequencies, {"ring thermal": 1e-28 * (1e6 / frequencies) ** 2})
-    oscillator, reference = sources.records(("ring thermal", "reference"), [0, 1], 4096)
+    oscillator, reference, output = sources.records(("ring thermal", "reference"), [0, 1], 4096)
     assert np.all(oscillator[:, 0] == 0) and np.all(reference[:, 0] == 0)
-    assert np.std(oscillator[0]) > 0 and np.std(reference[0]) > 0
-    again, _ = sources.records(("ring thermal",), [0], 4096)
+    assert np.std(oscillator[0]) > 0 and np.std(reference[0]) > 0 and not np.any(output)
+    again, _, _ = sources.records(("ring thermal",), [0], 4096)
     assert np.array_equal(again[0], oscillator[0])
     assert np.max(np.abs(oscillator[0] - oscillator[1])) > 0.5 * np.std(oscillator[0])
     with pytest.raises(BudgetError):
         sources.records(("ring noise",), [0], 4096)
+
+
+# EDGE NOISE SOURCES
+
+def test_edge_density_holds_an_edge_variance_in_the_sampled_band():
+    frequencies = np.geomspace(100, 1e9, 60)
+    density = budget.edge_density(frequencies, (200e-15) ** 2, RATE)
+    samples = budget.synthesize(frequencies, density, 2 ** 16, RATE, np.random.default_rng(4))
+    assert np.std(samples) == pytest.approx(200e-15, rel=0.02)
+    # an edge train at 800 MHz puts only 25 of its 400 MHz into the band of a 50 MHz record
+    fast = budget.edge_density(frequencies, (200e-15) ** 2, 800e6)
+    assert math.sqrt(budget.band_power(frequencies, fast, 1e3, 25e6)) == pytest.approx(50e-15, rel=1e-3)
+    flicker = 1e-30 * 1e6 / frequencies
+    assert budget.edge_density(frequencies, 0.0, RATE, flicker) == pytest.approx(flicker)
+    with pytest.raises(BudgetError):
+        budget.edge_density(frequencies, -1e-30, RATE)
+    with pytest.raises(BudgetError):
+        budget.edge_density(frequencies, 1e-30, RATE, flicker[:10])
+
+
+def test_edge_sources_act_at_their_own_place():
+    frequencies = np.geomspace(100, 1e9, 20)
+    white = budget.edge_density(frequencies, (300e-15) ** 2, RATE)
+    sources = budget.Sources(frequencies, {}, {"ref_buf": white, "div_fb": white, "out_buf": white, "pd": white})
+    oscillator, detector, output = sources.records(("out_buf",), [0], 4096)
+    assert not np.any(oscillator) and not np.any(detector) and np.std(output) > 100e-15
+    _, buffer_only, _ = sources.records(("ref_buf",), [0], 4096)
+    _, divider_only, _ = sources.records(("div_fb",), [0], 4096)
+    _, both, _ = sources.records(("ref_buf", "div_fb"), [0], 4096)
+    # a late feedback edge counts against a late reference edge
+    assert both == pytest.approx(buffer_only + divider_only, abs=1e-20)
+    for name, sign, row in (("ref_buf", 1, buffer_only), ("div_fb", -1, divider_only)):
+        generator = np.random.default_rng([budget.SEED, 0, budget.SOURCES.index(name)])
+        record = budget.synthesize(frequencies, white, 4096, RATE, generator)
+        assert row[0] == pytest.approx(sign * (record - record[0]), abs=1e-20)
+    assert np.std(divider_only) == pytest.approx(300e-15, rel=0.1)
+    with pytest.raises(BudgetError):
+        budget.Sources(frequencies, {}).records(("pd",), [0], 4096)
+
+
+def test_output_buffer_noise_reaches_the_jitter_figure_alone():
+    frequencies = np.geomspace(100, 1e9, 20)
+    quiet = budget.edge_density(frequencies, 1e-40, RATE)
+    loud = budget.edge_density(frequencies, (4e-12) ** 2, RATE)
+    edges = {name: quiet for name in ("ref_buf", "pd", "div_fb")}
+    sources = budget.Sources(frequencies, {name: 1e-60 * np.ones(20) for name in budget.OSCILLATOR_SOURCES},
+                             {**edges, "out_buf": loud})
+    budget_cycles = budget.CYCLES
+    try:
+        budget.CYCLES = 2 ** 13
+        _, _, breakdown, _, _ = budget.jitter(loop_at(), sources)
+    finally:
+        budget.CYCLES = budget_cycles
+    assert breakdown["out_buf"] == pytest.approx(math.hypot(4e-12, breakdown["no noise"]), rel=0.1)
+    assert breakdown["ref_buf"] < 1.1 * breakdown["no noise"]
+
+
+def test_transfer_gain_takes_rows_of_runs():
+    count = 4096
+    frequency = 40 * RATE / count
+    stimulus = budget.tone(frequency, 1e-12, count)
+    base = np.random.default_rng(6).standard_normal((3, count)) * 1e-13
+    response = base + np.vstack([0.5 * stimulus, -2.0 * stimulus, stimulus])
+    gains = budget.transfer_gain(response, base, stimulus, frequency)
+    assert gains == pytest.approx([0.5, -2.0, 1.0], abs=1e-9)
+    with pytest.raises(BudgetError):
+        budget.transfer_gain(response, base[:2], stimulus, frequency)
+
+
+def test_batch_without_the_detector_record_gives_the_same_output():
+    cycles = 2000
+    oscillator = np.cumsum(np.random.default_rng(8).standard_normal((2, cycles)), axis=1) * 0.3e-12
+    kept, seen = budget.simulate_batch(loop_at(12, 23.9e-9, 0.4), cycles, oscillator)
+    alone, none = budget.simulate_batch(loop_at(12, 23.9e-9, 0.4), cycles, oscillator, keep_seen=False)
+    assert none is None and np.array_equal(kept, alone) and seen.shape == (2, cycles)

@@ -1,0 +1,69 @@
+# Run time of the model bench
+
+## What was seen
+
+The plan gives the model bench 15 minutes a run. In the clean-clone CI run it took 20.9 to 24.7
+minutes wall a corner, and the fault bias_bypass_gate runs the whole bench once more at ss after
+every row, which took that CI run past its 45-minute budget. The release, run again in scratch
+copies on one core each of the shared machine (load 8 to 9 on its 8 cores), gave:
+
+| part | ss, ngspice CPU | ff, ngspice CPU | simulated |
+|---|---|---|---|
+| `osc_sweep` | 95 s | 125 s | 130 ns |
+| `osc_bands0` | 273 s | 336 s | 362 ns |
+| `kicks` | 370 s | 437 s | 271 ns at 100 steps a period |
+| `latency` | 153 s | 186 s | 190 ns |
+| `cold0` to `cold2` | 249 s | 267 s | 14 to 17 us each |
+| whole bench, wall | 22.0 min | 25.6 min | |
+
+The rest, about 3 minutes, is mostly budget.py. Every transistor run is limited by its largest
+time step (the kick run at ff took 22246 time points for 21700 steps of its limit), and budget.py spent
+most of its time in the Python loop of `simulate_batch`, with about 40 array operations a
+reference cycle on 272 records for each of the 14 alignments of the peaking runs.
+
+## Fix
+
+Each cut keeps the figure's meaning. The figures before and after are in Model bench, Results.
+
+- budget.py runs the same loop with fewer array operations a cycle: the records lie along the
+  second axis, the lagged part of the code is kept as its difference from the code, which decays
+  by a fixed factor over each span, and the updates are in place. Its outputs agree with the old
+  loop's to 1e-22 s, and a replay of a finished run's files gives every printed figure unchanged.
+  The transfer gains of an alignment are taken with one product a tone over all seeds. This part
+  took 61 s in a run at ss.
+- The kick run takes 50 time steps a period in place of 100. The same deck at ss with both limits
+  gave shifts that differ kick by kick by up to a fifth of the largest, about the edge fit's
+  residual (328 and 369 fs), while mean(h^2), which sets the ring's thermal figure, agrees within
+  0.02 % and mean(h), which sets its flicker figure, within 1.6 %.
+- The latency run covers six reference cycles in place of eight. That leaves five feedback edges
+  after the first cycle, one more than the four the bench requires, and the least latency is the
+  same for every edge to within the 0.2 periods that the bench allows.
+
+Three cuts were tried and dropped because they moved figures:
+
+- Kicks every 6 periods in place of 8 (three settled edges after each kick in place of five) gave
+  shifts of -7.9 to +2.1 ps at ss against -10.7 to -0.8 ps, far outside the fit's residual, so the
+  ring has not settled three periods after a kick and the spacing stays at 8.
+- Dropping the coarse-step code of the N = 12 and 18 bands let the fine 0 code follow a jump of 42
+  coarse codes after 14 ns, and the N = 18 fine step came out 3 % higher at ss (0.0748 against
+  0.0727 MHz). The band run keeps all nine codes.
+- Bounding osc.va's step near each edge in the cold starts to 2 ps, in place of its default
+  0.1 ps, saved 15 to 25 % of their time and kept every lock time at ss to within 3 ps. At ff it
+  moved two starts by two count windows (15.00 to 13.72 us and 16.57 to 17.85 us), so `lock_us`
+  would have moved with it. A bound of 5 ps moved a start at ss by one window. A longer step
+  limit alone does not help, since osc.va's own bound of 1/50 period near an edge sets the step,
+  and a PULSE source in place of the reference's PWL changed nothing either.
+
+## Result
+
+On the same loaded machine, the bench as it now stands took 16.7 min wall at ss (ngspice CPU:
+osc_sweep 101 s, osc_bands0 260 s, kicks 161 s, latency 127 s, the four edge decks 8 s, cold
+starts 97, 82 and 93 s) and 17.8 min at tt (105, 280, 179 and 103 s, edge decks 7 s, cold starts
+119, 94 and 79 s), on the current netlists and loop.py. At ff the run with the 2 ps bound took
+20.4 min (osc_sweep 141 s, osc_bands0 328 s, kicks 270 s, latency 131 s, edge decks 13 s, cold
+starts 75, 76 and 73 s), so about 21 min without it.
+
+It still runs over its 15 minutes at every corner on this machine, most at ff, where the
+oscillator runs (sweep, band run and kicks) take 12 minutes of CPU. The time left is in those
+transistor runs, whose step the loop bench's oscillator_run sets at 25 ps, and in the three cold
+starts, which cost their own lock time.
