@@ -50,8 +50,12 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
        at tt, ss and ff in the clean-clone CI run, and 0.092, 0.084 and 0.098 in the bench's own
        runs made before the bias changed (why they differ was not looked into). Logic bench
        drift_carry_first and drift_carry_learned with a 10-code step error. Model drift ramp across
-       the 63/64 and 127/128 carries. The transistor bench of the 127 to 128 phase hit is not built
-       (listed).
+       the 63/64 and 127/128 carries. Carry hit bench (osc_carry_hit, own row carry_phase_hit,
+       10 ps max): 6.02, 6.68 and 6.32 ps at tt, ss and ff on the schematic (bench runs after the
+       driver change; 10.35, 17.93 and 16.07 ps before it), with gon and gdump from equal output
+       stages of the same depth, equal gate lines on every bit, narrow dump switches that keep the
+       branch node level, and fine drivers of the same depth. Bit-to-bit skew in osc_range 0.86 to
+       1.23 ps.
    * - R5
      - The binary band search ends up to 108 fine codes away and nothing recovers it.
      - serious
@@ -90,9 +94,11 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
      - serious
      - Dividers count right from f(0, 0) to f(255, 63) at every corner, logic timed at
        f(255, 63) / 8.
-     - div_fb bench at 300 and 1500 MHz, div8 at 300, 800 and 1550 MHz, detector at 550 and 1550
-       MHz, every corner. The flow's periods are not yet taken from the oscillator's top (listed
-       under F10).
+     - div_fb bench at 300 and 1500 MHz at every corner, and the top-frequency divider bench
+       (div_fb_top) at 1600 MHz, 4.6 % above f(255, 63) at ff and -40 C, at ff at -40 and 125 C:
+       no count or align error. div8 at 300, 800 and 1550 MHz, detector at 550 and 1550 MHz,
+       every corner. The flow's periods are not yet taken from the oscillator's top (listed under
+       F10).
    * - R11
      - CAL_FAIL refused reachable targets at N = 18, slow corner.
      - minor
@@ -109,14 +115,16 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
      - minor
      - 300 devices or fewer in the core, 16 cycles a code, transistor loop within 15 minutes a
        corner.
-     - Bench times and the CI wall time in the README. The core holds 214 devices. The transistor
-       loop is one placed run of about 690 ns a corner.
+     - Bench times and the CI wall time in the README. The transistor loop is one placed run of
+       about 530 ns a corner. The model bench's kicks run at 50 steps a period and its latency run
+       over six reference cycles. Over-budget benches are listed.
    * - R14
      - The quantization budget holds only for small fine steps (11 ps at 0.25 MHz).
      - minor
      - Fine step 0.14 MHz or less at the slow corner.
-     - Row jitter at ss on the schematic fine step: 6.13 ps rms in the model, of which 2.74 ps is
-       the noiseless limit cycle.
+     - Row jitter at ss on the schematic fine step, with ref_buf, pd, div_fb and out_buf among the
+       sources: 6.15 ps rms in the model (scratch run before the loop decks' wires), of which
+       2.74 ps is the noiseless limit cycle.
    * - S1
      - A 5 to 10 mV supply step moves the oscillator by 23 fine codes while locked. The loop then
        slips cycles, e reverses every half slip, the count error stays near one count, and LOCK
@@ -171,8 +179,9 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
    * - F3
      - The ten cycles on transistors passed a loop that corrects once and then freezes.
      - serious
-     - The transistor run tracks in lock for 12 cycles before the step, and the code must move both
-       ways there. The model is pinned to the ideal code tracked before the step, and agree_pct
+     - The transistor run tracks in lock for 8 cycles before the step, and the code must move both
+       ways there. The sign of every move after the step is judged from the run's own detector
+       flip point. The model is pinned to the ideal code tracked before the step, and agree_pct
        compares the phase recovered over the ten cycles.
      - Loop bench gate and row model_agreement. Tests of the gate with a frozen loop, a count error
        and a wrong-sign move.
@@ -230,7 +239,8 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
      - minor
      - ck_dco is loaded by out_buf into 1 pF and div8 whole and the clock inputs of div_fb and pd,
        the bias bench by the arrays and the ring.
-     - Oscillator, bias and loop benches.
+     - Oscillator, bias and loop benches. The divider benches load fb with pd's fb input devices,
+       and the loop decks carry the wires between blocks that the block benches estimate.
    * - F13
      - The oscillator gain was never cross-checked.
      - minor
@@ -243,7 +253,10 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
      - osc.va carries the fitted lag of the fine code (-2 to 5 % of a step). The held error is the
        detector's flip point in the loop (see Held phase error of about 10 ps).
      - Row model_agreement at every corner. The 7 to 11 ps between the detector bench and the in-
-       loop flip point is not traced yet (listed).
+       loop flip point was the loop deck's missing wire on fb: pd is centred for 7 fF and the loop
+       had 3 fF, so a 40 ps fb edge. With the block benches' wires between the blocks the in-loop
+       flip point is +0.96, -0.27 and +2.83 ps at tt, ss and ff (loop bench, scratch runs), and
+       the pd bench with 2 fF on fb reads +9.61 ps at tt.
    * - F15
      - f(255, 63) of the schematic is 1038 MHz at ss and 125 C, short of 1050 MHz.
      - minor

@@ -81,11 +81,11 @@ sensitivities and device noise).
 ## Closed loop
 
 benches/loop.py runs the specification's two runs in place of a closed loop on transistors, which
-would take about two CPU hours a corner (doc/loop-bench.md):
+would take about an hour of CPU a corner (see the note Closed-loop bench):
 
 1. The transistor run: every analog block on transistors, kit buffers at the logic pins and the
    product RTL in d_cosim, in preset mode from a settled operating point. The control script
-   places the reference on the first aligned feedback edge, the loop tracks for 12 cycles, takes
+   places the reference on the first aligned feedback edge, the loop tracks for 8 cycles, takes
    the 100 ps step and runs 10 more. It passes only with N oscillator cycles in every feedback
    period, code moves both ways before the step, and every move after the step of the right
    sign.
@@ -119,7 +119,7 @@ benches/model_bench.py fits osc.va at the corner and runs the model: the random-
 (impulse sensitivity from charge kicks and .noise of the ring stage, the bias and arrays and the
 reference, through model/budget.py over 2^16 reference cycles), jitter transfer at N = 12, 16 and
 18, a drift ramp across the major carries, and three cold starts in auto mode from power-up to
-LOCK (doc/model-bench.md, doc/jitter-budget.md). Every figure is a model estimate.
+LOCK (see the notes Model bench and Random-jitter budget). Every figure is a model estimate.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -132,10 +132,10 @@ LOCK (doc/model-bench.md, doc/jitter-budget.md). Every figure is a model estimat
 All from the clean-clone CI run of this release (bench model).
 
 Random jitter was in the nanoseconds until the bias was filtered: the flicker noise of the bias
-core, mirrored 60 times into vbp, moved the whole ring current (doc/model-bias-noise.md,
-doc/bias-noise.md). Peaking at N = 12 is above 1 dB at every corner. With the bias quiet the
+core, mirrored 60 times into vbp, moved the whole ring current (see Bias noise on vbp sets the
+oscillator's phase noise, and Bias: core noise on vbp). Peaking at N = 12 is above 1 dB at every corner. With the bias quiet the
 detector-input jitter is about 5 ps, half the plan's, so the bang-bang gain at 600 MHz is about
-twice the plan's (doc/model-peaking-n12.md).
+twice the plan's (see Jitter-transfer peaking at N = 12).
 
 ## Run time
 
@@ -181,7 +181,7 @@ signoff/pending, which also lists every part of the specification not built yet.
 | command | what it does |
 |---|---|
 | `make` | builds the model and the logic |
-| `make whole CORNER=tt` | the whole loop on transistors at one corner (benches/loop.toml: the step, 40 settling and 32 held cycles on transistors; about two CPU hours) |
+| `make whole CORNER=tt` | the whole loop on transistors at one corner (benches/loop.toml: the step, 32 settling and 32 held cycles on transistors; about an hour of CPU) |
 | `make phase-noise` | one model run at ss, and its plot copied to doc/phase_noise.png |
 | `make test` | CI's test: builds from source, runs the tests of the measurement code, prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
 | `signoff sim signoff/annlock.toml BENCH --corner tt` | one bench at one corner while designing |
