@@ -51,11 +51,10 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
        runs made before the bias changed (why they differ was not looked into). Logic bench
        drift_carry_first and drift_carry_learned with a 10-code step error. Model drift ramp across
        the 63/64 and 127/128 carries. Carry hit bench (osc_carry_hit, own row carry_phase_hit,
-       10 ps max): 6.02, 6.68 and 6.32 ps at tt, ss and ff on the schematic (bench runs after the
-       driver change; 10.35, 17.93 and 16.07 ps before it), with gon and gdump from equal output
-       stages of the same depth, equal gate lines on every bit, narrow dump switches that keep the
-       branch node level, and fine drivers of the same depth. Bit-to-bit skew in osc_range 0.86 to
-       1.23 ps.
+       10 ps max): 10.35, 17.93 and 16.07 ps at tt, ss and ff on the schematic, unmet and listed.
+       Drivers with equal output stages and narrow dump switches met it in bench runs (6.02, 6.68
+       and 6.32 ps) but slowed the loop's transistor run at ss past 50 CPU minutes, and are not in
+       this release (see Oscillator: phase hit of the 127 to 128 carry).
    * - R5
      - The binary band search ends up to 108 fine codes away and nothing recovers it.
      - serious

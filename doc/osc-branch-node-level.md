@@ -28,6 +28,9 @@ code moves, and bit 7's node holds 32 units of it.
 
 ## Fix
 
+The fix below is not in this release (see Oscillator: phase hit of the 127 to 128 carry,
+Status in this release).
+
 The dump switches are narrower than the on switches (2.1 um against 5.4 um for a 4 Ic unit), so the
 saturated dump switch needs more source voltage and the node stays close to its level when the
 branch feeds vr. The width was set on osc_carry_hit at tt, ss and ff. It is not the same width that

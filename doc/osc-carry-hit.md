@@ -6,6 +6,19 @@ the code register, so the frequency hardly moves. Any time during which the curr
 the current arriving do not match, and any charge that the gate lines couple into vr, shows up as
 a phase step of ck_dco. The loop sees that step at the detector like a reference phase step.
 
+## Status in this release
+
+The drivers and switches described below meet the row in the bench's own runs, but they are not in
+this release, which keeps the earlier drivers (three inverters a bit, with gdump one inverter ahead
+of gon, and equal on and dump switches). With the new drivers the oscillator core grows from 214 to
+483 devices, and in the clean-clone CI run of the tree that held them the loop bench's transistor
+run at ss had used more than 50 CPU minutes and was still running when this release was cut,
+against 15 minutes on the earlier drivers. That would take CI past its budget and near the loop bench's time-out. The
+fine drivers, which switch at every decision in the loop while the coarse bits stay still, are the
+likely cost, and why the run slows at ss alone is not known. The coarse driver alone, with dump
+switches of 2.25 um and the earlier fine array, gave 4.20, 5.03 and 9.01 ps at tt, ss and ff in a
+scratch run. With the earlier drivers the row reads 10.35, 17.93 and 16.07 ps and is listed.
+
 ## Testbench
 
 benches/osc_carry_hit.sp runs the oscillator core on transistors as the other oscillator benches

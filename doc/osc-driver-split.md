@@ -17,6 +17,9 @@
 
 ## Fix
 
+The fix below is not in this release (see Oscillator: phase hit of the 127 to 128 carry,
+Status in this release).
+
 - The coarse input and split stages are 2/5 um, the cross-coupled pair 0.5/1 um, and the output
   stages 10/26 um for equal rise and fall into their 0.3 pF lines.
 - The fine driver uses L = 0.2 um for the signal path and L = 1 um for the pair, which then only
