@@ -28,22 +28,32 @@ bias --vbp--> osc_coarse (8 b) --+                                              
 
 ## Results
 
-Figures are from the clean-clone CI run of this release (commit a191359, SIGNOFF OPEN with
-peaking alone failing), on the schematics with junction areas and estimated wire loads, since no
-block is drawn yet. The model rows are model estimates. Each names the bench and the corner or
-temperature where it is worst. Rows marked pending stand in signoff/pending with their reason.
+Figures are on the schematics with junction areas and estimated wire loads, since no block is
+drawn yet. The model rows are model estimates. Each names the bench and the corner or temperature
+where it is worst, and the run that made it:
+
+- CI a191359: the clean-clone CI run of commit a191359, whose oscillator arrays and oscillator
+  benches are those of this release.
+- CI e0b5b25: the clean-clone CI run of commit e0b5b25, which held array drivers that this release
+  does not keep (see Run time). Its benches of the detector, dividers, bias, buffers, logic and
+  flow do not hold the arrays, and their figures stand for this release.
+- release: `signoff sim` of this release (commit 1271f47) in a scratch copy, for the benches whose
+  code or netlists changed since CI a191359 and that hold the arrays.
+
+Rows that name no run are from CI a191359, and CI e0b5b25 gave the same figures for those of them
+that do not hold the arrays. Rows marked pending stand in signoff/pending with their reason.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
-| lock_typical | 50 ps pp max | 5.83 ps | loop, settling run, tt | met |
-| lock_corners | 50 ps pp max | 10.51 ps | loop, settling run, ff (tt 5.83, ss 9.48) | met |
-| model_agreement | 20 % max | 7.01 % | loop, phase recovered over ten cycles, ff (tt 4.70, ss 2.38) | met |
-| power_analog | 22 mW max | 10.19 mW | loop, transistor run, tt | met |
-| goal power_mw | 22 mW max | 18.38 mW | power_analog plus power_logic | met |
-| jitter | 15 ps rms max | 6.13 ps | model, ss | met |
-| jitter_stretch | 12 ps rms max | 6.13 ps | model, ss | met |
-| peaking | 1 dB max | 6.00 dB | model, N = 12, ff (tt 4.84, ss 2.60) | pending |
-| cold_start | 25 us max | 16.63 us | model, slowest of three starts, tt (ss 14.62, ff 16.57) | met |
+| lock_typical | 50 ps pp max | 13.14 ps | loop, settling run, tt, release | met |
+| lock_corners | 50 ps pp max | 19.48 ps | loop, settling run, ff (tt 13.14, ss 7.91), release | met |
+| model_agreement | 20 % max | 10.83 % | loop, phase recovered over ten cycles, ff (tt 5.52, ss 0.92), release | met |
+| power_analog | 22 mW max | 10.21 mW | loop, transistor run, tt, release | met |
+| goal power_mw | 22 mW max | 18.41 mW | power_analog plus power_logic | met |
+| jitter | 15 ps rms max | 6.30 ps | model, ss, release | met |
+| jitter_stretch | 12 ps rms max | 6.30 ps | model, ss, release | met |
+| peaking | 1 dB max | 5.75 dB | model, N = 12, ff (tt 5.60, ss 2.71), release | pending |
+| cold_start | 25 us max | 18.07 us | model, slowest of three starts, ss (tt 16.63, ff 15.00), release | met |
 | osc_low | 600 MHz max | 483.4 MHz | osc_range, ff, -40 °C | met |
 | osc_high | 900 MHz min | 1036.6 MHz | osc_range, ss, 125 °C | met |
 | fine_span | 1.5 coarse steps min | 1.817 | osc_range, ff, -40 °C | met |
@@ -60,23 +70,26 @@ temperature where it is worst. Rows marked pending stand in signoff/pending with
 | osc_vr_top (own) | 1.31 V max | 0.947 V | osc_range, ss, -40 °C | met |
 | osc_span_check (own) | 0.05 coarse steps max | 0.021 | osc_range, ss, 125 °C | met |
 | carry_128_sigma (own) | 0.10 Ic max, 20 samples | 0.077 Ic | osc_carry, ff | met |
-| bias_settle (own) | 1.5 us max | 0.614 us | bias, ss | met |
+| bias_settle (own) | 1.5 us max | 0.613 us | bias, ss, CI e0b5b25 | met |
+| bias_start_settle (own) | 1.5 us max | 0.615 us | bias_start, ss, CI e0b5b25 | met |
+| carry_phase_hit (own) | 10 ps max | 17.93 ps | osc_carry_hit, ss (tt 10.35, ff 16.07), release | pending |
 | pd_toggle_margin (own) | 150 ps min | 235 ps | pd, ff | met |
-| div_fb_count, div_fb_align (own) | 0 max | 0, 0 | div_fb, tt, ss, ff | met |
+| div_fb_count, div_fb_align (own) | 0 max | 0, 0 | div_fb, tt, ss, ff, CI e0b5b25 | met |
+| div_fb_top_count, div_fb_top_align (own) | 0 max | 0, 0 | div_fb_top at 1600 MHz, ff at -40 and 125 °C, CI e0b5b25 | met |
 | div8_count (own) | 0 max | 0 | div8, every corner at -40 and 125 °C | met |
 | pd_decisions (own) | 0 max | 0 | pd, tt, ss, ff | met |
 | ref_skew, ref_edge (own) | 5 ps, 60 ps max | 1.72 ps, 48.0 ps | ref_buf, ff and ss | met |
 | out_edge (own) | 150 ps max | 101.0 ps | out_buf, ss, 900 MHz | met |
 
-The fault stale_candidates (logic) was caught in that run. The fault bias_bypass_gate came after
-it: with its patch applied, bench model at ss gives rj_ps of 35.5 ps, so row jitter fails
-(`signoff sim`, scratch copy of this release).
+The fault stale_candidates (logic) was caught in CI a191359. With the patch of the fault
+bias_bypass_gate applied, bench model at ss gives rj_ps of 35.6 ps on this release's model code, so
+row jitter fails (`signoff sim`, scratch copy).
 
 doc/osc_tuning.png shows the tuning curves and every band's fine span at tt, -40 and 125 °C
 (bench osc_range, schematic), doc/lock_transient.png the 100 ps reference step at tt in the
-transistor run and in the settling run (bench loop), and doc/phase_noise.png the oscillator's
-phase noise by source and the closed loop's output at ss (bench model, an estimate from simulated
-sensitivities and device noise).
+transistor run and in the settling run (bench loop, release), and doc/phase_noise.png the
+oscillator's phase noise by source and the closed loop's output at ss (bench model, release, an
+estimate from simulated sensitivities and device noise).
 
 ## Closed loop
 
@@ -99,73 +112,91 @@ the whole loop on transistors.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| phase_pp_ps, last 32 cycles | 5.83 ps | 9.48 ps | 10.51 ps | settling run |
-| settle_ns, within 20 ps | 361 ns | 481 ns | 261 ns | settling run |
-| recovered_ps over ten cycles, transistors against model | 40.3 against 42.2 ps | 30.0 against 29.3 ps | 60.3 against 56.0 ps | both runs |
-| agree_pct | 4.70 % | 2.38 % | 7.01 % | both runs |
+| phase_pp_ps, last 32 cycles | 13.14 ps | 7.91 ps | 19.48 ps | settling run |
+| settle_ns, within 20 ps | 321 ns | 481 ns | 281 ns | settling run |
+| recovered_ps over ten cycles, transistors against model | 44.9 against 47.4 ps | 27.8 against 28.1 ps | 49.3 against 54.7 ps | both runs |
+| agree_pct | 5.52 % | 0.92 % | 10.83 % | both runs |
 | count errors, sign errors | 0, 0 | 0, 0 | 0, 0 | transistor run |
-| analog_mw | 10.19 mW | 8.83 mW | 11.91 mW | transistor run, 1 pF load included |
-| latency_ns, feedback edge to fine-array input | 9.49 ns | 17.09 ns | 15.68 ns | transistor run, N = 16 |
-| held mean, detector flip point | 9.11, 8.25 ps | 10.25, 10.31 ps | 9.13, 8.79 ps | transistor run |
+| analog_mw | 10.21 mW | 8.85 mW | 11.94 mW | transistor run, 1 pF load included |
+| latency_ns, feedback edge to fine-array input | 9.50 ns | 17.11 ns | 15.69 ns | transistor run, N = 16 |
+| held mean, detector flip point | 0.98, 0.96 ps | 2.66, -0.27 ps | 7.82, 2.83 ps | transistor run |
 
-All from the clean-clone CI run of this release.
+All from `signoff sim signoff/annlock.toml loop` runs of this release in a scratch copy, the three
+corners at once. agree_pct moves by several percent with where the loop's dither stands when the
+step comes: an earlier run at ff read 16.1 % (see Closed-loop bench).
 
-The loop holds where its detector flips, 8 to 13 ps late, while the detector bench reads the same
-detector within 2 ps of zero. The difference is not traced yet (doc/loop-held-offset.md).
+The loop used to hold 8 to 13 ps late while the detector bench read the same detector within 2 ps
+of zero. The loop decks had no wire on fb, where the detector is centred for 7 fF, and a 40 ps fb
+edge moved its flip point. With the wires the block benches assume between the blocks, the loop
+now holds within 3 ps of zero (see Held phase error of about 10 ps). The sign of every move after
+the step is judged from the run's own flip point. The whole loop on transistors at ss settled in
+501 ns against the model's 481 ns and held 10.10 ps peak to peak, on the decks before the wires,
+and has not been repeated on them.
 
 ## Model
 
 benches/model_bench.py fits osc.va at the corner and runs the model: the random-jitter budget
-(impulse sensitivity from charge kicks and .noise of the ring stage, the bias and arrays and the
-reference, through model/budget.py over 2^16 reference cycles), jitter transfer at N = 12, 16 and
+(impulse sensitivity from charge kicks, .noise of the ring stage, the bias and arrays, the edge
+noise of ref_buf, pd, div_fb and out_buf, and the reference, through model/budget.py over 2^16
+reference cycles), jitter transfer at N = 12, 16 and
 18, a drift ramp across the major carries, and three cold starts in auto mode from power-up to
 LOCK (see the notes Model bench and Random-jitter budget). Every figure is a model estimate.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| rj_ps, 10 kHz to 25 MHz, 800 MHz | 5.01 ps | 6.13 ps | 5.39 ps |
-| of it the noiseless limit cycle (never random jitter) | 2.87 ps | 2.74 ps | 4.90 ps |
-| detector-input rms | 4.91 ps | 5.86 ps | 5.29 ps |
-| peaking_db at N = 12, 16, 18 | 4.84, 1.97, 0.56 dB | 2.60, 0.44, 0.29 dB | 6.00, 3.78, 1.99 dB |
-| lock_us, slowest of three cold starts | 16.63 us | 14.62 us | 16.57 us |
+| rj_ps, 10 kHz to 25 MHz, 800 MHz | 5.00 ps | 6.30 ps | 5.41 ps |
+| of it the noiseless limit cycle (never random jitter) | 3.63 ps | 2.75 ps | 4.63 ps |
+| detector-input rms | 5.10 ps | 6.14 ps | 5.38 ps |
+| peaking_db at N = 12, 16, 18 | 5.60, 2.11, 0.82 dB | 2.71, 0.54, 0.07 dB | 5.75, 4.14, 1.84 dB |
+| lock_us, slowest of three cold starts | 16.63 us | 18.07 us | 15.00 us |
 
-All from the clean-clone CI run of this release (bench model).
+All from `signoff sim signoff/annlock.toml model` runs of this release in scratch copies (the tt
+run on the same model code less one unused argument).
+
+At ss, each source alone gives ring thermal 3.71, ring flicker 2.77, bias and arrays 4.86,
+reference 2.83, ref_buf 3.01, pd 2.75, div_fb 2.76 and out_buf 2.75 ps rms, each with the
+noiseless limit cycle in it. The edge noise of ref_buf, pd, div_fb and out_buf comes from .noise
+with each block's switching nodes held at their crossings, a first-order estimate that has not
+been checked against a transient with seeded noise sources (see Random-jitter budget).
 
 Random jitter was in the nanoseconds until the bias was filtered: the flicker noise of the bias
 core, mirrored 60 times into vbp, moved the whole ring current (see Bias noise on vbp sets the
-oscillator's phase noise, and Bias: core noise on vbp). Peaking at N = 12 is above 1 dB at every corner. With the bias quiet the
-detector-input jitter is about 5 ps, half the plan's, so the bang-bang gain at 600 MHz is about
-twice the plan's (see Jitter-transfer peaking at N = 12).
+oscillator's phase noise, and Bias: core noise on vbp). Peaking at N = 12 is above 1 dB at every
+corner. With the bias quiet the detector-input jitter is 5 to 6 ps, half the plan's, and the fine
+step is 100 ppm of the output at ss and N = 16 but 255 ppm at ff and N = 12, so the loop gain
+spreads over about five times. In the model no single Kp meets peaking at ff and N = 12 and random
+jitter at ss together (Kp = 1/2 gives 2.85 dB and 12.36 ps, Kp = 1/4 1.44 dB and 34.07 ps). The
+fix is a proportional gain below one fine code normalised to the measured fine step, with the code
+loaded earlier at N = 12 and 13 (see Jitter-transfer peaking at N = 12).
 
 ## Run time
 
 The clean-clone CI run of commit a191359 on this machine (8 cores, empty HOME, `bash .ci/run`)
-took 43 min 43 s wall and 276 CPU minutes (16160 s user, 418 s system), against the plan's
-budget of 45 minutes and 320 CPU minutes. It ran nothing but the model fault's scratch run beside
-it for its first 20 minutes. The fault bias_bypass_gate was added after that run. signoff runs the
-faults after every row, so it adds one model run at ss, about 17 CPU minutes and as much wall time,
-and the next CI run is expected near an hour wall.
+took 43 min 43 s wall and 276 CPU minutes, and the landing run of the release after it took 52 min
+(3142 s), against the plan's budget of 45 minutes and 320 CPU minutes, because signoff runs the
+model fault (bench model at ss) after every row.
 
-Wall time of each bench's runs in that CI run, read from its run folders, with the machine full,
-so the figures are upper bounds:
+The clean-clone CI run of commit e0b5b25 (started 09:56 UTC) held array drivers with 483 devices
+in the oscillator core, against 214 before. Its loop bench at ss had not finished after 100
+minutes and signoff stopped it, so rows lock_corners and model_agreement had no value at ss and
+that tree does not sign off. Its loop runs at tt and ff passed, with transistor runs of 1474 and
+1757 s wall. This release keeps the earlier drivers (see Oscillator: phase hit of the 127 to 128
+carry), and no whole CI run was made of it. Its benches that changed since CI a191359 and hold the
+arrays (loop at tt, ss and ff, model at ss and ff, osc_carry_hit at every corner) were run with
+`signoff sim` in scratch copies, beside the end of that CI run.
 
-| bench | runs in CI | a run | all runs |
-|---|---|---|---|
-| loop (two-run form) | 3 | 28.7 min at tt, 38.6 at ff | 100 min |
-| model | 3 | 20.9 to 24.7 min | 68 min |
-| osc_fine | 36 | 0.9 to 1.9 min | 46 min |
-| pd | 30 samples and 3 nominal | 0.5 to 2.1 min | 24 min |
-| osc_range | 6 | 2.4 to 4.2 min | 19 min |
-| flow | 1 | 13.5 min on 2 cores | 13.5 min |
-| bias | 3 | 1.4 to 2.8 min | 6 min |
-| div_fb | 3 | 0.8 to 2.7 min | 4.5 min |
-| osc_carry | 60 samples | 0.1 min or less | 3.2 min |
-| div8 | 6 | 0.4 to 0.7 min | 3.1 min |
-| ref_buf, out_buf, logic | 3, 3, 1 | 0.4 min or less | 1.5 min |
+| bench | a run, single | run |
+|---|---|---|
+| loop (two-run form) | 37.3 min at tt, 32.5 at ss, 42.5 at ff | release, three corners at once beside the model runs |
+| model | 16.7 min at ss, 17.8 at tt, about 21 at ff | model bench runs of this release's code, 5 to 8 other simulations beside them |
+| osc_carry_hit | 1.1 min for three corners on three cores | release |
+| bias, div_fb at ff | 118 s, 101 s | bench runs, loaded machine |
 
-ngspice CPU inside the loop bench at ff, the slowest: oscillator runs 8.7 min, transistor run
-20.5 min, settling run 6.4 min.
-
+The per-bench wall times of CI a191359 stand for the benches that did not change: osc_fine 0.9
+to 1.9 min a run (36 runs), pd 0.5 to 2.1 min (33), osc_range 2.4 to 4.2 min (6), flow 13.5 min on
+2 cores, div8 0.4 to 0.7 min (6), osc_carry 0.1 min or less (60 samples), ref_buf, out_buf and
+logic 0.4 min or less. The new benches add bias_start (3 runs, under a minute each),
+div_fb_top (2 runs, about 0.5 min) and osc_carry_hit (3 runs, under a minute each).
 
 ## Sign-off
 
