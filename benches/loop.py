@@ -21,7 +21,7 @@ REF_EDGE = 1.667e-9             # 0 to 100 %, so 1 ns from 20 to 80 %
 REF_PIN = 10e-15                # pin and wire at ref_in
 STEP = 100e-12                  # reference phase step, later reference
 LEAD_CYCLES = 8                 # tracking cycles between the placed reference and the step
-SETTLE_CYCLES = 32              # the slowest settling seen took 24 cycles (ss)
+SETTLE_CYCLES = 64              # Kp of 1/4 to 7/8 code recovers the step in 45 to 60 cycles
 HELD_CYCLES = 32
 SHORT_CYCLES = 10               # cycles on transistors after the step in the two-run form
 SETTLE_BAND = 20e-12            # settled when the phase error stays this close to its held mean
@@ -60,6 +60,8 @@ LAG_SPAN = 80e-9                # periods after the fine step used for the lag f
 COARSE_BITS = [f"coarse{k}" for k in range(7, -1, -1)]
 FINE_BITS = [f"fine_t{k}" for k in range(14, -1, -1)] + ["fine_b1", "fine_b0"]
 DIVIDER_BITS = ["p3", "p2", "p1", "p0", "ext", "align"]
+TARGET_BITS = [f"target{k}" for k in range(15, -1, -1)]
+TARGET_FRACTION = 10            # fraction bits of the filter's held target
 
 
 class SimulationError(RuntimeError):
@@ -539,12 +541,21 @@ LOGIC_OUTPUTS = COARSE_BITS + FINE_BITS + DIVIDER_BITS + ["bias_off", "lock"]
 
 
 def logic_instance(vvp):
-    outputs = " ".join(f"d_{pin}" for pin in LOGIC_OUTPUTS)
+    outputs = " ".join(f"d_{pin}" for pin in LOGIC_OUTPUTS + TARGET_BITS)
     return f"""* LOGIC
 alogic [d_ref_ck d_dsp_ck d_bb_d d_bb_t] [{outputs}] logic_rtl
 .model logic_rtl d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay={LOGIC_DELAY}
 abias_on d_bias_off d_en bias_on
 .model bias_on d_inverter rise_delay=20e-12 fall_delay=20e-12"""
+
+
+def target_probe(vdd):
+    """The filter's held target on analog nodes, for the waveform file."""
+    return "\n".join([
+        "* TARGET PROBE",
+        f".model target_probe dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50e-12 t_fall=50e-12",
+        f"aprobe_target [{' '.join('d_' + bit for bit in TARGET_BITS)}] [{' '.join(TARGET_BITS)}] target_probe",
+    ])
 
 
 def logic_parameters(divide, coarse, fine, mode=2):
@@ -662,7 +673,7 @@ def placed_transistor_deck(corner, name, vvp, divide, lead, cycles):
     outputs = " ".join(f"d_{pin}" for pin in LOGIC_OUTPUTS[:-2])
     drives = " ".join(f"drive_{pin}" for pin in LOGIC_OUTPUTS[:-2])
     vectors = ["v(ref)", "v(fb)", "v(bb_t)", "v(bb_d)", "v(align)", "v(ck_dco)", "v(dsp_ck)", "v(xpd.q)", "i(vsup)"]
-    vectors += [f"v({pin})" for pin in FINE_BITS + COARSE_BITS]
+    vectors += [f"v({pin})" for pin in FINE_BITS + COARSE_BITS + TARGET_BITS]
     core = analog_core(corner)
     return "\n".join([
         deck_head(corner, f"closed loop {name} on transistors at {corner.name}"),
@@ -673,6 +684,7 @@ def placed_transistor_deck(corner, name, vvp, divide, lead, cycles):
         logic_pins(corner),
         *[f"xbuf_{pin} drive_{pin} 0 0 vio vio {pin} {BUFFER}" for pin in COARSE_BITS + FINE_BITS + DIVIDER_BITS + ["en"]],
         f"adrive [{outputs} d_en] [{drives} drive_en] drive",
+        target_probe(corner.vdd),
         "",
         logic_instance(vvp),
         placed_control(corner, 1 / (divide * REF_FREQUENCY) / 50, vectors, corner.folder / f"{name}.dat",
@@ -740,7 +752,7 @@ def settling_deck(corner, name, fit, vvp, osdi, divide, lead, cycles, dividers, 
             f".model div8 d_fdiv div_factor=8 high_cycles=4 i_count=0 rise_delay={dsp_delay + 10e-12:.4g} "
             f"fall_delay={dsp_delay + 10e-12:.4g}"])
     vectors = ["v(ref)", "v(fb)", "v(bb_t)", "v(align)", "v(ck_dco)", "v(dsp_ck)", "v(xpd.q)"]
-    vectors += [f"v({pin})" for pin in FINE_BITS + COARSE_BITS]
+    vectors += [f"v({pin})" for pin in FINE_BITS + COARSE_BITS + TARGET_BITS]
     # KLU stalls at the first time point with osc.va driving the detector, so this run keeps the
     # default sparse solver.
     cells = kit_cells(corner, [BUFFER, CLOCK_BUFFER])
@@ -774,6 +786,7 @@ def settling_deck(corner, name, fit, vvp, osdi, divide, lead, cycles, dividers, 
         f"acodes [{' '.join('d_' + pin for pin in codes)}] [{' '.join(codes)}] drive",
         f".model probe dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=10e-12 t_fall=10e-12",
         "aprobe [d_align] [align] probe",
+        target_probe(vdd),
         "",
         logic_instance(vvp),
         placed_control(corner, 1 / (divide * REF_FREQUENCY) / 50, vectors, corner.folder / f"{name}.dat",
@@ -1050,8 +1063,14 @@ def held_errors(run):
 
 
 def settle(run):
-    final = float(np.mean(held_errors(run)))
-    return measure.settling_time(run.times, run.errors, run.step_time, SETTLE_BAND, final)
+    """Settling time after the step, which must end before the held cycles begin."""
+    held = held_errors(run)
+    settled = measure.settling_time(run.times, run.errors, run.step_time, SETTLE_BAND, float(np.mean(held)))
+    held_start = run.times[-HELD_CYCLES]
+    if run.step_time + settled > held_start:
+        raise MeasureError(f"settled {settled * 1e9:.1f} ns after the step, inside the held cycles that begin "
+                           f"{(held_start - run.step_time) * 1e9:.1f} ns after it")
+    return settled
 
 
 def fine_code(corner, wave):
@@ -1059,11 +1078,29 @@ def fine_code(corner, wave):
     return 4 * bits[:15].sum(axis=0) + 2 * bits[15] + bits[16]
 
 
-def code_changes(corner, run):
-    """Fine code changes after alignment, with the bb_t toggles that lead to them."""
+def target_steps(corner, wave):
+    """The filter's held target in its own least steps (2^-10 fine code), from the probe bits."""
+    missing = [bit for bit in TARGET_BITS if f"v({bit})" not in wave]
+    if missing:
+        raise MeasureError(f"the waveforms hold no target probe ({len(missing)} of {len(TARGET_BITS)} bits missing)")
+    bits = np.array([wave[f"v({bit})"] > corner.vdd / 2 for bit in TARGET_BITS], dtype=np.int64)
+    weights = 2 ** np.arange(len(TARGET_BITS) - 1, -1, -1, dtype=np.int64)
+    return weights @ bits
+
+
+def target_code(corner, wave):
+    return target_steps(corner, wave) / 2 ** TARGET_FRACTION
+
+
+def target_moves(corner, run):
+    """Moves of the filter's target after alignment, with the bb_t toggles that lead to them.
+
+    The fine pins dither by one code at every dsp_ck edge, so the filter is judged by its target.
+    """
     level = corner.vdd / 2
     wave = run.wave
-    changes = measure.merged_crossings(wave["t"], [wave[f"v({pin})"] for pin in FINE_BITS], level, 1e-9)
+    target_steps(corner, wave)
+    changes = measure.merged_crossings(wave["t"], [wave[f"v({bit})"] for bit in TARGET_BITS], level, 1e-9)
     changes = changes[changes > run.times[0]]
     toggles = np.sort(np.concatenate([measure.crossings(wave["t"], wave["v(bb_t)"], level, edge)
                                       for edge in ("rise", "fall")]))
@@ -1071,22 +1108,23 @@ def code_changes(corner, run):
 
 
 def latency(corner, run):
-    changes, toggles = code_changes(corner, run)
+    """Feedback edge to the dsp_ck edge that loads the filter, read on the target."""
+    changes, toggles = target_moves(corner, run)
     return measure.latencies(run.fb, toggles, changes)
 
 
 def gate(corner, run, divide):
-    """The count, the moves before the step and the corrections after it, in a run started in lock."""
+    """The count, the target's moves before the step and its corrections after it, in a run started in lock."""
     wave = run.wave
     dco = measure.crossings(wave["t"], wave["v(ck_dco)"], corner.vdd / 2, "rise")
     fb = run.fb[run.fb > run.place["fb_first"] - 0.1e-9]
     counts = measure.cycle_counts(dco, fb)
 
-    changes, toggles = code_changes(corner, run)
+    changes, toggles = target_moves(corner, run)
     changes = changes[changes < wave["t"][-1] - 1e-9]
     if changes.size == 0:
-        raise MeasureError("the loop made no correction")
-    steps = measure.code_steps(wave["t"], fine_code(corner, wave), changes)
+        raise MeasureError("the filter's target never moved, so the loop made no correction")
+    steps = measure.code_steps(wave["t"], target_steps(corner, wave), changes)
     causes = changes - measure.latencies(run.fb, toggles, changes)
     after = causes > run.step_time
     errors = np.array([run.errors[np.argmin(np.abs(run.times - cause))] for cause in causes[after]])
@@ -1123,13 +1161,13 @@ def decisions(corner, run):
     return run.errors[inside], wave["v(xpd.q)"][index[inside]] > corner.vdd / 2
 
 
-def mean_code(corner, run, start, stop):
-    """Time-weighted fine code over a span."""
+def mean_code(corner, run, start, stop, reader=fine_code):
+    """Time-weighted fine code over a span, on the pins unless reader reads the target."""
     t = run.wave["t"]
     inside = (t >= start) & (t <= stop)
     if np.count_nonzero(inside) < 2:
         raise MeasureError("no samples in the span")
-    code = fine_code(corner, run.wave)[inside].astype(float)
+    code = reader(corner, run.wave)[inside].astype(float)
     times = t[inside]
     return float(np.sum(0.5 * (code[1:] + code[:-1]) * np.diff(times)) / (times[-1] - times[0]))
 
@@ -1173,13 +1211,14 @@ def plot(corner, runs, divide, path, title):
         upper.plot((run.times - zero) * 1e9, run.errors * 1e12, ".-", markersize=3, linewidth=0.8,
                    color=f"C{index}", label=label)
         shown = wave["t"] >= run.times[0] - REF_PERIOD
-        codes = fine_code(corner, wave)[shown]
-        lower.step((wave["t"][shown] - zero) * 1e9, codes, where="post", linewidth=0.8, color=f"C{index}",
-                   label=label)
+        lower.step((wave["t"][shown] - zero) * 1e9, fine_code(corner, wave)[shown], where="post", linewidth=0.4,
+                   color=f"C{index}", alpha=0.3)
+        lower.step((wave["t"][shown] - zero) * 1e9, target_code(corner, wave)[shown], where="post", linewidth=1.0,
+                   color=f"C{index}", label=label)
     upper.axvline(0, color="grey", linewidth=0.8, linestyle="--")
     upper.set_ylabel("fb - ref (ps)")
     upper.legend(fontsize=7)
-    lower.set_ylabel("fine code")
+    lower.set_ylabel("fine target and pins")
     lower.set_xlabel("time from the 100 ps reference step (ns)")
     upper.set_title(f"bench loop, {corner.name}, schematic, N = {divide}: {title}", fontsize=9)
     figure.tight_layout()
@@ -1253,6 +1292,8 @@ def loop_bench(corner, fit, coarse, fine, osdi, divide, short, log, plot_path=No
     flip(*decisions(corner, run), "pd_flip_ps", log)
     f_ref = REF_FREQUENCY / place["scale"]
     lock_code = mean_code(corner, run, run.times[0], run.times[LEAD_CYCLES - 1])
+    log(f"transistor run, mean over the lead cycles: fine pins {lock_code:.3f}, target "
+        f"{mean_code(corner, run, run.times[0], run.times[LEAD_CYCLES - 1], target_code):.3f}")
     ideal = measure.ideal_code(lock_code, run.errors[0], run.errors[LEAD_CYCLES - 1],
                                run.times[LEAD_CYCLES - 1] - run.times[0], fit.k_f / (divide * f_ref))
     print(f"lock_code = {lock_code:.2f}")

@@ -242,12 +242,13 @@ def code_steps(t, codes, changes, settle=0.5e-9):
 def lock_gate(counts, divide, steps_before, steps_after, errors_after, flip=0.0):
     """Figures of a run started in lock, and the reasons it fails as a loop that tracks.
 
-    Every feedback period must hold divide clock cycles, the code must move both ways before the
+    Every feedback period must hold divide clock cycles, the filter must move both ways before the
     step, and every move after it must have the sign of the phase error behind it (positive, a
     late feedback edge, calls for a higher code). The error is taken from flip, the detector's
     flip point in the same run, since a loop holds there and its dither crosses mid-rail at the
-    pins on either side of it. A run with no move after the step passes: after a step well above
-    the dither the code can hold at its lower value for tens of cycles.
+    pins on either side of it. The moves are those of the filter's held target, which moves at
+    every decision, so a filter that stops after the step shows as too little recovered phase
+    rather than here.
     """
     counts = np.asarray(counts)
     steps_before = np.asarray(steps_before)

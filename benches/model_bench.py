@@ -77,6 +77,12 @@ class Band:
         return FINE_MID + (self.target - self.fit.f_mid) / self.fit.k_f
 
 
+def gain_text(band):
+    """The final gear's gains on a band, as the logic decodes them from its coarse code in auto mode."""
+    kp8 = budget.kp8(band.coarse)
+    return f"coarse {band.coarse}, Kp {kp8}/8 code, Ki {kp8}/1024 code"
+
+
 # OSCILLATOR ON TRANSISTORS
 
 def fit_bands(corner, log):
@@ -851,8 +857,9 @@ def drift_ramp(corner, band, sources, pattern, log):
     for carry, (mean, sigma) in CARRY_STEPS[corner.name].items():
         for sign, side in ((1, "plus"), (-1, "minus")):
             step = (mean + 3 * sign * sigma) * nominal
+            kp, ki = budget.final_gains(band.coarse)
             base_loop = budget.Loop(band.divide, band.fit.k_f, pattern, band.fit.lag_share, band.fit.lag_tau,
-                                    ideal_code=50.0)
+                                    kp=kp, ki=ki, ideal_code=50.0)
             # up across the carry with R_c at its reset value, then back down with R_c learned
             cycles = int((DRIFT_START_MARGIN + step + 16) * cycles_per_code)
             oscillator, reference, _ = sources.records(budget.SOURCES, [0], cycles)
@@ -867,7 +874,8 @@ def drift_ramp(corner, band, sources, pattern, log):
                 budget.excursion(run, second - 64, second + window), len(run.lock_lost))
             log(f"drift ramp across {carry}, model estimate: true step {step:.1f} fine codes (mean "
                 f"{'+' if sign > 0 else '-'} 3 sigma, {CARRY_RUN}), R_c {RATIO_RESET:.0f} at reset and "
-                f"{run.ratio:.1f} learned; {len(run.lock_lost)} decisions with loss of lock")
+                f"{run.ratio:.1f} learned; {len(run.lock_lost)} blocks of {budget.LOSS_BLOCK} decisions with loss "
+                f"of lock")
     return results
 
 
@@ -1001,8 +1009,9 @@ def main():
 
         # RANDOM JITTER AT 800 MHZ
         def model_loop(band, latencies):
+            kp, ki = budget.final_gains(band.coarse)
             return budget.Loop(band.divide, band.fit.k_f, latencies, band.fit.lag_share, band.fit.lag_tau,
-                               ideal_code=band.ideal_code)
+                               kp=kp, ki=ki, ideal_code=band.ideal_code)
 
         patterns = {divide: budget.latency_patterns(divide, least[0] / (divide * REF_FREQUENCY) + least[1],
                                                     divide * REF_FREQUENCY) for divide in DIVIDES}
@@ -1010,7 +1019,8 @@ def main():
         rj, fraction, breakdown, detector_rms, spectra = budget.jitter(model_loop(jitter_band, slowest_pattern),
                                                                        sources)
         log(f"model estimate at {corner.name}, N = 16, {budget.CYCLES} reference cycles, seed {budget.SEED}, "
-            f"10 kHz to 25 MHz, latency {slowest_pattern[0] * 1e9:.2f} ns, ideal code fraction {fraction:.2f}:")
+            f"10 kHz to 25 MHz, latency {slowest_pattern[0] * 1e9:.2f} ns, ideal code fraction {fraction:.2f}, "
+            f"{gain_text(jitter_band)}:")
         for name, value in breakdown.items():
             note = " (noiseless run: quantization and dither, not random jitter)" if name == "no noise" else ""
             log(f"  {name:16s} {value * 1e12:6.2f} ps rms{note}")
@@ -1031,8 +1041,11 @@ def main():
             worst.append(value)
             top = points[np.argmax(np.abs(gains))]
             log(f"jitter transfer, model estimate, N = {divide}: fine step {band.fit.k_f / 1e6:.4f} MHz, "
-                f"latency {', '.join(f'{value * 1e9:.2f}' for value in pattern)} ns (worst of "
+                f"{gain_text(band)}, latency {', '.join(f'{value * 1e9:.2f}' for value in pattern)} ns (worst of "
                 f"{len(patterns[divide])} alignments), tone {amplitude * 1e12:.2f} ps, peak at {top / 1e6:.2f} MHz")
+            kp, ki = budget.final_gains(band.coarse)
+            print(f"kp_n{divide} = {kp:.4f}")
+            print(f"ki_n{divide} = {ki:.7f}")
             low = 20 * math.log10(abs(gains[np.argmin(points)]))
             print(f"transfer_low_n{divide}_db = {low:.2f}")
             print(f"peaking_n{divide}_db = {value:.3f}")

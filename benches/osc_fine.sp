@@ -178,16 +178,16 @@ foreach run 1 2 3 4 5
 
     * HOLD TIMES
     * The placement run counts 3 periods after 0.5, which places 800 MHz within a code. The band
-    * run counts 16 after 8, so the kick of a code change on vbp (time constant near 20 ns) has
-    * mostly decayed. The first code of each run also waits for vbp to settle from the operating
-    * point, which is solved with the ring stopped.
+    * run counts 8 after 8. Its readings move by up to 0.06 MHz against 16 periods, under 1 % of
+    * the gain that the four codes give. The first code of each run also waits for vbp to settle
+    * from the operating point, which is solved with the ring stopped.
     if $run = 1
       set nmeas = 3
       let tdur = 5/(fexp*1e6)
       let tdur[0] = tdur[0] + 10n
     else
-      set nmeas = 16
-      let tdur = 25.5/(fexp*1e6)
+      set nmeas = 8
+      let tdur = 17.5/(fexp*1e6)
       let tdur[0] = tdur[0] + 30n
     end
     let tstart = vector(nstep)*0

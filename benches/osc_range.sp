@@ -198,8 +198,9 @@ foreach run 1 2 3
     * because vbp settles from the operating point, which is solved with the ring stopped. The
     * band run counts 16 periods after 40 ns, because the kick of a code change on vbp decays
     * with a time constant near 20 ns. Read 20 ns after the whole fine array changed, the next
-    * code was 0.06 MHz fast at ss, 125 C. It runs at reltol 2e-4, because at 1e-3 its fine span
-    * scattered by up to 0.04 coarse steps about the DC one.
+    * code was 0.06 MHz fast at ss, 125 C. (c + 1, 0) is one coarse code from (c, 0) and came
+    * within 0.02 MHz in 6 ns there, so it waits 20 ns. The run is at reltol 2e-4, because at 1e-3
+    * its fine span scattered by up to 0.04 coarse steps about the DC one.
     if $run = 1
       let fbound = 250 + 2.5*cc
       let twin = 2.8/(fbound*1e6)
@@ -212,6 +213,7 @@ foreach run 1 2 3
       let fexp = 0.98*fq
       let tdur = 40n + 17.5/(fexp*1e6)
       let tdur[0] = 30n + 17.5/(fexp[0]*1e6)
+      let tdur[1] = 20n + 17.5/(fexp[1]*1e6)
       let twin = 17.5/(fexp*1e6)
       option reltol=2e-4
     end

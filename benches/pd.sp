@@ -74,7 +74,9 @@ alterparam align = $align
 
 * OFFSET SEARCH
 * Bisection on the skew of one ref edge against one fb edge, read on q. Each run is written
-* out, and the offset and its sign are taken from those files after the run.
+* out, and the offset and its sign are taken from those files after the run. The step is held
+* to 5 ps, because at 10 ps the offset of an ff sample moved by 1.0 ps, where 2.5 ps and 5 ps agree
+* within 0.01 ps.
 set lo = -64e-12
 set hi = 64e-12
 set run = 0
@@ -152,10 +154,13 @@ if sample lt 0.5
   * after the next fb edge has moved q, which never happens at N = 12 to 18, so 550 MHz is the
   * lowest run. The margins of t do not shrink at low frequency, since t moves on the edges that
   * clock div8.
+  * The run ends once the logic has read the decision of fb edge 8, which falls in the slot of
+  * edge 0, so edges 1 to 8 give every slot its setup and hold. The step stays at 50 ps, because
+  * at 100 ps the setup of t moved by 20 to 30 ps.
   foreach n_run 11 31
     alterparam ndiv = $n_run
     reset
-    let t_slots = (19.5 + 9*$n_run)/($n_run*50e6)
+    let t_slots = (19.5 + 8*$n_run)/($n_run*50e6)
     tran 50p $&t_slots
     wrdata pd_slots_{$n_run}.txt v(vdd) v(fb_pin) v(ref_pin) v(xdut.q) v(xdut.t) v(dsp_pin) v(bb_d) v(bb_t)
   end

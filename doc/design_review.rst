@@ -129,10 +129,13 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
        slips cycles, e reverses every half slip, the count error stays near one count, and LOCK
        stays high.
      - serious
-     - In LOCKED, a sum of e over 64 decisions above 48 in magnitude is loss of lock, and the
-       sequencer returns to ACQUIRE.
-     - Logic bench supply_step: the sum of e over 64 decisions passes 48, LOCK falls, the loop
-       returns to ACQUIRE.
+     - In LOCKED, the count error of every 32-reference-cycle window, summed since LOCKED was
+       entered, reaching 3 filter cycles in magnitude is loss of lock, and so is a sum of e above
+       320 over a block of 512 decisions; the sequencer returns to ACQUIRE. The earlier test (a
+       sum of e over 64 decisions above 48) fired in steady state with Kp below one code (Slip test
+       with Kp below one code).
+     - Logic bench supply_step: LOCK falls within two blocks of 512 decisions through the summed
+       count, and the loop relocks. slip_noise_90 loses lock and slip_noise_70 keeps it.
    * - S2
      - A 127 to 128 step of 1.6 Ic (51 fine codes, allowed by a sigma of 0.35 Ic) makes drift
        tracking step up and back for ever.
@@ -156,7 +159,9 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
      - With the reference stopped, the LOCK pin, driven from ref_ck, can never fall.
      - serious
      - A dsp_ck watchdog on reference toggles clears LOCK asynchronously and freezes the codes.
-     - Logic bench reference_stopped: NO_REF, LOCK cleared without a reference edge, codes frozen.
+     - Logic bench reference_stopped: NO_REF, LOCK cleared without a reference edge, codes frozen
+       (no code change after the stop, with the sigma-delta's dither; Codes swapped while the
+       reference was missing).
    * - F1
      - CI took 84 min wall and 436 CPU min, with osc_fine alone at 234 CPU min and the loop bench
        starting 40 min in.
@@ -178,12 +183,14 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
    * - F3
      - The ten cycles on transistors passed a loop that corrects once and then freezes.
      - serious
-     - The transistor run tracks in lock for 8 cycles before the step, and the code must move both
-       ways there. The sign of every move after the step is judged from the run's own detector
-       flip point. The model is pinned to the ideal code tracked before the step, and agree_pct
-       compares the phase recovered over the ten cycles.
-     - Loop bench gate and row model_agreement. Tests of the gate with a frozen loop, a count error
-       and a wrong-sign move.
+     - The transistor run tracks in lock for 8 cycles before the step, and the filter's held target
+       must move both ways there. The fine pins dither by one code at dsp_ck under the sigma-delta,
+       so the gate reads the target through a probe of the co-simulation shell. The sign of every
+       move after the step is judged from the run's own detector flip point. The model is pinned to
+       the ideal code tracked before the step, and agree_pct compares the phase recovered over the
+       ten cycles.
+     - Loop bench gate and row model_agreement. Tests of the gate with a frozen target whose pins
+       still dither, a count error, one-way moves and a wrong-sign move.
    * - F4
      - t moved on a falling edge of ck_dco, so its distance to the capturing edge of dsp_ck moved
        with the DCO period.
@@ -223,10 +230,11 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
    * - F10
      - The flow's periods were constants with 0.040 ns of slow slack.
      - serious
-     - Decoded gains and R_c sums are registered a cycle ahead.
-     - Rows slack_slow and slack_fast on the whole sequencer (0.164 and 0.133 ns). Periods from the
-       oscillator's measured top, both slow libraries and the duty allowance are not built yet
-       (listed).
+     - Decoded gains, kp8 and its sums and R_c sums are registered a cycle ahead.
+     - Rows slack_slow and slack_fast on the whole sequencer. slack_slow is unmet with the
+       fractional gear (-0.213 ns, listed with its attempts in Fractional gear first missed the
+       filter period); slack_fast is met. Periods from the oscillator's measured top, both slow
+       libraries and the duty allowance are not built yet (listed).
    * - F11
      - Some logic-bench checks could not fail.
      - minor
@@ -287,9 +295,13 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
    * - P3
      - Peaking at N = 12 exceeds 1 dB.
      - serious
-     - The model takes the latency decision by decision and the fitted lag.
-     - Model bench at N = 12: 4.84, 2.60 and 6.00 dB at tt, ss and ff (CI run). Unmet and listed
-       with the attempts in Jitter-transfer peaking at N = 12.
+     - The model takes the latency decision by decision on the dsp_ck grid and the fitted lag. The
+       final gear's Kp is kp8/8 of a fine code with kp8 decoded from the coarse code, so Kp times
+       the relative fine step stays near 75 ppm at every corner and N, and Ki = Kp/128. A
+       first-order sigma-delta at dsp_ck renders the fractional target into the fine array.
+     - Row peaking at every corner, worst of N = 12, 16 and 18 over every alignment (see
+       Jitter-transfer peaking at N = 12). Logic bench kp_table, sigma_delta_hold and
+       saturation_fractional.
    * - P4
      - The cold-start budget did not close.
      - serious

@@ -14,7 +14,8 @@ module annlock_cosim #(
   parameter int FROZEN_CYCLES = 4,  // reference cycles in DCO mode before MODE is written, 0 for none
   parameter bit BIAS_PRESET = 1'b1, // bias on from power-up, else held off until enable
   parameter int BIAS_WAIT = 0,      // reference cycles of BIAS_WAIT, 75 from power-up
-  parameter bit BAND_OVERRIDE = 1'b1
+  parameter bit BAND_OVERRIDE = 1'b1,
+  parameter bit KP_AUTO = 1'b1       // GAIN kp_auto, the final gear's Kp from the coarse code
 ) (
   input  logic        ref_ck,
   input  logic        dsp_ck,
@@ -27,7 +28,8 @@ module annlock_cosim #(
   output logic        div_ext,
   output logic        align,
   output logic        bias_off,
-  output logic        lock
+  output logic        lock,
+  output logic [15:0] target_probe  // held fine target, 6.10 fixed point
 );
 
   localparam int FIRST_WRITE = RESET_CYCLES + 3;
@@ -48,6 +50,10 @@ module annlock_cosim #(
     .addr, .wdata, .we, .rdata,
     .coarse, .fine_t, .fine_b, .div_p, .div_ext, .align, .bias_en, .lock
   );
+
+  // PROBES
+  // The fine pins dither at every dsp_ck edge, so the benches judge the filter by its held target.
+  assign target_probe = 16'(logic_core.target);
 
   // BIAS
   // The pin is active low so that the bridges' initial zero means on.
@@ -74,7 +80,8 @@ module annlock_cosim #(
     end
     if (edges == FIRST_WRITE + 3) begin
       addr <= 3'd2;
-      wdata <= 16'(KP_LOG2) | (16'(KI_SHIFT) << 4) | (16'(KP_ACQ_LOG2) << 8) | (16'(KI_ACQ_SHIFT) << 12);
+      wdata <= 16'(KP_LOG2) | (16'(KP_AUTO) << 3) | (16'(KI_SHIFT) << 4) | (16'(KP_ACQ_LOG2) << 8)
+               | (16'(KI_ACQ_SHIFT) << 12);
       we <= 1'b1;
     end
     if (edges == FIRST_WRITE + 4 && FROZEN_CYCLES > 0) begin

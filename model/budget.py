@@ -25,9 +25,16 @@ DRIFT_LOW, DRIFT_HIGH = 8, 55
 DRIFT_HOLD = 16
 GEAR_DECISIONS = 64
 GEAR_BALANCE = 16
-LOSS_SUM = 48
-FIRST_STEP_GEARS = ((8, 2.0 ** -2), (4, 2.0 ** -4), (2, 2.0 ** -5), (1, 2.0 ** -7))
+LOSS_BLOCK = 512                # decisions a block of the slip test
+LOSS_SUM = 320                  # |sum of e| over a block above which lock is lost
+FIRST_STEP_GEARS = ((8, 2.0 ** -2), (4, 2.0 ** -4), (2, 2.0 ** -5))   # then the final gear
 FINE_CODES = 64
+FRACTION_BITS = 10              # integrator and target
+RENDER_BITS = 4                 # fraction bits of the target that the sigma-delta renders
+DSP_DIVIDE = 8
+
+# final gear in auto mode: highest coarse code of each band and its kp8 (Kp = kp8 / 8)
+KP8_BANDS = ((31, 2), (55, 3), (89, 4), (119, 5), (169, 6), (255, 7))
 
 
 class BudgetError(ValueError):
@@ -134,6 +141,30 @@ def current_density(frequencies, density, hertz_per_amp, f_out):
 
 # LOOP PER REFERENCE CYCLE
 
+def kp8(coarse):
+    """Proportional gain of the final gear in auto mode, in eighths of a fine code, on a coarse code."""
+    if isinstance(coarse, bool) or not isinstance(coarse, (int, np.integer)) or not 0 <= coarse <= 255:
+        raise BudgetError(f"coarse code {coarse!r} is not a whole number from 0 to 255")
+    return next(value for top, value in KP8_BANDS if coarse <= top)
+
+
+def final_gains(coarse):
+    """Kp and Ki of the final gear in auto mode, in fine codes (Ki = Kp / 128)."""
+    value = kp8(coarse)
+    return value / 8, value * 2.0 ** -FRACTION_BITS
+
+
+def render(target, accumulator):
+    """One dsp_ck edge of the first-order sigma-delta: the fine code and the next accumulator.
+
+    The target is cut to RENDER_BITS fraction bits before the sum, as the logic does.
+    """
+    scale = 2 ** RENDER_BITS
+    total = np.floor(target * scale) / scale + accumulator
+    code = np.floor(total)
+    return code, total - code
+
+
 @dataclass
 class Loop:
     divide: int
@@ -144,6 +175,7 @@ class Loop:
     kp: float = 1
     ki: float = 2.0 ** -7
     ideal_code: float = 32.3        # fine code, fractional, that holds N times the reference
+    sigma_delta: bool = True        # final gear held as I + e Kp and rendered at dsp_ck, else floor(I) + e Kp
 
     @property
     def f_out(self):
@@ -153,6 +185,65 @@ class Loop:
     def code_shift(self):
         """Feedback edge shift per fine code and reference cycle, s."""
         return REF_PERIOD * self.fine_step / self.f_out
+
+
+def check_gains(kp, ki, sigma_delta):
+    scale = 2 ** FRACTION_BITS
+    for name, value in (("Kp", kp), ("Ki", ki)):
+        if not (value >= 0 and math.isfinite(value) and float(value * scale).is_integer()):
+            raise BudgetError(f"{name} {value!r} is not a whole number of 2^-{FRACTION_BITS} codes")
+    if not sigma_delta and not float(kp).is_integer():
+        raise BudgetError(f"Kp {kp!r} below whole codes needs the sigma-delta")
+
+
+def dsp_schedule(loop):
+    """dsp_ck edges in each reference cycle of a repeating group, and the decision each one loads.
+
+    The edges come every 8 DCO periods on the grid of the loads, which must all fall on it. Each
+    cycle is a row of (span from the previous event, decision index less the cycle's, or None) and
+    the span left to the cycle's end, both in seconds.
+    """
+    pattern = [float(value) for value in loop.latencies]
+    if not pattern or min(pattern) <= 0 or max(pattern) >= 2 * REF_PERIOD:
+        raise BudgetError("latencies must lie between 0 and two reference periods")
+    divide, f_out, length = loop.divide, loop.f_out, len(pattern)
+    repeat = DSP_DIVIDE // math.gcd(divide, DSP_DIVIDE)
+    group = length * repeat // math.gcd(length, repeat)
+    tolerance = 1e-3                # DCO periods
+
+    # load times in DCO periods from feedback edge 0
+    def load(m):
+        return m * divide + pattern[m % length] * f_out
+
+    origin = load(0)
+    for m in range(group + 1):
+        ticks = (load(m) - origin) / DSP_DIVIDE
+        if abs(ticks - round(ticks)) > tolerance:
+            raise BudgetError(f"decision {m} loads {(ticks - round(ticks)) * DSP_DIVIDE:+.3f} DCO periods off "
+                              f"the dsp_ck edges of decision 0")
+        if load(m + 1) <= load(m):
+            raise BudgetError(f"decision {m + 1} loads before decision {m}")
+
+    rows, loaded = [], 0
+    for cycle in range(group):
+        start, end = cycle * divide, (cycle + 1) * divide
+        tick = origin + math.ceil((start - origin) / DSP_DIVIDE - tolerance) * DSP_DIVIDE
+        events, last = [], start
+        while tick < end - tolerance:
+            relative = next((m - cycle for m in (cycle - 1, cycle) if abs(load(m) - tick) < tolerance), None)
+            loaded += relative is not None
+            events.append(((max(tick, start) - last) / f_out, relative))
+            last = max(tick, start)
+            tick += DSP_DIVIDE
+        rows.append((events, (end - last) / f_out))
+    if loaded != group:
+        raise BudgetError(f"{loaded} loads fell on dsp_ck edges in {group} reference cycles")
+    return rows
+
+
+def first_integrator(ideal):
+    scale = 2 ** FRACTION_BITS
+    return np.clip(np.floor(np.asarray(ideal, float) * scale) / scale, 0.0, FINE_CODES - 1 / scale)
 
 
 @dataclass
@@ -178,60 +269,77 @@ class Drift:
 class Run:
     output: np.ndarray              # oscillator time error at each feedback edge, s
     detector: np.ndarray            # feedback minus reference at the detector, s
-    codes: np.ndarray
+    codes: np.ndarray               # fine code on the array at each feedback edge
     decisions: np.ndarray
+    targets: np.ndarray = None      # held target at each feedback edge
     steps: list = field(default_factory=list)
     lock_lost: list = field(default_factory=list)
     ratio: float = 0.0              # R_c at the end of the run
 
 
 def simulate(loop, cycles, noise=None, modulation=None, drift=None):
-    """The loop, one reference cycle at a time, with code changes placed inside the cycle.
+    """The loop, one reference cycle at a time, with every dsp_ck edge placed inside the cycle.
 
-    A decision made at feedback edge n loads the filter latencies[n % len] later. The oscillator
-    follows a code step at once by 1 - lag_share and through a first-order lag by lag_share. With a
-    drift, the integrator is watched as the sequencer does it: a first step at a carry gears the
-    gains down with the loss test held, and learns R_c once the last gear has settled.
+    A decision made at feedback edge n loads the filter latencies[n % len] later, on a dsp_ck edge.
+    The filter holds its target from one load to the next and the sigma-delta renders it into the
+    fine code at every dsp_ck edge. The oscillator follows a code step at once by 1 - lag_share and
+    through a first-order lag by lag_share. With a drift, the integrator is watched as the sequencer
+    does it: a first step at a carry gears the gains down with the loss test held, and learns R_c
+    once the final gear has settled. The gears before it keep whole-code gains without the
+    sigma-delta.
     """
     noise = noise or Noise()
+    schedule = dsp_schedule(loop)
+    check_gains(loop.kp, loop.ki, loop.sigma_delta)
     t_ref, shift = REF_PERIOD, loop.code_shift
     share, tau = loop.lag_share, loop.lag_tau
-    pattern = [float(value) for value in loop.latencies]
-    if not pattern or min(pattern) <= 0 or max(pattern) >= 2 * t_ref:
-        raise BudgetError("latencies must lie between 0 and two reference periods")
+    top = FINE_CODES - 2.0 ** -FRACTION_BITS
+
+    # The integer gears limit the step to the distance to the nearer end of the fine range, as the
+    # logic does, so that a clipped step does not pull the mean code away from I.
+    def hold(integrator, sign, kp, rendered):
+        if rendered:
+            return min(max(integrator + sign * kp, 0.0), FINE_CODES - 1.0)
+        whole = math.floor(integrator)
+        return float(whole + sign * min(kp, whole, FINE_CODES - 1 - whole))
 
     ideal = loop.ideal_code
-    integrator = ideal
-    code = math.floor(integrator)
-    lagged = float(code)
+    integrator = float(first_integrator(ideal))
     kp, ki = loop.kp, loop.ki
+    target = hold(integrator, 0, kp, loop.sigma_delta)
+    code = float(math.floor(integrator))
+    accumulator = 0.0
+    lagged = code
     error = 0.0
     pending = deque()
 
     output = np.empty(cycles)
     detector = np.empty(cycles)
     codes = np.empty(cycles)
+    targets = np.empty(cycles)
     decisions = np.empty(cycles)
     reference = np.zeros(cycles) if modulation is None else np.asarray(modulation, float)
 
     # DRIFT TRACKING STATE
     history = deque(maxlen=GEAR_DECISIONS)
+    block_count = block_sum = 0
     high_count = low_count = 0
     gears, gear_count, learned = [], 0, False
+    rendered = loop.sigma_delta
     ratio = drift.ratio if drift else 0.0
     rate = drift.rate if drift else 0.0
     pre_step = 0.0
     steps, lost = [], []
 
-    def advance(span, target):
+    def advance(span, level_code):
         nonlocal lagged, error
         if tau > 0 and share != 0:
             decay = math.exp(-span / tau)
-            mean_lag = target + (lagged - target) * tau * (1 - decay) / span
-            lagged = target + (lagged - target) * decay
+            mean_lag = level_code + (lagged - level_code) * tau * (1 - decay) / span
+            lagged = level_code + (lagged - level_code) * decay
         else:
-            mean_lag, lagged = target, target
-        level = (1 - share) * target + share * mean_lag
+            mean_lag, lagged = level_code, level_code
+        level = (1 - share) * level_code + share * mean_lag
         error -= span * (level - ideal) * shift / t_ref
 
     for n in range(cycles):
@@ -239,63 +347,73 @@ def simulate(loop, cycles, noise=None, modulation=None, drift=None):
         total = error + noise.at("oscillator", n)
         seen = total - reference[n] - noise.at("reference", n)
         decision = 1 if seen >= 0 else -1
-        output[n], detector[n], codes[n], decisions[n] = total, seen, code, decision
-        pending.append((n * t_ref + pattern[n % len(pattern)], decision))
+        output[n], detector[n], codes[n], targets[n], decisions[n] = total, seen, code, target, decision
+        pending.append((n, decision))
 
-        # CYCLE UP TO THE NEXT EDGE
-        now, end = n * t_ref, (n + 1) * t_ref
-        while pending and pending[0][0] < end:
-            when, sign = pending.popleft()
-            if when > now:
-                advance(when - now, code)
-                now = when
-            integrator = min(max(integrator + sign * ki, 0.0), FINE_CODES - 2.0 ** -8)
-            code = min(max(math.floor(integrator) + sign * kp, 0), FINE_CODES - 1)
-            if drift is None:
-                continue
-            history.append(sign)
+        # DSP_CK EDGES UP TO THE NEXT FEEDBACK EDGE
+        events, rest = schedule[n % len(schedule)]
+        for span, relative in events:
+            if span > 0:
+                advance(span, code)
+            if relative is not None and n + relative >= 0:
+                index, sign = pending.popleft()
+                if index != n + relative:
+                    raise BudgetError(f"decision {index} loaded in place of {n + relative}")
+                integrator = min(max(integrator + sign * ki, 0.0), top)
+                target = hold(integrator, sign, kp, rendered)
+                if drift is not None:
+                    history.append(sign)
 
-            # DRIFT TRACKING
-            high_count = high_count + 1 if integrator > DRIFT_HIGH else 0
-            low_count = low_count + 1 if integrator < DRIFT_LOW else 0
-            direction = 1 if high_count >= DRIFT_HOLD else -1 if low_count >= DRIFT_HOLD else 0
-            if direction and not gears:
-                pre_step = integrator
-                integrator -= direction * ratio
-                ideal -= direction * drift.step_codes
-                steps.append((n, direction))
-                high_count = low_count = 0
-                if not learned:
-                    gears = list(FIRST_STEP_GEARS)
-                    kp, ki = gears[0]
-                    gear_count = 0
-                code = min(max(math.floor(integrator) + sign * kp, 0), FINE_CODES - 1)
-            elif gears:
-                gear_count += 1
-                if gear_count >= GEAR_DECISIONS and abs(sum(history)) <= GEAR_BALANCE:
-                    gears.pop(0)
-                    gear_count = 0
-                    if gears:
-                        kp, ki = gears[0]
-                    else:
-                        kp, ki = loop.kp, loop.ki
-                        ratio = abs(pre_step - integrator)
-                        learned = True
-            if not gears and len(history) == GEAR_DECISIONS and abs(sum(history)) > LOSS_SUM:
-                lost.append(n)
+                    # DRIFT TRACKING
+                    high_count = high_count + 1 if integrator > DRIFT_HIGH else 0
+                    low_count = low_count + 1 if integrator < DRIFT_LOW else 0
+                    direction = 1 if high_count >= DRIFT_HOLD else -1 if low_count >= DRIFT_HOLD else 0
+                    if direction and not gears:
+                        pre_step = integrator
+                        integrator -= direction * ratio
+                        ideal -= direction * drift.step_codes
+                        steps.append((n, direction))
+                        high_count = low_count = 0
+                        if not learned:
+                            gears = [(kp, ki, False) for kp, ki in FIRST_STEP_GEARS]
+                            gears.append((loop.kp, loop.ki, loop.sigma_delta))
+                            kp, ki, rendered = gears[0]
+                            gear_count = 0
+                        # the logic restarts the target at floor(I), without a proportional step
+                        target = float(math.floor(integrator))
+                    elif gears:
+                        gear_count += 1
+                        if gear_count >= GEAR_DECISIONS and abs(sum(history)) <= GEAR_BALANCE:
+                            gears.pop(0)
+                            gear_count = 0
+                            if gears:
+                                kp, ki, rendered = gears[0]
+                            else:
+                                ratio = abs(pre_step - integrator)
+                                learned = True
 
-        advance(end - now, code)
+                    # SLIP TEST
+                    block_count += 1
+                    block_sum += sign
+                    if block_count == LOSS_BLOCK:
+                        if not gears and abs(block_sum) > LOSS_SUM:
+                            lost.append(n)
+                        block_count = block_sum = 0
+            code, accumulator = render(target, accumulator)
+            code, accumulator = float(code), float(accumulator)
+
+        advance(rest, code)
         if drift is not None:
             if steps and n == steps[0][0] + drift.turn_after:
                 rate = -drift.rate
             ideal += rate
-    return Run(output, detector, codes, decisions, steps, lost, ratio)
+    return Run(output, detector, codes, decisions, targets, steps, lost, ratio)
 
 
 def simulate_batch(loop, cycles, oscillator=None, reference=None, ideal=None, keep_seen=True):
     """simulate for many records at once, without drift tracking.
 
-    Each noise argument is an array of shape (records, cycles) or None. The code changes fall at
+    Each noise argument is an array of shape (records, cycles) or None. The dsp_ck edges fall at
     the same times in every record, so the records run in step. Returns the output time error and
     the detector input, each (records, cycles); the second is None without keep_seen.
     """
@@ -304,11 +422,10 @@ def simulate_batch(loop, cycles, oscillator=None, reference=None, ideal=None, ke
     for row in rows:
         if row.shape != (records, cycles):
             raise BudgetError(f"a noise record has shape {row.shape}, not {(records, cycles)}")
+    schedule = dsp_schedule(loop)
+    check_gains(loop.kp, loop.ki, loop.sigma_delta)
     t_ref, shift = REF_PERIOD, loop.code_shift
     share, tau = loop.lag_share, loop.lag_tau
-    pattern = [float(value) for value in loop.latencies]
-    if not pattern or min(pattern) <= 0 or max(pattern) >= 2 * t_ref:
-        raise BudgetError("latencies must lie between 0 and two reference periods")
     ideal = np.full(records, loop.ideal_code) if ideal is None else np.asarray(ideal, float)
     if ideal.shape != (records,):
         raise BudgetError(f"{ideal.size} ideal codes for {records} records")
@@ -334,14 +451,17 @@ def simulate_batch(loop, cycles, oscillator=None, reference=None, ideal=None, ke
     output = np.empty((cycles, records))
     seen_all = np.empty((cycles, records)) if keep_seen else None
 
-    integrator = ideal.copy()
+    integrator = first_integrator(ideal)
+    target = integrator.copy() if loop.sigma_delta else np.floor(integrator)
     code = np.floor(integrator)
+    accumulator = np.zeros(records)
     offset = code - ideal
     lagged = np.zeros(records)
     error = np.zeros(records)
     seen = np.empty(records)
     step = np.empty(records)
-    top = FINE_CODES - 2.0 ** -8
+    work = np.empty(records)
+    top = FINE_CODES - 2.0 ** -FRACTION_BITS
     pending = deque()
 
     def advance(span):
@@ -361,27 +481,38 @@ def simulate_batch(loop, cycles, oscillator=None, reference=None, ideal=None, ke
             seen[:] = total
         if keep_seen:
             seen_all[n] = seen
-        pending.append((n * t_ref + pattern[n % len(pattern)], np.where(seen >= 0, 1.0, -1.0)))
+        pending.append(np.where(seen >= 0, 1.0, -1.0))
 
-        now, end = n * t_ref, (n + 1) * t_ref
-        while pending and pending[0][0] < end:
-            when, sign = pending.popleft()
-            if when > now:
-                advance(when - now)
-                now = when
-            np.add(integrator, sign * loop.ki, out=integrator)
-            np.maximum(integrator, 0.0, out=integrator)
-            np.minimum(integrator, top, out=integrator)
-            np.floor(integrator, out=step)
-            step += sign * loop.kp
-            np.maximum(step, 0, out=step)
-            np.minimum(step, FINE_CODES - 1, out=step)
+        events, rest = schedule[n % len(schedule)]
+        for span, relative in events:
+            if span > 0:
+                advance(span)
+            if relative is not None and n + relative >= 0:
+                sign = pending.popleft()
+                np.add(integrator, sign * loop.ki, out=integrator)
+                np.clip(integrator, 0.0, top, out=integrator)
+                if loop.sigma_delta:
+                    np.add(integrator, sign * loop.kp, out=target)
+                    np.clip(target, 0.0, FINE_CODES - 1, out=target)
+                else:
+                    np.floor(integrator, out=target)
+                    np.minimum(target, FINE_CODES - 1 - target, out=work)
+                    np.minimum(work, loop.kp, out=work)
+                    target += sign * work
+
+            # first-order sigma-delta, as render does it
+            np.multiply(target, 2 ** RENDER_BITS, out=work)
+            np.floor(work, out=work)
+            work *= 2.0 ** -RENDER_BITS
+            np.add(work, accumulator, out=work)
+            np.floor(work, out=step)
+            np.subtract(work, step, out=accumulator)
             if lagging:
                 np.add(lagged, code, out=lagged)
                 np.subtract(lagged, step, out=lagged)
             code, step = step, code
             np.subtract(code, ideal, out=offset)
-        advance(end - now)
+        advance(rest)
     return output.T, (seen_all.T if keep_seen else None)
 
 
@@ -551,12 +682,13 @@ def latency_patterns(divide, base, f_out):
     """Latency rows for every alignment of div_fb against div8.
 
     The capturing edge of dsp_ck falls every 8 DCO periods while feedback edges come every N, so
-    decision n waits (alignment + n N) mod 8 periods more than the least latency, base.
+    decision n waits (alignment - n N) mod 8 periods more than the least latency, base, and every
+    load falls on one grid of dsp_ck edges.
     """
     patterns = {}
     for alignment in range(8):
         length = 8 // math.gcd(divide, 8)
-        waits = tuple(((alignment + n * divide) % 8) for n in range(length))
+        waits = tuple(((alignment - n * divide) % 8) for n in range(length))
         key = min(waits[k:] + waits[:k] for k in range(length))
         patterns.setdefault(key, tuple(base + wait / f_out for wait in waits))
     return list(patterns.values())

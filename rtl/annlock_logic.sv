@@ -122,6 +122,7 @@ module annlock_logic #(
   logic       enable;
   logic [1:0] mode;
   logic [7:0] bias_wait;
+  logic       kp_auto;
   logic [2:0] kp_log2;
   logic [2:0] ki_shift;
   logic [2:0] kp_acq_log2;
@@ -151,6 +152,7 @@ module annlock_logic #(
       bias_wait     <= BIAS_WAIT_RESET;
       div_ext       <= 1'b0;
       div_p         <= 4'd0;
+      kp_auto       <= 1'b1;
       kp_log2       <= 3'd0;
       ki_shift      <= 3'd7;
       kp_acq_log2   <= 3'd5;
@@ -172,6 +174,7 @@ module annlock_logic #(
         end
         ADDR_GAIN: begin
           kp_log2      <= wdata[2:0];
+          kp_auto      <= wdata[3];
           ki_shift     <= wdata[6:4];
           kp_acq_log2  <= wdata[10:8];
           ki_acq_shift <= wdata[14:12];
@@ -272,7 +275,7 @@ module annlock_logic #(
   // CONFIGURATION TO DSP_CK
   // The word is held from its toggle until the acknowledge returns and is then sent again, so a
   // dsp_ck domain that leaves reset late still receives the current settings.
-  localparam int CONFIG_BITS = 38;
+  localparam int CONFIG_BITS = 39;
 
   logic [CONFIG_BITS-1:0] config_hold;
   logic                   config_toggle;
@@ -294,7 +297,7 @@ module annlock_logic #(
       restart_pending <= 1'b0;
     end else begin
       if (config_ack == config_toggle) begin
-        config_hold   <= {restart_pending, mode, kp_log2, ki_shift, kp_acq_log2, ki_acq_shift,
+        config_hold   <= {restart_pending, mode, kp_auto, kp_log2, ki_shift, kp_acq_log2, ki_acq_shift,
                           band_override, band, preset, ratio_select, div_n};
         config_toggle <= !config_toggle;
       end
@@ -402,7 +405,7 @@ module annlock_logic #(
       case (addr)
         ADDR_CTRL:   rdata <= {bias_wait, 5'd0, mode, enable};
         ADDR_DIV:    rdata <= {11'd0, div_n};
-        ADDR_GAIN:   rdata <= {1'b0, ki_acq_shift, 1'b0, kp_acq_log2, 1'b0, ki_shift, 1'b0, kp_log2};
+        ADDR_GAIN:   rdata <= {1'b0, ki_acq_shift, 1'b0, kp_acq_log2, 1'b0, ki_shift, kp_auto, kp_log2};
         ADDR_BAND:   rdata <= {7'd0, band_override, band};
         ADDR_PRESET: rdata <= {10'd0, preset};
         ADDR_STATUS: rdata <= {7'd0, status_fail_high, status_no_ref, error, no_clock,
@@ -419,6 +422,7 @@ module annlock_logic #(
   logic       config_valid;
   logic       restart;
   logic [1:0] dsp_mode;
+  logic       dsp_kp_auto;
   logic [2:0] dsp_kp_log2;
   logic [2:0] dsp_ki_shift;
   logic [2:0] dsp_kp_acq_log2;
@@ -437,6 +441,7 @@ module annlock_logic #(
       config_valid     <= 1'b0;
       restart          <= 1'b0;
       dsp_mode         <= MODE_DCO;
+      dsp_kp_auto      <= 1'b1;
       dsp_kp_log2      <= 3'd0;
       dsp_ki_shift     <= 3'd7;
       dsp_kp_acq_log2  <= 3'd5;
@@ -451,7 +456,7 @@ module annlock_logic #(
       restart     <= config_request != config_seen && config_hold[CONFIG_BITS-1];
       if (config_request != config_seen) begin
         config_valid <= 1'b1;
-        {dsp_mode, dsp_kp_log2, dsp_ki_shift, dsp_kp_acq_log2, dsp_ki_acq_shift, dsp_override,
+        {dsp_mode, dsp_kp_auto, dsp_kp_log2, dsp_ki_shift, dsp_kp_acq_log2, dsp_ki_acq_shift, dsp_override,
          dsp_band, dsp_preset, dsp_ratio_select, dsp_n} <= config_hold[CONFIG_BITS-2:0];
       end
     end
@@ -577,7 +582,6 @@ module annlock_logic #(
   logic              window_full;
   logic              e_balanced;
   logic              e_moderate;
-  logic              e_large;
   logic              gear_settled;
 
   assign e_magnitude = e_sum < 0 ? 8'(-e_sum) : 8'(e_sum);
@@ -591,7 +595,6 @@ module annlock_logic #(
       gear_decisions <= '0;
       e_balanced     <= 1'b0;
       e_moderate     <= 1'b0;
-      e_large        <= 1'b0;
       gear_settled   <= 1'b0;
     end else begin
       if (e_clear) begin
@@ -610,9 +613,40 @@ module annlock_logic #(
         gear_decisions <= gear_decisions + 7'd1;
       e_balanced   <= window_full && e_magnitude <= 8'd16 && !e_clear;
       e_moderate   <= window_full && e_magnitude <= 8'd32 && !e_clear;
-      e_large      <= window_full && e_magnitude > 8'd48 && !e_clear;
       gear_settled <= window_full && e_magnitude <= 8'd16 && gear_decisions == 7'd64
                       && !gear_clear && !e_clear;
+    end
+
+  // SLIP TEST
+  // Lock is lost when the sum of e over a block of 512 decisions exceeds 320 in magnitude (416 or
+  // more of one sign). Blocks restart with the sum of e at every start of acquisition. A window of
+  // 64 decisions fires in steady state with the fractional gains, so only the gear tests keep it.
+  logic [8:0]         block_count;
+  logic signed [10:0] block_sum;
+  logic signed [10:0] block_total;
+  logic               block_slip;
+
+  assign block_total = block_sum + (decision_up ? 11'sd1 : -11'sd1);
+
+  always_ff @(posedge dsp_ck or negedge dsp_rst_n)
+    if (!dsp_rst_n) begin
+      block_count <= '0;
+      block_sum   <= '0;
+      block_slip  <= 1'b0;
+    end else begin
+      block_slip <= 1'b0;
+      if (e_clear) begin
+        block_count <= '0;
+        block_sum   <= '0;
+      end else if (decision) begin
+        block_count <= block_count + 9'd1;
+        if (&block_count) begin
+          block_sum  <= '0;
+          block_slip <= block_total > 11'sd320 || block_total < -11'sd320;
+        end else begin
+          block_sum <= block_total;
+        end
+      end
     end
 
   // SEQUENCER STATE
@@ -631,7 +665,9 @@ module annlock_logic #(
   assign tracking  = state == ACQUIRE || state == TRACK || state == LOCKED;
 
   // FILTER REGISTERS
-  logic [13:0] integrator;          // 6 integer, 8 fraction bits
+  logic [15:0] integrator;          // 6 integer, 10 fraction bits
+  logic [15:0] target;              // I + e Kp held between decisions, 6.10
+  logic [3:0]  sd_acc;              // sigma-delta accumulator, 4 fraction bits
   logic [5:0]  fine;
 
   // DRIFT TRACKING
@@ -645,7 +681,7 @@ module annlock_logic #(
   logic        step_was_up;
   logic [2:0]  step_depth;
   logic [5:0]  step_whole;         // R_c applied, whole codes
-  logic [13:0] step_integrator;
+  logic [15:0] step_integrator;
   logic        step_settling;     // waiting to learn R_c
   logic        loss_held;         // first step at an unlearned depth
   logic        learn;
@@ -672,16 +708,35 @@ module annlock_logic #(
                          && !step_armed && !stepped && !learn && !learn_write;
 
   // GAINS
-  // Decoded a cycle ahead from the gear, so the candidates start from registers.
-  logic [6:0] kp_step;
-  logic [5:0] kp_plus;        // Kp + 1
-  logic [5:0] kp_low;         // Kp - 1, the bits below Kp
-  logic [5:0] kp_top;         // 64 - Kp
-  logic [5:0] kp_top_less;    // 63 - Kp
-  logic [8:0] ki_step;
-  logic [6:0] kp_decoded;
-  logic [2:0] gear_kp_log2;
-  logic [2:0] gear_ki_shift;
+  // Decoded a cycle ahead from the gear and the coarse code, so the candidates start from registers.
+  // The fractional gains reset to zero, not to their decoded values, because flops with an
+  // asynchronous set are over a nanosecond slower at the slow corner; the filter takes no decision
+  // for many cycles after reset.
+  logic [6:0]  kp_step;
+  logic [5:0]  kp_plus;        // Kp + 1
+  logic [5:0]  kp_low;         // Kp - 1, the bits below Kp
+  logic [5:0]  kp_top;         // 64 - Kp
+  logic [5:0]  kp_top_less;    // 63 - Kp
+  logic [10:0] ki_step;        // 10 fraction bits
+  logic [6:0]  kp_decoded;
+  logic [2:0]  gear_kp_log2;
+  logic [2:0]  gear_ki_shift;
+  logic [2:0]  kp8;            // fractional gear: Kp = kp8 / 8, Ki = kp8 / 1024
+  logic [2:0]  kp8_decoded;
+  logic [9:0]  kp_ki;          // Kp + Ki of the fractional gear, 10 fraction bits
+  logic [9:0]  kp_ki_less;     // 1 - Kp - Ki
+  logic        fractional;
+  logic        fractional_decoded;
+
+  // kp8 by coarse code. Kp times the relative fine step stays near 75 ppm at every corner and N.
+  function automatic logic [2:0] kp_eighths(input logic [7:0] band);
+    if (band <= 8'd31)       kp_eighths = 3'd2;
+    else if (band <= 8'd55)  kp_eighths = 3'd3;
+    else if (band <= 8'd89)  kp_eighths = 3'd4;
+    else if (band <= 8'd119) kp_eighths = 3'd5;
+    else if (band <= 8'd169) kp_eighths = 3'd6;
+    else                     kp_eighths = 3'd7;
+  endfunction
 
   always_comb
     case (gear)
@@ -692,7 +747,9 @@ module annlock_logic #(
       default:  {gear_kp_log2, gear_ki_shift} = {dsp_kp_log2, dsp_ki_shift};
     endcase
 
-  assign kp_decoded = gear_kp_log2 > 3'd6 ? 7'd64 : 7'd1 << gear_kp_log2;
+  assign kp_decoded         = gear_kp_log2 > 3'd6 ? 7'd64 : 7'd1 << gear_kp_log2;
+  assign kp8_decoded        = kp_eighths(coarse);
+  assign fractional_decoded = gear == GEAR_FINAL && dsp_kp_auto;
 
   always_ff @(posedge dsp_ck or negedge dsp_rst_n)
     if (!dsp_rst_n) begin
@@ -701,58 +758,59 @@ module annlock_logic #(
       kp_low      <= 6'd0;
       kp_top      <= 6'd63;
       kp_top_less <= 6'd62;
-      ki_step     <= 9'd2;
+      ki_step     <= 11'd8;
+      kp8         <= '0;
+      kp_ki       <= '0;
+      kp_ki_less  <= '0;
+      fractional  <= 1'b0;
     end else begin
       kp_step     <= kp_decoded;
       kp_plus     <= 6'(kp_decoded + 7'd1);
       kp_low      <= 6'(kp_decoded - 7'd1);
       kp_top      <= 6'(7'd64 - kp_decoded);
       kp_top_less <= 6'(7'd63 - kp_decoded);
-      ki_step <= 9'd256 >> gear_ki_shift;
+      ki_step     <= fractional_decoded ? {8'd0, kp8_decoded} : 11'd1024 >> gear_ki_shift;
+      kp8         <= kp8_decoded;
+      kp_ki       <= {kp8_decoded, 7'd0} + {7'd0, kp8_decoded};
+      kp_ki_less  <= 10'(11'd1024 - {kp8_decoded, 7'd0} - {8'd0, kp8_decoded});
+      fractional  <= fractional_decoded;
     end
 
-  // LOOK-AHEAD FILTER
+  // INTEGRATOR
   // With Ki of one code or less, floor(I_e) is floor(I) or its neighbour, so the codes of both
-  // neighbours are formed from the I register beside the fraction adder, which only selects. The
-  // proportional step is limited to the distance from floor(I_e) to the nearer end of the fine
-  // range, so the mean code stays at I; a clipped step of 32 would pull I toward the ends.
+  // neighbours are formed from the I register beside the fraction adder, which only selects.
   logic [5:0]  whole;
   logic [5:0]  whole_next;
   logic [5:0]  whole_previous;
-  logic [8:0]  fraction_up;
-  logic [8:0]  fraction_down;
-  logic [13:0] integrator_up;
-  logic [13:0] integrator_down;
-  logic [5:0]  code_up_same;
-  logic [5:0]  code_up_next;
-  logic [5:0]  code_down_same;
-  logic [5:0]  code_down_prev;
-  logic [5:0]  fine_up;
-  logic [5:0]  fine_down;
-  logic [6:0]  drift_sum;
-  logic [13:0] integrator_drift;
-  logic [5:0]  whole_drift;
-  logic [13:0] integrator_hold;
-  logic [5:0]  fine_hold;
-  logic [7:0]  coarse_hold;
-  logic [14:0] thermometer_up;
-  logic [14:0] thermometer_down;
-  logic [14:0] thermometer_hold;
+  logic [10:0] fraction_up;
+  logic [10:0] fraction_down;
+  logic [15:0] integrator_up;
+  logic [15:0] integrator_down;
 
-  assign whole          = integrator[13:8];
+  assign whole          = integrator[15:10];
   assign whole_next     = &whole ? whole : whole + 6'd1;
   assign whole_previous = whole == '0 ? whole : whole - 6'd1;
-  assign fraction_up    = {1'b0, integrator[7:0]} + ki_step;
-  assign fraction_down  = {1'b0, integrator[7:0]} - ki_step;
+  assign fraction_up    = {1'b0, integrator[9:0]} + ki_step;
+  assign fraction_down  = {1'b0, integrator[9:0]} - ki_step;
 
   // candidates for e = +1 and e = -1
-  assign integrator_up   = !fraction_up[8] ? {whole, fraction_up[7:0]}
-                         : &whole ? 14'h3fff : {whole_next, fraction_up[7:0]};
-  assign integrator_down = !fraction_down[8] ? {whole, fraction_down[7:0]}
-                         : whole == '0 ? 14'd0 : {whole_previous, fraction_down[7:0]};
-  // Kp is a power of two, so floor(I) is tested against Kp and 64 - Kp with masks and equalities
-  // rather than comparators, and the neighbours' tests and sums use floor(I) itself, so no carry
-  // chain sits in series with another on this path.
+  assign integrator_up   = !fraction_up[10] ? {whole, fraction_up[9:0]}
+                         : &whole ? 16'hffff : {whole_next, fraction_up[9:0]};
+  assign integrator_down = !fraction_down[10] ? {whole, fraction_down[9:0]}
+                         : whole == '0 ? 16'd0 : {whole_previous, fraction_down[9:0]};
+
+  // INTEGER GEARS
+  // code_e = floor(I_e) + e min(Kp, floor(I_e), 63 - floor(I_e)). The proportional step is limited
+  // to the distance to the nearer end of the fine range, so the mean code stays at I; a clipped
+  // step of 32 would pull I toward the ends. Kp is a power of two, so floor(I) is tested against Kp
+  // and 64 - Kp with masks and equalities rather than comparators, and the neighbours' tests and
+  // sums use floor(I) itself, so no carry chain sits in series with another on this path.
+  logic [5:0] code_up_same;
+  logic [5:0] code_up_next;
+  logic [5:0] code_down_same;
+  logic [5:0] code_down_prev;
+  logic [5:0] stepped_up;
+  logic [5:0] stepped_down;
   logic below_kp;         // floor(I) < Kp
   logic at_top;           // floor(I) >= 64 - Kp
   logic is_kp_low;        // floor(I) = Kp - 1
@@ -779,39 +837,202 @@ module annlock_logic #(
   assign code_down_prev = (!whole[5] || whole == 6'd32) && (below_kp || is_kp) ? 6'd0
                         : whole[5] && whole != 6'd32 && at_top && !is_top ? {whole_previous[4:0], 1'b1}
                         : whole - kp_plus;
-  assign fine_up         = fraction_up[8] ? code_up_next : code_up_same;
-  assign fine_down       = fraction_down[8] ? code_down_prev : code_down_same;
+  assign stepped_up     = fraction_up[10] ? code_up_next : code_up_same;
+  assign stepped_down   = fraction_down[10] ? code_down_prev : code_down_same;
 
-  // A drift step moves I by R_c, rounded to whole codes, against the coarse step, in a cycle
-  // without a decision. The fraction is kept, so only a 6-bit adder sits on this path.
+  // FRACTIONAL GEAR
+  // T_e = I_e + e Kp, clamped to 0 to 63, and the code is floor(T_e + acc) with T_e cut to four
+  // fraction bits. I + e (Kp + Ki) equals T_e wherever I_e saturates, since T_e is then clamped, so
+  // every sum starts from registers. Kp + Ki and acc are below one code, so only the fraction is
+  // added and floor(I) and its neighbours are selected by the carry, as in the integer gears. The
+  // down sums add 1024 - Kp - Ki, which keeps them positive with the borrow in their upper bits.
+  // The fraction is split at bit 6: the 4-bit sums are formed for both carries out of the low six
+  // bits, and that carry only selects between them.
+  logic [5:0]  whole_up;
+  logic [5:0]  whole_up_two;
+  logic [5:0]  whole_down;
+  logic [6:0]  low_up;             // frac(I) + Kp + Ki, bits 5..0
+  logic [6:0]  low_down;           // frac(I) - Kp - Ki + 1, bits 5..0
+  logic [4:0]  high_up;            // bits 9..6 without and with the low carry
+  logic [4:0]  high_up_carry;
+  logic [4:0]  high_down;
+  logic [4:0]  high_down_carry;
+  logic [4:0]  target_high_up;
+  logic [4:0]  target_high_down;
+  logic [3:0]  save_up_sum;        // carry-save of the three upper fractions
+  logic [3:0]  save_up_carry;
+  logic [3:0]  save_down_sum;
+  logic [3:0]  save_down_carry;
+  logic [5:0]  render_up;          // T_e + acc in sixteenths, without and with the low carry
+  logic [5:0]  render_up_carry;
+  logic [5:0]  render_down;
+  logic [5:0]  render_down_carry;
+  logic [5:0]  render_low_up;
+  logic [5:0]  render_low_down;
+  logic        clamp_up;
+  logic        clamp_down_top;
+  logic        clamp_down_low;
+  logic [5:0]  rendered_up;
+  logic [5:0]  rendered_down;
+  logic [15:0] rendered_target_up;
+  logic [15:0] rendered_target_down;
+  logic [3:0]  sd_acc_up;
+  logic [3:0]  sd_acc_down;
+
+  assign whole_up          = whole + 6'd1;
+  assign whole_up_two      = whole + 6'd2;
+  assign whole_down        = whole - 6'd1;
+  assign low_up            = {1'b0, integrator[5:0]} + {1'b0, kp_ki[5:0]};
+  assign low_down          = {1'b0, integrator[5:0]} + {1'b0, kp_ki_less[5:0]};
+  assign high_up           = {1'b0, integrator[9:6]} + {1'b0, kp_ki[9:6]};
+  assign high_up_carry     = {1'b0, integrator[9:6]} + {1'b0, kp_ki[9:6]} + 5'd1;
+  assign high_down         = {1'b0, integrator[9:6]} + {1'b0, kp_ki_less[9:6]};
+  assign high_down_carry   = {1'b0, integrator[9:6]} + {1'b0, kp_ki_less[9:6]} + 5'd1;
+  assign target_high_up    = low_up[6] ? high_up_carry : high_up;
+  assign target_high_down  = low_down[6] ? high_down_carry : high_down;
+  assign save_up_sum       = integrator[9:6] ^ kp_ki[9:6] ^ sd_acc;
+  assign save_up_carry     = integrator[9:6] & kp_ki[9:6] | integrator[9:6] & sd_acc | kp_ki[9:6] & sd_acc;
+  assign save_down_sum     = integrator[9:6] ^ kp_ki_less[9:6] ^ sd_acc;
+  assign save_down_carry   = integrator[9:6] & kp_ki_less[9:6] | integrator[9:6] & sd_acc
+                           | kp_ki_less[9:6] & sd_acc;
+  assign render_up         = {2'd0, save_up_sum} + {1'b0, save_up_carry, 1'b0};
+  assign render_up_carry   = {2'd0, save_up_sum} + {1'b0, save_up_carry, 1'b1};
+  assign render_down       = {2'd0, save_down_sum} + {1'b0, save_down_carry, 1'b0};
+  assign render_down_carry = {2'd0, save_down_sum} + {1'b0, save_down_carry, 1'b1};
+  assign render_low_up     = low_up[6] ? render_up_carry : render_up;
+  assign render_low_down   = low_down[6] ? render_down_carry : render_down;
+
+  // A target of exactly 63 renders as the clamp does, so the clamps need only the carry.
+  assign clamp_up       = &whole || whole == 6'd62 && target_high_up[4];
+  assign clamp_down_low = whole == '0 && !target_high_down[4];
+  assign clamp_down_top = &whole && target_high_down[4];
+
+  // A clamped target is a whole code, so the accumulator keeps its value.
+  assign rendered_up   = clamp_up ? 6'd63
+                       : render_low_up[5] ? whole_up_two : render_low_up[4] ? whole_up : whole;
+  assign rendered_down = clamp_down_low ? 6'd0 : clamp_down_top ? 6'd63
+                       : render_low_down[5] ? whole_up : render_low_down[4] ? whole : whole_down;
+  assign rendered_target_up   = clamp_up ? {6'd63, 10'd0}
+                              : {target_high_up[4] ? whole_up : whole, target_high_up[3:0], low_up[5:0]};
+  assign rendered_target_down = clamp_down_low ? 16'd0 : clamp_down_top ? {6'd63, 10'd0}
+                              : {target_high_down[4] ? whole : whole_down, target_high_down[3:0], low_down[5:0]};
+  assign sd_acc_up     = fractional && !clamp_up ? render_low_up[3:0] : sd_acc;
+  assign sd_acc_down   = fractional && !clamp_down_low && !clamp_down_top ? render_low_down[3:0] : sd_acc;
+
+  // In the integer gears the target is the code itself, so the sigma-delta passes it unchanged.
+  logic [5:0]  fine_up;
+  logic [5:0]  fine_down;
+  logic [15:0] target_up;
+  logic [15:0] target_down;
+  logic [14:0] thermometer_up;
+  logic [14:0] thermometer_down;
+
+  assign fine_up          = fractional ? rendered_up : stepped_up;
+  assign fine_down        = fractional ? rendered_down : stepped_down;
+  assign target_up        = fractional ? rendered_target_up : {stepped_up, 10'd0};
+  assign target_down      = fractional ? rendered_target_down : {stepped_down, 10'd0};
+
+  // Every thermometer the carries can select is decoded from registers beside the adders, so the
+  // carries only select.
+  logic [14:0] thermometer_below;
+  logic [14:0] thermometer_whole;
+  logic [14:0] thermometer_above;
+  logic [14:0] thermometer_above_two;
+  logic [14:0] stepped_thermometer_up;
+  logic [14:0] stepped_thermometer_down;
+  logic [14:0] rendered_thermometer_up;
+  logic [14:0] rendered_thermometer_down;
+
+  // The neighbours' thermometers are that of floor(I) shifted by one place where bits 1..0 carry,
+  // so no incrementer sits in front of them. They differ from the thermometer of the wrapped code
+  // only at floor(I) = 0 below and 62 or 63 above, where the clamps take over.
+  assign thermometer_whole         = thermometer(whole[5:2]);
+  assign thermometer_below         = whole[1:0] == 2'd0 ? {1'b0, thermometer_whole[14:1]} : thermometer_whole;
+  assign thermometer_above         = &whole[1:0] ? {thermometer_whole[13:0], 1'b1} : thermometer_whole;
+  assign thermometer_above_two     = whole[1] ? {thermometer_whole[13:0], 1'b1} : thermometer_whole;
+  assign stepped_thermometer_up    = fraction_up[10] ? thermometer(code_up_next[5:2]) : thermometer(code_up_same[5:2]);
+  assign stepped_thermometer_down  = fraction_down[10] ? thermometer(code_down_prev[5:2])
+                                   : thermometer(code_down_same[5:2]);
+  assign rendered_thermometer_up   = clamp_up ? 15'h7fff
+                                   : render_low_up[5] ? thermometer_above_two
+                                   : render_low_up[4] ? thermometer_above : thermometer_whole;
+  assign rendered_thermometer_down = clamp_down_low ? 15'd0 : clamp_down_top ? 15'h7fff
+                                   : render_low_down[5] ? thermometer_above
+                                   : render_low_down[4] ? thermometer_whole : thermometer_below;
+  assign thermometer_up            = fractional ? rendered_thermometer_up : stepped_thermometer_up;
+  assign thermometer_down          = fractional ? rendered_thermometer_down : stepped_thermometer_down;
+
+  // HOLD
+  // Without a decision the sigma-delta renders the held target. A drift step moves I by R_c,
+  // rounded to whole codes, against the coarse step, in a cycle without a decision. The fraction is
+  // kept, so only a 6-bit adder sits on this path, and the target restarts at floor(I).
+  logic [6:0]  drift_sum;
+  logic [15:0] integrator_drift;
+  logic [5:0]  whole_drift;
+  logic [4:0]  render_low_hold;
+  logic [3:0]  render_fraction;
+  logic [5:0]  render_whole;
+  logic [5:0]  target_next;
+  logic [14:0] thermometer_target;
+  logic [14:0] thermometer_target_next;
+  logic [14:0] thermometer_rendered;
+  logic [14:0] thermometer_set;
+  logic [14:0] thermometer_drift;
+  logic [15:0] integrator_hold;
+  logic [15:0] target_hold;
+  logic [3:0]  sd_acc_hold;
+  logic [5:0]  fine_hold;
+  logic [7:0]  coarse_hold;
+  logic [14:0] thermometer_hold;
+
   assign drift_sum        = step_was_up ? {1'b0, whole} - {1'b0, step_whole} : {1'b0, whole} + {1'b0, step_whole};
-  assign integrator_drift = drift_sum[6] ? (step_was_up ? 14'd0 : 14'h3fff) : {drift_sum[5:0], integrator[7:0]};
-  assign whole_drift      = integrator_drift[13:8];
+  assign integrator_drift = drift_sum[6] ? (step_was_up ? 16'd0 : 16'hffff) : {drift_sum[5:0], integrator[9:0]};
+  assign whole_drift      = integrator_drift[15:10];
+  assign render_low_hold         = {1'b0, target[9:6]} + {1'b0, sd_acc};
+  assign render_fraction         = render_low_hold[3:0];
+  assign target_next             = target[15:10] + 6'd1;
+  assign render_whole            = render_low_hold[4] ? target_next : target[15:10];
+  assign thermometer_target      = thermometer(target[15:12]);
+  assign thermometer_target_next = thermometer(target_next[5:2]);
+  assign thermometer_rendered    = render_low_hold[4] ? thermometer_target_next : thermometer_target;
+  assign thermometer_set         = thermometer(set_fine[5:2]);
+  assign thermometer_drift       = thermometer(whole_drift[5:2]);
 
-  // Outside tracking the codes follow the sequencer.
+  // Outside tracking the codes follow the sequencer and the accumulator is cleared, so every run
+  // starts from the same state.
   always_comb begin
-    integrator_hold = integrator;
-    fine_hold       = fine;
-    coarse_hold     = coarse;
+    integrator_hold  = integrator;
+    target_hold      = target;
+    sd_acc_hold      = render_fraction;
+    fine_hold        = render_whole;
+    thermometer_hold = thermometer_rendered;
+    coarse_hold      = coarse;
     if (!tracking) begin
-      integrator_hold = {set_fine, 8'd0};
-      fine_hold       = set_fine;
-      coarse_hold     = set_coarse;
+      integrator_hold  = {set_fine, 10'd0};
+      target_hold      = {set_fine, 10'd0};
+      sd_acc_hold      = '0;
+      fine_hold        = set_fine;
+      thermometer_hold = thermometer_set;
+      coarse_hold      = set_coarse;
     end else if (step_armed) begin
-      integrator_hold = integrator_drift;
-      fine_hold       = whole_drift;
-      coarse_hold     = step_was_up ? coarse + 8'd1 : coarse - 8'd1;
+      integrator_hold  = integrator_drift;
+      target_hold      = {whole_drift, 10'd0};
+      sd_acc_hold      = sd_acc;
+      fine_hold        = whole_drift;
+      thermometer_hold = thermometer_drift;
+      coarse_hold      = step_was_up ? coarse + 8'd1 : coarse - 8'd1;
     end
   end
 
-  assign thermometer_up   = fraction_up[8] ? thermometer(code_up_next[5:2]) : thermometer(code_up_same[5:2]);
-  assign thermometer_down = fraction_down[8] ? thermometer(code_down_prev[5:2]) : thermometer(code_down_same[5:2]);
-  assign thermometer_hold = thermometer(fine_hold[5:2]);
   assign step_applied     = tracking && step_armed && !taken;
 
   // accept is folded into the candidates, so only bb_t's toggle test and bb_d remain as selects.
-  logic [13:0] integrator_take_up;
-  logic [13:0] integrator_take_down;
+  logic [15:0] integrator_take_up;
+  logic [15:0] integrator_take_down;
+  logic [15:0] target_take_up;
+  logic [15:0] target_take_down;
+  logic [3:0]  sd_acc_take_up;
+  logic [3:0]  sd_acc_take_down;
   logic [5:0]  fine_take_up;
   logic [5:0]  fine_take_down;
   logic [14:0] thermometer_take_up;
@@ -820,6 +1041,10 @@ module annlock_logic #(
 
   assign integrator_take_up    = accept ? integrator_up : integrator_hold;
   assign integrator_take_down  = accept ? integrator_down : integrator_hold;
+  assign target_take_up        = accept ? target_up : target_hold;
+  assign target_take_down      = accept ? target_down : target_hold;
+  assign sd_acc_take_up        = accept ? sd_acc_up : sd_acc_hold;
+  assign sd_acc_take_down      = accept ? sd_acc_down : sd_acc_hold;
   assign fine_take_up          = accept ? fine_up : fine_hold;
   assign fine_take_down        = accept ? fine_down : fine_hold;
   assign thermometer_take_up   = accept ? thermometer_up : thermometer_hold;
@@ -830,7 +1055,9 @@ module annlock_logic #(
   // half-cycle path: two selects, after every candidate is formed.
   always_ff @(posedge dsp_ck or negedge dsp_rst_n)
     if (!dsp_rst_n) begin
-      integrator <= {PRESET_RESET, 8'd0};
+      integrator <= {PRESET_RESET, 10'd0};
+      target     <= {PRESET_RESET, 10'd0};
+      sd_acc     <= '0;
       fine       <= PRESET_RESET;
       fine_t     <= thermometer(PRESET_RESET[5:2]);
       coarse     <= BAND_RESET;
@@ -838,11 +1065,15 @@ module annlock_logic #(
     end else begin
       if (fresh) begin
         integrator <= bb_d ? integrator_take_up : integrator_take_down;
+        target     <= bb_d ? target_take_up : target_take_down;
+        sd_acc     <= bb_d ? sd_acc_take_up : sd_acc_take_down;
         fine       <= bb_d ? fine_take_up : fine_take_down;
         fine_t     <= bb_d ? thermometer_take_up : thermometer_take_down;
         coarse     <= coarse_take;
       end else begin
         integrator <= integrator_hold;
+        target     <= target_hold;
+        sd_acc     <= sd_acc_hold;
         fine       <= fine_hold;
         fine_t     <= thermometer_hold;
         coarse     <= coarse_hold;
@@ -889,9 +1120,29 @@ module annlock_logic #(
       count_good        <= count_delta >= -11'sd1 && count_delta <= 11'sd1;
       count_bad         <= count_delta <= -11'sd3 || count_delta >= 11'sd3;
       span_good         <= span <= 6'd8;
-      at_rail           <= integrator == 14'd0 && coarse == 8'd0 || integrator == 14'h3fff && coarse == 8'd255;
-      at_low            <= integrator[13:8] < 6'd8;
-      at_high           <= integrator[13:8] > 6'd55;
+      at_rail           <= integrator == 16'd0 && coarse == 8'd0 || integrator == 16'hffff && coarse == 8'd255;
+      at_low            <= integrator[15:10] < 6'd8;
+      at_high           <= integrator[15:10] > 6'd55;
+    end
+
+  // SLIPS WHILE LOCKED
+  // The count error of every window is summed from the entry to LOCKED. A locked loop has whole
+  // windows of exactly 4 N filter cycles, so the sum stays within one, while every slipped reference
+  // cycle adds N / 8. This catches slips too slow for the M = 128 count and too fast for the slip
+  // test, whose blocks then hold runs of both signs.
+  logic signed [9:0] slip_count;
+  logic              slip_counted;
+
+  always_ff @(posedge dsp_ck or negedge dsp_rst_n)
+    if (!dsp_rst_n) begin
+      slip_count   <= '0;
+      slip_counted <= 1'b0;
+    end else begin
+      if (state != LOCKED || loss_held)
+        slip_count <= '0;
+      else if (window_edge_late)
+        slip_count <= slip_count + $signed({2'b0, window_cycles[0]}) - $signed({3'b0, dsp_n, 2'd0});
+      slip_counted <= state == LOCKED && (slip_count >= 10'sd3 || slip_count <= -10'sd3);
     end
 
   // BAND SEARCH
@@ -933,6 +1184,11 @@ module annlock_logic #(
   logic [8:0]         denominator;
   logic [18:0]        numerator;       // multiplier, product, then quotient
   logic [8:0]         remainder;
+  logic [5:0]         span_points_low;  // bits 4..0 of each span and its borrow
+  logic [5:0]         span_counts_low;
+  logic [5:0]         span_ends_low;
+  logic [5:0]         offset_low;
+  logic               spans_low_ready;
   logic [10:0]        trial_held;
   logic [1:0]         divide_phase;
   logic               next_carry;
@@ -953,6 +1209,7 @@ module annlock_logic #(
   logic loss_slip;
   logic loss_rail;
   logic loss_count;
+  logic loss_cycles;
   logic track_expired;
   logic [4:0] span_windows;
   logic       span_spoiled;      // the sum of e left +-32 during the run
@@ -960,10 +1217,11 @@ module annlock_logic #(
   assign lock_ready  = window_edge_judge && span_windows >= 5'd2 && span_good && e_balanced
                        && !span_spoiled && count_valid && count_good
                        && gear == GEAR_FINAL && !step_settling;
-  assign loss_slip   = !loss_held && e_large;
+  assign loss_slip   = !loss_held && block_slip;
   assign loss_rail   = !loss_held && at_rail;
   assign loss_count  = !loss_held && window_edge_judge && count_valid && count_bad;
-  assign lock_lost   = loss_slip || loss_rail || loss_count;
+  assign loss_cycles = !loss_held && slip_counted;
+  assign lock_lost   = loss_slip || loss_rail || loss_count || loss_cycles;
   assign restart_sequence = restart || !config_valid;
   assign track_expired    = decision_count == 11'd512 && !step_settling;
 
@@ -1011,6 +1269,11 @@ module annlock_logic #(
       denominator      <= '0;
       numerator        <= '0;
       remainder        <= '0;
+      span_points_low  <= '0;
+      span_counts_low  <= '0;
+      span_ends_low    <= '0;
+      offset_low       <= '0;
+      spans_low_ready  <= 1'b0;
       trial_held       <= '0;
       divide_phase     <= '0;
       round_up         <= 1'b0;
@@ -1124,8 +1387,8 @@ module annlock_logic #(
         end else begin
           step_settling <= 1'b0;
           learn         <= 1'b1;
-          learn_sum     <= step_was_up ? $signed({2'b0, step_integrator[13:2]}) - $signed({2'b0, integrator[13:2]})
-                                       : $signed({2'b0, integrator[13:2]}) - $signed({2'b0, step_integrator[13:2]});
+          learn_sum     <= step_was_up ? $signed({2'b0, step_integrator[15:4]}) - $signed({2'b0, integrator[15:4]})
+                                       : $signed({2'b0, integrator[15:4]}) - $signed({2'b0, step_integrator[15:4]});
         end
       end
       if (learn)
@@ -1147,9 +1410,13 @@ module annlock_logic #(
         gear             <= GEAR_FINAL;
         e_clear          <= 1'b1;
       end else if (ref_missing) begin
+        // Take the codes only while the filter still drives them. The fine code dithers, and taken
+        // again after the state change it would swap with set_fine at every filter cycle.
         state      <= state == RESET ? RESET : BIAS_WAIT;
-        set_coarse <= coarse;
-        set_fine   <= fine;
+        if (tracking) begin
+          set_coarse <= coarse;
+          set_fine   <= fine;
+        end
         aligned    <= 1'b0;
         step_armed <= 1'b0;
       end else begin
@@ -1282,6 +1549,7 @@ module annlock_logic #(
     logic signed [10:0] span_points;
     logic signed [9:0]  span_counts;
     logic signed [9:0]  span_ends;
+    spans_low_ready <= 1'b0;
     case (search_step)
       SEARCH_LOW:
         if (measure_ready && window_edge_judge && !windows_clear) begin
@@ -1318,19 +1586,33 @@ module annlock_logic #(
 
       // Moves by the count error over the slope of the bracket around the target, or of the two
       // ends where the bracket is narrower than 16 codes or 8 counts.
-      SEARCH_SPANS: begin
-        span_points = {point_high[9], point_high} - {point_low[9], point_low};
-        span_counts = $signed({1'b0, count_high}) - $signed({1'b0, count_low});
-        span_ends   = $signed({1'b0, end_high}) - $signed({1'b0, end_low});
-        numerator       <= 19'(span_points);
-        denominator     <= span_counts[8:0];
-        counts_negative <= span_counts[9];
-        remainder       <= span_ends[8:0];
-        ends_negative   <= span_ends[9];
-        count_offset    <= $signed({1'b0, target_128[8:0]}) - $signed({1'b0, measured_count});
-        search_count    <= 5'd1;
-        search_step     <= SEARCH_OPERANDS;
-      end
+      // Each difference takes two cycles, bits 4..0 with their borrow first, because a 10-bit
+      // subtraction in one filter cycle misses the slow corner.
+      SEARCH_SPANS:
+        if (!spans_low_ready) begin
+          span_points_low <= {1'b0, point_high[4:0]} - {1'b0, point_low[4:0]};
+          span_counts_low <= {1'b0, count_high[4:0]} - {1'b0, count_low[4:0]};
+          span_ends_low   <= {1'b0, end_high[4:0]} - {1'b0, end_low[4:0]};
+          offset_low      <= {1'b0, target_128[4:0]} - {1'b0, measured_count[4:0]};
+          spans_low_ready <= 1'b1;
+        end else begin
+          span_points[10:5] = {point_high[9], point_high[9:5]} - {point_low[9], point_low[9:5]}
+                              - {5'd0, span_points_low[5]};
+          span_points[4:0]  = span_points_low[4:0];
+          span_counts[9:5]  = {1'b0, count_high[8:5]} - {1'b0, count_low[8:5]} - {4'd0, span_counts_low[5]};
+          span_counts[4:0]  = span_counts_low[4:0];
+          span_ends[9:5]    = {1'b0, end_high[8:5]} - {1'b0, end_low[8:5]} - {4'd0, span_ends_low[5]};
+          span_ends[4:0]    = span_ends_low[4:0];
+          numerator       <= 19'(span_points);
+          denominator     <= span_counts[8:0];
+          counts_negative <= span_counts[9];
+          remainder       <= span_ends[8:0];
+          ends_negative   <= span_ends[9];
+          count_offset    <= {{1'b0, target_128[8:5]} - {1'b0, measured_count[8:5]} - {4'd0, offset_low[5]},
+                              offset_low[4:0]};
+          search_count    <= 5'd1;
+          search_step     <= SEARCH_OPERANDS;
+        end
 
       SEARCH_OPERANDS: begin
         if (search_count == 5'd1) begin

@@ -17,7 +17,7 @@ module logic_tb;
   localparam int MODE_DCO    = 1;
   localparam int MODE_PRESET = 2;
 
-  localparam logic [15:0] GAIN_RESET = 16'h0570;
+  localparam logic [15:0] GAIN_RESET = 16'h0578;
   localparam int          BIAS_CYCLES = 75;
 
   localparam int RESET       = 0;
@@ -69,10 +69,13 @@ module logic_tb;
   real    bias_tau_ns   = 200.0;    // bias settling after bias_en rises
   real    sigma_ps      = 10.0;     // detector input jitter
   bit     dco_stop      = 1'b0;
+  bit     detector_hold = 1'b0;     // no decision leaves the detector
+  integer forced_permille = -1;     // 0 to 1000: decisions drawn up at this rate, not from the phase
   bit     ref_stop      = 1'b0;
   integer seed;
 
   // settings written to the DUT, for the reference integrator
+  bit     kp_auto_set  = 1'b1;
   integer kp_log2_set  = 0;
   integer ki_shift_set = 7;
   integer preset_set   = 32;
@@ -205,7 +208,12 @@ module logic_tb;
     if (phase_ns < phase_min)
       phase_min = phase_ns;
     fb_edges = fb_edges + 1;
-    q_det <= #0.30 phase_ns + 1.0e-6 * sigma_ps * $dist_normal(seed, 0, 1000) > 0.0;
+    if (detector_hold)
+      return;
+    if (forced_permille >= 0)
+      q_det <= #0.30 $dist_uniform(seed, 0, 999) < forced_permille;
+    else
+      q_det <= #0.30 phase_ns + 1.0e-6 * sigma_ps * $dist_normal(seed, 0, 1000) > 0.0;
     q_aligned <= #0.30 align_fall > 0.0;
     t_det <= #0.35 !t_det;
   endtask
@@ -216,6 +224,7 @@ module logic_tb;
   integer falling_index = 0;
   integer last_decision_index = -10;
   integer decisions = 0;
+  integer decisions_up = 0;
   integer adjacent = 0;
   bit     pending = 1'b0;
   bit     pending_up = 1'b0;
@@ -225,6 +234,7 @@ module logic_tb;
     falling_index = falling_index + 1;
     if (t_det !== bb_t) begin
       decisions = decisions + 1;
+      decisions_up = decisions_up + q_det;
       if (falling_index == last_decision_index + 1)
         adjacent = adjacent + 1;
       last_decision_index = falling_index;
@@ -236,52 +246,103 @@ module logic_tb;
     bb_t <= #0.1 t_det;
   end
 
-  // REFERENCE INTEGRATOR
-  // The plan's filter in real arithmetic: I_e = sat(I + e Ki), code_e = floor(I_e) + e p with
-  // p = min(Kp, floor(I_e), 63 - floor(I_e)).
+  // REFERENCE FILTER
+  // The plan's filter in real arithmetic. With kp_auto = 0 the final gear is the integer one:
+  // I_e = sat(I + e Ki), code_e = floor(I_e) + e p with p = min(Kp, floor(I_e), 63 - floor(I_e)).
+  // With kp_auto = 1 it is the fractional one: Kp = kp8 / 8 and Ki = kp8 / 1024 with kp8 from the
+  // coarse code, and T = I_e + e Kp, clamped to 0 to 63, is held between decisions. On every rising
+  // edge of dsp_ck a first-order sigma-delta renders the target cut to four fraction bits:
+  // code = floor(T' + acc), acc = frac(T' + acc) with T' = floor(16 T) / 16. An integer gear holds
+  // its code as the target.
   // It takes every decision that the retiming launches from a feedback edge after align fell, so
   // it follows the detector and never the design's state. It is compared with the design after
   // each rising edge of dsp_ck, a mismatch is counted once and the reference then resynced.
-  localparam real I_TOP = 64.0 - 1.0 / 256.0;
+  localparam real I_TOP = 64.0 - 1.0 / 1024.0;
 
   real    ref_integrator = 32.0;
+  real    ref_target = 32.0;
+  real    ref_acc = 0.0;
   integer ref_fine = 32;
   bit     reference_on = 1'b0;
   integer integrator_errors = 0;
+  integer target_errors = 0;
   integer code_errors = 0;
   integer thermometer_errors = 0;
   integer coarse_errors = 0;
   integer frozen_errors = 0;
   real    integrator_max = 0.0;
   real    integrator_min = 64.0;
+  real    target_max = 0.0;
+  real    target_min = 64.0;
+  integer code_max = 0;
+  integer code_min = 63;
+  real    first_step = -1.0;     // target move at the first decision, fine codes
   integer tracked_up = 0;
   integer tracked_decisions = 0;
   bit     check_frozen = 1'b0;
 
+  // kp8 by coarse code, as the loop's gain table gives it
+  function automatic integer expected_kp8(input integer band);
+    if (band < 32)
+      expected_kp8 = 2;
+    else if (band < 56)
+      expected_kp8 = 3;
+    else if (band < 90)
+      expected_kp8 = 4;
+    else if (band < 120)
+      expected_kp8 = 5;
+    else if (band < 170)
+      expected_kp8 = 6;
+    else
+      expected_kp8 = 7;
+  endfunction
+
   task automatic reference_step(input bit up);
-    real ki;
-    integer kp;
+    real    ki;
+    real    kp;
     integer whole;
     integer step;
-    ki = 2.0 ** (-ki_shift_set);
-    kp = 2 ** kp_log2_set;
+    if (kp_auto_set) begin
+      ki = expected_kp8(band_set) / 1024.0;
+      kp = expected_kp8(band_set) / 8.0;
+    end else begin
+      ki = 2.0 ** (-ki_shift_set);
+      kp = 2 ** kp_log2_set;
+    end
     ref_integrator = up ? ref_integrator + ki : ref_integrator - ki;
     if (ref_integrator > I_TOP)
       ref_integrator = I_TOP;
     if (ref_integrator < 0.0)
       ref_integrator = 0.0;
-    whole = $rtoi($floor(ref_integrator));
-    step = kp;
-    if (whole < step)
-      step = whole;
-    if (63 - whole < step)
-      step = 63 - whole;
-    ref_fine = up ? whole + step : whole - step;
+    if (kp_auto_set) begin
+      ref_target = up ? ref_integrator + kp : ref_integrator - kp;
+      if (ref_target > 63.0)
+        ref_target = 63.0;
+      if (ref_target < 0.0)
+        ref_target = 0.0;
+    end else begin
+      whole = $rtoi($floor(ref_integrator));
+      step = $rtoi(kp);
+      if (whole < step)
+        step = whole;
+      if (63 - whole < step)
+        step = 63 - whole;
+      ref_target = up ? whole + step : whole - step;
+    end
+  endtask
+
+  task automatic reference_render();
+    real sum;
+    sum = $floor(ref_target * 16.0) / 16.0 + ref_acc;
+    ref_fine = $rtoi($floor(sum));
+    ref_acc = sum - ref_fine;
   endtask
 
   // Starts the reference at a preset, taking decisions from the next align on.
   task automatic restart_reference(input integer preset);
     ref_integrator = preset;
+    ref_target = preset;
+    ref_acc = 0.0;
     ref_fine = preset;
     align_fall = 0.0;
     q_aligned = 1'b0;
@@ -291,21 +352,32 @@ module logic_tb;
   endtask
 
   function automatic real design_integrator();
-    design_integrator = dut.integrator / 256.0;
+    design_integrator = dut.integrator / 1024.0;
+  endfunction
+
+  function automatic real design_target();
+    design_target = dut.target / 1024.0;
   endfunction
 
   always @(posedge dsp_ck) begin : reference
+    bit stepped_now;
+    stepped_now = 1'b0;
     if (reference_on && pending && pending_aligned) begin
       reference_step(pending_up);
       tracked_decisions = tracked_decisions + 1;
       tracked_up = tracked_up + pending_up;
+      stepped_now = 1'b1;
     end
     pending = 1'b0;
+    if (reference_on)
+      reference_render();
 
     #0.05;
     if (!thermometer_valid())
       thermometer_errors = thermometer_errors + 1;
     if (reference_on && align_fall > 0.0) begin
+      if (stepped_now && tracked_decisions == 1)
+        first_step = design_target() - preset_set;
       if (design_integrator() != ref_integrator) begin
         if (trace)
           $display("TRACE %.3f us integrator %.4f, reference %.4f", $realtime / 1.0e3, design_integrator(),
@@ -313,9 +385,16 @@ module logic_tb;
         integrator_errors = integrator_errors + 1;
         ref_integrator = design_integrator();
       end
+      if (design_target() != ref_target) begin
+        if (trace)
+          $display("TRACE %.3f us target %.4f, reference %.4f", $realtime / 1.0e3, design_target(), ref_target);
+        target_errors = target_errors + 1;
+        ref_target = design_target();
+      end
       if (fine_code() !== ref_fine) begin
         code_errors = code_errors + 1;
         ref_fine = fine_code();
+        ref_acc = dut.sd_acc / 16.0;
       end
       if (coarse !== band_set)
         coarse_errors = coarse_errors + 1;
@@ -323,9 +402,17 @@ module logic_tb;
         integrator_max = design_integrator();
       if (design_integrator() < integrator_min)
         integrator_min = design_integrator();
+      if (design_target() > target_max)
+        target_max = design_target();
+      if (design_target() < target_min)
+        target_min = design_target();
+      if (fine_code() > code_max)
+        code_max = fine_code();
+      if (fine_code() < code_min)
+        code_min = fine_code();
     end
     if (check_frozen && (coarse !== band_set || fine_code() !== preset_set
-                         || dut.integrator !== preset_set * 256))
+                         || dut.integrator !== preset_set * 1024))
       frozen_errors = frozen_errors + 1;
   end
 
@@ -419,7 +506,7 @@ module logic_tb;
   always @(dut.state or dut.gear)
     if (trace)
       $display("TRACE %.3f us state %0d gear %0d codes (%0d, %0d) I %.2f search step %0d", $realtime / 1.0e3,
-               dut.state, dut.gear, coarse, fine_code(), dut.integrator / 256.0, dut.search_step);
+               dut.state, dut.gear, coarse, fine_code(), dut.integrator / 1024.0, dut.search_step);
 
   // SEARCH COUNT MONITOR
   // Every count the band search takes is compared with the model's frequency at the codes it ran
@@ -513,6 +600,7 @@ module logic_tb;
     decisions = 0;
     adjacent = 0;
     integrator_errors = 0;
+    target_errors = 0;
     code_errors = 0;
     thermometer_errors = 0;
     coarse_errors = 0;
@@ -521,6 +609,11 @@ module logic_tb;
     tracked_decisions = 0;
     integrator_max = 0.0;
     integrator_min = 64.0;
+    target_max = 0.0;
+    target_min = 64.0;
+    code_max = 0;
+    code_min = 63;
+    first_step = -1.0;
     align_pulses = 0;
     align_edge_errors = 0;
     align_code_errors = 0;
@@ -538,6 +631,7 @@ module logic_tb;
     @(negedge ref_ck);
     rst_n = 1'b0;
     repeat (3) @(negedge ref_ck);
+    kp_auto_set = 1'b1;
     kp_log2_set = 0;
     ki_shift_set = 7;
     preset_set = 32;
@@ -549,6 +643,7 @@ module logic_tb;
     carry_extra = 0.0;
     code_delay_ns = 2.0;
     dco_stop = 1'b0;
+    detector_hold = 1'b0;
     align_fall = 0.0;
     q_aligned = 1'b0;
     pending = 1'b0;
@@ -558,14 +653,27 @@ module logic_tb;
     clear_counters();
   endtask
 
+  // Integer final gear, kp_auto = 0.
   task automatic configure(input integer n, input integer kp_log2, input integer ki_shift,
                            input integer band, input integer preset);
+    kp_auto_set = 1'b0;
     kp_log2_set = kp_log2;
     ki_shift_set = ki_shift;
     band_set = band;
     preset_set = preset;
     write_register(ADDR_DIV, n);
-    write_register(ADDR_GAIN, GAIN_RESET & 16'hff88 | ki_shift << 4 | kp_log2);
+    write_register(ADDR_GAIN, GAIN_RESET & 16'hff80 | ki_shift << 4 | kp_log2);
+    write_register(ADDR_BAND, band);
+    write_register(ADDR_PRESET, preset);
+  endtask
+
+  // Fractional final gear, GAIN at its reset value.
+  task automatic configure_fractional(input integer n, input integer band, input integer preset);
+    kp_auto_set = 1'b1;
+    band_set = band;
+    preset_set = preset;
+    write_register(ADDR_DIV, n);
+    write_register(ADDR_GAIN, GAIN_RESET);
     write_register(ADDR_BAND, band);
     write_register(ADDR_PRESET, preset);
   endtask
@@ -586,13 +694,13 @@ module logic_tb;
 
   function automatic string tracking_summary();
     tracking_summary = $sformatf(
-      "%0d decisions (%0d on adjacent filter cycles), %0d integrator mismatches, %0d code mismatches, %0d thermometer errors",
-      tracked_decisions, adjacent, integrator_errors, code_errors, thermometer_errors);
+      "%0d decisions (%0d on adjacent filter cycles), %0d integrator mismatches, %0d target mismatches, %0d code mismatches, %0d thermometer errors",
+      tracked_decisions, adjacent, integrator_errors, target_errors, code_errors, thermometer_errors);
   endfunction
 
   function automatic bit tracking_clean();
-    tracking_clean = integrator_errors == 0 && code_errors == 0 && thermometer_errors == 0
-                     && coarse_errors == 0;
+    tracking_clean = integrator_errors == 0 && target_errors == 0 && code_errors == 0
+                     && thermometer_errors == 0 && coarse_errors == 0;
   endfunction
 
   // Auto start from power-up: registers first, then enable with the bias wait at its reset value.
@@ -672,7 +780,7 @@ module logic_tb;
     expect_register(ADDR_RATIO, 16'h0800, errors, reason);
 
     write_register(ADDR_GAIN, 16'hffff);
-    expect_register(ADDR_GAIN, 16'h7777, errors, reason);
+    expect_register(ADDR_GAIN, 16'h777f, errors, reason);
     write_register(ADDR_BAND, 16'hffff);
     expect_register(ADDR_BAND, 16'h01ff, errors, reason);
     write_register(ADDR_PRESET, 16'hffff);
@@ -906,9 +1014,11 @@ module logic_tb;
     // cycle on average to the capturing edge, half to the loading edge, and the code delay.
     latency_ns = 0.35 + 8.0e3 / (50.0 * n) + code_delay_ns;
     report(name, locked && status[2:0] === 3'(LOCKED) && status[3] === 1'b1
-                 && error_mhz < 0.4 && error_mhz > -0.4 && lock_unknown == 0,
-           $sformatf("lock %0d after %.2f us, state %0d, frequency error %.4f MHz, latency %.1f ns (%.2f T_ref)",
-                     locked, lock_us, status[2:0], error_mhz, latency_ns, latency_ns / 20.0));
+                 && error_mhz < 0.4 && error_mhz > -0.4 && lock_unknown == 0
+                 && dut.fractional === 1'b1 && dut.kp8 == expected_kp8(coarse),
+           $sformatf("lock %0d after %.2f us, state %0d, frequency error %.4f MHz, latency %.1f ns (%.2f T_ref), fractional gear %b at coarse %0d with kp8 %0d",
+                     locked, lock_us, status[2:0], error_mhz, latency_ns, latency_ns / 20.0, dut.fractional,
+                     coarse, dut.kp8));
   endtask
 
   // A target beyond the end counts fails calibration, and the status gives the end.
@@ -1099,31 +1209,71 @@ module logic_tb;
                      locked, fall_ns, changes, status[7], relocked));
   endtask
 
-  // A supply step of 23 fine codes while locked: cycles slip, the count error stays small, and
-  // the sum of e drops LOCK before a count window could. The loop then relocks.
+  // A supply step of 23 fine codes while locked: cycles slip every 320 reference cycles or so, the
+  // count error at M = 128 stays below one, and the decisions change sign at every slip, so no block
+  // of the slip test sums to 320. The count error summed since lock drops LOCK, and it must do so
+  // within two blocks of 512 decisions. The loop then relocks.
   task automatic case_supply_step();
-    bit  locked;
-    bit  relocked;
-    real lock_us;
-    real error_mhz;
+    bit     locked;
+    bit     relocked;
+    real    lock_us;
+    real    error_mhz;
     realtime stepped;
-    real fall_ns;
-    bit  fell;
+    real    fall_us;
+    bit     fell;
+    integer start;
+    integer taken;
     reset_dut();
     auto_lock(16, 2000, locked, lock_us, error_mhz);
     stepped = $realtime;
+    start = decisions;
     offset_mhz = offset_mhz + 23.0 * fine_step_mhz(coarse, fine_code());
     fell = 1'b0;
-    for (int k = 0; k < 200 && !fell; k++) begin
+    for (int k = 0; k < 1100 && !fell; k++) begin
       @(posedge ref_ck);
       fell = lock === 1'b0;
     end
-    fall_ns = $realtime - stepped;
+    taken = decisions - start;
+    fall_us = ($realtime - stepped) / 1.0e3;
     wait_lock(3000, relocked);
-    report("supply_step", locked && fell && fall_ns < 2560.0 && relocked,
-           $sformatf("locked %0d, LOCK fell %0d after %.0f ns, relocked %0d",
-                     locked, fell, fall_ns, relocked));
+    report("supply_step", locked && fell && taken <= 2 * 512 + 4 && relocked,
+           $sformatf("locked %0d, LOCK fell %0d after %.2f us and %0d decisions, relocked %0d",
+                     locked, fell, fall_us, taken, relocked));
   endtask
+
+  // Decisions drawn at random with a set share up, in place of the detector's, while locked. The
+  // run spans at least one whole block of the slip test wherever the blocks fall. Only the forced
+  // decisions are judged, because the loop that they pushed away may still slip afterwards.
+  task automatic case_slip_noise(input string name, input integer permille, input bit must_lose);
+    bit     locked;
+    real    lock_us;
+    real    error_mhz;
+    integer start;
+    integer up_start;
+    integer taken;
+    integer ups;
+    bit     fell;
+    reset_dut();
+    auto_lock(16, 2000, locked, lock_us, error_mhz);
+    start = decisions;
+    up_start = decisions_up;
+    fell = 1'b0;
+    forced_permille = permille;
+    for (int k = 0; k < 1200 && !fell && decisions_since(start) < 1100; k++) begin
+      @(posedge ref_ck);
+      fell = lock === 1'b0;
+    end
+    forced_permille = -1;
+    taken = decisions - start;
+    ups = decisions_up - up_start;
+    report(name, locked && fell == must_lose && (fell || taken >= 1100),
+           $sformatf("locked %0d, %0d forced decisions, %0d up, LOCK fell %0d (must %0d)",
+                     locked, taken, ups, fell, must_lose));
+  endtask
+
+  function automatic integer decisions_since(input integer start);
+    decisions_since = decisions - start;
+  endfunction
 
   // Drift through the 127/128 carry with a carry error of 10 fine codes: the first step at
   // depth 7 gears down and learns R_c, the step back at the learned depth keeps Kp and Ki. LOCK
@@ -1347,6 +1497,212 @@ module logic_tb;
                      short_windows, worst, late_edges));
   endtask
 
+  // FRACTIONAL GEAR CASES
+
+  // Lost updates with the fractional gear at a band of the given kp8.
+  task automatic case_lost_updates_fractional(input integer n, input integer band);
+    bit    reached;
+    string reason;
+    reset_dut();
+    freq_scale = scale_for(n, band, 35.0);
+    configure_fractional(n, band, 32);
+    restart_reference(32);
+    write_register(ADDR_CTRL, ctrl_word(MODE_PRESET, 1'b1, BIAS_CYCLES));
+    wait_state(TRACK, 200, reached);
+    repeat (1500) @(posedge ref_ck);
+    reference_on = 1'b0;
+    reason = $sformatf("coarse %0d, kp8 %0d; %s", band, expected_kp8(band), tracking_summary());
+    if (!reached)
+      reason = {"never reached TRACK; ", reason};
+    if (adjacent < 50)
+      reason = {reason, "; too few adjacent decisions to test the look-ahead"};
+    report($sformatf("lost_updates_fractional_n%0d", n),
+           reached && tracking_clean() && tracked_decisions >= 1200 && align_pulses == 1 && adjacent >= 50,
+           reason);
+  endtask
+
+  // kp8 on both sides of every boundary of the coarse-code table. The first decision moves the
+  // target by Kp + Ki = 129 kp8 / 1024 codes, and the reference filter follows 100 reference cycles.
+  function automatic integer boundary_band(input integer k);
+    case (k)
+      0:       boundary_band = 31;
+      1:       boundary_band = 32;
+      2:       boundary_band = 55;
+      3:       boundary_band = 56;
+      4:       boundary_band = 89;
+      5:       boundary_band = 90;
+      6:       boundary_band = 119;
+      7:       boundary_band = 120;
+      8:       boundary_band = 169;
+      default: boundary_band = 170;
+    endcase
+  endfunction
+
+  task automatic case_kp_table();
+    bit     reached;
+    integer band;
+    integer seen;
+    integer errors;
+    string  reason;
+    errors = 0;
+    reason = "";
+    for (int k = 0; k < 10; k++) begin
+      band = boundary_band(k);
+      reset_dut();
+      freq_scale = scale_for(16, band, 32.4);
+      configure_fractional(16, band, 32);
+      restart_reference(32);
+      write_register(ADDR_CTRL, ctrl_word(MODE_PRESET, 1'b1, BIAS_CYCLES));
+      wait_state(TRACK, 200, reached);
+      repeat (100) @(posedge ref_ck);
+      reference_on = 1'b0;
+      seen = first_step < 0.0 ? $rtoi(-first_step * 1024.0 / 129.0 + 0.5) : $rtoi(first_step * 1024.0 / 129.0 + 0.5);
+      reason = {reason, $sformatf(" %0d:%0d", band, seen)};
+      if (!reached || seen != expected_kp8(band) || !tracking_clean() || tracked_decisions < 50) begin
+        errors++;
+        reason = {reason, $sformatf(" (expected %0d; %s)", expected_kp8(band), tracking_summary())};
+      end
+    end
+    report("kp_table", errors == 0, {"coarse:kp8", reason});
+  endtask
+
+  // With the detector held, no decision arrives: the target must stay put while the code dithers
+  // between its neighbours, and the mean code over 64 filter cycles must equal the target to 1/64.
+  task automatic case_sigma_delta_hold();
+    bit     reached;
+    real    held;
+    real    rendered;          // held target cut to four fraction bits
+    real    mean;
+    real    error;
+    real    worst;
+    integer held_raw;
+    integer sum;
+    integer code;
+    integer last;
+    integer changes;
+    integer moved;
+    integer outside;
+    integer dithered;
+    string  values;
+    reset_dut();
+    freq_scale = scale_for(16, 128, 35.3);
+    configure_fractional(16, 128, 32);
+    restart_reference(32);
+    write_register(ADDR_CTRL, ctrl_word(MODE_PRESET, 1'b1, BIAS_CYCLES));
+    wait_state(TRACK, 200, reached);
+    repeat (300) @(posedge ref_ck);
+    worst = 0.0;
+    moved = 0;
+    outside = 0;
+    dithered = 0;
+    values = "";
+    for (int k = 0; k < 8; k++) begin
+      detector_hold = 1'b1;
+      repeat (4) @(posedge dsp_ck);
+      #0.1;
+      held_raw = dut.target;
+      held = held_raw / 1024.0;
+      rendered = $floor(held * 16.0) / 16.0;
+      sum = 0;
+      changes = 0;
+      last = fine_code();
+      for (int cycle = 0; cycle < 64; cycle++) begin
+        @(posedge dsp_ck);
+        #0.1;
+        code = fine_code();
+        sum += code;
+        if (code != last)
+          changes++;
+        last = code;
+        if (dut.target !== held_raw)
+          moved++;
+        if (code < $floor(held) || code > $floor(held) + 1 || code != $floor(held) && rendered == $floor(held))
+          outside++;
+      end
+      mean = sum / 64.0;
+      error = mean > rendered ? mean - rendered : rendered - mean;
+      if (error > worst)
+        worst = error;
+      if (rendered != $floor(held) && changes > 0)
+        dithered++;
+      values = {values, $sformatf(" %.4f/%.4f/%.4f", held, rendered, mean)};
+      detector_hold = 1'b0;
+      repeat (23) @(posedge ref_ck);
+    end
+    reference_on = 1'b0;
+    report("sigma_delta_hold", reached && moved == 0 && outside == 0 && worst < 1.0 / 64.0 && dithered >= 6
+                               && tracking_clean(),
+           $sformatf("8 holds of 64 filter cycles, target/rendered/mean code%s, worst %.5f codes, %0d dithered, %0d target moves, %0d codes off the neighbours; %s",
+                     values, worst, dithered, moved, outside, tracking_summary()));
+  endtask
+
+  // The fractional gear at both ends of the fine range: T clamps to 63 and 0 and the code never
+  // leaves 0 to 63, against the reference filter.
+  task automatic case_saturation_fractional();
+    bit     reached_top;
+    bit     reached_bottom;
+    bit     top;
+    bit     bottom;
+    integer top_codes;
+    integer bottom_codes;
+    reset_dut();
+    freq_scale = scale_for(16, 128, 66.0);
+    configure_fractional(16, 128, 62);
+    restart_reference(62);
+    write_register(ADDR_CTRL, ctrl_word(MODE_PRESET, 1'b1, BIAS_CYCLES));
+    wait_state(TRACK, 200, reached_top);
+    repeat (500) @(posedge ref_ck);
+    code_min = 63;
+    repeat (100) @(posedge ref_ck);
+    top = integrator_max == I_TOP && target_max == 63.0 && code_min == 63;
+    top_codes = code_min;
+
+    reference_on = 1'b0;
+    freq_scale = scale_for(16, 128, -3.0);
+    preset_set = 2;
+    write_register(ADDR_PRESET, 2);
+    restart_reference(2);
+    wait_state(TRACK, 200, reached_bottom);
+    repeat (500) @(posedge ref_ck);
+    code_max = 0;
+    repeat (100) @(posedge ref_ck);
+    reference_on = 1'b0;
+    bottom = integrator_min == 0.0 && target_min == 0.0 && code_max <= 1;
+    bottom_codes = code_max;
+
+    report("saturation_fractional", reached_top && reached_bottom && top && bottom && tracking_clean(),
+           $sformatf("I %.4f to %.4f, target %.4f to %.4f, least code at the top %0d, greatest at the bottom %0d; %s",
+                     integrator_min, integrator_max, target_min, target_max, top_codes, bottom_codes,
+                     tracking_summary()));
+  endtask
+
+  // kp_auto = 0 in auto mode: the final gear is Kp and Ki of GAIN, the target holds whole codes
+  // and the pins follow it without dither.
+  task automatic case_lock_integer();
+    bit     locked;
+    real    lock_us;
+    real    error_mhz;
+    integer fractions;
+    integer differences;
+    reset_dut();
+    write_register(ADDR_GAIN, GAIN_RESET & 16'hfff7);
+    auto_lock(16, 2000, locked, lock_us, error_mhz);
+    fractions = 0;
+    differences = 0;
+    repeat (2048) begin
+      @(posedge dsp_ck);
+      #0.1;
+      if (dut.target[9:0] !== 10'd0)
+        fractions++;
+      if (fine_code() !== dut.target[15:10])
+        differences++;
+    end
+    report("lock_integer_n16", locked && error_mhz < 0.4 && error_mhz > -0.4 && dut.fractional === 1'b0
+                               && fractions == 0 && differences == 0,
+           $sformatf("lock %0d after %.2f us, frequency error %.4f MHz, fractional gear %b, %0d filter cycles with a fractional target, %0d with the code off the target",
+                     locked, lock_us, error_mhz, dut.fractional, fractions, differences));
+  endtask
+
   // SEQUENCE
   // +only=NAME runs the cases whose names start with NAME, for debugging.
   bit    div_locked;
@@ -1385,11 +1741,19 @@ module logic_tb;
     if (selected("oscillator_stopped")) case_oscillator_stopped();
     if (selected("reference_stopped")) case_reference_stopped();
     if (selected("supply_step")) case_supply_step();
+    if (selected("slip_noise_90")) case_slip_noise("slip_noise_90", 900, 1'b1);
+    if (selected("slip_noise_70")) case_slip_noise("slip_noise_70", 700, 1'b0);
     if (selected("drift_carry")) case_drift_carry();
     if (selected("reset_mid_search")) case_reset_mid_search();
     if (selected("enable_cycle")) case_enable_cycle();
     if (selected("bias_off_start")) case_bias_off_start();
     if (selected("window_restart")) case_window_restart();
+    if (selected("lost_updates_fractional")) case_lost_updates_fractional(12, 40);
+    if (selected("lost_updates_fractional")) case_lost_updates_fractional(14, 150);
+    if (selected("kp_table")) case_kp_table();
+    if (selected("sigma_delta_hold")) case_sigma_delta_hold();
+    if (selected("saturation_fractional")) case_saturation_fractional();
+    if (selected("lock_integer_n16")) case_lock_integer();
     if (only == "")
       report("search_counts", search_counts >= 20 && search_count_errors == 0,
              $sformatf("%0d band-search counts, %0d off by more than one count, worst %.2f at M = 128 scale",

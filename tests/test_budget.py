@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import budget  # noqa: E402
 from budget import BudgetError  # noqa: E402
 
 RATE = budget.REF_FREQUENCY
+RTL = Path(__file__).resolve().parents[1] / "rtl" / "annlock_logic.sv"
 
 
 # INTEGRATION BAND
@@ -193,8 +195,11 @@ def test_slowest_refuses_a_case_without_a_figure():
 
 # LOOP MODEL
 
-def loop_at(divide=16, latency=9.3e-9, share=0.0):
-    return budget.Loop(divide, 0.12e6, (latency,), lag_share=share, ideal_code=32.4)
+def loop_at(divide=16, latency=9.3e-9, share=0.0, **gains):
+    """A loop whose loads fall on dsp_ck edges: latency for decision 0, the others as div8 places them."""
+    f_out = divide * RATE
+    pattern = next(row for row in budget.latency_patterns(divide, latency, f_out) if row[0] == latency)
+    return budget.Loop(divide, 0.12e6, pattern, lag_share=share, ideal_code=32.4, **gains)
 
 
 def test_latency_patterns_follow_the_divider_against_div8():
@@ -329,3 +334,223 @@ def test_batch_without_the_detector_record_gives_the_same_output():
     kept, seen = budget.simulate_batch(loop_at(12, 23.9e-9, 0.4), cycles, oscillator)
     alone, none = budget.simulate_batch(loop_at(12, 23.9e-9, 0.4), cycles, oscillator, keep_seen=False)
     assert none is None and np.array_equal(kept, alone) and seen.shape == (2, cycles)
+
+
+# FINAL GEAR AND SIGMA-DELTA
+
+KP8_EDGES = ((0, 2), (31, 2), (32, 3), (55, 3), (56, 4), (89, 4), (90, 5), (119, 5), (120, 6), (169, 6),
+             (170, 7), (255, 7))
+
+
+def test_kp8_on_both_sides_of_every_band_edge():
+    for coarse, expected in KP8_EDGES:
+        assert budget.kp8(coarse) == expected, coarse
+    for coarse, expected in reversed(KP8_EDGES):
+        assert budget.kp8(np.int64(coarse)) == expected, coarse
+
+
+def test_final_gains_keep_ki_at_kp_over_128():
+    assert budget.final_gains(20) == (0.25, 2 / 1024)
+    assert budget.final_gains(150) == (0.75, 6 / 1024)
+    for coarse, _ in KP8_EDGES:
+        kp, ki = budget.final_gains(coarse)
+        assert ki == kp / 128
+
+
+def test_kp8_refuses_codes_off_the_register():
+    for coarse in (-1, 256, 31.5, True, "40", None):
+        with pytest.raises(BudgetError):
+            budget.kp8(coarse)
+
+
+def test_sigma_delta_mean_over_many_edges_is_the_target_cut_to_sixteenths():
+    assert budget.RENDER_BITS == 4
+    for target, rendered in ((32.375, 32.375), (0.0009765625, 0.0), (62.9990234375, 62.9375), (17.5, 17.5),
+                             (20.0615234375, 20.0), (20.0625, 20.0625), (5.123046875, 5.0625)):
+        accumulator, codes = 0.0, []
+        for _ in range(1024):
+            code, accumulator = budget.render(target, accumulator)
+            codes.append(code)
+        assert np.mean(codes) == pytest.approx(rendered, abs=1 / 1024), target
+        assert set(codes) <= {math.floor(target), math.floor(target) + 1}
+        assert (accumulator * 16) % 1 == 0
+    # the ends of the array are never left
+    for target in (0.0, 63.0):
+        accumulator = 0.999
+        for _ in range(16):
+            code, accumulator = budget.render(target, accumulator)
+            assert code == target
+
+
+def test_frozen_loop_keeps_its_target_and_dithers_the_code():
+    loop = loop_at(kp=0, ki=0)
+    loop.ideal_code = 32.375
+    run = budget.simulate(loop, 4000)
+    assert np.all(run.targets == 32.375)
+    assert set(run.codes) == {32.0, 33.0}
+    # the dithered code holds the ideal frequency, so the phase stays within a code's shift
+    assert np.ptp(run.output) < loop.code_shift
+    # rendered by floor alone the same target leaves 0.375 codes of frequency error
+    loop.sigma_delta = False
+    run = budget.simulate(loop, 4000)
+    slope = (run.output[-1] - run.output[0]) / 3999
+    assert slope == pytest.approx(0.375 * loop.code_shift, rel=1e-6)
+
+
+def test_reference_step_is_recovered_at_kp_a_cycle_plus_the_integral():
+    kp, ki = budget.final_gains(60)
+    loop = loop_at(kp=kp, ki=ki)
+    cycles, start = 400, 100
+    step = np.where(np.arange(cycles) >= start, 100e-12, 0.0)
+    run = budget.simulate(loop, cycles, modulation=step)
+    shift = loop.code_shift
+
+    def expected(k):
+        return (kp * k + ki * k * (k + 1) / 2) * shift
+
+    # a later reference gives late decisions, a lower code and a later output
+    assert np.all(run.decisions[start:start + 30] == -1)
+    moved = run.output[start + 20] - run.output[start]
+    assert moved == pytest.approx(expected(20), rel=0.1)
+    rate = run.output[start + 30] - run.output[start + 10]
+    assert rate == pytest.approx(expected(30) - expected(10), rel=0.05)
+    assert np.mean(run.output[-100:]) == pytest.approx(100e-12, abs=5e-12)
+
+
+def test_fractional_kp_needs_the_sigma_delta():
+    loop = loop_at(kp=0.375, ki=3 / 1024, sigma_delta=False)
+    with pytest.raises(BudgetError):
+        budget.simulate(loop, 10)
+    with pytest.raises(BudgetError):
+        budget.simulate_batch(loop_at(kp=0.3), 10)
+
+
+def test_dsp_edges_follow_div8_and_carry_every_load_once():
+    # N = 12: three dsp_ck edges in two reference cycles, one load in each
+    rows = budget.dsp_schedule(loop_at(12, 23.9e-9))
+    assert len(rows) == 2 and [len(events) for events, _ in rows] == [1, 2]
+    for events, rest in rows:
+        assert sum(span for span, _ in events) + rest == pytest.approx(budget.REF_PERIOD, rel=1e-12)
+        assert sum(relative is not None for _, relative in events) == 1
+    assert [relative for _, relative in rows[1][0]] == [-1, None]
+    # N = 18: nine edges in four cycles
+    rows = budget.dsp_schedule(loop_at(18, 10e-9))
+    assert len(rows) == 4 and sum(len(events) for events, _ in rows) == 9
+    # a load off the grid is refused
+    with pytest.raises(BudgetError):
+        budget.dsp_schedule(budget.Loop(12, 0.12e6, (23.9e-9,)))
+
+
+def test_latency_patterns_put_every_load_on_one_dsp_grid():
+    f_out = 900e6
+    for pattern in budget.latency_patterns(18, 10e-9, f_out):
+        waits = [round((value - 10e-9) * f_out) for value in pattern]
+        assert all((waits[n + 1] - waits[n]) % 8 == 6 for n in range(len(waits) - 1))
+        loads = [n * 18 + wait for n, wait in enumerate(waits)]
+        assert len({load % 8 for load in loads}) == 1
+
+
+def test_batch_and_single_runs_agree_with_the_sigma_delta():
+    cycles = 3000
+    generator = np.random.default_rng(9)
+    oscillator = np.cumsum(generator.standard_normal(cycles)) * 0.3e-12
+    kp, ki = budget.final_gains(40)
+    loop = loop_at(18, 14.1e-9, 0.3, kp=kp, ki=ki)
+    single = budget.simulate(loop, cycles, budget.Noise(oscillator=oscillator))
+    output, _ = budget.simulate_batch(loop, cycles, oscillator=np.vstack([oscillator, oscillator]))
+    assert output[1] == pytest.approx(single.output, abs=1e-18)
+    assert len(set(single.targets)) > 20
+
+
+def rtl_kp8(text):
+    """kp8 for every coarse code from the logic's kp_eighths function; every line of it must parse."""
+    found = re.search(r"function\s+automatic\s+logic\s*\[2:0\]\s*kp_eighths\s*\(input\s+logic\s*\[7:0\]\s*band\);"
+                      r"(.*?)endfunction", text, re.S)
+    if not found:
+        raise ValueError("no function kp_eighths(band) in the RTL")
+    rows, last = [], None
+    for line in filter(None, (line.strip() for line in found.group(1).splitlines())):
+        row = re.fullmatch(r"(?:else\s+)?if\s*\(band\s*<=\s*8'd(\d+)\)\s*kp_eighths\s*=\s*3'd(\d);", line)
+        tail = re.fullmatch(r"else\s+kp_eighths\s*=\s*3'd(\d);", line)
+        if row and last is None:
+            rows.append((int(row.group(1)), int(row.group(2))))
+        elif tail and last is None and rows:
+            last = int(tail.group(1))
+        else:
+            raise ValueError(f"kp_eighths line not understood: {line!r}")
+    if last is None or [top for top, _ in rows] != sorted({top for top, _ in rows}):
+        raise ValueError("kp_eighths has no final else or its bands do not rise")
+    return [next((value for top, value in rows if coarse <= top), last) for coarse in range(256)]
+
+
+def test_kp8_table_is_the_logic_own():
+    table = rtl_kp8(RTL.read_text())
+    assert table == [budget.kp8(coarse) for coarse in range(256)]
+
+
+def test_rtl_table_reader_refuses_a_garbled_function():
+    good = """function automatic logic [2:0] kp_eighths(input logic [7:0] band);
+    if (band <= 8'd31)       kp_eighths = 3'd2;
+    else if (band <= 8'd55)  kp_eighths = 3'd3;
+    else                     kp_eighths = 3'd4;
+  endfunction"""
+    assert rtl_kp8(good)[31:33] == [2, 3] and rtl_kp8(good)[55:57] == [3, 4]
+    for text in ("module m; endmodule",
+                 good.replace("else                     kp_eighths = 3'd4;\n", ""),
+                 good.replace("8'd55", "8'd25"),
+                 good.replace("kp_eighths = 3'd3;", "kp_eighths = band[2:0];")):
+        with pytest.raises(ValueError):
+            rtl_kp8(text)
+
+
+def test_integer_gears_limit_the_step_to_the_nearer_end():
+    for ideal, expected in ((3.5, {0.0, 6.0}), (60.5, {57.0, 63.0}), (20.5, {12.0, 28.0})):
+        loop = loop_at(kp=8, ki=0, sigma_delta=False)
+        loop.ideal_code = ideal
+        run = budget.simulate(loop, 400)
+        assert set(run.targets[2:]) == expected and set(run.codes[2:]) == expected
+        output, _ = budget.simulate_batch(loop, 400)
+        assert output[0] == pytest.approx(run.output, abs=1e-18)
+
+
+def test_slip_test_judges_blocks_of_512_decisions():
+    kp, ki = budget.final_gains(10)
+    cycles = 4096
+    lost = {}
+    for slope in (2.0, 0.1):
+        loop = loop_at(kp=kp, ki=ki)
+        loop.ideal_code = 32.0
+        ramp = np.arange(cycles) * slope * loop.code_shift
+        run = budget.simulate(loop, cycles, modulation=ramp, drift=budget.Drift(0.0, 40.0, 40.0))
+        assert not run.steps
+        lost[slope] = run.lock_lost
+    # two codes a cycle of frequency error hold e at one sign for the whole first block
+    assert lost[2.0][0] == budget.LOSS_BLOCK - 1
+    assert all((n + 1) % budget.LOSS_BLOCK == 0 for n in lost[2.0])
+    # a tenth of a code a cycle is followed within Kp
+    assert lost[0.1] == []
+
+
+def rtl_render_and_slip(text):
+    """Render width, slip block and slip threshold as the logic declares them."""
+    accumulator = re.search(r"logic\s*\[(\d+):0\]\s*sd_acc;", text)
+    block = re.search(r"logic\s*\[(\d+):0\]\s*block_count;", text)
+    threshold = re.search(r"block_slip\s*<=\s*block_total\s*>\s*11'sd(\d+)\s*\|\|\s*block_total\s*<\s*-11'sd(\d+);", text)
+    if not (accumulator and block and threshold) or threshold.group(1) != threshold.group(2):
+        raise ValueError("sd_acc, block_count or the block_slip test not found in the RTL")
+    return int(accumulator.group(1)) + 1, 2 ** (int(block.group(1)) + 1), int(threshold.group(1))
+
+
+def test_render_width_and_slip_test_are_the_logic_own():
+    assert rtl_render_and_slip(RTL.read_text()) == (budget.RENDER_BITS, budget.LOSS_BLOCK, budget.LOSS_SUM)
+
+
+def test_rtl_render_reader_refuses_a_garbled_text():
+    good = """  logic [3:0]  sd_acc;              // sigma-delta accumulator
+  logic [8:0]         block_count;
+          block_slip <= block_total > 11'sd320 || block_total < -11'sd320;"""
+    assert rtl_render_and_slip(good) == (4, 512, 320)
+    assert rtl_render_and_slip(good.replace("[3:0]", "[4:0]").replace("[8:0]", "[7:0]")) == (5, 256, 320)
+    for text in ("module m; endmodule", good.replace("-11'sd320", "-11'sd310"), good.replace("sd_acc;", "acc;")):
+        with pytest.raises(ValueError):
+            rtl_render_and_slip(text)

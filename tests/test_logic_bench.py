@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -60,3 +61,27 @@ def test_reset_known_answer():
 def test_reset_garbled_fails(text):
     with pytest.raises(logic_bench.BenchError):
         logic_bench.parse_reset(text)
+
+
+RTL = Path(__file__).resolve().parents[1] / "rtl" / "annlock_logic.sv"
+TABLE_ROW = re.compile(r"band <= 8'd(\d+)\)\s+kp_eighths = 3'd(\d);")
+TABLE_LAST = re.compile(r"else\s+kp_eighths = 3'd(\d);")
+
+
+def kp8_in_rtl(band):
+    text = RTL.read_text()
+    rows = [(int(top), int(kp8)) for top, kp8 in TABLE_ROW.findall(text)]
+    last = TABLE_LAST.findall(text)
+    assert len(rows) == 5 and len(last) == 1
+    for top, kp8 in rows:
+        if band <= top:
+            return kp8
+    return int(last[0])
+
+
+@pytest.mark.parametrize("band, kp8", [
+    (0, 2), (31, 2), (32, 3), (55, 3), (56, 4), (89, 4),
+    (90, 5), (119, 5), (120, 6), (169, 6), (170, 7), (255, 7),
+])
+def test_kp8_table_in_rtl(band, kp8):
+    assert kp8_in_rtl(band) == kp8

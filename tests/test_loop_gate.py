@@ -280,3 +280,117 @@ def test_ideal_code_refuses_an_empty_span():
         measure.ideal_code(31.0, 0.0, 1e-12, 0.0, 1e-4)
     with pytest.raises(MeasureError):
         measure.ideal_code(np.nan, 0.0, 1e-12, 1e-7, 1e-4)
+
+
+# GATE ON THE FILTER'S TARGET
+
+TARGET_RECORDS = json.loads((CASES / "loop_target_records.json").read_text())
+VDD = 1.8
+
+
+class Supply:
+    vdd = VDD
+
+
+def target_levels(values):
+    """Probe levels of target15..target0 for each value."""
+    values = np.asarray(values, dtype=np.int64)
+    return {f"v(target{bit})": VDD * ((values >> bit) & 1) for bit in range(16)}
+
+
+def target_run(case):
+    """A placed run built from a record: ck_dco, fb, ref, bb_t, the detector latch and the target probe.
+
+    Each decision toggles bb_t 5 ns after its feedback edge and loads the target 9.5 ns after it.
+    """
+    divide, period, lead = TARGET_RECORDS["divide"], TARGET_RECORDS["dco_period"], TARGET_RECORDS["lead"]
+    errors = np.array(case["errors_ps"]) * 1e-12
+    counts = np.full(errors.size + 1, divide)
+    if "long_period" in case:
+        counts[case["long_period"]] += 1
+    dco = 2e-9 + period * np.arange(counts.sum() + divide)
+    fb = dco[np.concatenate(([0], np.cumsum(counts)))] + 0.3e-9
+    ref = fb[:errors.size] - errors
+
+    t = np.arange(0.0, dco[-1], 25e-12)
+    phase = np.mod(t - 2e-9, period)
+    wave = {"t": t, "v(ck_dco)": VDD * ((phase > 0.05 * period) & (phase < 0.55 * period))}
+    wave["v(bb_t)"] = VDD * (np.searchsorted(fb[:errors.size] + 5e-9, t) % 2)
+    decision = np.searchsorted(fb[:errors.size] + 1e-9, t) - 1
+    wave["v(xpd.q)"] = VDD * ((decision >= 0) & (errors[np.maximum(decision, 0)] > 0))
+    load = np.searchsorted(fb[:errors.size] + 9.5e-9, t) - 1
+    target = np.where(load >= 0, np.array(case["targets"])[np.maximum(load, 0)], TARGET_RECORDS["start"])
+    wave.update(target_levels(target))
+    return loop.Placed(ref, errors, wave, {"fb_first": fb[0]}, fb, ref, ref[lead] - 1e-9, lead)
+
+
+def test_gate_passes_a_loop_that_tracks_then_corrects():
+    figures, failures = loop.gate(Supply(), target_run(TARGET_RECORDS["cases"]["locked"]), 16)
+    assert not failures
+    assert figures == {"count_errors": 0, "moves_up": 5, "moves_down": 3, "corrections": 10, "sign_errors": 0}
+
+
+@pytest.mark.parametrize("name, figure", [("one_way", "moves_down"), ("count_error", "count_errors"),
+                                          ("wrong_sign", "sign_errors")])
+def test_gate_fails_each_fault_of_the_target(name, figure):
+    figures, failures = loop.gate(Supply(), target_run(TARGET_RECORDS["cases"][name]), 16)
+    assert len(failures) == 1
+    assert figures[figure] == (0 if figure == "moves_down" else 1)
+
+
+def test_gate_fails_a_frozen_filter_whose_pins_still_dither():
+    run = target_run(TARGET_RECORDS["cases"]["frozen"])
+    run.wave.update({f"v({pin})": VDD * (np.arange(run.wave["t"].size) // 400 % 2) for pin in loop.FINE_BITS})
+    with pytest.raises(MeasureError):
+        loop.gate(Supply(), run, 16)
+
+
+def test_gate_refuses_waveforms_without_the_target_probe():
+    run = target_run(TARGET_RECORDS["cases"]["locked"])
+    del run.wave["v(target3)"]
+    with pytest.raises(MeasureError):
+        loop.gate(Supply(), run, 16)
+
+
+def test_target_reads_six_whole_and_ten_fraction_bits():
+    wave = target_levels([32 * 1024 + 640, 63 * 1024 + 1023, 1])
+    assert list(loop.target_steps(Supply(), wave)) == [33408, 65535, 1]
+    assert loop.target_code(Supply(), wave) == pytest.approx([32.625, 63 + 1023 / 1024, 1 / 1024])
+
+
+def test_logic_instance_carries_every_output_of_the_shell():
+    shell = (Path(__file__).resolve().parents[1] / "model/annlock_cosim.sv").read_text()
+    ports = shell[shell.index(") (") : shell.index(");")]
+    width = 0
+    for line in ports.splitlines():
+        found = re.match(r"\s*output\s+logic\s*(?:\[(\d+):(\d+)\])?\s*\w+", line)
+        if found:
+            width += int(found.group(1)) - int(found.group(2)) + 1 if found.group(1) else 1
+    outputs = re.search(r"^alogic \[[^\]]*\] \[([^\]]*)\]", loop.logic_instance(Path("a.vvp")), re.MULTILINE)
+    assert len(outputs.group(1).split()) == width == len(loop.LOGIC_OUTPUTS) + len(loop.TARGET_BITS)
+
+
+# SETTLING BEFORE THE HELD CYCLES
+
+def settling_run(cycles_to_settle, excursion=None, after=96):
+    """Eight cycles in lock, a linear recovery from -100 ps, then 3 ps with a 40 ps excursion where given."""
+    times = 20e-9 * np.arange(8 + after)
+    errors = np.where(np.arange(times.size) < 8, 2e-12, 0.0)
+    recovery = np.arange(after)
+    errors[8:] = np.where(recovery < cycles_to_settle, -100e-12 * (1 - recovery / cycles_to_settle), 3e-12)
+    if excursion is not None:
+        errors[8 + excursion] = 40e-12
+    return loop.LoopRun(times, errors, {}, step_time=times[8] - 1e-9)
+
+
+def test_settle_reads_a_recovery_that_ends_before_the_held_cycles():
+    # the held mean is 3 ps, so the ramp enters the band at -17 ps, 34 cycles into a 40-cycle ramp
+    assert loop.settle(settling_run(40)) == pytest.approx(34 * 20e-9 + 1e-9)
+    assert loop.settle(settling_run(40, excursion=50)) == pytest.approx(51 * 20e-9 + 1e-9)
+
+
+def test_settle_fails_a_response_that_leaves_the_band_inside_the_held_cycles():
+    # the held cycles are the last 32 of 96, from cycle 64 after the step
+    with pytest.raises(MeasureError):
+        loop.settle(settling_run(40, excursion=70))
+    assert loop.settle(settling_run(40, excursion=70, after=110)) == pytest.approx(71 * 20e-9 + 1e-9)

@@ -151,6 +151,21 @@ def test_a_misaligned_reference_fails():
         measure.toggle_timing(slot_run(swing=5e-12))
 
 
+def cut_run(run, stop):
+    keep = run["t"] <= stop
+    return {name: values[keep] for name, values in run.items()}
+
+
+def test_a_run_ending_after_the_read_of_edge_8_judges_nine_edges():
+    period = 1 / 550e6
+    whole = measure.toggle_timing(slot_run())
+    cut = measure.toggle_timing(cut_run(slot_run(), (19.5 + 8 * 11) * period))
+    assert cut["edges"] == 9
+    assert cut["setup"] == whole["setup"] and cut["hold"] == whole["hold"]
+    with pytest.raises(MeasureError):
+        measure.toggle_timing(cut_run(slot_run(), (19.5 + 7 * 11) * period))
+
+
 # DIVIDERS
 
 def divided(modulus_list, fck=800e6, duty=0.5):

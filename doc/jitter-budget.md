@@ -60,55 +60,71 @@ This is a first-order estimate. The window from the rail is a choice, the step l
 the latency run and 25 ps in the kick run, so a window of 15 to 90 ps is read from a few points,
 and the Schmitt's transconductance is taken at mid-rail, where its feedback lowers it.
 
+## Loop gain and quantization
+
+The final gear sets how much of the oscillator's noise the loop tracks. At ss and N = 16 the band
+sits on coarse code 150, so the logic runs Kp = 3/4 and Ki = 6/1024 fine codes, and one fine code is
+99 ppm of the output (0.0791 MHz at 800 MHz). The reasons for the table of Kp against the coarse code
+are in Jitter-transfer peaking at N = 12.
+
+The sigma-delta renders the held target into whole codes at every dsp_ck edge, 100 MHz at 800 MHz,
+so the code dithers by one LSB. Its error is the accumulator, less than one code held for one dsp_ck
+period, which moves the output edge by less than two code periods, about 2 ps peak to peak at ss and
+N = 16. The first-order shaping puts most of it above the loop's bandwidth. budget.py renders every
+dsp_ck edge and samples the output at each feedback edge, so this quantization is in every figure
+below, together with the bang-bang limit cycle. With Kp below one code the limit cycle is smaller
+than before, and the noiseless run fell from 2.75 to 1.43 ps at ss.
+
 ## Budget at the slow corner
 
 Bench model at ss (`signoff sim signoff/annlock.toml model --corner ss`), schematic, in a scratch
-copy of the release with this bench and loop.py before its wires between blocks, N = 16, the
-slowest alignment of div_fb and div8 (latency 17.0 ns), every source on (`rj_ps` 6.15 ps):
+copy of the working tree with the sigma-delta loop, N = 16, the slowest alignment of div_fb and div8
+(latency 17.0 ns), every source on (`rj_ps` 7.94 ps):
 
 | block | white, an edge | flicker, 10 kHz to 25 MHz | largest part |
 |---|---|---|---|
-| ref_buf | 896 fs | 202 fs | the Schmitt input, 901 fs |
-| pd | 157 fs | 20 fs | the sense amplifier, 98 fs (112 nV/rtHz at its input, 63 ps of integration, in_a less in_b at 102 V/ns) |
-| div_fb | 196 fs | 27 fs | fbb, 105 fs |
-| out_buf | 77 fs | 15 fs | n1, 66 fs |
+| ref_buf | 896 fs | 202 fs | the Schmitt input, 902 fs |
+| pd | 162 fs | 22 fs | fbb, 100 fs (the sense amplifier has 104 nV/rtHz at its input, 64 ps of integration, in_a less in_b at 102 V/ns) |
+| div_fb | 202 fs | 28 fs | fbb, 110 fs |
+| out_buf | 80 fs | 16 fs | n1, 69 fs |
 
-| source alone | ps rms |
-|---|---|
-| ring, thermal noise of the stages | 3.50 |
-| ring, flicker noise of the stages | 2.62 |
-| bias and arrays, noise current into vr (vbp included) | 4.59 |
-| reference crystal oscillator | 2.87 |
-| ref_buf | 2.96 |
-| pd | 2.77 |
-| div_fb | 2.78 |
-| out_buf | 2.74 |
-| none (noiseless run, not random jitter) | 2.74 |
-| every source, the fitted ideal-code fraction | 5.91 |
-| every source, worst of the fractions (`rj_ps`) | 6.15 |
+| source alone | ps rms, Kp = 3/4 | ps rms, Kp = 1 (release) |
+|---|---|---|
+| ring, thermal noise of the stages | 2.65 | 3.71 |
+| ring, flicker noise of the stages | 1.44 | 2.77 |
+| bias and arrays, noise current into vr (vbp included) | 5.38 | 4.86 |
+| reference crystal oscillator | 1.45 | 2.83 |
+| ref_buf | 1.52 | 3.01 |
+| pd | 1.42 | 2.75 |
+| div_fb | 1.42 | 2.76 |
+| out_buf | 1.43 | 2.75 |
+| none (noiseless run, not random jitter) | 1.43 | 2.75 |
+| every source, worst of the fractions (`rj_ps`) | 7.94 | 6.30 |
 
-Every run includes quantization, so the sources do not add in quadrature to the total, and the
-noiseless run is the limit cycle and its dither alone, which is never random jitter. With ref_buf,
-pd, div_fb and out_buf added, `rj_ps` went from 6.13 to 6.15 ps and the detector-input rms from
-5.86 to 6.01 ps. Of the four, ref_buf counts, and nearly all of it is the Schmitt input on the
-reference's 1 ns edge.
+The release column is the release's own bench run at ss. Every run includes quantization, so the
+sources do not add in quadrature to the total, and the noiseless run is the limit cycle and its
+dither alone, which is never random jitter. With the smaller step the loop tracks less of the bias
+and array noise, which is why `rj_ps` rises by 1.6 ps while every other source alone falls with the
+limit cycle. The detector-input rms rose from 6.14 to 7.73 ps. Of the four blocks, ref_buf counts,
+and nearly all of it is the Schmitt input on the reference's 1 ns edge.
 
 ## Other corners
 
-The row is judged at ss alone. At ff (`--corner ff`, the same copy):
+The row is judged at ss alone. At tt and ff (`--corner tt`, `--corner ff`, the same copy):
 
-| figure | ff |
-|---|---|
-| `rj_ps`, every source, worst fraction | 5.48 ps |
-| ref_buf, pd, div_fb, out_buf, white an edge | 666, 110, 149, 44 fs |
-| the same, flicker from 10 kHz to 25 MHz | 160, 13, 12, 7 fs |
-| ring thermal, ring flicker alone | 4.84, 4.63 ps |
-| bias and arrays, reference alone | 5.20, 4.88 ps |
-| ref_buf, pd, div_fb, out_buf alone | 4.87, 4.90, 4.90, 4.90 ps |
-| noiseless run | 4.90 ps |
+| figure | tt | ff |
+|---|---|---|
+| final gear at N = 16 | coarse 97, Kp = 5/8 | coarse 60, Kp = 1/2 |
+| `rj_ps`, every source, worst fraction | 5.95 ps (release 5.00) | 5.75 ps (release 5.41) |
+| ref_buf, pd, div_fb, out_buf, white an edge | 740, 111, 144, 56 fs | 666, 116, 159, 45 fs |
+| the same, flicker from 10 kHz to 25 MHz | 176, 15, 16, 10 fs | 160, 14, 11, 7 fs |
+| ring thermal, ring flicker alone | 2.03, 1.51 ps | 2.12, 1.61 ps |
+| bias and arrays, reference alone | 4.91, 1.42 ps | 4.77, 1.64 ps |
+| ref_buf, pd, div_fb, out_buf alone | 1.60, 1.26, 1.26, 1.23 ps | 1.73, 1.64, 1.64, 1.62 ps |
+| noiseless run | 1.23 ps (release 3.63) | 1.62 ps (release 4.63) |
 
-At ff the fine step is 0.137 MHz against 0.080 MHz at ss, so the limit cycle sets nearly the whole
-figure and no source alone lifts it above the noiseless run.
+At ff the release's limit cycle set nearly the whole figure. With Kp = 1/2 it falls from 4.63 to
+1.62 ps, and the bias and array noise now sets `rj_ps` at every corner.
 
 ## Phase noise
 
@@ -118,17 +134,19 @@ The plot (`make phase-noise`, bench model at ss) shows the free-running oscillat
 source, the reference scaled to 800 MHz, and the closed loop's output with every source on. It is
 an estimate from simulated sensitivities and device noise, and says so in its title. The copy here
 is from the clean-clone CI run and predates the edge noise of ref_buf, pd, div_fb and out_buf,
-which the bench now draws as dotted lines.
+which the bench now draws as dotted lines, and the final gear below one fine code. The bench's own
+plot of a run at ss with the sigma-delta loop shows the closed loop near -90 dBc/Hz from 20 kHz to
+1 MHz.
 
 ## Against the plan
 
 | source | plan, ps rms | model, ss |
 |---|---|---|
-| oscillator thermal noise in the loop | 5 | 3.50 (ring alone) |
-| oscillator flicker noise in the loop | 5 | 2.62 (ring alone), 4.59 (bias and arrays alone) |
-| quantization and bang-bang dither | 6 | 2.74 (noiseless run) |
-| reference, ref_buf and pd | 3 | 2.87, 2.96 and 2.77 alone; ref_buf adds 0.9 ps white an edge |
-| dividers | 1 | 2.78 alone; div_fb adds 0.2 ps white an edge |
+| oscillator thermal noise in the loop | 5 | 2.65 (ring alone) |
+| oscillator flicker noise in the loop | 5 | 1.44 (ring alone), 5.38 (bias and arrays alone) |
+| quantization and bang-bang dither | 6 | 1.43 (noiseless run) |
+| reference, ref_buf and pd | 3 | 1.45, 1.52 and 1.42 alone; ref_buf adds 0.9 ps white an edge |
+| dividers | 1 | 1.42 alone; div_fb adds 0.2 ps white an edge |
 
 Each model figure holds the noiseless limit cycle, so a source's own part is smaller than its
 figure alone.

@@ -18,3 +18,14 @@ one-sided for 64 decisions.
 None in the logic; the limit is stated. The same estimate gives half a code and a sum of e near 32 at
 0.05 codes a microsecond, so LOCKED follows drift up to about 0.1 fine code a microsecond. The bench
 ramps at 0.05 and 0.07 codes a microsecond and stops the ramp at the coarse step.
+
+## With the fractional gear
+
+The fractional final gear renders T at every filter cycle, so the frequency follows the fraction of I
+at once and no carry is waited for. The limit is then the slew of I. With e one-sided I moves by Ki a
+reference cycle, which is 0.098 codes a microsecond at kp8 = 2 and 0.34 at kp8 = 7. The slip test
+now judges blocks of 512 decisions against a sum of 320, so a ramp keeps LOCKED only while it needs
+320 / 512 of that slew or less. LOCKED therefore follows drift up to about 0.06 fine code a
+microsecond at kp8 = 2 (coarse codes below 32) and 0.21 at kp8 = 7. These are estimates from the
+gains. The bench's drift cases run at coarse 127 (kp8 = 6, limit about 0.18) with ramps of 0.05 and
+0.07 codes a microsecond and pass.

@@ -45,8 +45,9 @@ A write takes effect on the ref_ck edge that samples we. Bits not listed read 0 
 | | | [3] | 0 | restart, self-clearing, reads 0 |
 | | | [15:8] | 75 | BIAS_WAIT length in reference cycles, 0 the least |
 | 1 | DIV | [4:0] | 16 | N, 12 to 18 with every other bit zero |
-| 2 | GAIN | [2:0] | 0 | Kp as log2, Kp = 1 to 64 codes |
-| | | [6:4] | 7 | Ki shift, Ki = 2^-shift code |
+| 2 | GAIN | [2:0] | 0 | final-gear Kp as log2 with kp_auto 0, Kp = 1 to 64 codes |
+| | | [3] | 1 | kp_auto: 1 for the fractional final gear (Kp and Ki from the coarse code), 0 for [2:0] and [6:4] |
+| | | [6:4] | 7 | final-gear Ki shift with kp_auto 0, Ki = 2^-shift code |
 | | | [10:8] | 5 | acquisition Kp as log2 |
 | | | [14:12] | 0 | acquisition Ki shift |
 | 3 | BAND | [7:0] | 128 | coarse code |
@@ -82,32 +83,121 @@ Notes on the map:
 
 ## Filter
 
-The integrator I holds 6 integer and 8 fraction bits (0 to 63.996 codes). With Ki = 2^-s code and
-Kp = 2^k codes of the current gear, both candidates are formed from the I register on every filter
-cycle:
+The integrator I holds 6 integer and 10 fraction bits (0 to 63.999 codes). Each gear sets Kp and Ki.
+The final gear with GAIN.kp_auto = 1, the reset default, is the fractional gear. The acquisition
+pair, the gears 8, 4 and 2 after a first carry, and the final gear with kp_auto = 0 are integer
+gears.
+
+### Fractional gear
+
+Kp = kp8 / 8 and Ki = kp8 / 1024 fine codes a decision, so Ki stays at Kp / 128. kp8 comes from the
+coarse code c that the loop is on:
+
+| coarse code c | kp8 | Kp, fine codes |
+|---|---|---|
+| 0 to 31 | 2 | 1/4 |
+| 32 to 55 | 3 | 3/8 |
+| 56 to 89 | 4 | 1/2 |
+| 90 to 119 | 5 | 5/8 |
+| 120 to 169 | 6 | 3/4 |
+| 170 to 255 | 7 | 7/8 |
+
+At tt, ss and ff the relative fine step at the operating point is close to 21440 ppm / (c + 64), so
+kp8 near (c + 64) / 36 holds Kp times the relative fine step near 75 ppm at every corner and N. The
+reasons and the model figures are in Jitter-transfer peaking at N = 12 (Choice of kp8). The table is
+kept in one function of the RTL, kp_eighths, which the model's tests read.
+
+The filter holds the target T (register target, 6.10 fine codes) from one decision to the next:
+
+    I_e = sat(I + e Ki)
+    T_e = I_e + e Kp, clamped to 0 to 63
+
+On every rising edge of dsp_ck, decision or not, a first-order sigma-delta renders T into the 6-bit
+fine code. It renders T cut to four fraction bits, T' = floor(16 T) / 16, with an accumulator
+(sd_acc) of four fraction bits:
+
+    code = floor(T' + acc)
+    acc  = frac(T' + acc)
+
+The code therefore dithers by one LSB at dsp_ck, and its mean over n filter cycles without a
+decision is T' within 1/n. A decision loads I_e, T_e and floor(T_e' + acc) on the same edge. A
+clamped target is a whole code, so the accumulator keeps its value there and the code stays inside
+0 to 63.
+
+Four rendered fraction bits are enough for these reasons:
+
+- Kp is a multiple of 1/8 code, so the proportional step is rendered exactly.
+- Only the bits of I below 1/16 code are left out of the render. T' lies up to 1/16 code below T,
+  and the error changes only as I moves, so the loop sees it as a small static frequency offset
+  that the integrator absorbs by settling up to 1/16 code higher.
+- I keeps its 10 fraction bits and Ki its value (kp8 / 1024), so the integral path still moves the
+  rendered code by 1/16 after 64 / kp8 one-signed decisions, and Ki stays Kp / 128.
+- 1/16 of a fine code is 6 to 16 ppm of the output at the table's operating points, a fifth or less
+  of the 75 ppm that one proportional step moves, so the coarser grid adds little to the wander
+  that the bang-bang dither already leaves.
+
+Cutting the render to four bits shortened the render paths by about 0.25 to 0.45 ns in the flow,
+not yet enough to meet the slow corner (Fractional gear first missed the filter period). In a scratch run of budget.simulate_batch with synthetic noise (a random
+walk of 0.4 ps a cycle, 4 ps rms white at the detector, 8 records of 32768 cycles at random ideal
+code fractions, not the model bench's sources) the output time error went from 2.19 to 2.21 ps rms
+at N = 16 with a 100 ppm fine step and kp8 = 6, and from 2.32 to 2.44 ps rms at N = 12 with 255 ppm
+and kp8 = 2, between the 10-bit and the 4-bit render. Bench model has not been rerun on the 4-bit
+render here.
+
+### Integer gears
+
+The integer gears keep the earlier filter:
 
     I_e    = sat(I + e Ki)
     p_e    = min(Kp, floor(I_e), 63 - floor(I_e))
     code_e = floor(I_e) + e p_e
 
 The proportional step is limited to the distance from floor(I_e) to the nearer end of the fine
-range, so the mean of the two codes stays at I even at Kp = 32 (see logic-acquire-clip.md). At Kp = 1
-this only differs from a clipped code when floor(I_e) is 0 or 63.
+range, so the mean of the two codes stays at I even at Kp = 32 (see First acquisition gear clipped
+at the ends of the fine range). At Kp = 1 this only differs from a clipped code when floor(I_e) is 0
+or 63.
+
+We chose not to render the fraction of I in these gears. The target holds code_e as a whole code,
+so the sigma-delta passes it to the pins unchanged and the accumulator keeps its value. The
+acquisition and carry gears then behave exactly as before, and their lock, slip and drift results
+still hold. When the fractional gear hands over to an integer gear, its last target is still
+rendered until the first decision of the new gear.
+
+Outside ACQUIRE, TRACK and LOCKED, I and T follow the sequencer's fine code and the accumulator is
+cleared, so every run starts from the same state. A drift step moves I by R_c and restarts T at the
+new floor(I).
+
+### Look-ahead
 
 pd launches bb_d and bb_t on the falling edge of dsp_ck. A decision is fresh when bb_t differs from
 the value registered on the previous rising edge, and it is taken when the filter accepts decisions
 (ACQUIRE after align, TRACK, LOCKED, never while the reference is missing). On the next rising edge
-I, the code and the thermometer load the pair selected by bb_d. The half-cycle path from bb_d and
-bb_t is two selects long:
+I, T, the accumulator, the code and the thermometer load the candidates selected by bb_d. The
+half-cycle path from bb_d and bb_t is two selects long:
 
 - Ki is at most one code, so floor(I_e) is floor(I) or a neighbour. The codes and thermometers of
-  floor(I) and both neighbours are formed from the I register beside the 8-bit fraction adder, whose
-  carry only selects.
-- Kp is a power of two, so the end tests of p_e are masks and equalities on floor(I), and the
-  neighbours use floor(I) against constants shifted by one.
-- Kp, Ki and the constants derived from them are decoded from the gear a cycle ahead, and accept is
-  registered.
-- A drift step moves I by R_c (rounded to whole codes) and the coarse code by one in a filter cycle
+  floor(I) and both neighbours are formed from the I register beside the 10-bit fraction adder,
+  whose carry only selects.
+- In the fractional gear I + e (Kp + Ki) equals T_e wherever I_e saturates, because T_e is then
+  clamped. Kp + Ki and the accumulator are below one code, so T_e and T_e' + acc are fraction sums
+  of registers whose carries select floor(I) - 1 to floor(I) + 2. The down sums add 1 - Kp - Ki so
+  that they stay positive.
+- The fraction sums are split at bit 6. The carry out of the low six bits of frac(I) + Kp + Ki is
+  formed beside the 4-bit sums of the upper bits, one for each value of that carry, and only
+  selects between them. The render sum adds bits 9..6 of I and of Kp + Ki and the accumulator
+  through a carry-save stage, so it is 4 bits wide. Since the target is exactly 63 where the clamp
+  and the unclamped sum meet, the clamps need only the carry of the sum.
+- The gear and the clamp are chosen among the codes of each carry before the carry arrives, so the
+  carry only selects. The thermometers of floor(I) - 1 to floor(I) + 2 are the thermometer of
+  floor(I) shifted by one place at most, chosen by bits 1..0 of floor(I), so no adder sits in front
+  of them. They differ from the thermometers of the wrapped codes only at floor(I) = 0 below and
+  62 or 63 above, where the clamps decide.
+- In the integer gears Kp is a power of two, so the end tests of p_e are masks and equalities on
+  floor(I), and the neighbours use floor(I) against constants shifted by one.
+- Kp, Ki, kp8, Kp + Ki and the choice of gear are decoded from the gear and the coarse register a
+  cycle ahead, and accept is registered.
+- Without a decision the code is rendered from the T and acc registers through one fraction adder.
+  A drift step moves I by R_c (rounded to whole codes) and the coarse code by one in a filter cycle
   without a decision, through the same next-state registers.
 
 No registered copy of a candidate exists that could go stale when two decisions arrive on adjacent
@@ -145,27 +235,50 @@ ignored.
      the slope of the measured points that bracket the target, or over the slope of the ends where
      that bracket is narrower than 16 codes or 8 counts.
    - The arithmetic (a 9-cycle multiply and an 18-step division) is spread over filter cycles.
+     The spans and the count error that feed it are 10-bit differences, each formed in two cycles
+     with bits 4..0 and their borrow first.
 3. ACQUIRE asks for the align pulse, so div_fb restarts on a reference edge, and accepts decisions
    from the first feedback edge after it (align seen high in dsp_ck). The gears are the acquisition
-   pair of GAIN (32, 1), then (8, 2^-2), then Kp and Ki of GAIN. A gear ends after 64 decisions or
+   pair of GAIN (32, 1), then (8, 2^-2), then the final gear. A gear ends after 64 decisions or
    more once the sum of e over the last 64 is within 16. The last gear is TRACK.
 4. TRACK becomes LOCKED when, over two windows (64 reference cycles), floor(I) spans 8 codes or less
    (within 4 of the middle of its range), the sum of e stays within 32 and ends within 16, and the
    count at M = 128 is within one of 16 N.
-5. LOCKED is lost on a count error of 3 or more at M = 128, on I at a rail with the coarse code at its
-   end, or on a sum of e over 64 decisions above 48 in magnitude. LOCK falls and the sequencer goes
-   back to ACQUIRE at the first gear.
+5. LOCKED is lost on any of the tests in Loss of lock. LOCK falls and the sequencer goes back to
+   ACQUIRE at the first gear.
 
 Failures before lock:
 
 - ACQUIRE that has not reached the last gear in 1024 decisions goes back to BAND_SEARCH.
 - TRACK with a count error of 3 or more, I at a rail with the coarse code at its end, or no lock in
-  512 decisions goes back to BAND_SEARCH (see logic-slip-gears.md).
+  512 decisions goes back to BAND_SEARCH (see Slip in the last gears).
 - The second such return without a lock in between is CAL_FAIL.
+
+### Loss of lock
+
+| test | fires when | judged |
+|---|---|---|
+| count | count error of 3 or more at M = 128 | at each window edge |
+| rail | I at a rail with the coarse code at its end | every filter cycle |
+| slip | sum of e over a block of 512 decisions above 320 in magnitude (416 or more of one sign) | at the end of each block |
+| slipped cycles | count error of 3 or more filter cycles, summed over every window since LOCKED was entered | at each window edge |
+
+The blocks of the slip test restart with the sum of e wherever acquisition starts (start_acquire
+and every restart), and they run on through TRACK and LOCKED. The test was a sum over the last 64
+decisions above 48, which fires in steady state with the fractional gains (Slip test with Kp below
+one code). The gear tests keep the 64-decision window.
+
+A loop that slips cycles steadily reverses e at every half slip, so with a frequency error between
+about 0.13 % and the count test's 1.2 % neither the blocks nor the count at M = 128 would see it.
+In lock every window holds exactly 4 N filter cycles and the summed error stays within one, while
+every slipped reference cycle adds N / 8 to it, so the summed count catches such a loop within a few
+slips (Slip blocks miss a slipping loop).
+
+All four tests are held while a first drift step at an unlearned depth settles.
 
 ### Preset mode
 
-Preset mode runs RESET, BIAS_WAIT, ACQUIRE (align only) and TRACK at Kp and Ki of GAIN with I loaded
+Preset mode runs RESET, BIAS_WAIT, ACQUIRE (align only) and TRACK in the final gear with I loaded
 from PRESET and the coarse code from BAND. It has no band search, no gears and no drift tracking.
 Lock detection works as in auto mode. A count error of 3 or more or a rail in TRACK, and every loss
 of lock, realigns through ACQUIRE.
@@ -179,11 +292,12 @@ Drift tracking runs in auto mode in ACQUIRE, TRACK and LOCKED, and tests I:
 - R_c is kept for each carry depth, the number of trailing ones of the lower of the two coarse codes
   (eight entries, reset to RATIO_RESET). After a step in TRACK or LOCKED, once the last gear has
   settled, R_c of that depth is learned as the step applied plus the distance the settled I moved.
-- The first step at a depth not yet learned gears Kp through 8, 4, 2 and Kp of GAIN (Ki 2^-2, 2^-4,
-  2^-5 and Ki of GAIN), with the loss test held until the last gear has settled. A step at a
-  learned depth keeps Kp and Ki.
+- The first step at a depth not yet learned gears Kp through 8, 4, 2 and the final gear (Ki 2^-2,
+  2^-4, 2^-5 and the final gear's), with the loss test held until the last gear has settled. A step
+  at a learned depth keeps the final gear.
 - A step that has not settled after 1024 decisions releases the loss test and learns nothing.
-- Drift can only follow about 0.1 fine code a microsecond (logic-drift-rate.md).
+- The fractional gear follows drift up to about 0.06 fine code a microsecond at kp8 = 2 and 0.21 at
+  kp8 = 7 (Drift rate that LOCKED can follow).
 
 ## Watchdogs and LOCK
 
@@ -191,8 +305,9 @@ Drift tracking runs in auto mode in ACQUIRE, TRACK and LOCKED, and tests I:
   reference cycles without a change drop LOCK, set no_clock and hold the dsp_ck domain in reset
   until the next restart or until enable falls.
 - The dsp_ck domain counts filter cycles since the last window mark. More than 16 N (four windows
-  at the target) sets ref_missing: LOCK falls at once through the pin's gate, the codes freeze and
-  no_ref is set. When the marks return, the sequence restarts from BIAS_WAIT.
+  at the target) sets ref_missing: LOCK falls at once through the pin's gate, the codes freeze at
+  the values of the filter cycle in which ref_missing rose, and no_ref is set. When the marks
+  return, the sequence restarts from BIAS_WAIT.
 - The LOCK pin is locked (from dsp_ck, synchronised), AND no restart write pending, AND the
   dsp_ck domain running (ref_ck), AND the reference present (from dsp_ck directly).
 
@@ -203,7 +318,7 @@ while they cross:
 
 | signal | direction | kind |
 |---|---|---|
-| settings: restart, mode, gains, BAND, override, PRESET, RATIO select, N (38 bits) | ref_ck to dsp_ck | word held in config_hold until acknowledged |
+| settings: restart, mode, kp_auto, gains, BAND, override, PRESET, RATIO select, N (39 bits) | ref_ck to dsp_ck | word held in config_hold until acknowledged |
 | status: state, codes, CAL_FAIL end, no_ref, RATIO (35 bits) | dsp_ck to ref_ck | word held in status_hold until acknowledged |
 | align request and align done, align pin | both ways | toggles, and the pin as a level |
 | bias ready | ref_ck to dsp_ck | level |
@@ -224,7 +339,8 @@ runs in d_cosim.
 |---|---|---|
 | DIVIDE | 16 | N |
 | COARSE, FINE | 128, 32 | BAND and PRESET, and the codes out of reset |
-| KP_LOG2, KI_SHIFT | 0, 7 | GAIN |
+| KP_AUTO | 1 | GAIN[3], the fractional final gear |
+| KP_LOG2, KI_SHIFT | 0, 7 | GAIN, final gear with KP_AUTO = 0 |
 | KP_ACQ_LOG2, KI_ACQ_SHIFT | 0, 7 | acquisition pair, 5 and 0 for auto mode |
 | MODE | 2 | mode written after the frozen cycles |
 | RESET_CYCLES | 1 | reference cycles in reset |
@@ -232,6 +348,9 @@ runs in d_cosim.
 | BIAS_PRESET | 1 | bias on from power-up, 0 to hold it off until enable |
 | BIAS_WAIT | 0 | CTRL[15:8], 75 for a cold start |
 | BAND_OVERRIDE | 1 | BAND[8], 0 for a band search in auto mode |
+
+The shell also brings out the held target (target_probe, 6.10 fine codes), because the fine pins
+dither at every filter edge in the fractional gear.
 
 ## Verification
 
@@ -250,20 +369,24 @@ tb/logic_tb.sv closes the loop around a behavioural oscillator, divider and dete
   detector adds 10 ps rms of seeded jitter to the phase of fb against the nearest reference edge.
   Its decision and toggle are retimed on the falling edge of dsp_ck. The codes reach the oscillator
   after a set delay, which makes the latency.
-- A reference integrator written from the filter equations above in real arithmetic takes every
-  decision from a feedback edge after align fell, never the design's state, and is compared with I
-  and the decoded code after each rising edge. Each mismatch is counted once.
+- A reference filter written from the equations of both gears above in real arithmetic takes every
+  decision from a feedback edge after align fell, never the design's state. It steps its own
+  sigma-delta on every rising edge of dsp_ck (T cut to four fraction bits), takes kp8 from its own
+  copy of the table, and is compared with I, T and the decoded code after each rising edge. Each
+  mismatch is counted once.
+- The detector can be held, so that no decision reaches the filter while the loop runs on, or its
+  decisions can be drawn at random with a set share up in place of the phase.
 - Every check uses case equality, and every wait has a bound and is checked.
 
 | case | checks |
 |---|---|
 | register_map | reset values, field widths, CODES and RATIO read paths |
-| lost_updates_n12 to _n16 | 1500 reference cycles in preset mode, no integrator or code mismatch, 50 or more adjacent decisions below N = 16 |
+| lost_updates_n12 to _n16 | 1500 reference cycles in preset mode in the integer final gear (kp_auto = 0), no integrator, target or code mismatch, 50 or more adjacent decisions below N = 16 |
 | div_range | 11, 19, 0, 31, 0xffeb, 44, 0xfff0 and 0x8010 refused with error set and nothing else changed, 12 to 18 accepted, a restart seen |
 | preset_start_slow, _fast | codes equal BAND and PRESET at align, one align pulse released on a reference edge, I moves 3 codes the right way |
 | dco_frozen | mode 1 with decisions arriving, codes stay at BAND and PRESET and follow new values |
-| saturation | I and the code at both rails exactly as the reference integrator |
-| lock_n12_latency, lock_n16, lock_n18 | lock from power-up in auto mode, mean frequency within 0.4 MHz, N = 12 with a latency of 1.2 T_ref |
+| saturation | integer final gear: I and the code at both rails exactly as the reference filter |
+| lock_n12_latency, lock_n16, lock_n18 | lock from power-up in auto mode, mean frequency within 0.4 MHz, N = 12 with a latency of 1.2 T_ref, the fractional gear in force at lock with kp8 of the table for the coarse code |
 | cal_fail_high, cal_fail_low | CAL_FAIL with the right end, no lock |
 | reach_above_fine32 | N = 18 with the target between f(255, 32) and f(255, 63) locks at coarse 255 |
 | offset_after_search | oscillator 5 % below the target at f(255, 63) after the search: no lock, CAL_FAIL high |
@@ -271,13 +394,19 @@ tb/logic_tb.sv closes the loop around a behavioural oscillator, divider and dete
 | div_reserved_locked | 0xfff0 and 44 written while locked: refused, LOCK stays |
 | div_while_locked | DIV = 12 while locked: LOCK falls within 8 cycles, relock at 600 MHz |
 | oscillator_stopped | LOCK falls within 24 reference cycles, no_clock, relock after a restart |
-| reference_stopped | LOCK falls with no reference edge, codes frozen, no_ref read afterwards, relock |
-| supply_step | 23 fine codes of frequency step while locked: LOCK falls within one M = 128 window, relock |
+| reference_stopped | LOCK falls with no reference edge within 3 us (the NO_REF watchdog), codes frozen, no_ref read afterwards, relock |
+| supply_step | 23 fine codes of frequency step while locked, which slips a cycle every 320 reference cycles or so: LOCK falls within two blocks of 512 decisions, relock |
+| slip_noise_90, slip_noise_70 | decisions drawn at random while locked, 90 % and 70 % up, up to 1100 of them (at least one whole block): LOCK falls at 90 % and holds at 70 % |
 | drift_carry_first, _learned | ramp through the 127/128 carry with a carry error of 10 codes, first at an unlearned depth, then back at the learned depth: LOCK held, no slip, R_c(7) learned within 2 codes of 42, no gear change at the learned depth |
 | reset_mid_search | rst_n in the band search: no unknown output, no align pulse, STATUS 0, relock |
 | enable_cycle | enable off and on while locked: no no_clock, STATUS RESET while off, search starts after BIAS_WAIT, relock |
 | bias_off_start | preset mode from bias off: no code move, align or state past BIAS_WAIT before 75 reference cycles |
 | window_restart | window restarts forced at ten phases next to the window's wrap: every first window is 64 filter cycles |
+| lost_updates_fractional_n12, _n14 | as lost_updates in the fractional gear at coarse 40 (kp8 = 3) and 150 (kp8 = 6) |
+| kp_table | preset mode at coarse 31, 32, 55, 56, 89, 90, 119, 120, 169 and 170: the first decision moves T by 129 kp8 / 1024 with kp8 of the table, then 100 reference cycles without a mismatch |
+| sigma_delta_hold | eight holds of the detector of 64 filter cycles each: T unchanged, the code only on floor(T) and floor(T) + 1 and changing where T' has a fraction, mean code within 1/64 of T' |
+| saturation_fractional | fractional gear at both ends: I reaches 63.999 and 0, T 63 and 0, the code stays at 63 at the top and at 1 or less at the bottom, no mismatch |
+| lock_integer_n16 | auto mode with kp_auto = 0: lock, then over 2048 filter cycles T has no fraction and the code equals T |
 | search_counts | every band-search count of the run within one count (at its M) plus one of the model's frequency |
 
 tb/reset_tb.sv drives both clocks, a decision every third filter cycle and a cycling address,
@@ -288,38 +417,45 @@ or z.
 | figure | result (python3 tb/logic_bench.py, Icarus 13) |
 |---|---|
 | failures | 0 |
-| cases | 31 |
+| cases | 39 |
 | reset_unknown | 0 |
 
-Lock from power-up in the bench took 13.6 to 17.4 us over seeds 1 to 5 (lock cases and
-reach_above_fine32, behavioural model, 1.5 us of it BIAS_WAIT). The drift cases learned R_c(7) =
-41.75 or 42.00 codes against 42 and held the detector phase within 69 to 78 ps peak to peak at the
-first step and 36 to 40 ps at the learned one (seeds 1 to 5). Every seed passed all 31 cases.
+With the fractional gear and the 4-bit render, lock from power-up took 14.33 to 15.51 us at seed 1
+(lock cases and reach_above_fine32, behavioural model, 1.5 us of it BIAS_WAIT), and 14.95 us with
+the integer final gear (lock_integer_n16). The drift cases learned R_c(7) = 41.50 and 41.75 codes
+against 42 and held the detector phase within 76 ps peak to peak at the first step and 25 ps at the
+learned one. In supply_step LOCK fell 10.20 us (511 decisions) after the step, through the summed
+count. slip_noise_90 lost lock after 521 forced decisions and slip_noise_70 held it over 1100. Only
+seed 1 was run on this RTL (python3 tb/logic_bench.py, 13.7 s wall).
+
+The slip_noise cases stand in for a case at 80 % up over 600 decisions. That case cannot be a
+must-lose case with these blocks: 80 % of 512 is 410 decisions, below the 416 that the threshold
+needs, and 600 decisions hold a whole block only when a block starts in their first 88.
 
 The fault tests/faults/stale_candidates.patch registers the candidates one filter edge early. With
-it the lost-update cases count 753, 565, 376 and 188 integrator mismatches at N = 12 to 15, and both
-drift cases fail as well (6 failures in all).
+it the logic bench reports 12 failures: the lost-update cases count 752, 565, 376 and 188 integrator
+mismatches at N = 12 to 15 in the integer gear and 752 and 376 in the fractional gear at N = 12 and
+14, and div_while_locked, both drift cases, kp_table, sigma_delta_hold and saturation_fractional fail
+as well.
 
 ## Synthesis and flow
 
-The stock flow (signoff sim signoff/annlock.toml flow, two cores, 15.0 min wall and 23.6 CPU minutes)
-gives these figures for the routed logic:
+The stock flow (signoff sim signoff/annlock.toml flow, two cores, 22.0 min wall and 39.6 CPU
+minutes) gives these figures for the routed logic with the fractional gear and the 4-bit render:
 
 | figure | result | limit |
 |---|---|---|
-| slack_slow_ns | 0.164 (hold; setup 0.193 on the band search's end subtraction) | 0 min |
-| slack_fast_ns | 0.133 (hold; setup 1.318 on bb_t to fine_t) | 0 min |
+| slack_slow_ns | -0.213 (setup, from integrator[6] through the render sum to fine[3]; not met) | 0 min |
+| slack_fast_ns | 0.151 | 0 min |
 | violations | 0 | 0 max |
-| logic_mw | 7.887 (activity of the logic bench in lock, N = 16) | 22 max |
+| logic_mw | 9.471 (activity of the logic bench in lock, N = 16) | 22 max |
 
-After the change that sends no configuration while the dsp_ck side is held, the flow places at a
-density of 0.50, and the clean-clone CI run of the release gives 0.205 ns, 0.146 ns, no violation
-and 8.197 mW (flow-route-drc.md).
+Fractional gear first missed the filter period gives the earlier runs of this change, among them
+-0.164 ns on the RTL before the band-search spans took two cycles. The release before it (integer
+final gear) gave 0.205 ns, 0.146 ns, no violation and 8.197 mW in its clean-clone CI run, placed at
+a density of 0.50 (One li1 violation after the router).
 
-Synthesis gives 4922 cells and 48567 um^2 at ss_100C_1v60, against 708 cells and 9150 um^2 for the
-filter-only logic. The power step takes its switching activity from 4 us of the logic bench's case
-lock_n16 after LOCK rises (800 MHz, dsp_ck at 100 MHz), as the flow notes describe. With the flow's
-older flat input activity of 0.1, which counts every flop and gate as active, the same netlist gave
-13.874 mW, and with the analog share of 9.27 mW that made 23.1 mW, above the specification's 22 mW.
-logic-sequencer-timing.md records what was changed for timing and power.
-
+The power step takes its switching activity from 4 us of the logic bench's case lock_n16 after LOCK
+rises (800 MHz, dsp_ck at 100 MHz), as the flow notes describe. The fine pins now dither at every
+filter edge in lock, which that activity includes. Sequencer timing and power at the slow corner
+records what was changed earlier for timing and power.

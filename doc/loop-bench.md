@@ -15,8 +15,8 @@ and wire at the pin beside ref_buf's own input.
 | run | contents | gives |
 |---|---|---|
 | oscillator sweep and band | bias, both arrays and the ring, codes through the kit buffers, ck_dco loaded by div_fb (held by align), div8, pd, out_buf into 1 pF and 8 fF of wire | preset codes, osc.va fit, code-step lag |
-| transistor run (`transistor_placed`) | every analog block on transistors with the wires between them, kit buffers at the logic pins, preset mode, 8 cycles in lock, the 100 ps step and 10 cycles (64 with `make whole`) | gate, `analog_mw`, `latency_ns`, `recovered_ps`, divider timing, ideal code |
-| settling run (`model_settling`) | osc.va and behavioural dividers with the transistor run's divider timing, ref_buf and pd on transistors, the same logic and reference, 8 cycles, the step, 32 settling and 32 held cycles | `phase_pp_ps`, `settle_ns` (two-run form), `model_recovered_ps` |
+| transistor run (`transistor_placed`) | every analog block on transistors with the wires between them, kit buffers at the logic pins, preset mode, 8 cycles in lock, the 100 ps step and 10 cycles (96 with `make whole`) | gate, `analog_mw`, `latency_ns`, `recovered_ps`, divider timing, ideal code |
+| settling run (`model_settling`) | osc.va and behavioural dividers with the transistor run's divider timing, ref_buf and pd on transistors, the same logic and reference, 8 cycles, the step, 64 settling and 32 held cycles | `phase_pp_ps`, `settle_ns` (two-run form), `model_recovered_ps` |
 
 The sweep holds four coarse codes at fine 32, and a cubic through them gives the coarse code of
 the band run, which steps the fine code from 0 to 63 there. A second band run follows only if the
@@ -57,26 +57,40 @@ the placement follows fb wherever it falls.
 
 ## Gate
 
+The final gear's proportional step is below one fine code (Kp = kp8 / 8, from the coarse code),
+and a first-order sigma-delta at dsp_ck renders the filter's held target T = I + e Kp into the
+6-bit fine code. The fine pins therefore move by one code at nearly every dsp_ck edge, whether the
+filter moved or not, and a filter that has stopped still dithers its pins. The gate judges the
+target instead. model/annlock_cosim.sv carries the logic's `target` register (6 whole and 10
+fraction bits) out on the port `target_probe`, and both runs bridge it to the nodes target15 to
+target0 and write them with the waveforms. The target moves once at every decision, by Ki when
+the decision repeats and by 2 Kp + Ki when it turns, always in the direction of the decision.
+
 The transistor run shows a loop that tracks only if all of these hold:
 
 - every feedback period from the first aligned edge holds N oscillator cycles (`short_count_errors`);
-- the fine code moves both up and down in the 8 cycles before the step (`short_moves_up`,
+- the target moves both up and down in the 8 cycles before the step (`short_moves_up`,
   `short_moves_down`);
-- every move of the code after the step has the sign of the phase error behind it, taken from
-  the detector's flip point in the same run (`short_sign_errors`). `short_corrections` counts those moves, and none is a pass: after a step
-  well above the dither the code can hold at its lower value for tens of cycles.
+- every move of the target after the step has the sign of the phase error behind it, taken from
+  the detector's flip point in the same run (`short_sign_errors`). `short_corrections` counts
+  those moves.
 
-Each code change is traced to its cause through the last bb_t toggle before it and the last
-feedback edge before that toggle. A loop that stops correcting shows no moves both ways before the
-step, and a loop that corrects once and then stops recovers less phase than the settling run. The
-lock figures `phase_pp_ps` and `settle_ns` are printed only when the gate passes and the settling
-run settles, and the bench exits with an error otherwise.
+Each target move is traced to its cause through the last bb_t toggle before it and the last
+feedback edge before that toggle. A filter that does not move fails, and so does one that moves
+only one way before the step. A loop that corrects once and then stops recovers less phase than
+the settling run (Agreement). The settling run must settle before its held cycles begin, so that
+`phase_pp_ps` is read on a loop in lock. The lock figures `phase_pp_ps` and `settle_ns` are
+printed only when the gate passes and the settling run settles in time, and the bench exits with
+an error otherwise. The plot shows the target of each run, with its fine pins faint behind it.
 
 ## Agreement
 
-After a step well above its dither a bang-bang loop slews at (code - ideal code) dtau a cycle, so
-the ideal code's fraction sets the slew. The transistor run gives its ideal code from the 8
-cycles before the step: the time-weighted fine code over that span, corrected by the phase the
+After a step well above its dither a bang-bang loop slews at (mean code - ideal code) dtau a
+cycle. With whole codes only, the ideal code's fraction set the slew. The sigma-delta lets the
+integrator hold the fraction, so the mean code after the step is close to the ideal code plus or
+minus Kp, but the integrator still sits a little off the ideal code when the step comes, and that
+offset is a large share of Kp. The transistor run gives its ideal code from the 8
+cycles before the step: the time-weighted fine code on the pins over that span, corrected by the phase the
 loop gained or lost over it (`ideal_code`). Over a span T the error moves by T (k_f / f) times the
 ideal code less the mean code, so the reading holds while the loop is still walking to its flip
 point, and a reading of 0.1 ps over 140 ns resolves 0.005 of a fine step at tt. The settling run is
@@ -129,6 +143,12 @@ Two changes followed:
   the two-run form every move after the step has an error of 50 ps or more, so its verdicts do
   not change.
 
+The whole run has not been repeated since. With the fractional Kp it lasts 96 cycles after the
+step, and the gate now judges the target, which moves at every decision, so every decision in the
+held dither is a move that the sign test judges. A decision that the detector takes against its
+own flip point there would fail the whole run, where the two-run form, whose moves after the step
+all have errors of 50 ps or more, cannot meet one.
+
 ## Measurements
 
 - Phase error is fb minus ref at the detector inputs, both at vdd/2 on the rising edge, once per
@@ -138,11 +158,14 @@ Two changes followed:
 - Power is the mean of vdd times the current of the analog supply from the first tracking edge to
   the end of the transistor run, with out_buf and the 1 pF spine. The kit buffers at the logic
   pins run from a separate source, as they belong to the logic's share.
-- Latency runs from the feedback edge behind a code change to the change at the fine array's input
-  (50 % after the kit buffer). The figure is the longest.
+- Latency runs from the feedback edge behind a target move to that move on the probe, which the
+  same dsp_ck edge loads with the fine code. The figure is the longest. The probe leaves d_cosim
+  with the pins but has no kit buffer, so the figure is about 0.1 ns below the delay to the fine
+  array's input.
 - `lock_mean_ps` is the mean phase error over the cycles before the step, `pd_flip_ps` the error at
   which the detector's latch output turns from early to late over the run's tracking cycles, and
-  `lock_code` the time-weighted fine code before the step.
+  `lock_code` the time-weighted fine code on the pins before the step. The log gives the
+  target's mean over the same span beside it.
 - `fb_delay_ps`, `fb_edge_ps` and `dsp_delay_ps` are div_fb's and div8's delays from the rising
   edge of ck_dco and fb's 20-80 % rise, which the settling run's dividers take.
 
@@ -171,43 +194,46 @@ ck_dco within 2 ps.
 
 ## Results
 
-Bench loop, two-run form, N = 16, every block a schematic with the wires between the blocks
-(`signoff sim signoff/annlock.toml loop --corner CORNER`, scratch copies of this release). The
-release before, without the wires and with 12 cycles before the step and 40 settling cycles, is
-beside it (clean-clone CI run of that release).
+Bench loop, two-run form, N = 16, every block a schematic with the wires between the blocks, the
+final gear at Kp = kp8 / 8 with the sigma-delta (`signoff sim signoff/annlock.toml loop --corner
+CORNER`, three corners at once in scratch copies of the working tree with the fractional-Kp RTL).
+The coarse code puts kp8 at 5 at tt (coarse 97), 6 at ss (149) and 4 at ff (60), so Kp is 5/8,
+3/4 and 1/2 of a fine code. The release before, at Kp = 1 and Ki = 2^-7 with 32 settling cycles,
+is beside it (scratch copies of that release).
 
 | figure | tt | tt before | ss | ss before | ff | ff before | run |
 |---|---|---|---|---|---|---|---|
-| phase_pp_ps | 13.14 | 5.83 | 7.91 | 9.48 | 19.48 | 10.51 | settling run |
-| settle_ns | 321 | 361 | 481 | 481 | 281 | 261 | settling run |
-| agree_pct | 5.52 | 4.70 | 0.92 | 2.38 | 10.83 | 7.01 | both runs |
-| recovered_ps | 44.90 | 40.33 | 27.81 | 30.02 | 49.31 | 60.26 | transistor run |
-| model_recovered_ps | 47.38 | 42.23 | 28.07 | 29.31 | 54.65 | 56.0 | settling run |
-| analog_mw | 10.21 | 10.19 | 8.85 | 8.84 | 11.94 | 11.91 | transistor run, 1 pF load included |
-| latency_ns | 9.50 | 9.49 | 17.11 | 17.09 | 15.69 | 15.68 | transistor run |
+| phase_pp_ps | 3.93 | 13.14 | 4.46 | 7.91 | 5.57 | 19.48 | settling run |
+| settle_ns | 721 | 321 | 941 | 481 | 821 | 281 | settling run |
+| agree_pct | 8.29 | 5.52 | 0.36 | 0.92 | 2.51 | 10.83 | both runs |
+| recovered_ps | 17.28 | 44.90 | 14.21 | 27.81 | 15.86 | 49.31 | transistor run |
+| model_recovered_ps | 18.71 | 47.38 | 14.26 | 28.07 | 15.46 | 54.65 | settling run |
+| analog_mw | 10.21 | 10.21 | 8.85 | 8.85 | 11.94 | 11.94 | transistor run, 1 pF load included |
+| latency_ns | 9.41 | 9.50 | 17.01 | 17.11 | 15.61 | 15.69 | transistor run |
 | short_count_errors, short_sign_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | transistor run |
-| short_moves_up, short_moves_down | 3, 2 | 3, 2 | 2, 1 | 2, 1 | 2, 1 | 3, 2 | transistor run |
-| pd_flip_ps | 0.96 | 8.25 | -0.27 | 10.31 | 2.83 | 8.79 | transistor run |
-| lock_mean_ps | 0.98 | 9.11 | 2.66 | 10.25 | 7.82 | 9.13 | transistor run |
-| fb_edge_ps | 63.2 | 40.3 | 74.7 | 49.9 | 57.1 | 35.0 | transistor run |
-| ideal_code, preset | 32.11, 32 | 31.91, 32 | 42.96, 43 | 42.79, 43 | 34.05, 34 | 34.06, 34 | transistor run |
+| short_moves_up, short_moves_down | 5, 3 | 3, 2 | 4, 4 | 2, 1 | 4, 4 | 2, 1 | transistor run |
+| short_corrections | 9 | 2 | 9 | 1 | 9 | 1 | transistor run |
+| pd_flip_ps | 1.15 | 0.96 | -0.44 | -0.27 | 3.70 | 2.83 | transistor run |
+| lock_mean_ps | 1.70 | 0.98 | -0.58 | 2.66 | 3.63 | 7.82 | transistor run |
+| model_lock_mean_ps | 5.54 | 7.49 | 6.12 | 8.39 | 5.79 | 6.37 | settling run |
+| ideal_code, lock_code | 32.15, 32.01 | 32.11, 32.08 | 43.02, 43.07 | 42.96, 43.06 | 34.02, 33.89 | 34.05, 34.09 | transistor run |
 
-The ff run repeated the first 8 cycles of a 12-cycle run with the wires to 0.1 ps (1.9, 9.1,
-14.3, 13.9, 11.1, 7.6, 3.8 and 0.9 ps), since the cycles before the step do not depend on how many
-there are.
+The oscillator fit, the divider timing (`fb_delay_ps`, `fb_edge_ps`, `dsp_delay_ps`) and
+`ref_offset_ppm` are those of the release within 0.2 ps, since nothing that runs before the
+tracking reference changed. Before moves and corrections were counted on the pins, and now on the
+target, which moves at every decision, so the transistor run shows 8 moves before the step and 9
+after it (the tenth decision is loaded after the run ends). The target's time-weighted mean over
+the 8 cycles before the step differs from that of the fine pins by 0.006, 0.033 and 0.036 of a
+code at tt, ss and ff, so the sigma-delta renders the target on transistors as intended.
 
-The wires moved the figures that depend on the detector. The flip point came to within 3 ps of
-zero at every corner. fb's edge is slower, so the settling run's bridge takes a slower ramp, and
-the recovered phase over the ten cycles after the step depends on where the dither stands when the
-step comes, which moved with the held phase. The phase recovered by the transistors at ff went from
-60.3 to 46.5 ps with the wires alone (12 cycles before the step) and 49.3 ps with 8,
-and agree_pct from 7.0 to 16.1 % and then 10.8 %. That spread of about 10 % from the dither's
-state at the step is the method's own, and it leaves the row with less than a factor of two of
-margin at ff.
-
-phase_pp_ps at ff doubled because the held cycles now start 8 cycles earlier: the settling run
-overshoots to +19.8 ps and drifts back over 16 cycles, and the last 32 cycles now hold the end of
-that drift. The settling time itself is unchanged.
+With Kp below one code the transistor run slews about 1.6 ps a cycle after the step where it
+slewed 3.0 to 5.4, so the phase recovered over the ten cycles fell to 32 to 51 % and the settling
+run settles in 36, 47 and 41 cycles (tt, ss, ff). Each settles at least 17 cycles before its held
+cycles begin at cycle 64 after the step. The held dither is smaller for the same reason, 3.9 to
+5.6 ps peak to peak against 7.9 to 19.5 ps, and the overshoot that set the ff figure before is
+gone. The two runs agree within 8.3 % at every corner. The latency is read on the target probe,
+which has no kit buffer, and is 0.08 to 0.10 ns below the pin-based figure of the release, as
+expected.
 
 The oscillator's response to a fine-code step is almost all immediate: the fitted lag carries
 -2 to 5 % of the step in the band runs at tt, ss and ff, and its time constant is poorly defined

@@ -108,3 +108,29 @@ The release's figures are ngspice CPU at tt and ss and wall at ff, from runs of 
 at once. As measured, the 28 minutes a run is met at ss and missed at tt by 0.8 min and at ff by
 5 min. It is met at every corner only on the scaled estimate. What is left to gain is in the
 transistor run, whose step is set by trtol 1, and a faster tolerance needs the check above.
+
+## Fractional Kp
+
+With Kp below one code the step takes 36 to 47 cycles to settle, so the settling run now holds 64
+settling cycles before its 32 held ones (2.24 us simulated at tt in place of 1.60). The
+transistor run is unchanged at 527 ns. Both runs also write the 16 bits of the target probe, which
+doubles the settling run's waveform file to 129 to 140 MB.
+
+Bench loop, two-run form, the three corners at once in scratch copies of the working tree with the
+fractional-Kp RTL (`signoff sim signoff/annlock.toml loop --corner CORNER`), with three model
+benches and the flow running beside them:
+
+| run | tt, CPU | ss, CPU | ff, CPU |
+|---|---|---|---|
+| oscillator sweep | 74 s | 67 s | 119 s |
+| band run | 152 s | 124 s | 161 s |
+| transistor run | 959 s (966 s wall) | 807 s (813 s wall) | 1045 s (1052 s wall) |
+| settling run | 426 s | 422 s | 477 s |
+| the whole bench, wall | 27.2 min | 24.0 min | 30.4 min |
+| the whole bench, CPU | 27.0 min | 23.8 min | 30.1 min |
+
+The first runs of the same bench, with two or three loop benches at once, took 19.3, 16.8 and
+26.7 min wall at tt, ss and ff, with the settling run at 351, 294 and 483 s. Against the release's
+runs (settling run 366, 358 and 364 s for 1.60 us) the longer settling run costs about one to two
+minutes a corner. Its transistor run took 1531, 1272 and 1751 s of CPU for the same 527 ns, so the
+load on the machine, not the change, sets most of the difference between the two releases.

@@ -59,12 +59,17 @@ noise of ref_buf, pd, div_fb and out_buf).
 
 ## Loop per reference cycle
 
-budget.py steps the loop one reference cycle at a time and places each code change inside its
-cycle:
+budget.py steps the loop one reference cycle at a time and places every rising edge of dsp_ck
+inside its cycle:
 
 - The detector takes the sign of the feedback time error less the reference's.
-- A decision loads the filter a latency later: I moves by Ki e and the code becomes floor(I) + Kp e,
-  an integer, held between 0 and 63.
+- A decision loads the filter a latency later, on a dsp_ck edge: I moves by Ki e and the target
+  becomes T = I + Kp e, held between 0 and 63 until the next decision.
+- At every dsp_ck edge, decision or not, the first-order sigma-delta renders T into the fine code,
+  floor(T + acc), and keeps the fraction in acc.
+- Each band runs the final gear that the logic decodes in auto mode from the band's coarse code c:
+  Kp = kp8 / 8 and Ki = kp8 / 1024 (Jitter-transfer peaking at N = 12 gives the table and its
+  reason).
 - The oscillator follows a code step by the fitted share at once and by the rest through the fitted
   first-order lag.
 - The free-running oscillator's time error and the reference's are noise records synthesized from
@@ -72,14 +77,15 @@ cycle:
   Without that, the loop starts as far off as the random walk of the record's first sample, up to
   tens of nanoseconds, and its pull-in lands in the figures.
 
-The latency is taken decision by decision. t toggles a fixed number of DCO periods after fb, and
-the falling edge of dsp_ck that captures it comes every 8 periods. A decision therefore waits (a + n N) mod 8 periods more than the least latency, where
-the alignment a of div_fb against div8 is set by where align releases div_fb and differs from run
-to run. The latency run times each feedback edge to its toggle of t, the falling edge of dsp_ck
-that captures it and the rising edge that loads the filter, and takes the wait out. What is left
-is the least latency as DCO periods plus a fixed delay from dsp_ck to the code pin, so it can be
-scaled to N = 16 and 18. The bench runs every distinct alignment for peaking and the slowest one
-for jitter and the drift ramp.
+The latency is taken decision by decision. t toggles a fixed number of DCO periods after fb, and the
+falling edge of dsp_ck that captures it comes every 8 periods. A decision therefore waits (a - n N)
+mod 8 periods more than the least latency, so every load falls on one grid of dsp_ck edges. The
+alignment a of div_fb against div8 is set by where align releases div_fb and differs from run to
+run, and budget.py refuses a pattern whose loads are off the grid. The latency run times each
+feedback edge to its toggle of t, the falling edge of dsp_ck that captures it and the rising edge
+that loads the filter, and takes the wait out. What is left is the least latency as DCO periods plus
+a fixed delay from dsp_ck to the code pin, so it can be scaled to N = 16 and 18. The bench runs
+every distinct alignment for peaking and the slowest one for jitter and the drift ramp.
 
 ## Figures
 
@@ -91,8 +97,9 @@ for jitter and the drift ramp.
 | `detector_rms_ps` | rms of the detector input with every source on |
 | `peaking_n<N>_db`, `peaking_db` | largest transfer gain over the gain at 100 kHz, worst alignment, and the worst N |
 | `transfer_low_n<N>_db` | transfer gain at 100 kHz |
+| `kp_n<N>`, `ki_n<N>` | the final gear's Kp and Ki on that band, fine codes |
 | `drift_first_<carry>_<side>_pp_ps`, `drift_learned_<carry>_<side>_pp_ps` | detector phase error, peak to peak, from 64 cycles before a coarse step to 2048 after, with the step error on the plus or minus side |
-| `drift_lost_<carry>_<side>` | decisions outside a gear hold with the sum of e over 64 above 48 |
+| `drift_lost_<carry>_<side>` | blocks of 512 decisions, outside a gear hold, whose sum of e is above 320 in magnitude (the logic's slip test) |
 | `lock_us` | slowest cold start to LOCK |
 
 Jitter transfer uses a tone at each of 16 frequencies from 100 kHz to 20 MHz, with an amplitude of a
@@ -107,7 +114,10 @@ step whose true size is the carry bench's mean step plus or minus three of its s
 the fitted coarse step. The logic holds R_c at its reset value of 32 fine codes until it learns.
 The ramp turns 4096 cycles after the first step and crosses the same carry back, so the second
 step uses the R_c learned from the first. The first step gears Kp and Ki through (8, 2^-2),
-(4, 2^-4), (2, 2^-5) and (1, 2^-7) with the loss test held, as the RTL does.
+(4, 2^-4), (2, 2^-5) and the final gear with the loss test held, as the RTL does. The whole-code
+gears step by floor(I) + e Kp, with the step limited to the distance to the nearer end of the fine
+range, and a coarse step restarts the target at floor(I). The ramp keeps the jitter band's kp8
+across the carry.
 
 The carry steps are typed in from a recorded run of the carry bench (osc_carry, 20 mismatch
 samples a corner, given in the Oscillator design note under Carries):
@@ -120,11 +130,11 @@ samples a corner, given in the Oscillator design note under Carries):
 ## Cold start
 
 Each start case runs the behavioural loop from power-up with the logic in auto mode, BIAS_WAIT at
-its reset value of 75 reference cycles, the acquisition pair Kp = 32 and Ki = 1 and the tracking pair
-Kp = 1 and Ki = 2^-7. osc.va takes the band fit with a coarse curvature fitted to the coarse sweep,
-so that the band search sees the oscillator's whole range. ngspice stops the run when LOCK rises,
-so a case costs its own lock time. A case without LOCK by 30 us prints `COLD START FAILED` and no
-`lock_us`, and the row then fails as not measured.
+its reset value of 75 reference cycles, the acquisition pair Kp = 32 and Ki = 1, and kp_auto at 1,
+so the final gear takes kp8 from the band that the search finds. osc.va takes the band fit with a
+coarse curvature fitted to the coarse sweep, so that the band search sees the oscillator's whole
+range. ngspice stops the run when LOCK rises, so a case costs its own lock time. A case without LOCK
+by 30 us prints `COLD START FAILED` and no `lock_us`, and the row then fails as not measured.
 
 | case | N | reference phase | oscillator offset |
 |---|---|---|---|
@@ -135,49 +145,60 @@ so a case costs its own lock time. A case without LOCK by 30 us prints `COLD STA
 ## Results
 
 Bench model (`signoff sim signoff/annlock.toml model --corner CORNER`), every block a schematic with
-junction areas and estimated wire loads, model estimates throughout. The release columns are the
-bench before the edge noise and the run-time changes, the others this bench, both on the same
-netlists and loop.py in scratch copies (loop.py before its wires between blocks). The cold starts of
-this bench run the same decks as the release's, so they give the same lock times.
+junction areas and estimated wire loads, model estimates throughout. Each cell gives the run with
+the sigma-delta loop and, in parentheses, the release's own run of the bench at that corner. The new
+runs were made twice in scratch copies, first with the slip test on 64 decisions and then on blocks
+of 512, and every figure but `drift_lost_` came out the same in both.
 
-| figure | ss, release | ss | ff, release | ff |
-|---|---|---|---|---|
-| `rj_ps` (row jitter, judged at ss) | 6.130 ps | 6.149 ps | 5.392 ps | 5.481 ps |
-| `detector_rms_ps` | 5.86 ps | 6.01 ps | 5.29 ps | 5.41 ps |
-| `rj_ring_thermal_ps`, `rj_ring_flicker_ps` | 3.529, 2.609 ps | 3.497, 2.619 ps | 4.800, 4.640 ps | 4.838, 4.631 ps |
-| `rj_bias_arrays_ps`, `rj_reference_ps` | 4.592, 2.866 ps | 4.588, 2.866 ps | 5.198, 4.880 ps | 5.200, 4.880 ps |
-| `rj_ref_buf_ps`, `rj_pd_ps` | none | 2.961, 2.771 ps | none | 4.874, 4.905 ps |
-| `rj_div_fb_ps`, `rj_out_buf_ps` | none | 2.783, 2.741 ps | none | 4.900, 4.897 ps |
-| `quantization_noiseless_ps` | 2.741 ps | 2.741 ps | 4.897 ps | 4.897 ps |
-| `transfer_low_n12_db`, `_n16_`, `_n18_` | 0.07, 0.08, 0.04 dB | 0.16, -0.12, 0.19 dB | 0.01, 0.24, 0.05 dB | -0.06, 0.03, 0.07 dB |
-| `peaking_n12_db`, `_n16_`, `_n18_` | 2.604, 0.442, 0.287 dB | 2.551, 0.732, 0.234 dB | 5.996, 3.780, 1.988 dB | 5.802, 3.904, 1.817 dB |
-| `peaking_db` (row peaking) | 2.604 dB | 2.551 dB | 5.996 dB | 5.802 dB |
-| `drift_first_` and `drift_learned_63_64_plus_pp_ps` | 59.4, 45.7 ps | 56.7, 39.4 ps | 94.2, 32.2 ps | 109.7, 37.4 ps |
-| the same, `63_64_minus` | 68.9, 42.3 ps | 71.6, 39.8 ps | 100.2, 36.1 ps | 114.1, 31.3 ps |
-| the same, `127_128_plus` | 58.4, 51.1 ps | 60.3, 61.4 ps | 120.7, 31.9 ps | 109.5, 31.8 ps |
-| the same, `127_128_minus` | 190.3, 54.9 ps | 141.0, 57.3 ps | 188.1, 32.4 ps | 174.5, 39.1 ps |
-| `drift_lost_` 63_64 plus, minus, 127_128 plus, minus | 1270, 1010, 856, 862 | 1213, 995, 1159, 840 | 102, 147, 95, 131 | 116, 145, 103, 143 |
-| `lock_us` (row cold_start) | 14.62 us | 14.62 us | 16.57 us | 16.57 us (17.85 us with the 2 ps bound) |
-| least latency | 6.22 periods + 0.458 ns | the same | 6.15 periods + 0.391 ns | the same |
-| lag of the fine 0 to 63 step | 4 % with 14.4 ns | the same | 8 % with 5.8 ns | the same |
-| wall time of the run | 22.0 min | 15.1 min | 25.6 min | 20.4 min |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `rj_ps` (row jitter, judged at ss) | 5.954 (4.998) ps | 7.942 (6.295) ps | 5.752 (5.407) ps |
+| `detector_rms_ps` | 5.81 (5.10) ps | 7.73 (6.14) ps | 5.60 (5.38) ps |
+| `rj_ring_thermal_ps`, `rj_ring_flicker_ps` | 2.025, 1.511 (3.982, 3.721) ps | 2.646, 1.439 (3.708, 2.773) ps | 2.115, 1.608 (4.976, 4.664) ps |
+| `rj_bias_arrays_ps`, `rj_reference_ps` | 4.905, 1.423 (4.575, 3.777) ps | 5.383, 1.450 (4.863, 2.834) ps | 4.768, 1.643 (4.953, 4.659) ps |
+| `rj_ref_buf_ps`, `rj_pd_ps` | 1.597, 1.255 (3.818, 3.701) ps | 1.522, 1.415 (3.008, 2.754) ps | 1.734, 1.638 (4.751, 4.628) ps |
+| `rj_div_fb_ps`, `rj_out_buf_ps` | 1.260, 1.231 (3.730, 3.630) ps | 1.419, 1.428 (2.762, 2.745) ps | 1.643, 1.618 (4.629, 4.626) ps |
+| `quantization_noiseless_ps` | 1.231 (3.631) ps | 1.427 (2.745) ps | 1.618 (4.626) ps |
+| `kp_n12`, `kp_n16`, `kp_n18` (Ki is Kp / 128) | 0.375, 0.625, 0.75 (1, 1, 1) | 0.5, 0.75, 0.875 (1, 1, 1) | 0.25, 0.5, 0.5 (1, 1, 1) |
+| `transfer_low_n12_db`, `_n16_`, `_n18_` | 0.17, 0.08, 0.17 (-0.19, -0.10, 0.11) dB | 0.17, 0.12, 0.27 (-0.04, 0.10, 0.26) dB | 0.33, 0.14, 0.26 (0.23, 0.05, -0.12) dB |
+| `peaking_n12_db`, `_n16_`, `_n18_` | 0.322, 0.236, 0.124 (5.602, 2.113, 0.816) dB | 0.093, 0.179, 0.117 (2.707, 0.536, 0.072) dB | 0.003, 0.252, 0.000 (5.749, 4.140, 1.836) dB |
+| `peaking_db` (row peaking) | 0.322 (5.602) dB | 0.179 (2.707) dB | 0.252 (5.749) dB |
+| `drift_first_` and `drift_learned_63_64_plus_pp_ps` | 79.4, 50.6 (75.9, 34.9) ps | 68.4, 77.3 (55.4, 37.3) ps | 97.2, 36.8 (95.2, 35.6) ps |
+| the same, `63_64_minus` | 83.5, 72.2 (92.3, 43.0) ps | 76.8, 65.6 (81.5, 61.1) ps | 103.8, 38.0 (110.5, 32.4) ps |
+| the same, `127_128_plus` | 87.6, 56.7 (100.5, 39.9) ps | 66.3, 46.8 (60.7, 46.0) ps | 127.8, 55.9 (114.9, 35.6) ps |
+| the same, `127_128_minus` | 152.4, 52.9 (137.1, 39.9) ps | 183.3, 80.0 (195.1, 40.8) ps | 175.7, 62.0 (114.9, 35.1) ps |
+| `drift_lost_` 63_64 plus, minus, 127_128 plus, minus, blocks of 512 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 |
+| the same with the slip test on 64 decisions, decisions | 2211, 1910, 2798, 2087 (282, 260, 480, 379) | 3052, 2932, 3542, 2855 (1410, 970, 1221, 927) | 3938, 2917, 4093, 3286 (105, 118, 186, 168) |
+| `lock_us` (row cold_start) | 18.55 (16.63) us | 17.43 (18.07) us | 16.28 (15.00) us |
+| least latency | 6.18 periods + 0.416 ns | 6.22 periods + 0.470 ns | 6.16 periods + 0.384 ns |
+| lag of the fine 0 to 63 step | 2 % with 14.4 ns | 11 % with 5.9 ns | 2 % with 50 ns (the fit's bound) |
+| wall time, first and second run | 16.8, 16.1 min | 16.4, 14.2 min | 18.8, 18.3 min |
 
-Every figure that the loop gives is a draw from its noise records. The release's ss densities run
-with seeds 1 to 4 gave `rj_ps` from 5.70 to 6.13 ps, `peaking_n12_db` from 2.60 to 2.87 dB,
-`peaking_n16_db` from 0.44 to 0.70 dB and `peaking_n18_db` from 0.20 to 0.34 dB, and every
-change above lies within that spread or the new sources' own share. Every drift ramp still loses
-lock, so its excursions are the wander of a loop that does not hold, and they move by tens of ps
-from one draw to the next.
+Peaking is met at every corner and N, and random jitter rises by 0.3 to 1.7 ps, most at ss, where the
+smaller step tracks less of the bias and array noise (Random-jitter budget). The noiseless run
+falls at every corner because the bang-bang limit cycle is now a fraction of a code.
 
-The wall times are on the shared machine with 8 to 9 processes on its 8 cores. The two runs of
-this bench bounded osc.va's step in the cold starts to 2 ps, which moved lock times at ff and was
-then dropped, so their cold starts gave other lock times and took about 1 minute less than the
-bench now does (Run time of the model bench). The cold starts now run the release's decks.
+No drift ramp loses lock with the slip test on blocks of 512 decisions. With the earlier test on 64
+decisions every ramp lost it thousands of times, and so did a steady loop (Slip test with Kp below
+one code). The excursions are draws from one noise record each and move by tens of ps between
+draws, so a learned step can show a larger excursion than a first one (63 to 64 plus at ss).
+
+The cold starts of the first run used the logic as it stood when the run was copied, and those of
+the second run a later copy of it. Both gave the same lock times. The slowest start is the same case
+as in the release at every corner (N = 12 at tt and ss, N = 16 with the 10 ns phase at ff), and it
+is 1.9 us slower at tt and 1.3 us at ff, and 0.6 us faster at ss.
+
+The wall times are on the shared machine with the three corners at once and 5 to 8 other
+simulations beside them.
 
 ## Not done
 
-- The bench runs over its 15-minute budget on the shared machine, 16.7 min at ss and about 21 min
-  at ff (Run time of the model bench).
+- The bench runs over its 15-minute budget on the shared machine, 14.2 to 18.8 min a corner with
+  three corners at once (Run time of the model bench).
+- The drift ramp moves I by R_c as a fraction of a code and keeps one kp8 across the carry. The
+  logic rounds the move to whole codes and decodes kp8 again from the new coarse code.
+- The slip test's blocks of 512 decisions run from the start of the model's run. Where the logic
+  starts its blocks is not modelled.
 - The edge noise of ref_buf, pd, div_fb and out_buf is a first-order estimate from held nodes
   (Random-jitter budget). It has not been checked against a transient with seeded noise sources.
 - div8 and the logic's own timing are not in the figure. Neither times a decision: div8 only

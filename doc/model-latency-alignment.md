@@ -11,9 +11,9 @@ so the 5.2 ns between tt and ss at N = 16 is not a slower circuit. It is four DC
 t toggles a fixed number of DCO periods after fb and is captured by the next falling edge of
 dsp_ck, which comes every eight DCO periods. div8 runs freely from the first DCO edge, while div_fb
 restarts on align, so where fb falls within the dsp_ck cycle (the alignment a, 0 to 7 periods)
-changes from one start to the next. A decision n waits (a + n N) mod 8 periods before its capture.
+changes from one start to the next. A decision n waits (a - n N) mod 8 periods before its capture.
 At N = 16 every decision waits the same, at N = 12 the wait alternates between a and a + 4, and at
-N = 18 it steps through four values.
+N = 18 it steps down through four values.
 
 The model bench's latency run (N = 12, osc.va at fixed codes driving the detector, the dividers and
 the reference buffer on transistors) gives the least latency, with the wait taken out of every
@@ -36,3 +36,11 @@ start. The wait can be cut at its source by restarting div8 with align, so that 
 the same at every start and can be chosen at its least wait. At N = 12 the wait still alternates
 between a and a + 4, so the best choice leaves 10.7 and 17.4 ns at tt (0.54 and 0.87 reference
 periods). The change belongs to div8 and the logic that drives align.
+
+## Order of the waits
+
+Until the sigma-delta was modelled, budget.py took the wait as (a + n N) mod 8. That is the same
+set of rows at N = 12 and 16, but at N = 18 it stepped the wait up by 2 periods a decision where the
+circuit steps it down, so the loads did not fall on one grid of dsp_ck edges. The earlier peaking
+figures at N = 18 came from those mirrored rows. budget.py now takes (a - n N) mod 8 and refuses a
+latency row whose loads miss the grid, and a test checks the order at N = 18.

@@ -67,3 +67,12 @@ It still runs over its 15 minutes at every corner on this machine, most at ff, w
 oscillator runs (sweep, band run and kicks) take 12 minutes of CPU. The time left is in those
 transistor runs, whose step the loop bench's oscillator_run sets at 25 ps, and in the three cold
 starts, which cost their own lock time.
+
+## With the sigma-delta loop
+
+budget.py now places every dsp_ck edge inside the reference cycle and renders the code at each,
+about two events a cycle at N = 16 in place of one. The part of the bench between the last edge
+deck and the first cold start took 73 s at ss, against 63 s in the release's run. Whole runs of the
+bench with the sigma-delta loop, three at once in scratch copies beside other simulations on
+the shared machine, took 16.8 min wall and 898 CPU s at tt, 16.4 min and 869 CPU s at ss, and
+18.8 min and 992 CPU s at ff.

@@ -82,12 +82,13 @@ wrdata and prints the figures.
    earliest decided late. The time step is 5 ps at most.
 3. A run at 800 MHz and N = 16 gives the supply power over one reference period and the input
    capacitance (charge into each pin over one edge, over vdd).
-4. Runs at 1550 MHz (N = 31) and 550 MHz (N = 11) put ten fb edges in the eight slots of dsp_ck,
-   at skews of +50 and -50 ps in turn. 1550 MHz lies above f(255, 63) at every corner. Below
-   N = 11 a decision can reach its capturing edge after the next fb edge has moved q, which
-   cannot happen at N = 12 to 18 (at N = 9 and ff one decision in ten was lost this way), so
-   550 MHz is the lowest run. The margins of t do not shrink at lower frequencies. Each edge is
-   checked where the logic reads it, on the rising edge of dsp_ck after the capture.
+4. Runs at 1550 MHz (N = 31) and 550 MHz (N = 11) put nine judged fb edges in the eight slots of
+   dsp_ck (edge 8 shares the slot of edge 0), at skews of +50 and -50 ps in turn. 1550 MHz lies
+   above f(255, 63) at every corner. Below N = 11 a decision can reach its capturing edge after
+   the next fb edge has moved q, which cannot happen at N = 12 to 18 (at N = 9 and ff one
+   decision in ten was lost this way), so 550 MHz is the lowest run. The margins of t do not
+   shrink at lower frequencies. Each edge is checked where the logic reads it, on the rising edge
+   of dsp_ck after the capture.
 
 Mismatch samples run parts 1 and 2 only, since only the offset is judged on them. Parts 3 and 4
 run at the nominal corners.
@@ -141,8 +142,9 @@ and moves by less than 10 ps between 550 and 1550 MHz, as the timing above expec
 
 With 10 mismatch samples at each corner (`--samples 10`) offset_ps reached 3.17 ps at tt,
 5.92 ps at ss and 5.49 ps at ff (signed -5.49 to +5.92 ps). A sample runs the alignment and the
-offset search only and takes 31 to 35 CPU seconds, and a nominal run takes 84 to 105, so the 33
-runs of a CI pass take about 21 CPU minutes.
+offset search only and takes 31 to 37 CPU seconds, and a nominal run takes 84 to 105, so the 33
+runs of a CI pass take about 21 CPU minutes. The note pd bench run time has the parts of a run and
+the cuts that were tried.
 
 The offset follows the edge of fb by about 0.2 ps per ps of 10-90 % time, so a change to the
 output stage of div_fb or to the fb wire needs the offset search run again.
