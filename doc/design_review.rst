@@ -230,11 +230,12 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
    * - F10
      - The flow's periods were constants with 0.040 ns of slow slack.
      - serious
-     - Decoded gains, kp8 and its sums and R_c sums are registered a cycle ahead.
-     - Rows slack_slow and slack_fast on the whole sequencer. slack_slow is unmet with the
-       fractional gear (-0.213 ns, listed with its attempts in Fractional gear first missed the
-       filter period); slack_fast is met. Periods from the oscillator's measured top, both slow
-       libraries and the duty allowance are not built yet (listed).
+     - Decoded gains, kp8, R_c sums, the fractional render's fraction sums (one for each outcome
+       of the decision being loaded), the band search's end tests and the R_c learning difference
+       are registered a cycle ahead.
+     - Rows slack_slow and slack_fast on the whole sequencer with the fractional gear (0.125 and
+       0.147 ns; Fractional gear first missed the filter period). Periods from the oscillator's
+       measured top, both slow libraries and the duty allowance are not built yet (listed).
    * - F11
      - Some logic-bench checks could not fail.
      - minor

@@ -687,6 +687,8 @@ module annlock_logic #(
   logic        learn;
   logic        learn_write;
   logic signed [13:0] learn_sum;    // 6.6 fine codes
+  logic [6:0]  learn_low;          // bits 5..0 of the difference and their borrow
+  logic signed [7:0]  learn_high;  // whole codes of the difference, before the borrow
   logic        drift_allowed;
   logic [2:0]  depth_up;
   logic [2:0]  depth_down;
@@ -723,8 +725,6 @@ module annlock_logic #(
   logic [2:0]  gear_ki_shift;
   logic [2:0]  kp8;            // fractional gear: Kp = kp8 / 8, Ki = kp8 / 1024
   logic [2:0]  kp8_decoded;
-  logic [9:0]  kp_ki;          // Kp + Ki of the fractional gear, 10 fraction bits
-  logic [9:0]  kp_ki_less;     // 1 - Kp - Ki
   logic        fractional;
   logic        fractional_decoded;
 
@@ -760,8 +760,6 @@ module annlock_logic #(
       kp_top_less <= 6'd62;
       ki_step     <= 11'd8;
       kp8         <= '0;
-      kp_ki       <= '0;
-      kp_ki_less  <= '0;
       fractional  <= 1'b0;
     end else begin
       kp_step     <= kp_decoded;
@@ -771,8 +769,6 @@ module annlock_logic #(
       kp_top_less <= 6'(7'd63 - kp_decoded);
       ki_step     <= fractional_decoded ? {8'd0, kp8_decoded} : 11'd1024 >> gear_ki_shift;
       kp8         <= kp8_decoded;
-      kp_ki       <= {kp8_decoded, 7'd0} + {7'd0, kp8_decoded};
-      kp_ki_less  <= 10'(11'd1024 - {kp8_decoded, 7'd0} - {8'd0, kp8_decoded});
       fractional  <= fractional_decoded;
     end
 
@@ -842,33 +838,109 @@ module annlock_logic #(
 
   // FRACTIONAL GEAR
   // T_e = I_e + e Kp, clamped to 0 to 63, and the code is floor(T_e + acc) with T_e cut to four
-  // fraction bits. I + e (Kp + Ki) equals T_e wherever I_e saturates, since T_e is then clamped, so
-  // every sum starts from registers. Kp + Ki and acc are below one code, so only the fraction is
-  // added and floor(I) and its neighbours are selected by the carry, as in the integer gears. The
-  // down sums add 1024 - Kp - Ki, which keeps them positive with the borrow in their upper bits.
-  // The fraction is split at bit 6: the 4-bit sums are formed for both carries out of the low six
-  // bits, and that carry only selects between them.
+  // fraction bits. I + e (Kp + Ki) equals T_e wherever I_e saturates, since T_e is then clamped.
+  // Kp + Ki is below one code, so only frac(I) + Kp + Ki and frac(I) + 1 - Kp - Ki are needed,
+  // and both are held in registers (fraction_sum_up and fraction_sum_down), formed a cycle ahead
+  // for every outcome of the decision being loaded. Only the 4-bit sum with acc and selects remain
+  // between registers and the code flops. The down sums add 1024 - Kp - Ki, which keeps them
+  // positive with the borrow in their upper bits.
+  logic [9:0]  gain_now;             // Kp + Ki of the coarse code now in force, 10 fraction bits
+  logic [9:0]  gain_now_less;        // 1 - Kp - Ki
+  logic [9:0]  gain_above;           // the same for coarse + 1 and coarse - 1
+  logic [9:0]  gain_above_less;
+  logic [9:0]  gain_below;
+  logic [9:0]  gain_below_less;
+  logic [9:0]  gain_set;
+  logic [9:0]  gain_set_less;
+  logic [9:0]  gain_step;
+  logic [9:0]  gain_step_less;
+  logic [9:0]  gain_hold;
+  logic [9:0]  gain_hold_less;
+  logic [10:0] fraction_sum_up;      // frac(I) + Kp + Ki of the next decision
+  logic [10:0] fraction_sum_down;
+  logic [10:0] fraction_next_up;     // frac(I) + gain_now, for the decision after it
+  logic [10:0] fraction_next_down;
+
+  function automatic logic [9:0] gain_of(input logic [2:0] eighths);
+    gain_of = {eighths, 4'd0, eighths};
+  endfunction
+
+  function automatic logic [9:0] gain_less_of(input logic [2:0] eighths);
+    gain_less_of = 10'(11'd1024 - {eighths, 7'd0} - {8'd0, eighths});
+  endfunction
+
+  // gain_now follows the coarse code being loaded, one cycle ahead of kp8. A drift step is
+  // applied only after the coarse code has been steady for many cycles, so the neighbours' gains
+  // registered from it are in place.
+  assign gain_set       = gain_of(kp_eighths(set_coarse));
+  assign gain_set_less  = gain_less_of(kp_eighths(set_coarse));
+  assign gain_step      = step_was_up ? gain_above : gain_below;
+  assign gain_step_less = step_was_up ? gain_above_less : gain_below_less;
+  assign gain_hold      = !tracking ? gain_set : step_armed ? gain_step : gain_now;
+  assign gain_hold_less = !tracking ? gain_set_less : step_armed ? gain_step_less : gain_now_less;
+
+  always_ff @(posedge dsp_ck or negedge dsp_rst_n)
+    if (!dsp_rst_n) begin
+      gain_now        <= '0;
+      gain_now_less   <= '0;
+      gain_above      <= '0;
+      gain_above_less <= '0;
+      gain_below      <= '0;
+      gain_below_less <= '0;
+    end else begin
+      gain_above      <= gain_of(kp_eighths(coarse + 8'd1));
+      gain_above_less <= gain_less_of(kp_eighths(coarse + 8'd1));
+      gain_below      <= gain_of(kp_eighths(coarse - 8'd1));
+      gain_below_less <= gain_less_of(kp_eighths(coarse - 8'd1));
+      if (fresh && accept) begin
+        gain_now      <= gain_now;
+        gain_now_less <= gain_now_less;
+      end else begin
+        gain_now      <= gain_hold;
+        gain_now_less <= gain_hold_less;
+      end
+    end
+
+  // sums after a decision, from the sums with gain_now
+  // Adding Ki to frac(I) + G and taking out the carry that floor(I) absorbs leaves
+  // frac(I_e) + G, whose bit 10 is the sum's bit 10 flipped by that carry.
+  logic [11:0] raised_up;
+  logic [11:0] raised_down;
+  logic [11:0] lowered_up;
+  logic [11:0] lowered_down;
+  logic [10:0] fraction_after_up_up;     // after an up decision, for an up decision
+  logic [10:0] fraction_after_up_down;
+  logic [10:0] fraction_after_down_up;
+  logic [10:0] fraction_after_down_down;
+  logic [10:0] fraction_step_up;
+  logic [10:0] fraction_step_down;
+  logic        saturated_up;
+  logic        saturated_down;
+
+  assign saturated_up   = fraction_up[10] && &whole;
+  assign saturated_down = fraction_down[10] && whole == '0;
+  assign raised_up      = {1'b0, fraction_next_up} + {1'b0, ki_step};
+  assign raised_down    = {1'b0, fraction_next_down} + {1'b0, ki_step};
+  assign lowered_up     = {1'b0, fraction_next_up} - {1'b0, ki_step};
+  assign lowered_down   = {1'b0, fraction_next_down} - {1'b0, ki_step};
+
+  assign fraction_after_up_up     = saturated_up ? {1'b0, 10'h3ff} + {1'b0, gain_now}
+                                  : {raised_up[10] ^ fraction_up[10], raised_up[9:0]};
+  assign fraction_after_up_down   = saturated_up ? {1'b0, 10'h3ff} + {1'b0, gain_now_less}
+                                  : {raised_down[10] ^ fraction_up[10], raised_down[9:0]};
+  assign fraction_after_down_up   = saturated_down ? {1'b0, gain_now}
+                                  : {lowered_up[10] ^ fraction_down[10], lowered_up[9:0]};
+  assign fraction_after_down_down = saturated_down ? {1'b0, gain_now_less}
+                                  : {lowered_down[10] ^ fraction_down[10], lowered_down[9:0]};
+  assign fraction_step_up         = {1'b0, integrator[9:0]} + {1'b0, gain_step};
+  assign fraction_step_down       = {1'b0, integrator[9:0]} + {1'b0, gain_step_less};
+
+  // render of the held sums
   logic [5:0]  whole_up;
   logic [5:0]  whole_up_two;
   logic [5:0]  whole_down;
-  logic [6:0]  low_up;             // frac(I) + Kp + Ki, bits 5..0
-  logic [6:0]  low_down;           // frac(I) - Kp - Ki + 1, bits 5..0
-  logic [4:0]  high_up;            // bits 9..6 without and with the low carry
-  logic [4:0]  high_up_carry;
-  logic [4:0]  high_down;
-  logic [4:0]  high_down_carry;
-  logic [4:0]  target_high_up;
-  logic [4:0]  target_high_down;
-  logic [3:0]  save_up_sum;        // carry-save of the three upper fractions
-  logic [3:0]  save_up_carry;
-  logic [3:0]  save_down_sum;
-  logic [3:0]  save_down_carry;
-  logic [5:0]  render_up;          // T_e + acc in sixteenths, without and with the low carry
-  logic [5:0]  render_up_carry;
-  logic [5:0]  render_down;
-  logic [5:0]  render_down_carry;
-  logic [5:0]  render_low_up;
-  logic [5:0]  render_low_down;
+  logic [4:0]  render_up;          // T_e + acc in sixteenths below the carry of fraction_sum
+  logic [4:0]  render_down;
   logic        clamp_up;
   logic        clamp_down_top;
   logic        clamp_down_low;
@@ -879,45 +951,30 @@ module annlock_logic #(
   logic [3:0]  sd_acc_up;
   logic [3:0]  sd_acc_down;
 
-  assign whole_up          = whole + 6'd1;
-  assign whole_up_two      = whole + 6'd2;
-  assign whole_down        = whole - 6'd1;
-  assign low_up            = {1'b0, integrator[5:0]} + {1'b0, kp_ki[5:0]};
-  assign low_down          = {1'b0, integrator[5:0]} + {1'b0, kp_ki_less[5:0]};
-  assign high_up           = {1'b0, integrator[9:6]} + {1'b0, kp_ki[9:6]};
-  assign high_up_carry     = {1'b0, integrator[9:6]} + {1'b0, kp_ki[9:6]} + 5'd1;
-  assign high_down         = {1'b0, integrator[9:6]} + {1'b0, kp_ki_less[9:6]};
-  assign high_down_carry   = {1'b0, integrator[9:6]} + {1'b0, kp_ki_less[9:6]} + 5'd1;
-  assign target_high_up    = low_up[6] ? high_up_carry : high_up;
-  assign target_high_down  = low_down[6] ? high_down_carry : high_down;
-  assign save_up_sum       = integrator[9:6] ^ kp_ki[9:6] ^ sd_acc;
-  assign save_up_carry     = integrator[9:6] & kp_ki[9:6] | integrator[9:6] & sd_acc | kp_ki[9:6] & sd_acc;
-  assign save_down_sum     = integrator[9:6] ^ kp_ki_less[9:6] ^ sd_acc;
-  assign save_down_carry   = integrator[9:6] & kp_ki_less[9:6] | integrator[9:6] & sd_acc
-                           | kp_ki_less[9:6] & sd_acc;
-  assign render_up         = {2'd0, save_up_sum} + {1'b0, save_up_carry, 1'b0};
-  assign render_up_carry   = {2'd0, save_up_sum} + {1'b0, save_up_carry, 1'b1};
-  assign render_down       = {2'd0, save_down_sum} + {1'b0, save_down_carry, 1'b0};
-  assign render_down_carry = {2'd0, save_down_sum} + {1'b0, save_down_carry, 1'b1};
-  assign render_low_up     = low_up[6] ? render_up_carry : render_up;
-  assign render_low_down   = low_down[6] ? render_down_carry : render_down;
+  assign whole_up     = whole + 6'd1;
+  assign whole_up_two = whole + 6'd2;
+  assign whole_down   = whole - 6'd1;
+  assign render_up    = {1'b0, fraction_sum_up[9:6]} + {1'b0, sd_acc};
+  assign render_down  = {1'b0, fraction_sum_down[9:6]} + {1'b0, sd_acc};
 
   // A target of exactly 63 renders as the clamp does, so the clamps need only the carry.
-  assign clamp_up       = &whole || whole == 6'd62 && target_high_up[4];
-  assign clamp_down_low = whole == '0 && !target_high_down[4];
-  assign clamp_down_top = &whole && target_high_down[4];
+  assign clamp_up       = &whole || whole == 6'd62 && fraction_sum_up[10];
+  assign clamp_down_low = whole == '0 && !fraction_sum_down[10];
+  assign clamp_down_top = &whole && fraction_sum_down[10];
 
   // A clamped target is a whole code, so the accumulator keeps its value.
   assign rendered_up   = clamp_up ? 6'd63
-                       : render_low_up[5] ? whole_up_two : render_low_up[4] ? whole_up : whole;
+                       : render_up[4] ? (fraction_sum_up[10] ? whole_up_two : whole_up)
+                       : fraction_sum_up[10] ? whole_up : whole;
   assign rendered_down = clamp_down_low ? 6'd0 : clamp_down_top ? 6'd63
-                       : render_low_down[5] ? whole_up : render_low_down[4] ? whole : whole_down;
+                       : render_down[4] ? (fraction_sum_down[10] ? whole_up : whole)
+                       : fraction_sum_down[10] ? whole : whole_down;
   assign rendered_target_up   = clamp_up ? {6'd63, 10'd0}
-                              : {target_high_up[4] ? whole_up : whole, target_high_up[3:0], low_up[5:0]};
+                              : {fraction_sum_up[10] ? whole_up : whole, fraction_sum_up[9:0]};
   assign rendered_target_down = clamp_down_low ? 16'd0 : clamp_down_top ? {6'd63, 10'd0}
-                              : {target_high_down[4] ? whole : whole_down, target_high_down[3:0], low_down[5:0]};
-  assign sd_acc_up     = fractional && !clamp_up ? render_low_up[3:0] : sd_acc;
-  assign sd_acc_down   = fractional && !clamp_down_low && !clamp_down_top ? render_low_down[3:0] : sd_acc;
+                              : {fraction_sum_down[10] ? whole : whole_down, fraction_sum_down[9:0]};
+  assign sd_acc_up     = fractional && !clamp_up ? render_up[3:0] : sd_acc;
+  assign sd_acc_down   = fractional && !clamp_down_low && !clamp_down_top ? render_down[3:0] : sd_acc;
 
   // In the integer gears the target is the code itself, so the sigma-delta passes it unchanged.
   logic [5:0]  fine_up;
@@ -940,6 +997,10 @@ module annlock_logic #(
   logic [14:0] thermometer_above_two;
   logic [14:0] stepped_thermometer_up;
   logic [14:0] stepped_thermometer_down;
+  logic [14:0] carried_thermometer_up;     // chosen by the carry of fraction_sum, before acc
+  logic [14:0] plain_thermometer_up;
+  logic [14:0] carried_thermometer_down;
+  logic [14:0] plain_thermometer_down;
   logic [14:0] rendered_thermometer_up;
   logic [14:0] rendered_thermometer_down;
 
@@ -953,12 +1014,14 @@ module annlock_logic #(
   assign stepped_thermometer_up    = fraction_up[10] ? thermometer(code_up_next[5:2]) : thermometer(code_up_same[5:2]);
   assign stepped_thermometer_down  = fraction_down[10] ? thermometer(code_down_prev[5:2])
                                    : thermometer(code_down_same[5:2]);
+  assign carried_thermometer_up    = fraction_sum_up[10] ? thermometer_above_two : thermometer_above;
+  assign plain_thermometer_up      = fraction_sum_up[10] ? thermometer_above : thermometer_whole;
+  assign carried_thermometer_down  = fraction_sum_down[10] ? thermometer_above : thermometer_whole;
+  assign plain_thermometer_down    = fraction_sum_down[10] ? thermometer_whole : thermometer_below;
   assign rendered_thermometer_up   = clamp_up ? 15'h7fff
-                                   : render_low_up[5] ? thermometer_above_two
-                                   : render_low_up[4] ? thermometer_above : thermometer_whole;
+                                   : render_up[4] ? carried_thermometer_up : plain_thermometer_up;
   assign rendered_thermometer_down = clamp_down_low ? 15'd0 : clamp_down_top ? 15'h7fff
-                                   : render_low_down[5] ? thermometer_above
-                                   : render_low_down[4] ? thermometer_whole : thermometer_below;
+                                   : render_down[4] ? carried_thermometer_down : plain_thermometer_down;
   assign thermometer_up            = fractional ? rendered_thermometer_up : stepped_thermometer_up;
   assign thermometer_down          = fractional ? rendered_thermometer_down : stepped_thermometer_down;
 
@@ -1025,6 +1088,56 @@ module annlock_logic #(
   end
 
   assign step_applied     = tracking && step_armed && !taken;
+
+  // fraction sums, held and taken
+  // Without a decision the coarse code stays, so the sum for the next decision is the one formed
+  // with gain_now. A drift step keeps frac(I) and outside tracking frac(I) is zero.
+  logic [10:0] fraction_sum_hold_up;
+  logic [10:0] fraction_sum_hold_down;
+  logic [10:0] fraction_next_hold_up;
+  logic [10:0] fraction_next_hold_down;
+  logic [10:0] fraction_sum_take_up;
+  logic [10:0] fraction_sum_take_down;
+  logic [10:0] fraction_sum_take_up_less;
+  logic [10:0] fraction_sum_take_down_less;
+  logic [10:0] fraction_next_take_up;
+  logic [10:0] fraction_next_take_down;
+  logic [10:0] fraction_next_take_up_less;
+  logic [10:0] fraction_next_take_down_less;
+
+  assign fraction_sum_hold_up    = tracking ? fraction_next_up : {1'b0, gain_now};
+  assign fraction_sum_hold_down  = tracking ? fraction_next_down : {1'b0, gain_now_less};
+  assign fraction_next_hold_up   = !tracking ? {1'b0, gain_set} : step_armed ? fraction_step_up : fraction_next_up;
+  assign fraction_next_hold_down = !tracking ? {1'b0, gain_set_less}
+                                 : step_armed ? fraction_step_down : fraction_next_down;
+
+  // A decision leaves the coarse code as it is, so both sums take the same value.
+  assign fraction_sum_take_up         = accept ? fraction_after_up_up : fraction_sum_hold_up;
+  assign fraction_sum_take_down       = accept ? fraction_after_down_up : fraction_sum_hold_up;
+  assign fraction_sum_take_up_less    = accept ? fraction_after_up_down : fraction_sum_hold_down;
+  assign fraction_sum_take_down_less  = accept ? fraction_after_down_down : fraction_sum_hold_down;
+  assign fraction_next_take_up        = accept ? fraction_after_up_up : fraction_next_hold_up;
+  assign fraction_next_take_down      = accept ? fraction_after_down_up : fraction_next_hold_up;
+  assign fraction_next_take_up_less   = accept ? fraction_after_up_down : fraction_next_hold_down;
+  assign fraction_next_take_down_less = accept ? fraction_after_down_down : fraction_next_hold_down;
+
+  always_ff @(posedge dsp_ck or negedge dsp_rst_n)
+    if (!dsp_rst_n) begin
+      fraction_sum_up    <= '0;
+      fraction_sum_down  <= '0;
+      fraction_next_up   <= '0;
+      fraction_next_down <= '0;
+    end else if (fresh) begin
+      fraction_sum_up    <= bb_d ? fraction_sum_take_up : fraction_sum_take_down;
+      fraction_sum_down  <= bb_d ? fraction_sum_take_up_less : fraction_sum_take_down_less;
+      fraction_next_up   <= bb_d ? fraction_next_take_up : fraction_next_take_down;
+      fraction_next_down <= bb_d ? fraction_next_take_up_less : fraction_next_take_down_less;
+    end else begin
+      fraction_sum_up    <= fraction_sum_hold_up;
+      fraction_sum_down  <= fraction_sum_hold_down;
+      fraction_next_up   <= fraction_next_hold_up;
+      fraction_next_down <= fraction_next_hold_down;
+    end
 
   // accept is folded into the candidates, so only bb_t's toggle test and bb_d remain as selects.
   logic [15:0] integrator_take_up;
@@ -1168,6 +1281,8 @@ module annlock_logic #(
   logic [8:0]         count_high;
   logic [8:0]         end_low;
   logic [8:0]         end_high;
+  logic               end_low_above;   // end_low more than four counts above the target
+  logic               end_high_below;  // end_high more than four counts below it
   logic signed [9:0]  measured_point;
   logic [8:0]         measured_count;
   logic [1:0]         window_log2;     // 0, 1 or 2 for M = 32, 64, 128
@@ -1256,6 +1371,8 @@ module annlock_logic #(
       count_high       <= '0;
       end_low          <= '0;
       end_high         <= '0;
+      end_low_above    <= 1'b0;
+      end_high_below   <= 1'b0;
       measured_point   <= '0;
       measured_count   <= '0;
       measure_held     <= '0;
@@ -1293,6 +1410,8 @@ module annlock_logic #(
       learn            <= 1'b0;
       learn_write      <= 1'b0;
       learn_sum        <= '0;
+      learn_low        <= '0;
+      learn_high       <= '0;
       ratio_learned    <= '0;
       for (int k = 0; k < 8; k++)
         ratio_table[k] <= RATIO_RESET[11:4];
@@ -1387,12 +1506,14 @@ module annlock_logic #(
         end else begin
           step_settling <= 1'b0;
           learn         <= 1'b1;
-          learn_sum     <= step_was_up ? $signed({2'b0, step_integrator[15:4]}) - $signed({2'b0, integrator[15:4]})
-                                       : $signed({2'b0, integrator[15:4]}) - $signed({2'b0, step_integrator[15:4]});
+          learn_low     <= step_was_up ? {1'b0, step_integrator[9:4]} - {1'b0, integrator[9:4]}
+                                       : {1'b0, integrator[9:4]} - {1'b0, step_integrator[9:4]};
+          learn_high    <= step_was_up ? $signed({2'b0, step_integrator[15:10]}) - $signed({2'b0, integrator[15:10]})
+                                       : $signed({2'b0, integrator[15:10]}) - $signed({2'b0, step_integrator[15:10]});
         end
       end
       if (learn)
-        learn_sum <= $signed({2'b0, step_whole, 6'b0}) + learn_sum;
+        learn_sum <= {learn_high + $signed({2'b0, step_whole}) - $signed({7'd0, learn_low[6]}), learn_low[5:0]};
       if (learn_write) begin
         loss_held                 <= 1'b0;
         ratio_learned[step_depth] <= 1'b1;
@@ -1554,6 +1675,7 @@ module annlock_logic #(
       SEARCH_LOW:
         if (measure_ready && window_edge_judge && !windows_clear) begin
           end_low     <= measure_held;
+          end_low_above <= {1'b0, target_128[8:0]} + 10'd4 < {1'b0, measure_held};
           count_low   <= measure_held;
           point_low   <= -10'sd1;
           set_coarse  <= 8'd255;
@@ -1565,6 +1687,7 @@ module annlock_logic #(
       SEARCH_HIGH:
         if (measure_ready && window_edge_judge && !windows_clear) begin
           end_high    <= measure_held;
+          end_high_below <= {1'b0, measure_held} + 10'd4 < {1'b0, target_128[8:0]};
           count_high  <= measure_held;
           point_high  <= 10'sd256;
           search_step <= SEARCH_CHECK;
@@ -1572,10 +1695,10 @@ module annlock_logic #(
 
       // The one-count guard is at M = 32, four counts at this scale.
       SEARCH_CHECK:
-        if ({1'b0, end_high} + 10'd4 < {1'b0, target_128[8:0]}) begin
+        if (end_high_below) begin
           state     <= CAL_FAIL;
           fail_high <= 1'b1;
-        end else if ({1'b0, target_128[8:0]} + 10'd4 < {1'b0, end_low}) begin
+        end else if (end_low_above) begin
           state     <= CAL_FAIL;
           fail_high <= 1'b0;
         end else begin

@@ -182,11 +182,11 @@ half-cycle path from bb_d and bb_t is two selects long:
   clamped. Kp + Ki and the accumulator are below one code, so T_e and T_e' + acc are fraction sums
   of registers whose carries select floor(I) - 1 to floor(I) + 2. The down sums add 1 - Kp - Ki so
   that they stay positive.
-- The fraction sums are split at bit 6. The carry out of the low six bits of frac(I) + Kp + Ki is
-  formed beside the 4-bit sums of the upper bits, one for each value of that carry, and only
-  selects between them. The render sum adds bits 9..6 of I and of Kp + Ki and the accumulator
-  through a carry-save stage, so it is 4 bits wide. Since the target is exactly 63 where the clamp
-  and the unclamped sum meet, the clamps need only the carry of the sum.
+- frac(I) + Kp + Ki and frac(I) + 1 - Kp - Ki are held in registers, formed a cycle ahead for
+  each outcome of the decision being loaded (and with the gains of coarse + 1 and coarse - 1 for a
+  drift step), so only the 4-bit sum with the accumulator and selects remain before fine and
+  fine_t. Since the target is exactly 63 where the clamp and the unclamped sum meet, the clamps
+  need only the carry of the sum.
 - The gear and the clamp are chosen among the codes of each carry before the carry arrives, so the
   carry only selects. The thermometers of floor(I) - 1 to floor(I) + 2 are the thermometer of
   floor(I) shifted by one place at most, chosen by bits 1..0 of floor(I), so no adder sits in front
@@ -200,8 +200,8 @@ half-cycle path from bb_d and bb_t is two selects long:
   A drift step moves I by R_c (rounded to whole codes) and the coarse code by one in a filter cycle
   without a decision, through the same next-state registers.
 
-No registered copy of a candidate exists that could go stale when two decisions arrive on adjacent
-filter cycles. The fine code leaves as fine_t (fine_t[k] = 1 when bits 5..2 exceed k) and fine_b
+The fraction sums are registered, but one is formed for every outcome of the decision being
+loaded, so none goes stale when two decisions arrive on adjacent filter cycles. The fine code leaves as fine_t (fine_t[k] = 1 when bits 5..2 exceed k) and fine_b
 (bits 1..0), both registered.
 
 ## Sequencer
@@ -433,25 +433,29 @@ must-lose case with these blocks: 80 % of 512 is 410 decisions, below the 416 th
 needs, and 600 decisions hold a whole block only when a block starts in their first 88.
 
 The fault tests/faults/stale_candidates.patch registers the candidates one filter edge early. With
-it the logic bench reports 12 failures: the lost-update cases count 752, 565, 376 and 188 integrator
-mismatches at N = 12 to 15 in the integer gear and 752 and 376 in the fractional gear at N = 12 and
-14, and div_while_locked, both drift cases, kp_table, sigma_delta_hold and saturation_fractional fail
-as well.
+it the logic bench reports 11 failures: the four lost-update cases at N = 12 to 15 in the integer
+gear and the two at N = 12 and 14 in the fractional gear, both drift cases, kp_table,
+sigma_delta_hold and saturation_fractional. No case makes a drift step cross a boundary of the kp8 table,
+so the sums formed with the gains of coarse + 1 and coarse - 1 are not exercised by the bench. They
+were compared only in a lockstep run of this RTL beside the one before it (every output, I, T, acc
+and state on every edge, at seeds 1 to 3 with a table that changes kp8 at every coarse code), which
+is not part of the project.
 
 ## Synthesis and flow
 
-The stock flow (signoff sim signoff/annlock.toml flow, two cores, 22.0 min wall and 39.6 CPU
-minutes) gives these figures for the routed logic with the fractional gear and the 4-bit render:
+The stock flow (signoff sim signoff/annlock.toml flow, two cores, 27.6 min wall and 48.4 CPU
+minutes, beside a CI run) gives these figures for the routed logic with the fractional gear, the
+4-bit render and the fraction sums held a cycle ahead:
 
 | figure | result | limit |
 |---|---|---|
-| slack_slow_ns | -0.213 (setup, from integrator[6] through the render sum to fine[3]; not met) | 0 min |
-| slack_fast_ns | 0.151 | 0 min |
+| slack_slow_ns | 0.125 (setup, from integrator[10] through the qualification-span compare to whole_max[2]) | 0 min |
+| slack_fast_ns | 0.147 | 0 min |
 | violations | 0 | 0 max |
-| logic_mw | 9.471 (activity of the logic bench in lock, N = 16) | 22 max |
+| logic_mw | 10.168 (activity of the logic bench in lock, N = 16) | 22 max |
 
-Fractional gear first missed the filter period gives the earlier runs of this change, among them
--0.164 ns on the RTL before the band-search spans took two cycles. The release before it (integer
+Fractional gear first missed the filter period gives the earlier runs of this change, from
+-0.615 to -0.164 ns before the fraction sums were held a cycle ahead. The release before it (integer
 final gear) gave 0.205 ns, 0.146 ns, no violation and 8.197 mW in its clean-clone CI run, placed at
 a density of 0.50 (One li1 violation after the router).
 
