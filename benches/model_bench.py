@@ -79,8 +79,8 @@ class Band:
 
 def gain_text(band):
     """The final gear's gains on a band, as the logic decodes them from its coarse code in auto mode."""
-    kp8 = budget.kp8(band.coarse)
-    return f"coarse {band.coarse}, Kp {kp8}/8 code, Ki {kp8}/1024 code"
+    kp, ki = budget.final_gains(band.coarse)
+    return f"coarse {band.coarse}, Kp {kp * 8:g}/8 code, Ki {ki * 1024:g}/1024 code"
 
 
 # OSCILLATOR ON TRANSISTORS
