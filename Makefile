@@ -10,7 +10,7 @@ RTL := $(wildcard rtl/*.sv)
 all: build
 
 # WHOLE LOOP ON TRANSISTORS
-# About two hours of CPU a corner, so it stays out of CI: make whole CORNER=ss
+# About 70 CPU minutes at ss, so it stays out of CI: make whole CORNER=ss
 CORNER ?= tt
 whole: build
 	signoff sim benches/loop.toml loop --corner $(CORNER)

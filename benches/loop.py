@@ -2,8 +2,10 @@
 import argparse
 import os
 import re
+import signal
 import subprocess
 import sys
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -112,16 +114,47 @@ def code_levels(coarse, fine):
 
 # TOOLS
 
+# Tools now running, so that a bench with runs side by side can stop them all when one fails. The
+# lock also guards each corner's cpu and wall.
+RUNNING = set()
+TOOL_LOCK = threading.Lock()
+STOPPED = threading.Event()
+
+
 def run_tool(command, log, what, cwd=None):
+    # The CPU time is the child's own rusage from wait4: with runs in other threads, the
+    # process's children totals would also count theirs.
     before = os.times()
-    result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=cwd)
+    with TOOL_LOCK:
+        if STOPPED.is_set():
+            raise SimulationError(f"{what} not started: the bench is stopping")
+        process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=cwd)
+        RUNNING.add(process)
+    try:
+        with process.stdout:
+            output = process.stdout.read()
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    finally:
+        with TOOL_LOCK:
+            RUNNING.discard(process)
     after = os.times()
-    Path(log).write_text(result.stdout)
-    if result.returncode != 0:
-        tail = "\n".join(result.stdout.splitlines()[-15:])
-        raise SimulationError(f"{what} failed (exit {result.returncode}), see {log}\n{tail}")
-    cpu = after.children_user + after.children_system - before.children_user - before.children_system
-    return result.stdout, cpu, after.elapsed - before.elapsed
+    Path(log).write_text(output)
+    if process.returncode != 0:
+        tail = "\n".join(output.splitlines()[-15:])
+        raise SimulationError(f"{what} failed (exit {process.returncode}), see {log}\n{tail}")
+    return output, usage.ru_utime + usage.ru_stime, after.elapsed - before.elapsed
+
+
+def stop_tools():
+    """Kill every tool that is running and refuse to start more."""
+    with TOOL_LOCK:
+        STOPPED.set()
+        for process in RUNNING:
+            try:
+                os.kill(process.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
 
 
 def compile_oscillator(corner):
@@ -159,8 +192,9 @@ def run_deck(corner, name, text):
     if found:
         line = output[output.rfind("\n", 0, found.start()) + 1:output.find("\n", found.end())]
         raise SimulationError(f"ngspice {name}: {line.strip()} (see {corner.folder / (name + '.log')})")
-    corner.cpu[name] = cpu
-    corner.wall[name] = wall
+    with TOOL_LOCK:
+        corner.cpu[name] = cpu
+        corner.wall[name] = wall
     return deck
 
 
@@ -177,7 +211,13 @@ def kit_cells(corner, names):
             raise SimulationError(f"{name} is not in {KIT_CELLS}")
         cells.append(found.group(0))
     path = corner.folder / "kit_cells.spice"
-    path.write_text("\n\n".join(cells) + "\n")
+    content = "\n\n".join(cells) + "\n"
+    # Decks that run side by side share this file, so it is replaced whole and only when it changes:
+    # a deck being read must never see it empty.
+    if not path.exists() or path.read_text() != content:
+        spare = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+        spare.write_text(content)
+        os.replace(spare, path)
     return path
 
 

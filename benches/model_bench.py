@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import argparse
+import concurrent.futures
 import math
+import multiprocessing
 import re
 import sys
 from dataclasses import dataclass
@@ -22,6 +24,7 @@ LATENCY_DIVIDE = 12
 LAG_DIVIDE = 16
 LATENCY_CYCLES = 6
 LATENCY_FIRST_EDGE = 10e-9
+WORKERS = 3                     # runs at once, ngspice and budget.py alike
 
 # IMPULSE SENSITIVITY RUN
 SETTLE_TIME = 30e-9
@@ -633,7 +636,8 @@ def edge_run(corner, name, text):
     if found:
         line = output[output.rfind("\n", 0, found.start()) + 1:output.find("\n", found.end())]
         raise SimulationError(f"ngspice {name}: {line.strip()} (see {corner.folder / (name + '.log')})")
-    corner.cpu[name] = cpu
+    with loop.TOOL_LOCK:
+        corner.cpu[name] = cpu
 
 
 def printed(log_text, name):
@@ -899,24 +903,24 @@ def wide_fit(band, swept, offset):
                    fit.lag_tau, float(k_cc))
 
 
-def cold_start(corner, bands, swept, osdi, log):
-    """Power-up to LOCK in the behavioural loop with the logic in auto mode, for each start case.
+def cold_case(corner, bands, swept, osdi, index, log):
+    """Power-up to LOCK in the behavioural loop with the logic in auto mode, for one start case.
 
-    The run stops when LOCK rises, so a case costs its own lock time and no more.
+    The run stops when LOCK rises, so a case costs its own lock time and no more. Gives the case's
+    label and its lock time in us, or None without LOCK.
     """
-    times = {}
-    for index, (label, divide, phase, offset) in enumerate(COLD_CASES):
-        name = f"cold{index}"
-        fit = wide_fit(bands[divide], swept, offset)
-        parameters = {**loop.logic_parameters(divide, 0, FINE_MID, mode=0), **COLD_LOGIC}
-        vvp = loop.compile_logic(corner, f"{name}_logic", parameters)
-        edges = COLD_FIRST_EDGE + phase + loop.REF_PERIOD * np.arange(int(COLD_STOP / loop.REF_PERIOD) + 2)
-        text = loop.model_deck(corner, name, fit, vvp, osdi, edges, COLD_STOP, divide)
-        marker = "\n.options method=trap"
-        if marker not in text:
-            raise SimulationError("the behavioural loop deck no longer ends in the expected control block")
-        tmax = 1 / (divide * REF_FREQUENCY) / 50
-        text = text[:text.index(marker)] + f"""
+    label, divide, phase, offset = COLD_CASES[index]
+    name = f"cold{index}"
+    fit = wide_fit(bands[divide], swept, offset)
+    parameters = {**loop.logic_parameters(divide, 0, FINE_MID, mode=0), **COLD_LOGIC}
+    vvp = loop.compile_logic(corner, f"{name}_logic", parameters)
+    edges = COLD_FIRST_EDGE + phase + loop.REF_PERIOD * np.arange(int(COLD_STOP / loop.REF_PERIOD) + 2)
+    text = loop.model_deck(corner, name, fit, vvp, osdi, edges, COLD_STOP, divide)
+    marker = "\n.options method=trap"
+    if marker not in text:
+        raise SimulationError("the behavioural loop deck no longer ends in the expected control block")
+    tmax = 1 / (divide * REF_FREQUENCY) / 50
+    text = text[:text.index(marker)] + f"""
 .options method=trap bypass=0 reltol=1e-3
 .control
 set num_threads=1
@@ -929,19 +933,17 @@ print lock_time
 .endc
 .end
 """
-        loop.run_deck(corner, name, text)
-        output = (corner.folder / f"{name}.log").read_text()
-        found = [line for line in output.splitlines() if line.strip().startswith("lock_time =")]
-        if len(found) != 1:
-            raise MeasureError(f"cold start {name} printed no end time")
-        end = float(found[0].split("=")[1])
-        if "condition met" not in output or end >= COLD_STOP * (1 - 1e-6):
-            log(f"cold start, {label}: no LOCK within {COLD_STOP * 1e6:.0f} us")
-            times[label] = None
-        else:
-            log(f"cold start, {label}: LOCK at {end * 1e6:.2f} us")
-            times[label] = end * 1e6
-    return times
+    loop.run_deck(corner, name, text)
+    output = (corner.folder / f"{name}.log").read_text()
+    found = [line for line in output.splitlines() if line.strip().startswith("lock_time =")]
+    if len(found) != 1:
+        raise MeasureError(f"cold start {name} printed no end time")
+    end = float(found[0].split("=")[1])
+    if "condition met" not in output or end >= COLD_STOP * (1 - 1e-6):
+        log(f"cold start, {label}: no LOCK within {COLD_STOP * 1e6:.0f} us")
+        return label, None
+    log(f"cold start, {label}: LOCK at {end * 1e6:.2f} us")
+    return label, end * 1e6
 
 
 # PLOT
@@ -979,6 +981,48 @@ def plot_noise(path, frequencies, densities, spectra, f_out, corner, edges=None)
     figure.savefig(path)
 
 
+# RUNS SIDE BY SIDE
+
+class Lines(list):
+    """A log that keeps its lines, so that runs finishing in any order print in the bench's order."""
+
+    def __call__(self, text):
+        self.append(text)
+
+
+def logged(function, *arguments):
+    lines = Lines()
+    return function(*arguments, lines), lines
+
+
+def oscillator_noise(corner, band, log):
+    """The kick run and both noise runs at the N = 16 codes, as time-error densities by source."""
+    kicks = kick_run(corner, band, log)
+    stage = stage_noise(corner, kicks)
+    array = array_noise(corner, band, kicks)
+    return oscillator_sources(corner, band, kicks, stage, array, log)
+
+
+def block_edges(corner, frequencies, f_out, log):
+    return edge_noise(corner, loop.read_single(corner.folder / "latency.dat"),
+                      loop.read_single(corner.folder / "kicks.dat"), frequencies, f_out, log)
+
+
+def settle(runs, names):
+    """The results of the named runs once they have ended, raising the first failure of any run.
+
+    A run that fails while another is still going is reported at once, not after the wait.
+    """
+    while True:
+        for future in runs.values():
+            if future.done() and future.exception() is not None:
+                raise future.exception()
+        if all(runs[name].done() for name in names):
+            return [runs[name].result() for name in names]
+        going = [future for future in runs.values() if not future.done()]
+        concurrent.futures.wait(going, return_when=concurrent.futures.FIRST_COMPLETED)
+
+
 # BENCH
 
 def main():
@@ -990,6 +1034,17 @@ def main():
     def log(text):
         print(text, flush=True)
 
+    # budget.py's runs take processes of their own, forked here before any thread starts
+    pool = multiprocessing.get_context("fork").Pool(WORKERS)
+    slots = concurrent.futures.ThreadPoolExecutor(WORKERS)
+    runs, shown = {}, set()
+
+    def show(name):
+        if name not in shown:
+            shown.add(name)
+            for line in runs[name].result()[1]:
+                log(line)
+
     try:
         corner = loop.Corner.from_environment()
         corner.folder.mkdir(parents=True, exist_ok=True)
@@ -998,16 +1053,19 @@ def main():
         # BLOCKS ON TRANSISTORS
         bands, swept = fit_bands(corner, log)
         jitter_band = bands[JITTER_DIVIDE]
-        kicks = kick_run(corner, jitter_band, log)
-        stage = stage_noise(corner, kicks)
-        array = array_noise(corner, jitter_band, kicks)
-        frequencies, densities, f_out = oscillator_sources(corner, jitter_band, kicks, stage, array, log)
-        least = least_latency(corner, bands[LATENCY_DIVIDE], osdi, log)
-        edges = edge_noise(corner, loop.read_single(corner.folder / "latency.dat"),
-                           loop.read_single(corner.folder / "kicks.dat"), frequencies, f_out, log)
+        runs["oscillator"] = slots.submit(logged, oscillator_noise, corner, jitter_band)
+        runs["latency"] = slots.submit(logged, least_latency, corner, bands[LATENCY_DIVIDE], osdi)
+        for index in range(len(COLD_CASES)):
+            runs[f"cold{index}"] = slots.submit(logged, cold_case, corner, bands, swept, osdi, index)
+        (oscillator, _), (least, _) = settle(runs, ["oscillator", "latency"])
+        frequencies, densities, f_out = oscillator
+        runs["edges"] = slots.submit(logged, block_edges, corner, frequencies, f_out)
+        # budget.py waits for every ngspice run, which keeps WORKERS processes busy at most
+        settle(runs, list(runs))
+        edges = runs["edges"].result()[0]
         sources = budget.Sources(frequencies, densities, edges)
 
-        # RANDOM JITTER AT 800 MHZ
+        # BUDGET.PY RUNS
         def model_loop(band, latencies):
             kp, ki = budget.final_gains(band.coarse)
             return budget.Loop(band.divide, band.fit.k_f, latencies, band.fit.lag_share, band.fit.lag_tau,
@@ -1016,8 +1074,21 @@ def main():
         patterns = {divide: budget.latency_patterns(divide, least[0] / (divide * REF_FREQUENCY) + least[1],
                                                     divide * REF_FREQUENCY) for divide in DIVIDES}
         slowest_pattern = max(patterns[JITTER_DIVIDE], key=lambda pattern: np.mean(pattern))
-        rj, fraction, breakdown, detector_rms, spectra = budget.jitter(model_loop(jitter_band, slowest_pattern),
-                                                                       sources)
+        # peaking with the most alignments takes longest, so it starts first
+        transfers = {divide: pool.apply_async(budget.peaking, (model_loop(bands[divide], patterns[divide][0]), sources,
+                                                               patterns[divide], arguments.seeds))
+                     for divide in sorted(DIVIDES, key=lambda divide: -len(patterns[divide]))}
+        drift_run = pool.apply_async(logged, (drift_ramp, corner, jitter_band, sources, slowest_pattern))
+        jitter_run = pool.apply_async(budget.jitter, (model_loop(jitter_band, slowest_pattern), sources))
+        rj, fraction, breakdown, detector_rms, spectra = jitter_run.get()
+        transfers = {divide: transfers[divide].get() for divide in DIVIDES}
+        drift, drift_lines = drift_run.get()
+        pool.close()
+
+        for name in ("oscillator", "latency", "edges"):
+            show(name)
+
+        # RANDOM JITTER AT 800 MHZ
         log(f"model estimate at {corner.name}, N = 16, {budget.CYCLES} reference cycles, seed {budget.SEED}, "
             f"10 kHz to 25 MHz, latency {slowest_pattern[0] * 1e9:.2f} ns, ideal code fraction {fraction:.2f}, "
             f"{gain_text(jitter_band)}:")
@@ -1036,8 +1107,7 @@ def main():
         worst, followed = [], True
         for divide in DIVIDES:
             band = bands[divide]
-            value, pattern, points, gains, amplitude, _ = budget.peaking(model_loop(band, patterns[divide][0]),
-                                                                         sources, patterns[divide], arguments.seeds)
+            value, pattern, points, gains, amplitude, _ = transfers[divide]
             worst.append(value)
             top = points[np.argmax(np.abs(gains))]
             log(f"jitter transfer, model estimate, N = {divide}: fine step {band.fit.k_f / 1e6:.4f} MHz, "
@@ -1058,7 +1128,8 @@ def main():
             print(message, flush=True)
 
         # DRIFT RAMP
-        drift = drift_ramp(corner, jitter_band, sources, slowest_pattern, log)
+        for line in drift_lines:
+            log(line)
         for key, (first, learned, lost) in drift.items():
             print(f"drift_first_{key}_pp_ps = {first * 1e12:.1f}")
             print(f"drift_learned_{key}_pp_ps = {learned * 1e12:.1f}")
@@ -1070,7 +1141,11 @@ def main():
         # COLD START
         # A case without LOCK prints no lock_us, so the row fails as not measured while the figures
         # above still stand.
-        times = cold_start(corner, bands, swept, osdi, log)
+        times = {}
+        for index in range(len(COLD_CASES)):
+            label, value = runs[f"cold{index}"].result()[0]
+            show(f"cold{index}")
+            times[label] = value
         if None in times.values():
             message = f"COLD START FAILED: no LOCK within {COLD_STOP * 1e6:.0f} us in " + ", ".join(
                 label for label, value in times.items() if value is None)
@@ -1081,9 +1156,20 @@ def main():
                 f"behavioural dividers and detector, logic in d_cosim in auto mode): slowest cold start {case}")
             print(f"lock_us = {lock_us:.2f}")
         log("ngspice CPU: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in corner.cpu.items()))
-    except (SimulationError, MeasureError, budget.BudgetError, OSError, ValueError) as error:
+    except BaseException as error:
+        # stop the other runs, then show what the ended ones logged ahead of the failure
+        loop.stop_tools()
+        slots.shutdown(wait=False, cancel_futures=True)
+        pool.terminate()
+        for name, future in runs.items():
+            if future.done() and not future.cancelled() and future.exception() is None:
+                show(name)
+        if not isinstance(error, (SimulationError, MeasureError, budget.BudgetError, OSError, ValueError)):
+            raise
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    slots.shutdown()
+    pool.join()
 
 
 if __name__ == "__main__":

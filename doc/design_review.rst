@@ -52,9 +52,11 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
        drift_carry_first and drift_carry_learned with a 10-code step error. Model drift ramp across
        the 63/64 and 127/128 carries. Carry hit bench (osc_carry_hit, own row carry_phase_hit,
        10 ps max): 10.35, 17.93 and 16.07 ps at tt, ss and ff on the schematic, unmet and listed.
-       Drivers with equal output stages and narrow dump switches met it in bench runs (6.02, 6.68
-       and 6.32 ps) but slowed the loop's transistor run at ss past 50 CPU minutes, and are not in
-       this release (see Oscillator: phase hit of the 127 to 128 carry).
+       Drivers with equal output stages and narrow dump switches met it in bench runs, on both
+       arrays (6.02, 6.68 and 6.32 ps) and on the coarse array alone (6.46, 6.74 and 6.51 ps). They
+       are not in this release: at ss the loop's transistor run then finds its operating point only
+       through ngspice's transient fallback and exceeds the loop bench's time-out (see Oscillator:
+       phase hit of the 127 to 128 carry).
    * - R5
      - The binary band search ends up to 108 fine codes away and nothing recovers it.
      - serious
@@ -169,8 +171,12 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
      - Locked rows start the loop and model first. osc_fine places its band from two short
        transients and takes its gain from neighbouring codes, osc_range reads both ends and the
        grid in one transient, pd's mismatch samples run the offset search alone, and the loop's
-       frozen run and ten cycles are one transistor run.
-     - Run-time table of the README from the clean-clone CI run. Over-budget benches are listed.
+       frozen run and ten cycles are one transistor run. The model bench runs its independent
+       runs side by side after the band fit (three processes at most), and the flow runs on four
+       cores.
+     - Run-time table of the README from the clean-clone CI run, and single runs of the model
+       bench (9.3 min at ss, 10.7 at tt, figures unchanged) and the flow (20.0 min). Over-budget
+       benches are listed.
    * - F2
      - The settling run had an XSPICE detector with fixed delays, no ref_buf, fixed divider delays
        and 2 ps reference edges.
@@ -190,7 +196,10 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
        the ideal code tracked before the step, and agree_pct compares the phase recovered over the
        ten cycles.
      - Loop bench gate and row model_agreement. Tests of the gate with a frozen target whose pins
-       still dither, a count error, one-way moves and a wrong-sign move.
+       still dither, a count error, one-way moves and a wrong-sign move. The whole loop on
+       transistors at ss (make whole, this release) passed the same gate over 64 settling and 32
+       held cycles, all 95 moves after the step of the right sign, and settled in 961 ns against
+       the settling run's 841 ns with 5.10 against 4.80 ps held peak to peak.
    * - F4
      - t moved on a falling edge of ck_dco, so its distance to the capturing edge of dsp_ck moved
        with the DCO period.
@@ -301,8 +310,9 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
        the relative fine step stays near 75 ppm at every corner and N, and Ki = Kp/128. A
        first-order sigma-delta at dsp_ck renders the fractional target into the fine array.
      - Row peaking at every corner, worst of N = 12, 16 and 18 over every alignment (see
-       Jitter-transfer peaking at N = 12). Logic bench kp_table, sigma_delta_hold and
-       saturation_fractional.
+       Jitter-transfer peaking at N = 12). Logic bench kp_table, sigma_delta_hold,
+       saturation_fractional and drift_kp_boundary (drift steps 119 to 120 and back, kp8 5 to 6
+       and back, LOCK held, 91 and 24 ps peak to peak, seed 1).
    * - P4
      - The cold-start budget did not close.
      - serious
@@ -317,4 +327,5 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
      - The middle gear at an unlearned carry broke lock by itself.
      - serious
      - Gains step through 8, 4, 2 and 1 with the loss test held until the last has settled.
-     - Logic bench drift_carry_first; model drift ramp at a first and a learned step.
+     - Logic bench drift_carry_first and drift_kp_boundary (a first step at depth 3 gears down
+       and back with LOCK held); model drift ramp at a first and a learned step.

@@ -83,10 +83,13 @@ foreach {name divide} {dco_period_ns 1 dsp_period_ns 8} {
 
 # FLOW
 # The flow's lvs target fails with the kit as installed and is never run.
+# Beside the simulations of a whole sign-off run make took over 30 min on two
+# cores. Four cores give the same layout (20 min alone); 55 min keeps it inside
+# the bench's 60.
 run_logged [file join $build make.log] \
-  timeout 1800 make -C $build -f [file join $flow_home Makefile] \
+  timeout 3300 make -C $build -f [file join $flow_home Makefile] \
   DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$build \
-  NUM_CORES=2 OR_SEED=1 finish
+  NUM_CORES=4 OR_SEED=1 finish
 
 set odb [file join $build results sky130hd annlock_logic base 6_final.odb]
 if {![file isfile $odb]} {

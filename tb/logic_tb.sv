@@ -280,6 +280,15 @@ module logic_tb;
   integer tracked_up = 0;
   integer tracked_decisions = 0;
   bit     check_frozen = 1'b0;
+  integer gain_coarse = 128;     // coarse code of the previous filter cycle
+  bit     coarse_follows = 1'b0; // drift steps expected: the reference steps with the design
+  real    ref_ratio = 32.0;      // R_c that the reference applies at a step, fine codes
+  bit     ref_ratio_learned = 1'b0;
+  bit     reference_paused = 1'b0;
+  integer ref_steps = 0;
+  integer step_errors = 0;
+  integer resyncs = 0;
+  integer paused_decisions = 0;
 
   // kp8 by coarse code, as the loop's gain table gives it
   function automatic integer expected_kp8(input integer band);
@@ -303,8 +312,8 @@ module logic_tb;
     integer whole;
     integer step;
     if (kp_auto_set) begin
-      ki = expected_kp8(band_set) / 1024.0;
-      kp = expected_kp8(band_set) / 8.0;
+      ki = expected_kp8(gain_coarse) / 1024.0;
+      kp = expected_kp8(gain_coarse) / 8.0;
     end else begin
       ki = 2.0 ** (-ki_shift_set);
       kp = 2 ** kp_log2_set;
@@ -329,6 +338,29 @@ module logic_tb;
         step = 63 - whole;
       ref_target = up ? whole + step : whole - step;
     end
+  endtask
+
+  // A drift step in a cycle without a decision: I moves by R_c rounded to whole codes against the
+  // coarse step, keeping its fraction, and T and the code restart at floor(I).
+  task automatic reference_drift_step(input bit up, input real acc_before, input bit decided);
+    integer whole;
+    integer ratio;
+    real    fraction;
+    ref_steps = ref_steps + 1;
+    if (decided)
+      step_errors = step_errors + 1;
+    ratio = $rtoi($floor(ref_ratio + 0.5));
+    if (ratio > 63)
+      ratio = 63;
+    whole = $rtoi($floor(ref_integrator));
+    fraction = ref_integrator - whole;
+    if (up)
+      ref_integrator = whole - ratio < 0 ? 0.0 : whole - ratio + fraction;
+    else
+      ref_integrator = whole + ratio > 63 ? I_TOP : whole + ratio + fraction;
+    ref_target = $floor(ref_integrator);
+    ref_fine = $rtoi(ref_target);
+    ref_acc = acc_before;
   endtask
 
   task automatic reference_render();
@@ -359,23 +391,55 @@ module logic_tb;
     design_target = dut.target / 1024.0;
   endfunction
 
+  // The design decodes kp8 from the coarse register a cycle ahead, so a decision takes the gains of
+  // the coarse code held one filter cycle earlier. The first decision after a drift step therefore
+  // still has the old kp8, and gain_coarse lags by the same cycle.
+  // A step at a depth whose R_c is not learned gears the design down through integer gears that
+  // the reference does not model. The reference then follows the design's state, uncompared, until
+  // the final gear has settled, and restarts from it.
   always @(posedge dsp_ck) begin : reference
-    bit stepped_now;
+    bit     stepped_now;
+    bit     pause_next;
+    integer coarse_before;
+    real    acc_before;
     stepped_now = 1'b0;
+    pause_next = 1'b0;
+    coarse_before = coarse;
+    acc_before = ref_acc;
     if (reference_on && pending && pending_aligned) begin
-      reference_step(pending_up);
-      tracked_decisions = tracked_decisions + 1;
-      tracked_up = tracked_up + pending_up;
-      stepped_now = 1'b1;
+      if (reference_paused) begin
+        paused_decisions = paused_decisions + 1;
+      end else begin
+        reference_step(pending_up);
+        tracked_decisions = tracked_decisions + 1;
+        tracked_up = tracked_up + pending_up;
+        stepped_now = 1'b1;
+      end
     end
     pending = 1'b0;
-    if (reference_on)
+    gain_coarse = coarse_before;
+    if (reference_on && !reference_paused)
       reference_render();
 
     #0.05;
     if (!thermometer_valid())
       thermometer_errors = thermometer_errors + 1;
-    if (reference_on && align_fall > 0.0) begin
+    if (reference_on && coarse_follows && !reference_paused && coarse !== 8'(coarse_before)) begin
+      if (coarse !== 8'(coarse_before + 1) && coarse !== 8'(coarse_before - 1))
+        step_errors = step_errors + 1;
+      reference_drift_step(coarse > coarse_before, acc_before, stepped_now);
+      pause_next = !ref_ratio_learned;
+    end
+    if (reference_on && reference_paused) begin
+      ref_integrator = design_integrator();
+      ref_target = design_target();
+      ref_acc = dut.sd_acc / 16.0;
+      ref_fine = fine_code();
+      if (dut.gear === 3'd4 && dut.fractional === 1'b1 && dut.step_settling === 1'b0) begin
+        reference_paused = 1'b0;
+        resyncs = resyncs + 1;
+      end
+    end else if (reference_on && align_fall > 0.0) begin
       if (stepped_now && tracked_decisions == 1)
         first_step = design_target() - preset_set;
       if (design_integrator() != ref_integrator) begin
@@ -396,7 +460,7 @@ module logic_tb;
         ref_fine = fine_code();
         ref_acc = dut.sd_acc / 16.0;
       end
-      if (coarse !== band_set)
+      if (!coarse_follows && coarse !== band_set)
         coarse_errors = coarse_errors + 1;
       if (design_integrator() > integrator_max)
         integrator_max = design_integrator();
@@ -410,10 +474,37 @@ module logic_tb;
         code_max = fine_code();
       if (fine_code() < code_min)
         code_min = fine_code();
+      if (pause_next)
+        reference_paused = 1'b1;
     end
     if (check_frozen && (coarse !== band_set || fine_code() !== preset_set
                          || dut.integrator !== preset_set * 1024))
       frozen_errors = frozen_errors + 1;
+  end
+
+  // KP8 MONITOR
+  // After a coarse change kp8 may keep its old value for KP8_CYCLES filter cycles, the registered
+  // decode, and must equal the table's value from then on.
+  localparam int KP8_CYCLES = 2;
+
+  bit     kp8_watch = 1'b0;
+  integer kp8_since = 1000;     // filter cycles since the last coarse change
+  integer kp8_errors = 0;
+  integer kp8_latency = 0;      // longest wait for the new kp8, filter cycles
+
+  always @(posedge dsp_ck) begin : kp8_monitor
+    integer coarse_last;
+    coarse_last = coarse;
+    #0.05;
+    if (kp8_watch) begin
+      kp8_since = coarse !== 8'(coarse_last) ? 0 : kp8_since + 1;
+      if (dut.kp8 !== 3'(expected_kp8(coarse))) begin
+        if (kp8_since >= KP8_CYCLES)
+          kp8_errors = kp8_errors + 1;
+        else if (kp8_since + 1 > kp8_latency)
+          kp8_latency = kp8_since + 1;
+      end
+    end
   end
 
   // ALIGN MONITOR
@@ -614,6 +705,10 @@ module logic_tb;
     code_max = 0;
     code_min = 63;
     first_step = -1.0;
+    ref_steps = 0;
+    step_errors = 0;
+    resyncs = 0;
+    paused_decisions = 0;
     align_pulses = 0;
     align_edge_errors = 0;
     align_code_errors = 0;
@@ -628,6 +723,11 @@ module logic_tb;
     check_frozen = 1'b0;
     check_align_codes = 1'b0;
     reference_on = 1'b0;
+    coarse_follows = 1'b0;
+    reference_paused = 1'b0;
+    ref_ratio = 32.0;
+    ref_ratio_learned = 1'b0;
+    kp8_watch = 1'b0;
     @(negedge ref_ck);
     rst_n = 1'b0;
     repeat (3) @(negedge ref_ck);
@@ -1357,6 +1457,114 @@ module logic_tb;
                      ratio_after[11:0] / 64.0));
   endtask
 
+  // Drift steps across the 119/120 boundary of the kp8 table (kp8 5 and 6), with a carry error of
+  // 10 fine codes at 120. 119 ends in three ones, so the step up is the first at depth 3 and gears
+  // down while R_c(3) is learned, and the step back is at the learned depth in the final gear.
+  // The reference filter runs from lock to the end and steps with the design's coarse code.
+  task automatic attach_reference();
+    @(posedge dsp_ck);
+    #0.1;
+    ref_integrator = design_integrator();
+    ref_target = design_target();
+    ref_acc = dut.sd_acc / 16.0;
+    ref_fine = fine_code();
+    reference_on = 1'b1;
+  endtask
+
+  task automatic case_drift_kp_boundary();
+    bit     locked;
+    bit     stepped_up;
+    bit     stepped_down;
+    real    rate;
+    integer falls;
+    integer gear_changes;
+    integer kp8_up;
+    integer kp8_down;
+    logic [15:0] ratio_before;
+    logic [15:0] ratio;
+    real    phase_first;
+    real    phase_learned;
+    bit     pass;
+    string  missed;
+    reset_dut();
+    carry_code = 120;
+    carry_extra = 10.0;
+    freq_scale = scale_for(16, 119, 54.0);
+    write_register(ADDR_DIV, 16);
+    write_register(ADDR_BAND, 16'h0100 | 119);
+    write_register(ADDR_PRESET, 54);
+    write_register(ADDR_RATIO, 3);
+    write_register(ADDR_CTRL, ctrl_word(MODE_AUTO, 1'b1, BIAS_CYCLES));
+    wait_lock(2000, locked);
+    repeat (200) @(posedge ref_ck);
+    falls = lock_falls;
+    read_register(ADDR_RATIO, ratio_before);
+    ref_ratio = ratio_before[11:0] / 64.0;
+    ref_ratio_learned = ratio_before[15];
+    coarse_follows = 1'b1;
+    attach_reference();
+    kp8_since = 1000;
+    kp8_watch = 1'b1;
+
+    // step up at depth 3, same ramp as drift_carry
+    rate = -0.05 * fine_step_mhz(119, 54.0);
+    phase_max = 0.0;
+    phase_min = 0.0;
+    drift_until_step(rate, 4000, stepped_up);
+    repeat (1500) @(posedge ref_ck);
+    phase_first = phase_max - phase_min;
+    kp8_up = dut.kp8;
+    read_register(ADDR_RATIO, ratio);
+    ref_ratio = ratio[11:0] / 64.0;
+    ref_ratio_learned = ratio[15];
+
+    // step back at the learned depth
+    gear_changes = 0;
+    phase_max = 0.0;
+    phase_min = 0.0;
+    fork
+      drift_until_step(-1.4 * rate, 12000, stepped_down);
+      begin : kp_gear_watch
+        forever begin
+          @(dut.gear);
+          gear_changes++;
+        end
+      end
+    join_any
+    repeat (1500) @(posedge ref_ck);
+    disable kp_gear_watch;
+    phase_learned = phase_max - phase_min;
+    kp8_down = dut.kp8;
+    kp8_watch = 1'b0;
+    reference_on = 1'b0;
+
+    missed = "";
+    if (!locked || lock !== 1'b1 || lock_falls != falls)
+      missed = {missed, " lock"};
+    if (!stepped_up || !stepped_down || coarse !== 8'd119 || ref_steps != 2)
+      missed = {missed, " steps"};
+    if (kp8_up != 6 || kp8_down != 5 || kp8_errors != 0 || kp8_latency > KP8_CYCLES)
+      missed = {missed, " kp8"};
+    if (phase_first >= 2.0 || phase_learned >= 0.5)
+      missed = {missed, " phase"};
+    if (!tracking_clean() || step_errors != 0 || resyncs != 1 || tracked_decisions < 4000)
+      missed = {missed, " reference"};
+    if (ratio_before[15] !== 1'b0 || ratio[15] !== 1'b1 || ratio[14:12] !== 3'd3
+        || ratio[11:0] <= 12'd2560 || ratio[11:0] >= 12'd2816)
+      missed = {missed, " ratio"};
+    if (gear_changes != 0 || dut.fractional !== 1'b1)
+      missed = {missed, " gear"};
+    pass = missed == "";
+    if (!pass)
+      missed = {"missed:", missed, "; "};
+    report("drift_kp_boundary", pass,
+           $sformatf("%slocked %0d, steps %0d/%0d to %0d (%0d seen by the reference), %0d LOCK falls, kp8 %0d after the step up and %0d after the step back (%0d late, longest wait %0d filter cycles), phase %.3f and %.3f ns peak to peak, R_c(3) %.2f codes learned %b, %0d gear changes at the learned step, %0d resync after %0d geared decisions; %s, %0d step errors",
+                     missed, locked, stepped_up, stepped_down, coarse, ref_steps,
+                     lock_falls - falls, kp8_up, kp8_down, kp8_errors, kp8_latency, phase_first, phase_learned,
+                     ratio[11:0] / 64.0, ratio[15], gear_changes, resyncs, paused_decisions,
+                     tracking_summary(), step_errors));
+  endtask
+
   // Reset in the middle of the band search: every output returns to its reset value with no
   // unknown and no align pulse, and the loop locks once configured again.
   task automatic case_reset_mid_search();
@@ -1754,6 +1962,7 @@ module logic_tb;
     if (selected("sigma_delta_hold")) case_sigma_delta_hold();
     if (selected("saturation_fractional")) case_saturation_fractional();
     if (selected("lock_integer_n16")) case_lock_integer();
+    if (selected("drift_kp_boundary")) case_drift_kp_boundary();
     if (only == "")
       report("search_counts", search_counts >= 20 && search_count_errors == 0,
              $sformatf("%0d band-search counts, %0d off by more than one count, worst %.2f at M = 128 scale",

@@ -65,7 +65,7 @@ Rows marked pending stand in signoff/pending with their reason.
 | fine_monotonic | 0 MHz min, 10 samples | 0.077 MHz | osc_fine, ss sample 9 | met |
 | detector_offset | 20 ps max, 10 samples | 5.92 ps | pd, ss sample 8 | met |
 | duty_cycle | 45 to 55 % | 48.2 to 49.6 % | out_buf, ff and ss | met |
-| logic_bench, logic_cases, logic_reset | 0 failed, 6 cases min, 0 unknown | 0, 39, 0 | logic (Icarus) | met |
+| logic_bench, logic_cases, logic_reset | 0 failed, 6 cases min, 0 unknown | 0, 40, 0 | logic (Icarus), this release's bench | met |
 | slack_slow, slack_fast | 0 ns min | 0.125 ns, 0.147 ns | flow (routed, 5 % derate), landing RTL; CI f424137 gave -0.213 and 0.151 ns | met |
 | route_clean | 0 max | 0 | flow, landing RTL | met |
 | power_logic | 22 mW max | 10.17 mW | flow (OpenSTA, tt, activity of the logic bench in lock), landing RTL | met |
@@ -86,8 +86,8 @@ Rows marked pending stand in signoff/pending with their reason.
 
 Both faults were caught in CI f424137: stale_candidates fails the logic bench, and with
 bias_bypass_gate applied bench model at ss gives rj_ps far above the row (54.85 ps in a `signoff
-sim` run of the same code in a scratch copy). With the landing RTL, stale_candidates fails 11 of the
-logic bench's 39 cases.
+sim` run of the same code in a scratch copy). With the landing RTL and this release's bench,
+stale_candidates fails 12 of the logic bench's 40 cases.
 
 doc/osc_tuning.png shows the tuning curves and every band's fine span at tt, -40 and 125 °C
 (bench osc_range, schematic), doc/lock_transient.png the 100 ps reference step at tt in the
@@ -137,9 +137,14 @@ The loop used to hold 8 to 13 ps late while the detector bench read the same det
 of zero. The loop decks had no wire on fb, where the detector is centred for 7 fF, and a 40 ps fb
 edge moved its flip point. With the wires the block benches assume between the blocks, the loop
 now holds within 3 ps of zero (see Held phase error of about 10 ps). The sign of every move after
-the step is judged from the run's own flip point. The whole loop on transistors at ss settled in
-501 ns against the model's 481 ns and held 10.10 ps peak to peak, on the decks before the wires,
-and has not been repeated on them or with the fractional gear (listed).
+the step is judged from the run's own flip point.
+
+The whole loop on transistors (`make whole CORNER=ss`, this release, scratch copy) passed its gate
+with all 95 moves after the step of the right sign. It settled in 961 ns against the settling
+run's 841 ns and held 5.10 ps peak to peak against 4.80, with a held mean of +1.65 ps against
++6.14. The transistors recover the step about 13 % more slowly than the model, which takes its fine
+step as the average from fine 0 to 63, and that is what agree_pct reads at ss (see Closed-loop
+bench).
 
 ## Model
 
@@ -197,14 +202,28 @@ run before it (CI of the previous release, landing) took 60 min, and CI a191359 
 | osc_fine | 36 | 0.9 to 2.4 min | 1.5 min |
 | osc_range | 6 | 1.6 to 3.3 min | 2 min |
 | pd | 33 | 0.8 to 1.2 min a sample, 2.1 to 2.8 min nominal | 0.75 min |
-| flow (two cores) | 1 | 27.1 min | 20 min |
+| flow (two cores then, four now) | 1 | 27.1 min | 20 min |
 | bias, div_fb | 3 each | 1.6 to 2.9 min, 0.9 to 2.7 min | 1 min |
 | osc_carry_hit | 3 | 1.6 to 2.0 min | |
 | faults | 2 | bias_bypass_gate 18.3 min (bench model at ss), stale_candidates 0.3 min | short benches |
 
-Run alone or three at once in scratch copies, the loop bench took 24.0 to 30.4 min a corner and
-the model bench 14.2 to 18.8 min (see Run time of the transistor loop, Run time of the model
-bench). osc_fine now counts 8 periods a band code, osc_range settles 20 ns after (c + 1, 0) and
+The landing CI run of commit 7567046 ended after 4625 s with no figure from the flow, whose make
+had a limit of 30 min that a loaded machine passes (see Flow time-out beside the simulations).
+Since then:
+
+- The flow runs on four cores with a 55 min limit on make. On this release's logic it gave the
+  same figures as on two cores in 20.0 min wall and 55.6 CPU minutes, against 27.6 and 48.4
+  (signoff sim, scratch copy).
+- The model bench runs the kick, latency and cold-start runs side by side after its band fit,
+  three processes at most, and budget.py's parts in three processes, with every figure unchanged.
+  Alone in scratch copies it took 9.3 min at ss and 10.7 min at tt, against 17.7 and 16.9 min in
+  series, and 12.3 min at ff, where every printed figure equals CI f424137's. The fault
+  bias_bypass_gate took 10.3 min at ss (see Run time of the model bench).
+- The loop bench took 25.7 min at ss alone in a scratch copy of this release (transistor run 848 s
+  and settling run 395 s of ngspice CPU).
+
+Run alone or three at once in scratch copies before, the loop bench took 24.0 to 30.4 min a corner
+(see Run time of the transistor loop). osc_fine now counts 8 periods a band code, osc_range settles 20 ns after (c + 1, 0) and
 pd's slot runs end after feedback edge 8 (see Oscillator benches: settling, solver noise and run
 time, and pd bench run time).
 
@@ -222,7 +241,7 @@ signoff/pending, which also lists every part of the specification not built yet.
 | command | what it does |
 |---|---|
 | `make` | builds the model and the logic |
-| `make whole CORNER=tt` | the whole loop on transistors at one corner (benches/loop.toml: the step, 32 settling and 32 held cycles on transistors; about an hour of CPU) |
+| `make whole CORNER=ss` | the whole loop on transistors at one corner (benches/loop.toml: 8 cycles before the step, 64 settling and 32 held on transistors; about 70 CPU minutes at ss) |
 | `make phase-noise` | one model run at ss, and its plot copied to doc/phase_noise.png |
 | `make test` | CI's test: builds from source, runs the tests of the measurement code, prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
 | `signoff sim signoff/annlock.toml BENCH --corner tt` | one bench at one corner while designing |

@@ -6,7 +6,7 @@ at the slow and the fast corner, counts layout violations and estimates logic po
 
     tclsh flow/run.tcl
 
-It runs from the project root, builds in build/flow/ (emptied first), uses two cores and a fixed
+It runs from the project root, builds in build/flow/ (emptied first), uses four cores and a fixed
 router seed (OR_SEED = 1), and prints four figures on stdout. Before the flow it runs the logic
 bench's lock case, whose VCD gives the power step its switching activity (see Power below).
 
@@ -173,6 +173,13 @@ marker file), and the bench's transcript and VCD in build/flow/activity/. The fl
 in build/flow/logs/.
 
 ## Results
+
+With the fractional final gear and its fraction sums held a cycle ahead (the logic of this
+release), the run in a scratch copy (signoff sim signoff/annlock.toml flow, four cores) gave
+slack_slow_ns 0.125, slack_fast_ns 0.147, no violation and logic_mw 10.168 in 20.0 min wall and
+55.6 CPU minutes. On two cores the same RTL gave the same four figures in 27.6 min wall and 48.4
+CPU minutes, of which the route took 18.7 min (see Flow time-out beside the simulations). The
+figures below are from earlier logic.
 
 With the whole sequencer and the bench's activity, the run (signoff sim signoff/annlock.toml flow,
 two cores) took 880 s wall and 25.1 CPU minutes, the lock case's simulation included. The worst

@@ -372,8 +372,9 @@ tb/logic_tb.sv closes the loop around a behavioural oscillator, divider and dete
 - A reference filter written from the equations of both gears above in real arithmetic takes every
   decision from a feedback edge after align fell, never the design's state. It steps its own
   sigma-delta on every rising edge of dsp_ck (T cut to four fraction bits), takes kp8 from its own
-  copy of the table, and is compared with I, T and the decoded code after each rising edge. Each
-  mismatch is counted once.
+  copy of the table for the coarse code of the previous filter cycle, as the registered decode
+  does, and in the drift cases applies each drift step with R_c read from RATIO. It is compared
+  with I, T and the decoded code after each rising edge. Each mismatch is counted once.
 - The detector can be held, so that no decision reaches the filter while the loop runs on, or its
   decisions can be drawn at random with a set share up in place of the phase.
 - Every check uses case equality, and every wait has a bound and is checked.
@@ -407,6 +408,7 @@ tb/logic_tb.sv closes the loop around a behavioural oscillator, divider and dete
 | sigma_delta_hold | eight holds of the detector of 64 filter cycles each: T unchanged, the code only on floor(T) and floor(T) + 1 and changing where T' has a fraction, mean code within 1/64 of T' |
 | saturation_fractional | fractional gear at both ends: I reaches 63.999 and 0, T 63 and 0, the code stays at 63 at the top and at 1 or less at the bottom, no mismatch |
 | lock_integer_n16 | auto mode with kp_auto = 0: lock, then over 2048 filter cycles T has no fraction and the code equals T |
+| drift_kp_boundary | auto mode at coarse 119 with a carry error of 10 codes at 120 and the ramps of drift_carry, a first step to 120 at depth 3 (kp8 5 to 6) and a step back at the learned depth: both steps, LOCK held, kp8 of the table within two filter cycles of each step and after, phase within the bounds of drift_carry (2 ns and 0.5 ns peak to peak), R_c(3) learned within 2 codes of 42, no gear change at the learned step, and no mismatch with the reference filter, which steps with the coarse code, takes kp8 from the code of the previous filter cycle as the registered decode does, and follows the design uncompared while the first step's gears run |
 | search_counts | every band-search count of the run within one count (at its M) plus one of the model's frequency |
 
 tb/reset_tb.sv drives both clocks, a decision every third filter cycle and a cycling address,
@@ -417,29 +419,31 @@ or z.
 | figure | result (python3 tb/logic_bench.py, Icarus 13) |
 |---|---|
 | failures | 0 |
-| cases | 39 |
+| cases | 40 |
 | reset_unknown | 0 |
 
 With the fractional gear and the 4-bit render, lock from power-up took 14.33 to 15.51 us at seed 1
 (lock cases and reach_above_fine32, behavioural model, 1.5 us of it BIAS_WAIT), and 14.95 us with
 the integer final gear (lock_integer_n16). The drift cases learned R_c(7) = 41.50 and 41.75 codes
 against 42 and held the detector phase within 76 ps peak to peak at the first step and 25 ps at the
-learned one. In supply_step LOCK fell 10.20 us (511 decisions) after the step, through the summed
-count. slip_noise_90 lost lock after 521 forced decisions and slip_noise_70 held it over 1100. Only
-seed 1 was run on this RTL (python3 tb/logic_bench.py, 13.7 s wall).
+learned one. drift_kp_boundary stepped from 119 to 120 and back with kp8 following the code
+(6, then 5), held 91 and 24 ps peak to peak and learned R_c(3) = 41.50 codes against 42. The first
+decision after a drift step still takes the previous code's kp8, because kp8 is decoded into a
+register from the code, so one decision gets Kp off by 1/8 code. In supply_step LOCK fell 10.20 us
+(511 decisions) after the step, through the summed count. slip_noise_90 lost lock after 521 forced
+decisions and slip_noise_70 held it over 1100. Only seed 1 was run on this RTL (python3
+tb/logic_bench.py, 22.5 to 26.7 s wall on a loaded machine).
 
 The slip_noise cases stand in for a case at 80 % up over 600 decisions. That case cannot be a
 must-lose case with these blocks: 80 % of 512 is 410 decisions, below the 416 that the threshold
 needs, and 600 decisions hold a whole block only when a block starts in their first 88.
 
 The fault tests/faults/stale_candidates.patch registers the candidates one filter edge early. With
-it the logic bench reports 11 failures: the four lost-update cases at N = 12 to 15 in the integer
-gear and the two at N = 12 and 14 in the fractional gear, both drift cases, kp_table,
-sigma_delta_hold and saturation_fractional. No case makes a drift step cross a boundary of the kp8 table,
-so the sums formed with the gains of coarse + 1 and coarse - 1 are not exercised by the bench. They
-were compared only in a lockstep run of this RTL beside the one before it (every output, I, T, acc
-and state on every edge, at seeds 1 to 3 with a table that changes kp8 at every coarse code), which
-is not part of the project.
+it the logic bench reports 12 failures: the four lost-update cases at N = 12 to 15 in the integer
+gear and the two at N = 12 and 14 in the fractional gear, both drift_carry cases, kp_table,
+sigma_delta_hold, saturation_fractional and drift_kp_boundary. drift_kp_boundary is also the case
+that exercises the sums formed with the gains of coarse + 1 and coarse - 1: it fails when the
+step's sums take the gains of the old code (an edited copy of the RTL, run outside the project).
 
 ## Synthesis and flow
 

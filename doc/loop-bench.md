@@ -111,43 +111,34 @@ tt, up at 1 and 2 and down at 7 at ff), so the lead is 8 cycles again.
 ## Whole loop on transistors
 
 `make whole CORNER=ss` runs bench loop from benches/loop.toml: the transistor run goes on for the
-settling and held cycles, and the settling run is pinned to it. It was run at ss on the release
-before the wires between the blocks and the changes of Run time of the transistor loop (12 cycles
-before the step, 40 settling and 32 held), in a scratch copy on a machine shared with other runs.
-It took 58.2 min wall and 57.8 min CPU (ngspice CPU: oscillator sweep 109 s, two band runs 156 and
-160 s, transistor run 2712 s, settling run 312 s).
+settling and held cycles (8 before the step, 64 settling and 32 held), and the settling run is
+pinned to it. It was run at ss on the logic and blocks of this release, with the wires between
+the blocks and the fractional final gear (Kp 3/4, Ki 6/1024 at coarse 149), in a scratch copy on a
+machine shared with other runs. It took about 73 min wall (ngspice CPU: oscillator sweep 105 s,
+band run 136 s, transistor run 3607 s, settling run 412 s).
 
 | figure | transistors | settling run | difference |
 |---|---|---|---|
-| settling within 20 ps of the held mean | 500.95 ns | 480.96 ns | -4.0 % |
-| held peak-to-peak, last 32 cycles | 10.10 ps | 9.05 ps | |
-| held mean | +11.58 ps | +17.31 ps | |
-| phase recovered over 10 cycles after the step | 30.02 ps | 29.13 ps | -3.0 % (agree_pct 2.97) |
-| detector flip point | +9.63 ps | +15.26 ps | |
+| settling within 20 ps of the held mean | 960.89 ns | 840.90 ns | -12.5 % |
+| held peak-to-peak, last 32 cycles | 5.10 ps | 4.80 ps | |
+| held mean, last 32 cycles | +1.65 ps | +6.14 ps | |
+| phase recovered over 10 cycles after the step | 12.72 ps | 14.95 ps | +17.5 % (agree_pct 17.52) |
+| detector flip point | +0.19 ps | +5.31 ps | |
 
-The transistors settle and hold as the settling run does, within 4 % on settling. The bench still
-failed, on its own gate: 3 of the 9 moves after the step had the sign opposite to the phase error
-behind them (`short_sign_errors = 3`), so it printed no lock figures. All three came in the held
-cycles, from errors of +9.5, +7.3 and +5.3 ps, below the detector's flip point in that run
-(+9.63 ps). The detector judged them early, as a detector 9.6 ps off centre must, and the loop
-slowed down. The gate takes mid-rail at the pins as the zero of the error, which holds for the
-two-run form, where every move after the step has an error of 50 ps or more, but not for the
-held dither of the whole run.
+The run passed its gate: a whole count in every feedback period, moves both ways before the step,
+and all 95 moves after it of the right sign against the run's own flip point, the held dither
+included. The transistors recover the step at about 1.8 ps a cycle against 2.0 in the settling
+run (98 ps in 56 cycles against 95 ps in 47), so the model settles 12.5 % early. The recovery over
+the first ten cycles shows nearly the same ratio, so agree_pct at ss (17.5 % here, 17.66 % in the two-run form) is this difference of
+slew and not dither. The slew is Kp times the fine step, and the settling run takes its fine step
+from the band run's step from fine 0 to 63 (0.0793 MHz), so the local step near fine 43 on
+transistors is about 13 % smaller than that average at ss. The held dither agrees within 0.3 ps.
 
-Two changes followed:
-
-- The wires between the blocks, now in the decks, bring the flip point to within 3 ps of zero,
-  which narrows the band of errors that the detector calls the other way but does not close it.
-- The sign test now takes the error against the run's own flip point (`pd_flip_ps`). Against it
-  all 9 moves of the ss run have the right sign (the gate run again on that run's waveforms). In
-  the two-run form every move after the step has an error of 50 ps or more, so its verdicts do
-  not change.
-
-The whole run has not been repeated since. With the fractional Kp it lasts 96 cycles after the
-step, and the gate now judges the target, which moves at every decision, so every decision in the
-held dither is a move that the sign test judges. A decision that the detector takes against its
-own flip point there would fail the whole run, where the two-run form, whose moves after the step
-all have errors of 50 ps or more, cannot meet one.
+An earlier whole run at ss, before the wires between the blocks and with the integer final gear
+(12 cycles before the step, 40 settling and 32 held), settled in 500.95 ns against the model's
+480.96 ns and held 10.10 ps peak to peak, but failed its sign gate on three dither moves below
+that run's 9.63 ps flip point, when the gate still took mid-rail at the pins as zero. The sign
+test now takes the error against the run's own flip point (`pd_flip_ps`).
 
 ## Measurements
 

@@ -76,3 +76,80 @@ deck and the first cold start took 73 s at ss, against 63 s in the release's run
 bench with the sigma-delta loop, three at once in scratch copies beside other simulations on
 the shared machine, took 16.8 min wall and 898 CPU s at tt, 16.4 min and 869 CPU s at ss, and
 18.8 min and 992 CPU s at ff.
+
+## Runs side by side
+
+Every ngspice run and budget.py's part used to run one after another in one process. After the
+band fit most of them do not need each other, so the bench now runs them side by side, with at
+most `WORKERS` (3) processes at once, ngspice and budget.py alike.
+
+| group | runs | waits for |
+|---|---|---|
+| band fit | `osc_sweep`, then `osc_bands0` (and `osc_bands1`, `osc_bands2` when a band is missed) | nothing |
+| ring noise | `kicks`, then `stage_noise` and `array_noise` | the N = 16 band |
+| latency | `latency` | the N = 12 band |
+| cold starts | `cold0`, `cold1`, `cold2`, a run each | every band and the sweep |
+| edge noise | `edge_ref_buf`, `edge_pd`, `edge_div_fb`, `edge_out_buf` | `kicks` and `latency` |
+| budget.py | peaking at N = 16, 12 and 18, the drift ramp and the jitter run, a process each | every ngspice run |
+
+- The band fit stays in series, because the band run takes its coarse codes from the sweep and
+  every later run needs the bands.
+- The ngspice runs go in threads of the bench, each run its own single-threaded ngspice with its
+  own deck, log and wave file. They start in the order of the table, so the kick run, which is the
+  longest, starts first.
+- budget.py's runs go to three worker processes that are forked before any thread starts. They
+  begin only after the last ngspice run has ended, so that no more than three processes compute at
+  once. Each draws its noise records from its own fixed seeds (budget.SEED, the record and the
+  source), so a run gives the same figures in any process.
+- Each run keeps its log lines, and the bench prints them in the old order once every run has
+  ended. Nothing after the band fit appears in the log until then.
+- When any run fails, the bench kills the ngspice runs still going, starts no more, stops
+  budget.py's workers, prints the lines of the runs that had ended and its failure message, and
+  prints no figure.
+
+Two changes in loop.py come with this. `run_tool` now takes a run's CPU time from the child's own
+rusage (wait4), since the process's totals for ended children also count runs that end in other
+threads meanwhile. `kit_cells`, whose file every transistor deck includes and every deck head
+rewrote, now replaces the file in one step and only when its text changes, so a deck being read
+never finds it empty.
+
+## Results of the runs side by side
+
+Bench model on the schematic (`signoff sim signoff/annlock.toml model --corner CORNER`, timed with
+`/usr/bin/time -v`), each run alone among our runs but beside other work on the shared machine
+(load 4 to 8 on its 8 cores). The runs in series are of the bench before this change, on the same
+netlists and logic. In the clean-clone CI run of f424137 the bench took 18.3 min at ss and 20.2 min
+at tt, in series.
+
+| | ss, in series | ss, side by side | tt, in series | tt, side by side |
+|---|---|---|---|---|
+| wall | 17.7 min | 9.3 min | 16.9 min | 10.7 min |
+| CPU, user and system | 1061 s | 926 s | 1011 s | 1005 s |
+| ngspice CPU, `osc_sweep` and `osc_bands0` | 66, 272 s | 64, 241 s | 129, 217 s | 96, 310 s |
+| `kicks` and both noise runs | 210 s | 158 s | 210 s | 186 s |
+| `latency` | 141 s | 80 s | 98 s | 109 s |
+| the four edge decks | 8 s | 5 s | 5 s | 7 s |
+| `cold0` to `cold2` | 85, 76, 93 s | 83, 89, 104 s | 99, 83, 70 s | 80, 76, 62 s |
+
+- At each corner the two command logs agree line by line but for the ngspice CPU line. Every
+  `name = value` figure and every other line is the same, and so is the phase-noise plot, byte
+  for byte.
+- The bench's first part, up to the end of the band fit (signoff's own setup, openvaf and both
+  oscillator runs), took 5.1 of the 9.3 minutes at ss and 6.8 of the 10.7 at tt, and it now sets
+  most of the bench's time.
+- At most three ngspice runs were seen at once (`ps` every 5 s through both runs side by side).
+- With the planted fault bias_bypass_gate applied to a copy, the bench side by side took 10.3 min
+  wall and 1035 s of CPU at ss. Row jitter missed there as the fault requires (`rj_ps` 54.926), and
+  `cold2` ran its whole 30 us without LOCK (173 s of ngspice CPU).
+- A replay of the ss run's files in series, with ngspice, openvaf and iverilog skipped, gave the
+  same log and took 72 s, of which peaking took 35.0 s at N = 16 (eight alignments), 18.2 s at
+  N = 12 and 12.3 s at N = 18, the jitter run 3.4 s and the drift ramp 2.3 s. The same replay side
+  by side took 35 s, set by peaking at N = 16.
+
+The ngspice CPU of one deck moves by up to 43 % between the runs above (`latency` at ss,
+`osc_bands0` at tt), with the load that other work put on the machine, not with the change. The wall time is what falls. The bench now uses
+three cores where it used one for most of its run, which counts where several benches run at once.
+
+At ff the bench side by side took 12.3 min wall and 1112 s of user CPU (signoff sim, scratch copy
+of this release, beside one other simulation), against 25.1 min in series in CI f424137. Every
+`name = value` figure equals that CI run's at ff.

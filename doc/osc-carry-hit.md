@@ -8,16 +8,43 @@ a phase step of ck_dco. The loop sees that step at the detector like a reference
 
 ## Status in this release
 
-The drivers and switches described below meet the row in the bench's own runs, but they are not in
-this release, which keeps the earlier drivers (three inverters a bit, with gdump one inverter ahead
-of gon, and equal on and dump switches). With the new drivers the oscillator core grows from 214 to
-483 devices, and in the clean-clone CI run of the tree that held them the loop bench's transistor
-run at ss had used more than 50 CPU minutes and was still running when this release was cut,
-against 15 minutes on the earlier drivers. That would take CI past its budget and near the loop bench's time-out. The
-fine drivers, which switch at every decision in the loop while the coarse bits stay still, are the
-likely cost, and why the run slows at ss alone is not known. The coarse driver alone, with dump
-switches of 2.25 um and the earlier fine array, gave 4.20, 5.03 and 9.01 ps at tt, ss and ff in a
-scratch run. With the earlier drivers the row reads 10.35, 17.93 and 16.07 ps and is listed.
+This release keeps the earlier drivers (three inverters a bit, with gdump one inverter ahead of
+gon, and equal on and dump switches). With them the row reads 10.35, 17.93 and 16.07 ps at tt, ss
+and ff and is listed.
+
+The driver and switches described below meet the row in the bench's own runs, on both arrays
+(6.02, 6.68 and 6.32 ps) and on the coarse array alone with the earlier fine array (6.46, 6.74 and
+6.51 ps, bench osc_carry_hit, schematic). Neither is in this release, because the loop bench's
+transistor run at ss becomes far slower with either. The core grows from 214 to 483 devices with
+both drivers and to 279 with the coarse driver alone.
+
+| loop bench, transistor run (transistor_placed), ngspice CPU | ss | ff |
+|---|---|---|
+| earlier drivers, clean-clone CI run of the release | 905 s | 1377 s |
+| earlier drivers, scratch copy, same session as the next row | 771 s | |
+| coarse driver alone, scratch copy | over 5600 s, stopped by the bench's 100 min limit | 1204 s |
+| drivers on both arrays, clean-clone CI run of that tree | over 3000 s, still running | |
+
+Most of the cost is in the operating point. At ss the operating point that starts the transistor
+run is found by dynamic gmin stepping with the earlier drivers. With the coarse
+driver gmin and source stepping both fail (also with the driver's cross-coupled pair removed), and
+ngspice falls back to its transient operating point, which by default runs 10 us of the whole
+loop before the run itself starts. With that fallback cut to 2 ns (`optran 1 1 1 100p 2n 0`), the
+same deck up to the rise of align took 230 s of CPU against 242 s with the earlier drivers. At ff
+source stepping finds the operating point with the coarse driver. The run with drivers on both
+arrays was not repeated, so whether it met the same fallback is not known.
+
+The loop bench also refuses a run whose operating point needed more than the gmin steps that
+source stepping recovers, so on the coarse driver it fails at ss whatever the run time. In a
+scratch copy of the loop bench with the fallback cut to 2 ns (a trial, not a change to the bench)
+the whole transistor run at ss took about 1015 s of CPU against 771 s with the earlier drivers in
+the same session, 32 % more, with the same placement timing (align falling at 143.5 ns in both),
+and the bench stopped on the source stepping warning. To bring the driver in, its operating point at
+ss must converge by gmin or source stepping, and the rest of the added run time has to be found.
+
+At ff the loop bench on the coarse driver passed (scratch copy, transistor run and settling run):
+phase_pp_ps 5.50 ps, agree_pct 1.53 % and settle_ns 801 ns, with no count or sign error in the ten
+cycles after the step, against 5.29 ps, 6.61 % and 781 ns for the release in its CI run.
 
 ## Testbench
 
@@ -78,39 +105,57 @@ so every bit has the same driver and the same load. A 4 Ic unit has an on switch
 dump switch of 2.1 um (bits 0 and 1 in proportion). The narrow dump switch keeps the branch node of
 a dumped branch close to its level when the branch feeds vr (see Cause).
 
-Every fine branch has a driver of the same stages, osc_fine_driver, drawn small at L = 0.2 um, so
-its switches move with the coarse switches of the same code edge.
+The fine branches keep their earlier drivers, which drive the dump switch from the code pin and
+the on switch through one inverter, so the fine switches move two stages ahead of the coarse
+switches of the same code edge. A fine driver of the same stages (osc_fine_driver, drawn at
+L = 0.2 um) lowers the hit by only 0.06 to 0.44 ps (Attempts).
 
-The drivers draw no static current. In osc_range at tt (band nearest 800 MHz, -40 and 125 C) the
+The driver draws no static current. In osc_range at tt (band nearest 800 MHz, -40 and 125 C) the
 coarse array's supply, drivers included, read 2.1431 and 2.4550 mA against 2.1436 and 2.4538 mA
-with the previous drivers, and the fine array's 12.783 and 15.055 uA against 12.783 and 15.047 uA,
-so the drivers add at most 2.2 uW there. They draw current only when a code changes.
+with the previous drivers, so the drivers add at most 2.2 uW there. They draw current only when a
+code changes.
 
 ## Results
 
-Schematic with junction areas and estimated wire loads,
+Coarse driver with dump switches of 2.1 um a unit and the earlier fine array, schematic with
+junction areas and estimated wire loads,
 `signoff sim signoff/annlock.toml osc_carry_hit --corner tt,ss,ff -j 2` in a scratch copy of the
-tree (wall 196 s, CPU 285 s for the three corners, machine load near 5 on 8 cores). The previous
-driver's figures are those recorded before the change. The same bench rerun on the previous files
-in the same session read 10.347, 17.931 and 16.072 ps.
+tree (wall 134 s, CPU 190 s for the three corners, machine load 3 to 8 on 8 cores). The figures
+of the previous driver and of the drivers on both arrays are from earlier runs of the same bench
+(Attempts). The previous files read 10.347, 17.931 and 16.072 ps when rerun in the session of the
+run with drivers on both arrays.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | R_c, fine codes (DC carry, before rounding) | 31 (30.94) | 30 (29.94) | 32 (31.80) |
-| frequency at (127, 56), MHz | 902.58 | 745.23 | 1088.22 |
-| step up: peak, settled, ps | -3.41, -3.36 | -3.85, -2.93 | 6.01, 5.10 |
-| step down: peak, settled, ps | -6.02, -4.86 | -6.68, 0.80 | 6.32, 6.04 |
-| hit_ps (row carry_phase_hit, 10 max) | 6.02 | 6.68 | 6.32 |
+| frequency at (127, 56), MHz | 902.58 | 745.23 | 1088.2 |
+| step up: peak, settled, ps | -3.01, -2.62 | -3.36, -2.31 | 6.51, 5.68 |
+| step down: peak, settled, ps | -6.46, -5.61 | -6.74, -0.24 | 5.78, 5.49 |
+| hit_ps (row carry_phase_hit, 10 max) | 6.46 | 6.74 | 6.51 |
+| hit_ps, drivers on both arrays | 6.02 | 6.68 | 6.32 |
 | hit_ps, previous driver | 10.35 | 17.93 | 16.07 |
-| skew_on, up and down, ps | -17.9, 24.6 | -11.9, 16.9 | -20.4, 26.4 |
-| skew_dump, up and down, ps | -47.3, 52.5 | -30.5, 34.7 | -34.6, 38.7 |
-| frequency step left by R_c, up and down, MHz | 0.023, 0.002 | 0.055, -0.004 | 0.006, 0.015 |
-| ngspice analysis time, s | 85.5 | 70.5 | 118.5 |
+| skew_on, up and down, ps | -17.9, 24.6 | -11.9, 16.9 | -20.4, 26.3 |
+| skew_dump, up and down, ps | -47.3, 52.5 | -30.5, 34.7 | -34.6, 38.6 |
+| frequency step left by R_c, up and down, MHz | 0.024, 0.001 | 0.055, -0.004 | 0.007, 0.015 |
+| ngspice analysis time, s | 51.1 | 53.6 | 77.9 |
 
-The row is met at every corner with 3.3 ps to spare. The mid-rail skews of bit 7 against bit 0
-no longer tell the sign of the hit. They compare a rising with a falling line, and what sets the
-hit is the charge that reaches vr (see Cause). The added driver devices make the run about 1.6
-times longer (tt analysis 85.5 s against 53.9 s for the previous files, same machine and hour).
+The coarse driver meets the row at every corner with 3.3 ps to spare at ss. The mid-rail skews of bit 7
+against bit 0 no longer tell the sign of the hit. They compare a rising with a falling line, and
+what sets the hit is the charge that reaches vr (see Cause). The run takes about as long as on the
+previous files (tt analysis 51.1 s here against 53.9 s in an earlier session), where the drivers
+on both arrays made it about 1.6 times longer.
+
+The other oscillator benches meet their rows on this design (scratch copy, schematic):
+
+| bench and command | rows | figures |
+|---|---|---|
+| osc_range, `--corner tt,ss,ff -j 2`, -40 and 125 C | osc_low, osc_high, fine_span, osc_vr_top, osc_span_check | 483.3 MHz (ff, -40 C), 1038.0 MHz (ss, 125 C), 1.816 (ff, -40 C), 0.948 V (ss, -40 C), 0.023 (ss, 125 C) |
+| osc_fine, `--corner tt,ss,ff -j 2`, nominal and 10 samples a corner | fine_step, fine_step_mismatch, fine_monotonic | 0.139 MHz (ff, -40 C), 0.148 MHz (ff sample 1), 0.077 MHz (ss sample 9) |
+| osc_carry, `--corner tt,ss,ff -j 2`, 20 samples | carry_128_sigma | 0.073, 0.067 and 0.077 Ic at tt, ss and ff |
+
+osc_range read a coarse-bit skew of 0.86 to 1.22 ps at the step to (255, 63). The runs took
+11.4 min wall and 21.3 CPU min (osc_range), 25.5 min and 49.9 CPU min (osc_fine) and 1.9 min and
+3.7 CPU min (osc_carry), beside other runs at a machine load of 5 to 8.
 
 ## Cause
 
@@ -133,7 +178,7 @@ Three effects set the phase that a carry costs.
   output stages below.
 
 The driver above removes the first and shrinks the third, and the narrow dump switch takes out most
-of the second. The peak still departs from the settled loss by up to 7.5 ps (ss, step down). The
+of the second. The peak still departs from the settled loss by up to 6.5 ps (ss, step down). The
 width of the dump switch is the knob that is left. Narrowing it moves the settled loss of both steps
 earlier, by 1.6 to 1.8 ps at ff and 2.1 to 2.8 ps at tt and ss for 0.1 um a unit (runs at 2.2 and
 2.1 um below), and 2.1 um balances the three corners.
@@ -150,7 +195,8 @@ Attempts made on the present bench with both steps, hit_ps in ps (tt, ss, ff), e
 | new driver with output stages 10/26 um, switches 5.4/2.25 um, previous fine branches | 4.20 | 5.03 | 9.01 |
 | the same with the fine drivers | 3.77 | 4.96 | 8.72 |
 | the same, dump switch 2.2 um | 4.51 | 5.50 | 7.95 |
-| the same, dump switch 2.1 um (the design) | 6.02 | 6.68 | 6.32 |
+| the same, dump switch 2.1 um | 6.02 | 6.68 | 6.32 |
+| new coarse driver, switches 5.4/2.1 um, previous fine branches (the driver above, not in this release) | 6.46 | 6.74 | 6.51 |
 
 With the fast-rising output stages the two lines of a bit pass mid-rail 35 to 45 ps apart (held-vr
 deck below, ff), and the first edges after the step up run 9 to 13 ps ahead of the settled loss at
