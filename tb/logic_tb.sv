@@ -1390,12 +1390,28 @@ module logic_tb;
     ramp_mhz_us = 0.0;
   endtask
 
+  // Lock in auto mode at fine 54 of the band below a carry that has a 10-code error, with RATIO
+  // reading back the R_c of the carry's depth.
+  task automatic lock_below_carry(input integer band, input integer depth, output bit locked,
+                                  output integer falls);
+    reset_dut();
+    carry_code = band + 1;
+    carry_extra = 10.0;
+    freq_scale = scale_for(16, band, 54.0);
+    write_register(ADDR_DIV, 16);
+    write_register(ADDR_BAND, 16'h0100 | 16'(band));
+    write_register(ADDR_PRESET, 54);
+    write_register(ADDR_RATIO, 16'(depth));
+    write_register(ADDR_CTRL, ctrl_word(MODE_AUTO, 1'b1, BIAS_CYCLES));
+    wait_lock(2000, locked);
+    repeat (200) @(posedge ref_ck);
+    falls = lock_falls;
+  endtask
+
   task automatic case_drift_carry();
     bit     locked;
     bit     stepped_up;
     bit     stepped_down;
-    real    lock_us;
-    real    error_mhz;
     real    rate;
     integer falls;
     integer gear_changes;
@@ -1403,18 +1419,7 @@ module logic_tb;
     logic [15:0] ratio_after;
     real    phase_first;
     real    phase_learned;
-    reset_dut();
-    carry_code = 128;
-    carry_extra = 10.0;
-    freq_scale = scale_for(16, 127, 54.0);
-    write_register(ADDR_DIV, 16);
-    write_register(ADDR_BAND, 16'h0100 | 127);
-    write_register(ADDR_PRESET, 54);
-    write_register(ADDR_RATIO, 7);
-    write_register(ADDR_CTRL, ctrl_word(MODE_AUTO, 1'b1, BIAS_CYCLES));
-    wait_lock(2000, locked);
-    repeat (200) @(posedge ref_ck);
-    falls = lock_falls;
+    lock_below_carry(127, 7, locked, falls);
 
     // Ramps of 0.05 and 0.07 fine codes a microsecond. The code follows floor(I), so at Ki = 2^-7
     // a ramp of 0.15 codes a microsecond already keeps e one-sided for 64 decisions.
@@ -1486,18 +1491,7 @@ module logic_tb;
     real    phase_learned;
     bit     pass;
     string  missed;
-    reset_dut();
-    carry_code = 120;
-    carry_extra = 10.0;
-    freq_scale = scale_for(16, 119, 54.0);
-    write_register(ADDR_DIV, 16);
-    write_register(ADDR_BAND, 16'h0100 | 119);
-    write_register(ADDR_PRESET, 54);
-    write_register(ADDR_RATIO, 3);
-    write_register(ADDR_CTRL, ctrl_word(MODE_AUTO, 1'b1, BIAS_CYCLES));
-    wait_lock(2000, locked);
-    repeat (200) @(posedge ref_ck);
-    falls = lock_falls;
+    lock_below_carry(119, 3, locked, falls);
     read_register(ADDR_RATIO, ratio_before);
     ref_ratio = ratio_before[11:0] / 64.0;
     ref_ratio_learned = ratio_before[15];
