@@ -1408,6 +1408,28 @@ module logic_tb;
     falls = lock_falls;
   endtask
 
+  // The ramp reversed at 1.4 times the rate until a drift step, then 1500 reference cycles, with
+  // the gear changes counted and the phase excursion taken over both.
+  task automatic step_back(input real rate, output bit stepped, output integer changes, output real phase);
+    integer seen;
+    seen = 0;
+    phase_max = 0.0;
+    phase_min = 0.0;
+    fork
+      drift_until_step(-1.4 * rate, 12000, stepped);
+      begin : gear_watch
+        forever begin
+          @(dut.gear);
+          seen++;
+        end
+      end
+    join_any
+    repeat (1500) @(posedge ref_ck);
+    disable gear_watch;
+    changes = seen;
+    phase = phase_max - phase_min;
+  endtask
+
   task automatic case_drift_carry();
     bit     locked;
     bit     stepped_up;
@@ -1438,21 +1460,7 @@ module logic_tb;
                      locked, stepped_up, coarse, lock_falls - falls, phase_first,
                      ratio[11:0] / 64.0, ratio[15]));
 
-    gear_changes = 0;
-    phase_max = 0.0;
-    phase_min = 0.0;
-    fork
-      drift_until_step(-1.4 * rate, 12000, stepped_down);
-      begin : gear_watch
-        forever begin
-          @(dut.gear);
-          gear_changes++;
-        end
-      end
-    join_any
-    repeat (1500) @(posedge ref_ck);
-    disable gear_watch;
-    phase_learned = phase_max - phase_min;
+    step_back(rate, stepped_down, gear_changes, phase_learned);
     read_register(ADDR_RATIO, ratio_after);
     report("drift_carry_learned", stepped_down && coarse === 8'd127 && lock === 1'b1
                                   && lock_falls == falls && gear_changes == 0 && phase_learned < 0.5
@@ -1513,21 +1521,7 @@ module logic_tb;
     ref_ratio_learned = ratio[15];
 
     // step back at the learned depth
-    gear_changes = 0;
-    phase_max = 0.0;
-    phase_min = 0.0;
-    fork
-      drift_until_step(-1.4 * rate, 12000, stepped_down);
-      begin : kp_gear_watch
-        forever begin
-          @(dut.gear);
-          gear_changes++;
-        end
-      end
-    join_any
-    repeat (1500) @(posedge ref_ck);
-    disable kp_gear_watch;
-    phase_learned = phase_max - phase_min;
+    step_back(rate, stepped_down, gear_changes, phase_learned);
     kp8_down = dut.kp8;
     kp8_watch = 1'b0;
     reference_on = 1'b0;
