@@ -174,9 +174,8 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
        frozen run and ten cycles are one transistor run. The model bench runs its independent
        runs side by side after the band fit (three processes at most), and the flow runs on four
        cores.
-     - Run-time table of the README from the clean-clone CI run, and single runs of the model
-       bench (9.3 min at ss, 10.7 at tt, figures unchanged) and the flow (20.0 min). Over-budget
-       benches are listed.
+     - Run-time table of the README from the clean-clone CI run: 39 min 19 s wall and 234 CPU
+       minutes in CI 2bff8e6, within 45 and 320.
    * - F2
      - The settling run had an XSPICE detector with fixed delays, no ref_buf, fixed divider delays
        and 2 ps reference edges.

@@ -37,12 +37,10 @@ Figures are on the schematics with junction areas and estimated wire loads, sinc
 drawn yet. The model rows are model estimates. Each names the bench and the corner or temperature
 where it is worst, and the run that made it:
 
-- CI f424137: the clean-clone CI run of commit f424137 (`bash .ci/run`, SIGNOFF OPEN with the
-  rows listed in signoff/pending). Every row below comes from it unless it names another run.
-- flow, landing RTL: `signoff sim signoff/annlock.toml flow` on the logic of this release, which
-  holds the fraction sums of the filter a cycle ahead. Its outputs equal those of the logic in CI
-  f424137 on every edge (logic bench, and a lockstep comparison outside the project), so the
-  loop, model and logic rows of that run stand for it; the flow rows are from this run.
+- CI 2bff8e6: the clean-clone CI run of commit 2bff8e6 (`bash .ci/run` with an empty HOME,
+  SIGNOFF OPEN with carry_phase_hit listed in signoff/pending). Every row below comes from it.
+  Every figure of the loop, model and block benches equals that of the earlier CI run of commit
+  f424137, whose logic gave the same outputs on every edge but missed slack_slow.
 
 Rows marked pending stand in signoff/pending with their reason.
 
@@ -52,7 +50,7 @@ Rows marked pending stand in signoff/pending with their reason.
 | lock_corners | 50 ps pp max | 5.29 ps | loop, settling run, ff (tt 4.02, ss 4.81) | met |
 | model_agreement | 20 % max | 17.66 % | loop, phase recovered over ten cycles, ss (tt 3.80, ff 6.61) | met |
 | power_analog | 22 mW max | 10.21 mW | loop, transistor run, tt | met |
-| goal power_mw | 22 mW max | 20.38 mW | power_analog plus power_logic (flow, landing RTL) | met |
+| goal power_mw | 22 mW max | 20.38 mW | power_analog plus power_logic (flow) | met |
 | jitter | 15 ps rms max | 7.86 ps | model, ss | met |
 | jitter_stretch | 12 ps rms max | 7.86 ps | model, ss | met |
 | peaking | 1 dB max | 0.28 dB | model, worst of N = 12, 16 and 18, tt (ss 0.24, ff 0.22) | met |
@@ -65,10 +63,10 @@ Rows marked pending stand in signoff/pending with their reason.
 | fine_monotonic | 0 MHz min, 10 samples | 0.077 MHz | osc_fine, ss sample 9 | met |
 | detector_offset | 20 ps max, 10 samples | 5.92 ps | pd, ss sample 8 | met |
 | duty_cycle | 45 to 55 % | 48.2 to 49.6 % | out_buf, ff and ss | met |
-| logic_bench, logic_cases, logic_reset | 0 failed, 6 cases min, 0 unknown | 0, 40, 0 | logic (Icarus), this release's bench | met |
-| slack_slow, slack_fast | 0 ns min | 0.125 ns, 0.147 ns | flow (routed, 5 % derate), landing RTL; CI f424137 gave -0.213 and 0.151 ns | met |
-| route_clean | 0 max | 0 | flow, landing RTL | met |
-| power_logic | 22 mW max | 10.17 mW | flow (OpenSTA, tt, activity of the logic bench in lock), landing RTL | met |
+| logic_bench, logic_cases, logic_reset | 0 failed, 6 cases min, 0 unknown | 0, 40, 0 | logic (Icarus) | met |
+| slack_slow, slack_fast | 0 ns min | 0.125 ns, 0.147 ns | flow (routed, 5 % derate); the logic of CI f424137 gave -0.213 and 0.151 ns | met |
+| route_clean | 0 max | 0 | flow | met |
+| power_logic | 22 mW max | 10.17 mW | flow (OpenSTA, tt, activity of the logic bench in lock) | met |
 | ripple_jitter (stretch) | 20 ps pp max | none | osc_ripple | pending: no bench yet |
 | osc_vr_top (own) | 1.31 V max | 0.947 V | osc_range, ss, -40 °C | met |
 | osc_span_check (own) | 0.05 coarse steps max | 0.021 | osc_range, ss, 125 °C | met |
@@ -84,10 +82,8 @@ Rows marked pending stand in signoff/pending with their reason.
 | ref_skew, ref_edge (own) | 5 ps, 60 ps max | 1.72 ps, 48.0 ps | ref_buf, ff and ss | met |
 | out_edge (own) | 150 ps max | 101.0 ps | out_buf, ss, 900 MHz | met |
 
-Both faults were caught in CI f424137: stale_candidates fails the logic bench, and with
-bias_bypass_gate applied bench model at ss gives rj_ps far above the row (54.85 ps in a `signoff
-sim` run of the same code in a scratch copy). With the landing RTL and this release's bench,
-stale_candidates fails 12 of the logic bench's 40 cases.
+Both faults were caught in CI 2bff8e6: with stale_candidates the logic bench fails 12 of its 40
+cases, and with bias_bypass_gate bench model at ss gives rj_ps 54.93 ps against the row's 15.
 
 doc/osc_tuning.png shows the tuning curves and every band's fine span at tt, -40 and 125 °C
 (bench osc_range, schematic), doc/lock_transient.png the 100 ps reference step at tt in the
@@ -127,7 +123,7 @@ the whole loop on transistors.
 | latency_ns, feedback edge to fine-array input | 9.41 ns | 17.01 ns | 15.61 ns | transistor run, N = 16 |
 | held mean, detector flip point | 1.83, 0.72 ps | 0.00, -0.67 ps | 3.69, 3.70 ps | transistor run |
 
-All from CI f424137, where the final gear ran at Kp = 5/8, 3/4 and 1/2 (coarse 97, 149 and 60).
+All from CI 2bff8e6 (the same in CI f424137), where the final gear ran at Kp = 5/8, 3/4 and 1/2 (coarse 97, 149 and 60).
 With Kp below one code the loop recovers the 100 ps step at its slew, about 2 ps a cycle, so the
 ten cycles recover only 13 to 19 ps and agree_pct moves by about 15 % for 2 ps of dither at the
 step (0.36 % at ss in an earlier run of the same logic with a 10-bit render; see Closed-loop
@@ -164,7 +160,7 @@ LOCK (see the notes Model bench and Random-jitter budget). Every figure is a mod
 | peaking_db at N = 12, 16, 18 | 0.18, 0.15, 0.28 dB | 0.24, 0.19, 0.04 dB | 0.15, 0.22, 0.16 dB |
 | lock_us, slowest of three cold starts | 15.11 us | 19.37 us | 19.13 us |
 
-All from CI f424137.
+All from CI 2bff8e6 (the same in CI f424137).
 
 At ss, each source alone gives ring thermal 2.66, ring flicker 1.44, bias and arrays 5.41,
 reference 1.37, ref_buf 1.55, pd 1.32, div_fb 1.33 and out_buf 1.32 ps rms, each with the
@@ -186,46 +182,33 @@ in steady state at the lower gain (see Slip test with Kp below one code).
 
 ## Run time
 
-The clean-clone CI run of commit f424137 on this machine (8 cores, empty HOME, `bash .ci/run`,
-started 15:27 UTC) took 78 min 18 s wall and 328 CPU minutes (user and system), against the
-plan's budget of 45 minutes and 320 CPU minutes. For its first hour two flow runs of a later logic
-(two cores each) shared the machine with it, so its wall times are longer than the machine alone
-would give. The rows took 59.5 min, and signoff started the faults only after the last row (the
-flow, which started late in row order and ran 27 min); the model fault then took 18.3 min. The
-run before it (CI of the previous release, landing) took 60 min, and CI a191359 43 min 43 s and
-276 CPU minutes.
+The clean-clone CI run of commit 2bff8e6 on this machine (8 cores, nothing else running, empty
+HOME, `bash .ci/run`, started 20:27 UTC) took 39 min 19 s wall and 234 CPU minutes (user and
+system), within the plan's budget of 45 minutes and 320 CPU minutes. The rows took 32.8 min, and
+signoff ran the faults after the last row, the flow, in 6.1 min.
 
-| bench | runs | a run, wall, in CI f424137 | plan's budget a run |
+| bench | runs | a run, wall, in CI 2bff8e6 | plan's budget a run |
 |---|---|---|---|
-| loop (two-run form) | 3 | 41.9 min at tt, 35.6 at ss, 45.5 at ff | 28 min |
-| model | 3 | 20.2 min at tt, 18.3 at ss, 25.1 at ff | 15 min |
-| osc_fine | 36 | 0.9 to 2.4 min | 1.5 min |
-| osc_range | 6 | 1.6 to 3.3 min | 2 min |
-| pd | 33 | 0.8 to 1.2 min a sample, 2.1 to 2.8 min nominal | 0.75 min |
-| flow (two cores then, four now) | 1 | 27.1 min | 20 min |
-| bias, div_fb | 3 each | 1.6 to 2.9 min, 0.9 to 2.7 min | 1 min |
-| osc_carry_hit | 3 | 1.6 to 2.0 min | |
-| faults | 2 | bias_bypass_gate 18.3 min (bench model at ss), stale_candidates 0.3 min | short benches |
+| loop (two-run form) | 3 | 25.0 min at tt, 22.4 at ss, 26.6 at ff | 28 min |
+| model (three processes at most) | 3 | 12.1 min at tt, 11.5 at ss, 14.2 at ff | 15 min |
+| osc_fine | 36 | 0.6 to 2.2 min | 1.5 min |
+| osc_range | 6 | 1.7 to 5.1 min | 2 min |
+| pd | 33 | 0.4 to 0.6 min a sample, 1.2 to 1.6 min nominal | 0.75 min |
+| flow (four cores) | 1 | 12.6 min | 20 min |
+| bias, div_fb | 3 each | 0.7 to 1.6 min, 0.6 to 1.1 min | 1 min |
+| osc_carry_hit | 3 | 0.6 to 0.7 min | |
+| faults | 2 | 6.1 min together (bench model at ss with bias_bypass_gate, logic bench with stale_candidates) | short benches |
 
-The landing CI run of commit 7567046 ended after 4625 s with no figure from the flow, whose make
-had a limit of 30 min that a loaded machine passes (see Flow time-out beside the simulations).
-Since then:
-
-- The flow runs on four cores with a 55 min limit on make. On this release's logic it gave the
-  same figures as on two cores in 20.0 min wall and 55.6 CPU minutes, against 27.6 and 48.4
-  (signoff sim, scratch copy).
-- The model bench runs the kick, latency and cold-start runs side by side after its band fit,
-  three processes at most, and budget.py's parts in three processes, with every figure unchanged.
-  Alone in scratch copies it took 9.3 min at ss and 10.7 min at tt, against 17.7 and 16.9 min in
-  series, and 12.3 min at ff, where every printed figure equals CI f424137's. The fault
-  bias_bypass_gate took 10.3 min at ss (see Run time of the model bench).
-- The loop bench took 25.7 min at ss alone in a scratch copy of this release (transistor run 848 s
-  and settling run 395 s of ngspice CPU).
-
-Run alone or three at once in scratch copies before, the loop bench took 24.0 to 30.4 min a corner
-(see Run time of the transistor loop). osc_fine now counts 8 periods a band code, osc_range settles 20 ns after (c + 1, 0) and
-pd's slot runs end after feedback edge 8 (see Oscillator benches: settling, solver noise and run
-time, and pd bench run time).
+The run before it, CI f424137, took 78 min 18 s and 328 CPU minutes with two flow runs of a later
+logic beside it for its first hour, the flow on two cores starting 32 min in and the model bench in
+series (18.3 to 25.1 min a corner, and again for the fault). The landing run of commit 7567046
+ended after 4625 s with no figure from the flow, whose make then had a limit of 30 min that a
+loaded machine passes (see Flow time-out beside the simulations). Since then the flow runs on four
+cores with 55 min for make (the same figures as on two cores, 20.0 min alone against 27.6), and
+the model bench runs its kick, latency and cold-start runs side by side after its band fit, with
+every figure unchanged (see Run time of the model bench). osc_fine counts 8 periods a band code,
+osc_range settles 20 ns after (c + 1, 0) and pd's slot runs end after feedback edge 8 (see
+Oscillator benches: settling, solver noise and run time, and pd bench run time).
 
 ## Sign-off
 

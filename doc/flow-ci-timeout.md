@@ -24,3 +24,6 @@ meets, so we take it as the cause.
   on two (slack_slow_ns 0.125, slack_fast_ns 0.147, violations 0, logic_mw 10.168) in 20.0 min wall
   against 27.6, for 55.6 CPU minutes against 48.4 (signoff sim signoff/annlock.toml flow, scratch
   copy).
+
+In the clean-clone CI run of commit 2bff8e6 the flow started 20 min in and took 12.6 min, with the
+same figures.

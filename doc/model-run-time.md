@@ -153,3 +153,7 @@ three cores where it used one for most of its run, which counts where several be
 At ff the bench side by side took 12.3 min wall and 1112 s of user CPU (signoff sim, scratch copy
 of this release, beside one other simulation), against 25.1 min in series in CI f424137. Every
 `name = value` figure equals that CI run's at ff.
+
+In the clean-clone CI run of commit 2bff8e6 the bench took 12.1, 11.5 and 14.2 min at tt, ss and ff
+beside the loop bench and the rest, and its run for the fault bias_bypass_gate was part of the
+faults' 6.1 min.
