@@ -391,6 +391,13 @@ module logic_tb;
     design_target = dut.target / 1024.0;
   endfunction
 
+  task automatic reference_from_design();
+    ref_integrator = design_integrator();
+    ref_target = design_target();
+    ref_acc = dut.sd_acc / 16.0;
+    ref_fine = fine_code();
+  endtask
+
   // The design decodes kp8 from the coarse register a cycle ahead, so a decision takes the gains of
   // the coarse code held one filter cycle earlier. The first decision after a drift step therefore
   // still has the old kp8, and gain_coarse lags by the same cycle.
@@ -431,10 +438,7 @@ module logic_tb;
       pause_next = !ref_ratio_learned;
     end
     if (reference_on && reference_paused) begin
-      ref_integrator = design_integrator();
-      ref_target = design_target();
-      ref_acc = dut.sd_acc / 16.0;
-      ref_fine = fine_code();
+      reference_from_design();
       if (dut.gear === 3'd4 && dut.fractional === 1'b1 && dut.step_settling === 1'b0) begin
         reference_paused = 1'b0;
         resyncs = resyncs + 1;
@@ -1470,20 +1474,17 @@ module logic_tb;
                      ratio_after[11:0] / 64.0));
   endtask
 
+  task automatic attach_reference();
+    @(posedge dsp_ck);
+    #0.1;
+    reference_from_design();
+    reference_on = 1'b1;
+  endtask
+
   // Drift steps across the 119/120 boundary of the kp8 table (kp8 5 and 6), with a carry error of
   // 10 fine codes at 120. 119 ends in three ones, so the step up is the first at depth 3 and gears
   // down while R_c(3) is learned, and the step back is at the learned depth in the final gear.
   // The reference filter runs from lock to the end and steps with the design's coarse code.
-  task automatic attach_reference();
-    @(posedge dsp_ck);
-    #0.1;
-    ref_integrator = design_integrator();
-    ref_target = design_target();
-    ref_acc = dut.sd_acc / 16.0;
-    ref_fine = fine_code();
-    reference_on = 1'b1;
-  endtask
-
   task automatic case_drift_kp_boundary();
     bit     locked;
     bit     stepped_up;
