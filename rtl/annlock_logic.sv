@@ -91,12 +91,14 @@ module annlock_logic #(
   localparam logic [1:0] ALIGN_CYCLES    = 2'd2;
   localparam int         WINDOW_LOG2     = 5;       // 32 reference cycles a window
 
-  // Gears, in the order the sequencer visits them
-  localparam logic [2:0] GEAR_ACQ   = 3'd0;   // acquisition pair of GAIN
-  localparam logic [2:0] GEAR_8     = 3'd1;   // Kp 8, Ki 2^-2
-  localparam logic [2:0] GEAR_4     = 3'd2;   // Kp 4, Ki 2^-4
-  localparam logic [2:0] GEAR_2     = 3'd3;   // Kp 2, Ki 2^-5
-  localparam logic [2:0] GEAR_FINAL = 3'd4;   // Kp and Ki of GAIN
+  // Gears. With the fractional final gear the bridge runs just before it, after GEAR_8 in ACQUIRE
+  // and after GEAR_2 behind a drift step.
+  localparam logic [2:0] GEAR_ACQ    = 3'd0;   // acquisition pair of GAIN
+  localparam logic [2:0] GEAR_8      = 3'd1;   // Kp 8, Ki 2^-2
+  localparam logic [2:0] GEAR_4      = 3'd2;   // Kp 4, Ki 2^-4
+  localparam logic [2:0] GEAR_2      = 3'd3;   // Kp 2, Ki 2^-5
+  localparam logic [2:0] GEAR_FINAL  = 3'd4;   // Kp and Ki of GAIN
+  localparam logic [2:0] GEAR_BRIDGE = 3'd5;   // fractional, Ki 8 kp8 / 1024
 
   function automatic logic [14:0] thermometer(input logic [3:0] level);
     for (int k = 0; k < 15; k++)
@@ -583,19 +585,21 @@ module annlock_logic #(
   logic              e_balanced;
   logic              e_moderate;
   logic              gear_settled;
+  logic [6:0]        steady_decisions;   // since the sum of e last left +-32 or the gear changed
 
   assign e_magnitude = e_sum < 0 ? 8'(-e_sum) : 8'(e_sum);
   assign window_full = e_count == 7'd64;
 
   always_ff @(posedge dsp_ck or negedge dsp_rst_n)
     if (!dsp_rst_n) begin
-      e_history      <= '0;
-      e_count        <= '0;
-      e_sum          <= '0;
-      gear_decisions <= '0;
-      e_balanced     <= 1'b0;
-      e_moderate     <= 1'b0;
-      gear_settled   <= 1'b0;
+      e_history        <= '0;
+      e_count          <= '0;
+      e_sum            <= '0;
+      gear_decisions   <= '0;
+      steady_decisions <= '0;
+      e_balanced       <= 1'b0;
+      e_moderate       <= 1'b0;
+      gear_settled     <= 1'b0;
     end else begin
       if (e_clear) begin
         e_count <= '0;
@@ -611,6 +615,10 @@ module annlock_logic #(
         gear_decisions <= '0;
       else if (decision && gear_decisions != 7'd64)
         gear_decisions <= gear_decisions + 7'd1;
+      if (gear_clear || e_clear || !e_moderate)
+        steady_decisions <= '0;
+      else if (decision && !steady_decisions[6])
+        steady_decisions <= steady_decisions + 7'd1;
       e_balanced   <= window_full && e_magnitude <= 8'd16 && !e_clear;
       e_moderate   <= window_full && e_magnitude <= 8'd32 && !e_clear;
       gear_settled <= window_full && e_magnitude <= 8'd16 && gear_decisions == 7'd64
@@ -659,6 +667,7 @@ module annlock_logic #(
   logic [5:0]  set_fine;
   logic        fail_high;
   logic [10:0] decision_count;     // in ACQUIRE or TRACK, or since a drift step
+  logic [9:0]  track_count;        // in TRACK since the last gear change or drift step
   logic        acquire_returned;
 
   assign auto_mode = dsp_mode == MODE_AUTO;
@@ -714,6 +723,8 @@ module annlock_logic #(
   // The fractional gains reset to zero, not to their decoded values, because flops with an
   // asynchronous set are over a nanosecond slower at the slow corner; the filter takes no decision
   // for many cycles after reset.
+  // The bridge moves the target by the final gear's Kp + Ki and puts 8 Ki of it into I, so its
+  // proportional step is Kp - 7 Ki. The held fraction sums then serve both gears unchanged.
   logic [6:0]  kp_step;
   logic [5:0]  kp_plus;        // Kp + 1
   logic [5:0]  kp_low;         // Kp - 1, the bits below Kp
@@ -749,7 +760,7 @@ module annlock_logic #(
 
   assign kp_decoded         = gear_kp_log2 > 3'd6 ? 7'd64 : 7'd1 << gear_kp_log2;
   assign kp8_decoded        = kp_eighths(coarse);
-  assign fractional_decoded = gear == GEAR_FINAL && dsp_kp_auto;
+  assign fractional_decoded = (gear == GEAR_FINAL || gear == GEAR_BRIDGE) && dsp_kp_auto;
 
   always_ff @(posedge dsp_ck or negedge dsp_rst_n)
     if (!dsp_rst_n) begin
@@ -767,7 +778,8 @@ module annlock_logic #(
       kp_low      <= 6'(kp_decoded - 7'd1);
       kp_top      <= 6'(7'd64 - kp_decoded);
       kp_top_less <= 6'(7'd63 - kp_decoded);
-      ki_step     <= fractional_decoded ? {8'd0, kp8_decoded} : 11'd1024 >> gear_ki_shift;
+      ki_step     <= !fractional_decoded ? 11'd1024 >> gear_ki_shift
+                   : gear == GEAR_BRIDGE ? {5'd0, kp8_decoded, 3'd0} : {8'd0, kp8_decoded};
       kp8         <= kp8_decoded;
       fractional  <= fractional_decoded;
     end
@@ -1326,6 +1338,7 @@ module annlock_logic #(
   logic loss_count;
   logic loss_cycles;
   logic track_expired;
+  logic gear_done;
   logic [4:0] span_windows;
   logic       span_spoiled;      // the sum of e left +-32 during the run
 
@@ -1338,7 +1351,10 @@ module annlock_logic #(
   assign loss_cycles = !loss_held && slip_counted;
   assign lock_lost   = loss_slip || loss_rail || loss_count || loss_cycles;
   assign restart_sequence = restart || !config_valid;
-  assign track_expired    = decision_count == 11'd512 && !step_settling;
+  assign track_expired    = track_count[9];
+  // The bridge also needs the sum of e within 32 for its last 64 decisions, so that it never ends
+  // on a window that straddles one reversal of a long swing of I.
+  assign gear_done        = gear_settled && (gear != GEAR_BRIDGE || steady_decisions[6]);
 
   always_ff @(posedge dsp_ck or negedge dsp_rst_n)
     if (!dsp_rst_n) begin
@@ -1352,6 +1368,7 @@ module annlock_logic #(
       fail_high        <= 1'b0;
       no_ref           <= 1'b0;
       decision_count   <= '0;
+      track_count      <= '0;
       acquire_returned <= 1'b0;
       e_clear          <= 1'b1;
       gear_clear       <= 1'b0;
@@ -1430,6 +1447,11 @@ module annlock_logic #(
       accept <= tracking && !ref_missing && (aligned || align_high);
       if (decision && decision_count != 11'd1024 && (aligned || state != ACQUIRE))
         decision_count <= decision_count + 11'd1;
+      // TRACK's own time-out, so that drift gears neither expire it nor keep it alive
+      if (state != TRACK || gear_clear || stepped)
+        track_count <= '0;
+      else if (decision && !track_count[9])
+        track_count <= track_count + 10'd1;
 
       // qualification span of I
       if (decision) begin
@@ -1499,9 +1521,13 @@ module annlock_logic #(
         step_settling <= 1'b0;
         loss_held     <= 1'b0;
         gear          <= GEAR_FINAL;
-      end else if (step_settling && gear_settled && !gear_clear && !e_clear) begin
+      end else if (step_settling && gear_done && !gear_clear && !e_clear) begin
         gear_clear <= 1'b1;
-        if (gear != GEAR_FINAL) begin
+        if (gear == GEAR_2 && dsp_kp_auto) begin
+          gear <= GEAR_BRIDGE;
+        end else if (gear == GEAR_2 || gear == GEAR_BRIDGE) begin
+          gear <= GEAR_FINAL;
+        end else if (gear != GEAR_FINAL) begin
           gear <= gear + 3'd1;
         end else begin
           step_settling <= 1'b0;
@@ -1579,10 +1605,12 @@ module annlock_logic #(
               end
             end else if (decision_count == 11'd1024 && gear != GEAR_FINAL) begin
               acquisition_failed();
-            end else if (gear_settled && !gear_clear && !e_clear && !stepped) begin
+            end else if (gear_done && !gear_clear && !e_clear && !stepped) begin
               gear_clear <= 1'b1;
               if (gear == GEAR_ACQ) begin
                 gear <= GEAR_8;
+              end else if (gear == GEAR_8 && dsp_kp_auto) begin
+                gear <= GEAR_BRIDGE;
               end else begin
                 gear           <= GEAR_FINAL;
                 state          <= TRACK;
@@ -1591,7 +1619,8 @@ module annlock_logic #(
             end
 
           // A count error before lock means that the band is wrong, so auto mode searches again.
-          // So does a loop that slips without a count error and has not locked in 512 decisions.
+          // So does a loop that slips without a count error and has not locked, or not ended a
+          // drift gear, in 512 decisions.
           TRACK:
             if ((loss_count || loss_rail || track_expired) && auto_mode) begin
               acquisition_failed();
