@@ -603,6 +603,17 @@ module logic_tb;
       $display("TRACE %.3f us state %0d gear %0d codes (%0d, %0d) I %.2f search step %0d", $realtime / 1.0e3,
                dut.state, dut.gear, coarse, fine_code(), dut.integrator / 1024.0, dut.search_step);
 
+  // SEARCH AND FAILURE ENTRIES
+  integer searches = 0;
+  integer cal_fails = 0;
+
+  always @(dut.state) begin
+    if (dut.state === 3'(BAND_SEARCH))
+      searches = searches + 1;
+    if (dut.state === 3'(CAL_FAIL))
+      cal_fails = cal_fails + 1;
+  end
+
   // SEARCH COUNT MONITOR
   // Every count the band search takes is compared with the model's frequency at the codes it ran
   // at: one count at its window length (4, 2 or 1 at M = 128 scale) plus one.
@@ -720,6 +731,8 @@ module logic_tb;
     lock_rises = 0;
     lock_falls = 0;
     lock_unknown = 0;
+    searches = 0;
+    cal_fails = 0;
   endtask
 
   // Resets the DUT, the oscillator model and the settings that the reference assumes.
@@ -1123,6 +1136,24 @@ module logic_tb;
            $sformatf("lock %0d after %.2f us, state %0d, frequency error %.4f MHz, latency %.1f ns (%.2f T_ref), fractional gear %b at coarse %0d with kp8 %0d",
                      locked, lock_us, status[2:0], error_mhz, latency_ns, latency_ns / 20.0, dut.fractional,
                      coarse, dut.kp8));
+  endtask
+
+  // N = 12 with the oscillator fast by fast_mhz, so the band lies at kp8 = 2 and the final gear's
+  // Ki is 1/512 code a decision. The start passes only with LOCK after a single band search.
+  task automatic case_lock_n12_fast(input string name, input real fast_mhz);
+    bit  locked;
+    real lock_us;
+    real error_mhz;
+    logic [15:0] status;
+    reset_dut();
+    offset_mhz = fast_mhz;
+    code_delay_ns = 24.0 - 0.35 - 8.0e3 / 600.0;
+    auto_lock(12, 3000, locked, lock_us, error_mhz);
+    read_register(ADDR_STATUS, status);
+    report(name, locked && status[2:0] === 3'(LOCKED) && searches == 1 && cal_fails == 0
+                 && error_mhz < 0.4 && error_mhz > -0.4 && dut.fractional === 1'b1 && dut.kp8 == 2,
+           $sformatf("lock %0d after %.2f us, %0d band searches, %0d CAL_FAIL entries, frequency error %.4f MHz at coarse %0d with kp8 %0d, I %.3f",
+                     locked, lock_us, searches, cal_fails, error_mhz, coarse, dut.kp8, design_integrator()));
   endtask
 
   // A target beyond the end counts fails calibration, and the status gives the end.
@@ -1554,6 +1585,107 @@ module logic_tb;
                      tracking_summary(), step_errors));
   endtask
 
+  // DRIFT STEP IN TRACK
+  // Auto mode with the band given at coarse 191 (kp8 7), fine 54 and a carry error of 10 codes at
+  // 192. Right after TRACK is entered the high test of drift tracking is forced, so the loop steps
+  // to 192 in TRACK, a first step at depth 6, from a settled phase and well before lock.
+  task automatic step_in_track(output bit stepped, output bit in_track, output integer start,
+                                output realtime step_time);
+    bit tracking;
+    reset_dut();
+    carry_code = 192;
+    carry_extra = 10.0;
+    freq_scale = scale_for(16, 191, 54.0);
+    write_register(ADDR_DIV, 16);
+    write_register(ADDR_BAND, 16'h0100 | 16'd191);
+    write_register(ADDR_PRESET, 54);
+    write_register(ADDR_RATIO, 6);
+    write_register(ADDR_CTRL, ctrl_word(MODE_AUTO, 1'b1, BIAS_CYCLES));
+    tracking = 1'b0;
+    for (int k = 0; k < 2000 && !tracking; k++) begin
+      @(posedge dsp_ck);
+      tracking = dut.state === 3'(TRACK);
+    end
+    if (tracking)
+      force dut.at_high = 1'b1;
+    stepped = 1'b0;
+    for (int k = 0; k < 400 && tracking && !stepped; k++) begin
+      @(posedge dsp_ck);
+      stepped = coarse !== 8'd191;
+    end
+    release dut.at_high;
+    in_track = stepped && dut.state === 3'(TRACK) && coarse === 8'd192;
+    start = decisions;
+    step_time = $realtime;
+  endtask
+
+  // A healthy loop whose drift gears end after decision 448 of TRACK must still lock without a
+  // second search. The final gear's test is held off by force until 480 decisions after the step,
+  // standing in for gears slowed by noise or drift.
+  task automatic case_track_step_late_gears();
+    bit     stepped;
+    bit     in_track;
+    bit     held;
+    bit     settled;
+    bit     locked;
+    integer start;
+    integer gears_end;
+    realtime step_time;
+    step_in_track(stepped, in_track, start, step_time);
+    held = 1'b0;
+    for (int k = 0; k < 40000 && in_track && decisions - start < 480; k++) begin
+      @(posedge dsp_ck);
+      if (!held && dut.gear === 3'd4 && dut.step_settling === 1'b1) begin
+        force dut.gear_settled = 1'b0;
+        held = 1'b1;
+      end
+    end
+    release dut.gear_settled;
+    settled = 1'b0;
+    for (int k = 0; k < 4000 && in_track && !settled; k++) begin
+      @(posedge dsp_ck);
+      settled = dut.step_settling === 1'b0;
+    end
+    gears_end = decisions - start;
+    wait_lock(2000, locked);
+    report("track_step_late_gears", in_track && held && settled && gears_end > 448 && locked && searches == 0
+                                    && cal_fails == 0,
+           $sformatf("step in TRACK %0d, final gear held %0d, gears ended %0d decisions after the step, lock %0d %.2f us after the step, %0d band searches",
+                     in_track, held, gears_end, locked, (lock_rise_time - step_time) / 1.0e3, searches));
+  endtask
+
+  // A loop that slips in TRACK behind a first step, its decisions drawn 90 % up so that no drift
+  // gear ends, must leave TRACK for the band search within 512 decisions of the step.
+  task automatic case_track_step_slipping();
+    bit     stepped;
+    bit     in_track;
+    bit     left;
+    bit     relocked;
+    integer start;
+    integer taken;
+    integer gear_seen;
+    integer state_after;
+    realtime step_time;
+    step_in_track(stepped, in_track, start, step_time);
+    forced_permille = 900;
+    left = 1'b0;
+    gear_seen = -1;
+    for (int k = 0; k < 3000 && in_track && !left && decisions - start < 1100; k++) begin
+      @(posedge dsp_ck);
+      left = dut.state !== 3'(TRACK);
+      if (!left)
+        gear_seen = dut.gear;
+    end
+    taken = decisions - start;
+    state_after = dut.state;
+    forced_permille = -1;
+    wait_lock(3000, relocked);
+    report("track_step_slipping", in_track && left && taken <= 520 && state_after == BAND_SEARCH
+                                  && gear_seen == 1 && relocked,
+           $sformatf("step in TRACK %0d, left TRACK %0d for state %0d after %0d forced decisions in gear %0d, relocked %0d",
+                     in_track, left, state_after, taken, gear_seen, relocked));
+  endtask
+
   // Reset in the middle of the band search: every output returns to its reset value with no
   // unknown and no align pulse, and the loop locks once configured again.
   task automatic case_reset_mid_search();
@@ -1928,6 +2060,10 @@ module logic_tb;
     if (selected("lock_n12_latency")) case_lock("lock_n12_latency", 12, 24.0 - 0.35 - 8.0e3 / 600.0);
     if (selected("lock_n16")) case_lock("lock_n16", 16, 2.0);
     if (selected("lock_n18")) case_lock("lock_n18", 18, 2.0);
+    if (selected("lock_n12_fast_2p5mhz")) case_lock_n12_fast("lock_n12_fast_2p5mhz", 2.5);
+    if (selected("lock_n12_fast_5mhz")) case_lock_n12_fast("lock_n12_fast_5mhz", 5.0);
+    if (selected("lock_n12_fast_10mhz")) case_lock_n12_fast("lock_n12_fast_10mhz", 10.0);
+    if (selected("lock_n12_fast_15mhz")) case_lock_n12_fast("lock_n12_fast_15mhz", 15.0);
     if (selected("cal_fail")) case_cal_fail(1'b1);
     if (selected("cal_fail")) case_cal_fail(1'b0);
     if (selected("reach_above_fine32")) case_above_fine32();
@@ -1952,6 +2088,8 @@ module logic_tb;
     if (selected("saturation_fractional")) case_saturation_fractional();
     if (selected("lock_integer_n16")) case_lock_integer();
     if (selected("drift_kp_boundary")) case_drift_kp_boundary();
+    if (selected("track_step_late_gears")) case_track_step_late_gears();
+    if (selected("track_step_slipping")) case_track_step_slipping();
     if (only == "")
       report("search_counts", search_counts >= 20 && search_count_errors == 0,
              $sformatf("%0d band-search counts, %0d off by more than one count, worst %.2f at M = 128 scale",
