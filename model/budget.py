@@ -28,6 +28,8 @@ GEAR_BALANCE = 16
 LOSS_BLOCK = 512                # decisions a block of the slip test
 LOSS_SUM = 320                  # |sum of e| over a block above which lock is lost
 FIRST_STEP_GEARS = ((8, 2.0 ** -2), (4, 2.0 ** -4), (2, 2.0 ** -5))   # then the final gear
+BRIDGE_KI = 8                   # the bridge before a rendered final gear: Ki 8 Ki, Kp - 7 Ki
+BRIDGE_STEADY = 32              # and it ends only with |sum of e| within this over its last 64
 FINE_CODES = 64
 FRACTION_BITS = 10              # integrator and target
 RENDER_BITS = 4                 # fraction bits of the target that the sigma-delta renders
@@ -325,6 +327,7 @@ def simulate(loop, cycles, noise=None, modulation=None, drift=None):
     block_count = block_sum = 0
     high_count = low_count = 0
     gears, gear_count, learned = [], 0, False
+    steady = 0
     rendered = loop.sigma_delta
     ratio = drift.ratio if drift else 0.0
     rate = drift.rate if drift else 0.0
@@ -376,16 +379,21 @@ def simulate(loop, cycles, noise=None, modulation=None, drift=None):
                         high_count = low_count = 0
                         if not learned:
                             gears = [(kp, ki, False) for kp, ki in FIRST_STEP_GEARS]
+                            if loop.sigma_delta:
+                                gears.append((loop.kp - (BRIDGE_KI - 1) * loop.ki, BRIDGE_KI * loop.ki, True))
                             gears.append((loop.kp, loop.ki, loop.sigma_delta))
                             kp, ki, rendered = gears[0]
-                            gear_count = 0
+                            gear_count = steady = 0
                         # the logic restarts the target at floor(I), without a proportional step
                         target = float(math.floor(integrator))
                     elif gears:
                         gear_count += 1
-                        if gear_count >= GEAR_DECISIONS and abs(sum(history)) <= GEAR_BALANCE:
+                        steady = steady + 1 if abs(sum(history)) <= BRIDGE_STEADY else 0
+                        bridge = rendered and len(gears) > 1
+                        if (gear_count >= GEAR_DECISIONS and abs(sum(history)) <= GEAR_BALANCE
+                                and (not bridge or steady >= GEAR_DECISIONS)):
                             gears.pop(0)
-                            gear_count = 0
+                            gear_count = steady = 0
                             if gears:
                                 kp, ki, rendered = gears[0]
                             else:
