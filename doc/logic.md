@@ -84,9 +84,9 @@ Notes on the map:
 ## Filter
 
 The integrator I holds 6 integer and 10 fraction bits (0 to 63.999 codes). Each gear sets Kp and Ki.
-The final gear with GAIN.kp_auto = 1, the reset default, is the fractional gear. The acquisition
-pair, the gears 8, 4 and 2 after a first carry, and the final gear with kp_auto = 0 are integer
-gears.
+The final gear with GAIN.kp_auto = 1, the reset default, is the fractional gear, and the bridge
+gear that runs just before it is fractional too. The acquisition pair, the gears 8, 4 and 2 after a
+first carry, and the final gear with kp_auto = 0 are integer gears.
 
 ### Fractional gear
 
@@ -143,6 +143,22 @@ code fractions, not the model bench's sources) the output time error went from 2
 at N = 16 with a 100 ppm fine step and kp8 = 6, and from 2.32 to 2.44 ps rms at N = 12 with 255 ppm
 and kp8 = 2, between the 10-bit and the 4-bit render. Bench model has not been rerun on the 4-bit
 render here.
+
+### Bridge gear
+
+The bridge runs before the fractional final gear, after GEAR_8 in ACQUIRE and after GEAR_2 behind a
+first drift step, and never with kp_auto = 0. It moves the target by the final gear's Kp + Ki but
+puts 8 kp8 / 1024 of it into I:
+
+    I_e = sat(I + e 8 Ki)
+    T_e = I_e + e (Kp - 7 Ki), clamped to 0 to 63
+
+with Kp and Ki of the final gear, so Kp is 121 kp8 / 1024 and Ki 8 kp8 / 1024 fine codes. T_e is
+I + e (Kp + Ki) as in the final gear, so the held fraction sums below serve both gears and only the
+registered Ki differs. The integer gears leave I up to about a code from the value the final gear
+needs, since only floor(I) reaches the code. At kp8 = 2 the final gear takes 512 decisions to move I
+by a code, more than TRACK allows, and the bridge takes 64 (Hand-over to the final gear at
+kp8 = 2).
 
 ### Integer gears
 
@@ -239,8 +255,10 @@ ignored.
      with bits 4..0 and their borrow first.
 3. ACQUIRE asks for the align pulse, so div_fb restarts on a reference edge, and accepts decisions
    from the first feedback edge after it (align seen high in dsp_ck). The gears are the acquisition
-   pair of GAIN (32, 1), then (8, 2^-2), then the final gear. A gear ends after 64 decisions or
-   more once the sum of e over the last 64 is within 16. The last gear is TRACK.
+   pair of GAIN (32, 1), then (8, 2^-2), then the bridge (with kp_auto = 1), then the final gear. A
+   gear ends after 64 decisions or more once the sum of e over the last 64 is within 16. The bridge
+   also needs the sum within 32 at each of its last 64 decisions, so that it never ends on a window
+   across one reversal of a long swing of I. The last gear is TRACK.
 4. TRACK becomes LOCKED when, over two windows (64 reference cycles), floor(I) spans 8 codes or less
    (within 4 of the middle of its range), the sum of e stays within 32 and ends within 16, and the
    count at M = 128 is within one of 16 N.
@@ -250,8 +268,11 @@ ignored.
 Failures before lock:
 
 - ACQUIRE that has not reached the last gear in 1024 decisions goes back to BAND_SEARCH.
-- TRACK with a count error of 3 or more, I at a rail with the coarse code at its end, or no lock in
-  512 decisions goes back to BAND_SEARCH (see Slip in the last gears).
+- TRACK with a count error of 3 or more, I at a rail with the coarse code at its end, or 512
+  decisions without lock goes back to BAND_SEARCH (see Slip in the last gears). TRACK counts the
+  512 on a counter of its own, cleared at every gear change and drift step, so the gears of a first
+  drift step neither expire a healthy TRACK nor keep a slipping one there (TRACK time-out shared
+  with the drift gears).
 - The second such return without a lock in between is CAL_FAIL.
 
 ### Loss of lock
@@ -292,9 +313,10 @@ Drift tracking runs in auto mode in ACQUIRE, TRACK and LOCKED, and tests I:
 - R_c is kept for each carry depth, the number of trailing ones of the lower of the two coarse codes
   (eight entries, reset to RATIO_RESET). After a step in TRACK or LOCKED, once the last gear has
   settled, R_c of that depth is learned as the step applied plus the distance the settled I moved.
-- The first step at a depth not yet learned gears Kp through 8, 4, 2 and the final gear (Ki 2^-2,
-  2^-4, 2^-5 and the final gear's), with the loss test held until the last gear has settled. A step
-  at a learned depth keeps the final gear.
+- The first step at a depth not yet learned gears Kp through 8, 4, 2, the bridge (with
+  kp_auto = 1) and the final gear (Ki 2^-2, 2^-4, 2^-5, 8 kp8 / 1024 and the final gear's), with
+  the loss test held until the last gear has settled. A step at a learned depth keeps the final
+  gear.
 - A step that has not settled after 1024 decisions releases the loss test and learns nothing.
 - The fractional gear follows drift up to about 0.06 fine code a microsecond at kp8 = 2 and 0.21 at
   kp8 = 7 (Drift rate that LOCKED can follow).
@@ -377,6 +399,8 @@ tb/logic_tb.sv closes the loop around a behavioural oscillator, divider and dete
   with I, T and the decoded code after each rising edge. Each mismatch is counted once.
 - The detector can be held, so that no decision reaches the filter while the loop runs on, or its
   decisions can be drawn at random with a set share up in place of the phase.
+- A few cases force a register of the design (the window restart request, the high test of drift
+  tracking, the gear test) to set up a timing that the loop would reach only by chance.
 - Every check uses case equality, and every wait has a bound and is checked.
 
 | case | checks |
@@ -388,6 +412,7 @@ tb/logic_tb.sv closes the loop around a behavioural oscillator, divider and dete
 | dco_frozen | mode 1 with decisions arriving, codes stay at BAND and PRESET and follow new values |
 | saturation | integer final gear: I and the code at both rails exactly as the reference filter |
 | lock_n12_latency, lock_n16, lock_n18 | lock from power-up in auto mode, mean frequency within 0.4 MHz, N = 12 with a latency of 1.2 T_ref, the fractional gear in force at lock with kp8 of the table for the coarse code |
+| lock_n12_fast_2p5mhz, _5mhz, _10mhz, _15mhz | N = 12 from power-up in auto mode with the oscillator 2.5, 5, 10 and 15 MHz fast and the latency of lock_n12_latency, so the band has kp8 = 2: lock after a single band search, no CAL_FAIL, mean frequency within 0.4 MHz, the fractional gear with kp8 2 at lock |
 | cal_fail_high, cal_fail_low | CAL_FAIL with the right end, no lock |
 | reach_above_fine32 | N = 18 with the target between f(255, 32) and f(255, 63) locks at coarse 255 |
 | offset_after_search | oscillator 5 % below the target at f(255, 63) after the search: no lock, CAL_FAIL high |
@@ -409,6 +434,8 @@ tb/logic_tb.sv closes the loop around a behavioural oscillator, divider and dete
 | saturation_fractional | fractional gear at both ends: I reaches 63.999 and 0, T 63 and 0, the code stays at 63 at the top and at 1 or less at the bottom, no mismatch |
 | lock_integer_n16 | auto mode with kp_auto = 0: lock, then over 2048 filter cycles T has no fraction and the code equals T |
 | drift_kp_boundary | auto mode at coarse 119 with a carry error of 10 codes at 120 and the ramps of drift_carry, a first step to 120 at depth 3 (kp8 5 to 6) and a step back at the learned depth: both steps, LOCK held, kp8 of the table within two filter cycles of each step and after, phase within the bounds of drift_carry (2 ns and 0.5 ns peak to peak), R_c(3) learned within 2 codes of 42, no gear change at the learned step, and no mismatch with the reference filter, which steps with the coarse code, takes kp8 from the code of the previous filter cycle as the registered decode does, and follows the design uncompared while the first step's gears run |
+| track_step_late_gears | auto mode at coarse 191 with a carry error of 10 codes at 192, a first step to 192 in TRACK (the high test forced just after TRACK is entered), the final gear's test held off until 480 decisions after the step: the gears end after decision 448, and the loop locks with no band search |
+| track_step_slipping | the same step with the decisions drawn 90 % up from it on: TRACK is left for the band search within 520 decisions of the step while GEAR_8 still runs, and the loop relocks |
 | search_counts | every band-search count of the run within one count (at its M) plus one of the model's frequency |
 
 tb/reset_tb.sv drives both clocks, a decision every third filter cycle and a cycling address,
@@ -419,29 +446,33 @@ or z.
 | figure | result (python3 tb/logic_bench.py, Icarus 13) |
 |---|---|
 | failures | 0 |
-| cases | 40 |
+| cases | 46 |
 | reset_unknown | 0 |
 
-With the fractional gear and the 4-bit render, lock from power-up took 14.33 to 15.51 us at seed 1
-(lock cases and reach_above_fine32, behavioural model, 1.5 us of it BIAS_WAIT), and 14.95 us with
-the integer final gear (lock_integer_n16). The drift cases learned R_c(7) = 41.50 and 41.75 codes
-against 42 and held the detector phase within 76 ps peak to peak at the first step and 25 ps at the
-learned one. drift_kp_boundary stepped from 119 to 120 and back with kp8 following the code
-(6, then 5), held 91 and 24 ps peak to peak and learned R_c(3) = 41.50 codes against 42. The first
-decision after a drift step still takes the previous code's kp8, because kp8 is decoded into a
-register from the code, so one decision gets Kp off by 1/8 code. In supply_step LOCK fell 10.20 us
-(511 decisions) after the step, through the summed count. slip_noise_90 lost lock after 521 forced
-decisions and slip_noise_70 held it over 1100. Only seed 1 was run on this RTL (python3
-tb/logic_bench.py, 22.5 to 26.7 s wall on a loaded machine).
+With the bridge gear, lock from power-up took 14.87 to 15.29 us at seed 1 (lock_n12_latency,
+lock_n16, lock_n18 and reach_above_fine32, behavioural model, 1.5 us of it BIAS_WAIT), 15.29 to
+18.47 us at N = 12 with the oscillator fast (lock_n12_fast), and 14.31 us with the integer final
+gear (lock_integer_n16). The drift cases learned R_c(7) = 41.75 codes against 42 at both steps and
+held the detector phase within 82 ps peak to peak at the first step and 29 ps at the learned one.
+drift_kp_boundary stepped from 119 to 120 and back with kp8 following the code (6, then 5), held 79
+and 25 ps peak to peak and learned R_c(3) = 41.75 codes against 42. The first decision after a
+drift step still takes the previous code's kp8, because kp8 is decoded into a register from the
+code, so one decision gets Kp off by 1/8 code. In supply_step LOCK fell 8.92 us (447 decisions)
+after the step, through the summed count. slip_noise_90 lost lock after 490 forced decisions and
+slip_noise_70 held it over 1100. track_step_late_gears locked 11.29 us after its step, with the
+gears ended 481 decisions after it, and track_step_slipping left TRACK 513 decisions after its
+step. Only seed 1 was run in the bench on this RTL (python3 tb/logic_bench.py, 26 to 30 s wall on a
+loaded machine). The starts at N = 12 were also run alone at seeds 1 to 16 (Hand-over to the final
+gear at kp8 = 2).
 
 The slip_noise cases stand in for a case at 80 % up over 600 decisions. That case cannot be a
 must-lose case with these blocks: 80 % of 512 is 410 decisions, below the 416 that the threshold
 needs, and 600 decisions hold a whole block only when a block starts in their first 88.
 
 The fault tests/faults/stale_candidates.patch registers the candidates one filter edge early. With
-it the logic bench reports 12 failures: the four lost-update cases at N = 12 to 15 in the integer
+it the logic bench reports 14 failures: the four lost-update cases at N = 12 to 15 in the integer
 gear and the two at N = 12 and 14 in the fractional gear, both drift_carry cases, kp_table,
-sigma_delta_hold, saturation_fractional and drift_kp_boundary. drift_kp_boundary is also the case
+sigma_delta_hold, saturation_fractional, drift_kp_boundary and both track_step cases. drift_kp_boundary is also the case
 that exercises the sums formed with the gains of coarse + 1 and coarse - 1: it fails when the
 step's sums take the gains of the old code (an edited copy of the RTL, run outside the project).
 
