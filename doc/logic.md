@@ -478,18 +478,24 @@ step's sums take the gains of the old code (an edited copy of the RTL, run outsi
 
 ## Synthesis and flow
 
-The stock flow (signoff sim signoff/annlock.toml flow, two cores, 27.6 min wall and 48.4 CPU
-minutes, beside a CI run) gives these figures for the routed logic with the fractional gear, the
-4-bit render and the fraction sums held a cycle ahead:
+The stock flow (signoff sim signoff/annlock.toml flow, four cores, 13.2 min wall and 33.1 CPU
+minutes, beside other simulations on the machine, a run of this branch outside CI) gives these
+figures for the routed logic with the bridge gear and TRACK's own counter:
 
 | figure | result | limit |
 |---|---|---|
-| slack_slow_ns | 0.125 (setup, from integrator[10] through the qualification-span compare to whole_max[2]) | 0 min |
-| slack_fast_ns | 0.147 | 0 min |
+| slack_slow_ns | 0.190 (hold, from wdata[10] to bias_wait[2]; setup 0.300, from ki_step[0] through the render to fine_t[10]) | 0 min |
+| slack_fast_ns | 0.149 (hold; setup 1.253) | 0 min |
 | violations | 0 | 0 max |
-| logic_mw | 10.168 (activity of the logic bench in lock, N = 16) | 22 max |
+| logic_mw | 10.130 (activity of the logic bench in lock, N = 16) | 22 max |
 
-Fractional gear first missed the filter period gives the earlier runs of this change, from
+Synthesis gives 6563 cells and 1093 flip-flops (61310 um^2), against 6429 and 1076 (60474 um^2)
+for the sequencer before the bridge and the counter (the flow's synthesis step alone, on a scratch
+copy). The routed block has 9574 cells, 2325 of them tap cells. The release before this change gave
+0.125 ns (setup, from integrator[10] through the qualification-span compare to whole_max[2]),
+0.147 ns, no violation and 10.168 mW in CI 2bff8e6.
+
+Fractional gear first missed the filter period gives the earlier runs of the fractional gear, from
 -0.615 to -0.164 ns before the fraction sums were held a cycle ahead. The release before it (integer
 final gear) gave 0.205 ns, 0.146 ns, no violation and 8.197 mW in its clean-clone CI run, placed at
 a density of 0.50 (One li1 violation after the router).
