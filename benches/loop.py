@@ -436,14 +436,16 @@ class Fit:
 def step_lag(rises, step, before, after, log):
     """Lagged share and time constant of the step from fine 0 to 63.
 
-    The lag is a few per cent of the step at most, and where it is too small to fit the model
-    runs without it and says so.
+    A step that gives no lag, or a share outside 0 to 1, fails the bench: a model run without
+    the lag would show less peaking than the circuit.
     """
     try:
-        return measure.fit_lag(rises, step, step + LAG_SPAN, before, after)[:2]
+        share, tau = measure.fit_lag(rises, step, step + LAG_SPAN, before, after)[:2]
     except MeasureError as error:
-        log(f"NO LAG: the step from fine 0 to 63 gave no lag to fit ({error}), so the model runs without one")
-        return 0.0, 0.0
+        raise MeasureError(f"NO LAG: the step from fine 0 to 63 gave no lag to fit ({error})") from None
+    if not 0 < share < 1:
+        raise MeasureError(f"NO LAG: the step from fine 0 to 63 gave a lagged share of {share:.3f}, outside 0 to 1")
+    return share, tau
 
 
 def coarse_for(target, codes, frequencies):

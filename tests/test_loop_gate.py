@@ -201,14 +201,20 @@ def test_fit_lag_refuses_a_short_span_or_no_step():
         measure.fit_lag(rises, 100e-9, 200e-9, 800e6, 800e6)
 
 
-def test_step_lag_fits_a_lag_and_runs_without_one_it_cannot_fit():
+def test_step_lag_fits_a_lag_and_fails_without_one():
     said = []
     share, tau = loop.step_lag(lagged_rises(0.3, 20e-9), 100e-9, 800e6, 806.5e6, said.append)
     assert share == pytest.approx(0.3, abs=0.01) and tau == pytest.approx(20e-9, rel=0.05)
     assert not said
     # the code step moved nothing, so there is no lag to fit
-    assert loop.step_lag(lagged_rises(0.3, 20e-9), 100e-9, 806.5e6, 806.5e6, said.append) == (0.0, 0.0)
-    assert len(said) == 1 and said[0].startswith("NO LAG")
+    with pytest.raises(MeasureError, match="NO LAG"):
+        loop.step_lag(lagged_rises(0.3, 20e-9), 100e-9, 806.5e6, 806.5e6, said.append)
+
+
+@pytest.mark.parametrize("share", [-0.2, 1.5])
+def test_step_lag_fails_on_a_share_outside_the_step(share):
+    with pytest.raises(MeasureError, match="NO LAG"):
+        loop.step_lag(lagged_rises(share, 20e-9), 100e-9, 800e6, 806.5e6, [].append)
 
 
 def test_whole_cycles_spans_whole_filter_cycles():
