@@ -43,10 +43,10 @@ WHITE_FROM = 300e6              # the noise above this is taken as white
 
 FOLLOW_DB = 1.0                 # gain at the lowest tone, from unity, for peaking to be judged
 
-# COLD START CASES: label, N, reference phase, oscillator offset
-COLD_CASES = (("N = 16, reference phase 0", 16, 0.0, 0.0),
-              ("N = 16, reference phase 10 ns, oscillator +3 MHz", 16, 10e-9, 3e6),
-              ("N = 12, reference phase 5 ns, oscillator -3 MHz", 12, 5e-9, -3e6))
+# COLD START CASES: label, N, reference phase, oscillator offset, noise seed
+COLD_CASES = (("N = 16, reference phase 0", 16, 0.0, 0.0, 1),
+              ("N = 16, reference phase 10 ns, oscillator +3 MHz", 16, 10e-9, 3e6, 2),
+              ("N = 12, reference phase 5 ns, oscillator -3 MHz", 12, 5e-9, -3e6, 3))
 COLD_LOGIC = {"MODE": 0, "FROZEN_CYCLES": 0, "BAND_OVERRIDE": 0, "BIAS_PRESET": 0, "BIAS_WAIT": 75,
               "KP_ACQ_LOG2": 5, "KI_ACQ_SHIFT": 0, "KP_LOG2": 0, "KI_SHIFT": 7}
 COLD_FIRST_EDGE = 5e-9
@@ -588,7 +588,7 @@ def snapshots(block, wave, vdd, after):
     return found
 
 
-def edge_deck(corner, block, shots, extra=()):
+def edge_deck(corner, block, shots, extra=(), nodesets=()):
     netlist = corner.netlist.read_text()
     copy_text, copy = open_subckt(netlist, block.subckt, block.exposed)
     nodes = [block.deck_node(name) for name in block.exposed]
@@ -601,6 +601,7 @@ def edge_deck(corner, block, shots, extra=()):
         lines.append(f"vhold_{held} {held} 0 dc {first[held]:.6f}" + (" ac 1" if source else ""))
     lines += [f"hprobe_{shot.node.node} probe_{shot.node.node} 0 vhold_{shot.node.node} 1"
               for shot in {shot.node.node: shot for shot in shots}.values()]
+    lines += list(nodesets)
     control = ["", ".control", "set num_threads=1"]
     source = f"vhold_{block.held[0]}"
     for index, shot in enumerate(shots):
@@ -699,6 +700,12 @@ def sense_noise(corner, wave, after):
     return integration, slope, level
 
 
+def sense_nodesets(vdd):
+    """Both sides of the held sense amplifier start at vdd / 2. Without it, the operating point at ss
+    and -40 C came out latched, and the amplifier's noise cannot be read at a latched point."""
+    return [f".nodeset v(sa_a)={vdd / 2:.6g} v(sa_b)={vdd / 2:.6g}"]
+
+
 def sense_control(level, vdd):
     return [f"alter vhold_in_a dc={level:.6f}", f"alter vhold_in_b dc={level:.6f}", f"alter vhold_clk dc={vdd}",
             "alter vhold_fbb dc=0", "op", "let balance = v(sa_a) - v(sa_b)", "print balance",
@@ -712,11 +719,11 @@ def edge_noise(corner, latency_wave, kick_wave, frequencies, f_out, log):
     for block, wave, after in ((REF_BUF, latency_wave, settled), (PD, latency_wave, settled),
                                (DIV_FB, latency_wave, settled), (OUT_BUF, kick_wave, SETTLE_TIME / 2)):
         shots = snapshots(block, wave, corner.vdd, after)
-        extra = []
+        extra, nodesets = [], []
         if block is PD:
             integration, slope, level = sense_noise(corner, wave, after)
-            extra = sense_control(level, corner.vdd)
-        edge_run(corner, f"edge_{block.name}", edge_deck(corner, block, shots, extra))
+            extra, nodesets = sense_control(level, corner.vdd), sense_nodesets(corner.vdd)
+        edge_run(corner, f"edge_{block.name}", edge_deck(corner, block, shots, extra, nodesets))
         white, flicker, shares = edge_results(corner, block, shots, frequencies)
         if block is PD:
             balance = printed((corner.folder / "edge_pd.log").read_text(), "balance")
@@ -765,7 +772,7 @@ def latency_deck(corner, name, band, osdi):
     stop = edges[-1]
     vectors = ["v(fb)", "v(xpd.t)", "v(dsp_ck)", "v(bb_t)", "v(code_probe)", "v(ck_dco)"]
     vectors += [vector for vector in edge_vectors((REF_BUF, PD, DIV_FB)) if vector not in vectors]
-    vectors += [f"v(xpd.{node})" for node in ("sa_a", "sa_b")]
+    vectors += [f"v(xpd.{node})" for node in ("sa_a", "sa_b", "set", "reset")]
     control = loop.control(corner, stop, 1 / (band.divide * REF_FREQUENCY) / 50, vectors,
                            corner.folder / f"{name}.dat", reltol=corner.reltol)
     # At ff and -40 C neither gmin nor source stepping finds an operating point with osc.va driving
@@ -801,7 +808,8 @@ def latency_deck(corner, name, band, osdi):
 
 
 def least_latency(corner, band, osdi, log):
-    """Least latency from a feedback edge to a code pin, in DCO periods and a fixed delay, at N = 12.
+    """Least latency from a feedback edge to a code pin, in DCO periods and a fixed delay, at N = 12,
+    and the delays of the blocks on its path, from the transistor run.
 
     Every feedback edge's wait for the falling edge of dsp_ck that captures its decision is taken
     out, so the figure holds for any alignment of div_fb and div8.
@@ -809,18 +817,104 @@ def least_latency(corner, band, osdi, log):
     text, stop = latency_deck(corner, "latency", band, osdi)
     loop.run_deck(corner, "latency", text)
     wave = loop.read_single(corner.folder / "latency.dat", stop)
-    t, level = wave["t"], corner.vdd / 2
-    dco = measure.crossings(t, wave["v(ck_dco)"], level, "rise")
-    f_dco = (dco.size - 1) / (dco[-1] - dco[0])
-    fbs = measure.crossings(t, wave["v(fb)"], level, "rise")
-    toggles = measure.merged_crossings(t, [wave["v(xpd.t)"]], level, 0.1e-9)
-    captures = measure.merged_crossings(t, [wave["v(bb_t)"]], level, 0.1e-9)
-    falls = measure.crossings(t, wave["v(dsp_ck)"], level, "fall")
-    rises = measure.crossings(t, wave["v(dsp_ck)"], level, "rise")
-    probes = measure.merged_crossings(t, [wave["v(code_probe)"]], level, 0.1e-9)
+    edges = latency_edges(wave, TRANSISTOR_PROBES, corner.vdd)
+    cycles, fixed, count = latency_figures(edges, LATENCY_FIRST_EDGE + loop.REF_PERIOD)
+    delays = block_delays(edges, LATENCY_FIRST_EDGE + loop.REF_PERIOD)
+    log(f"latency at N = {band.divide}, osc.va with the detector, dividers and buffers on transistors, "
+        f"{count} feedback edges: least latency {cycles:.2f} DCO periods and {fixed * 1e9:.3f} ns from "
+        f"dsp_ck to the code pin")
+    log("block delays on transistors at N = 12: " + delays.text())
+    return cycles, fixed, delays
 
+
+# BLOCK DELAYS
+
+TRANSISTOR_PROBES = {"ck_dco": "v(ck_dco)", "fb": "v(fb)", "t": "v(xpd.t)", "set": "v(xpd.set)",
+                     "reset": "v(xpd.reset)", "dsp_ck": "v(dsp_ck)", "bb_t": "v(bb_t)", "code": "v(code_probe)"}
+DELAY_SPREAD = 20e-12           # a block's delay may move this much from one edge to the next
+BRIDGE_SPREAD = 40e-12          # the same for a path through adc_bridge, which adds up to a time step
+
+
+@dataclass
+class Delays:
+    div_fb: float               # rising edge of ck_dco to fb
+    div8_rise: float            # rising edge of ck_dco to each edge of dsp_ck
+    div8_fall: float
+    toggle_rise: float          # rising edge of ck_dco to each edge of t
+    toggle_fall: float
+    toggle_periods: int         # DCO periods from the edge that launches fb to the one that moves t
+    decision: float             # fb to the latch input that the decision sets, set or reset
+    retime_rise: float          # falling edge of dsp_ck to each edge of bb_t
+    retime_fall: float
+    code_path: float            # rising edge of dsp_ck to a code pin
+
+    def text(self):
+        def ps(*values):
+            return " and ".join(f"{value * 1e12:.1f}" for value in values) + " ps"
+        return (f"div_fb {ps(self.div_fb)}, div8 {ps(self.div8_rise, self.div8_fall)} rising and falling, t "
+                f"{ps(self.toggle_rise, self.toggle_fall)} rising and falling after the edge of ck_dco "
+                f"{self.toggle_periods} periods after the one that launches fb, decision {ps(self.decision)} after "
+                f"fb, bb_t {ps(self.retime_rise, self.retime_fall)} rising and falling after the falling edge of "
+                f"dsp_ck, dsp_ck to a code pin {ps(self.code_path)}")
+
+
+def latency_edges(wave, probes, vdd):
+    """Crossings of vdd / 2 on the nodes of the latency path, named as in TRANSISTOR_PROBES."""
+    t, level = wave["t"], vdd / 2
+    missing = [vector for vector in probes.values() if vector not in wave]
+    if missing:
+        raise MeasureError(f"the latency run wrote no {', '.join(missing)}")
+    edges = {}
+    for name, vector in probes.items():
+        if name in ("ck_dco", "fb", "set", "reset"):
+            edges[name] = measure.crossings(t, wave[vector], level, "rise")
+        elif name == "dsp_ck":
+            edges["dsp_rise"] = measure.crossings(t, wave[vector], level, "rise")
+            edges["dsp_fall"] = measure.crossings(t, wave[vector], level, "fall")
+        else:
+            edges[name] = measure.merged_crossings(t, [wave[vector]], level, 0.1e-9)
+            if name in ("t", "bb_t"):
+                edges[f"{name}_rise"] = measure.crossings(t, wave[vector], level, "rise")
+                edges[f"{name}_fall"] = measure.crossings(t, wave[vector], level, "fall")
+    return edges
+
+
+def since_last(edges, clocks, longest, what):
+    """Delay of each edge from the last clock edge before it, each within longest."""
+    clocks = np.asarray(clocks, float)
+    delays = []
+    for edge in np.asarray(edges, float):
+        before = clocks[clocks < edge]
+        if before.size == 0 or not edge - before[-1] < longest:
+            raise MeasureError(f"{what} at {edge * 1e9:.3f} ns follows no clock edge within "
+                               f"{longest * 1e12:.0f} ps")
+        delays.append(edge - before[-1])
+    return np.array(delays)
+
+
+def steady(delays, what, spread=DELAY_SPREAD):
+    """The median of a block's delays, which must agree from one edge to the next."""
+    delays = np.asarray(delays, float)
+    if delays.size == 0:
+        raise MeasureError(f"no edge of {what} to time")
+    if np.ptp(delays) > spread:
+        raise MeasureError(f"the delay of {what} moves by {np.ptp(delays) * 1e12:.0f} ps from one edge to the "
+                           f"next, {spread * 1e12:.0f} ps allowed")
+    return float(np.median(delays))
+
+
+def latency_figures(edges, after):
+    """Least latency in DCO periods from a feedback edge to the rising edge of dsp_ck that loads its
+    decision, with the wait for the capturing falling edge taken out, and the delay from that edge
+    to the code pin. Feedback edges before after are left out."""
+    dco, fbs = edges["ck_dco"], edges["fb"]
+    if dco.size < 16:
+        raise MeasureError(f"{dco.size} rising edges of ck_dco in the latency run")
+    f_dco = (dco.size - 1) / (dco[-1] - dco[0])
+    toggles, captures, probes = edges["t"], edges["bb_t"], edges["code"]
+    falls, rises = edges["dsp_fall"], edges["dsp_rise"]
     cycles, fixed = [], []
-    for fb in fbs[fbs > LATENCY_FIRST_EDGE + loop.REF_PERIOD][:-1]:
+    for fb in fbs[fbs > after][:-1]:
         toggle = toggles[toggles > fb]
         if toggle.size == 0 or toggle[0] > fb + 8 / f_dco:
             raise MeasureError(f"no toggle of t within 8 DCO periods of the feedback edge at {fb * 1e9:.3f} ns")
@@ -828,22 +922,66 @@ def least_latency(corner, band, osdi, log):
         bb_t = captures[captures > toggle[0]]
         if edge.size == 0 or bb_t.size == 0 or not 0 < bb_t[0] - edge[0] < 2 / f_dco:
             raise MeasureError(f"bb_t does not follow a falling edge of dsp_ck after the toggle at {toggle[0] * 1e9:.3f} ns")
-        load = rises[rises > edge[0]][0]
-        probe = probes[probes > load][0]
+        load = rises[rises > edge[0]]
+        probe = probes[probes > load[0]] if load.size else load
+        if probe.size == 0:
+            raise MeasureError(f"no code pin moves after the load that follows {fb * 1e9:.3f} ns")
         wait = math.floor((edge[0] - toggle[0]) * f_dco)
-        cycles.append((load - fb) * f_dco - wait)
-        fixed.append(probe - load)
+        cycles.append((load[0] - fb) * f_dco - wait)
+        fixed.append(probe[0] - load[0])
     if len(cycles) < 4:
         raise MeasureError(f"{len(cycles)} feedback edges in the latency run, 4 needed")
     spread = max(cycles) - min(cycles)
     if spread > 0.2:
         raise MeasureError(f"the least latency moves by {spread:.2f} DCO periods from one feedback edge to the next")
-    count = len(cycles)
-    cycles, fixed = float(np.median(cycles)), float(np.median(fixed))
-    log(f"latency at N = {band.divide}, osc.va with the detector, dividers and buffers on transistors, "
-        f"{count} feedback edges: least latency {cycles:.2f} DCO periods and {fixed * 1e9:.3f} ns from "
-        f"dsp_ck to the code pin")
-    return cycles, fixed
+    return float(np.median(cycles)), float(np.median(fixed)), len(cycles)
+
+
+def block_delays(edges, after):
+    """The delays of div_fb, div8, the detector's toggle, decision and retiming, and the path from
+    dsp_ck to a code pin, from the crossings of one latency run after the given time."""
+    dco = edges["ck_dco"]
+    dco = dco[dco > after - 2e-9]
+    if dco.size < 16:
+        raise MeasureError(f"{dco.size} rising edges of ck_dco to time the blocks against")
+    period = float(np.median(np.diff(dco)))
+
+    def late(name):
+        return edges[name][edges[name] > after]
+
+    fbs = late("fb")
+    div_fb = steady(since_last(fbs, dco, period, "fb"), "div_fb")
+    div8_rise = steady(since_last(late("dsp_rise"), dco, period, "a rising edge of dsp_ck"), "div8, rising")
+    div8_fall = steady(since_last(late("dsp_fall"), dco, period, "a falling edge of dsp_ck"), "div8, falling")
+    toggles = late("t")
+    toggle_rise = steady(since_last(late("t_rise"), dco, period, "a rising edge of t"), "the toggle, rising")
+    toggle_fall = steady(since_last(late("t_fall"), dco, period, "a falling edge of t"), "the toggle, falling")
+
+    # the toggle's clocking edge, counted from the edge that launched the fb before it
+    counts = []
+    for edge in toggles:
+        fb = fbs[fbs < edge]
+        if fb.size == 0:
+            continue
+        launch = dco[dco < fb[-1]][-1]
+        clock = dco[dco < edge][-1]
+        counts.append(int(round((clock - launch) / period)))
+    if not counts or len(set(counts)) != 1 or not 1 <= counts[0] <= 4:
+        raise MeasureError(f"t moves {sorted(set(counts))} DCO periods after the edge that launches fb, "
+                           "one count of 1 to 4 expected")
+
+    # q moves only when the decision changes, while set or reset rises on every feedback edge
+    decided = np.sort(np.concatenate([late("set"), late("reset")]))
+    decision = steady(since_last(decided, fbs, 4 * period, "set or reset"), "the decision")
+    falls = edges["dsp_fall"]
+    retime_rise = steady(since_last(late("bb_t_rise"), falls, period, "a rising edge of bb_t"), "the retiming, rising")
+    retime_fall = steady(since_last(late("bb_t_fall"), falls, period, "a falling edge of bb_t"), "the retiming, falling")
+    loads = late("dsp_rise")
+    probes = edges["code"]
+    code_path = steady([probes[probes > load][0] - load for load in loads[:-1] if np.any(probes > load)],
+                       "the path from dsp_ck to a code pin", BRIDGE_SPREAD)
+    return Delays(div_fb, div8_rise, div8_fall, toggle_rise, toggle_fall, counts[0], decision, retime_rise,
+                  retime_fall, code_path)
 
 
 # DRIFT RAMP
@@ -903,47 +1041,322 @@ def wide_fit(band, swept, offset):
                    fit.lag_tau, float(k_cc))
 
 
-def cold_case(corner, bands, swept, osdi, index, log):
-    """Power-up to LOCK in the behavioural loop with the logic in auto mode, for one start case.
+# BEHAVIOURAL DETECTOR AND DIVIDERS
 
-    The run stops when LOCK rises, so a case costs its own lock time and no more. Gives the case's
-    label and its lock time in us, or None without LOCK.
+# XSPICE's own delays, taken out of the measured ones: the bridge from ck_dco, a flop's output
+# edge, the gates of the toggle and the inverter ahead of the retiming flops, and the probes.
+BRIDGE_DELAY = 1e-12
+FLOP_EDGE = 10e-12
+GATE_DELAY = 1e-12
+PROBE_EDGE = 1e-12              # 0 to 100 %, so the probe crosses vdd / 2 half of it later
+DRIVE_EDGE = 60e-12             # the code drivers' bridge, as in the loop decks
+LATENCY_AGREE = 0.02            # DCO periods between the behavioural and the transistor least latency
+DELAY_AGREE = 5e-12             # a block's behavioural delay against its transistor delay
+FIXED_AGREE = BRIDGE_SPREAD / 2 # the transistor run's code pin follows dsp_ck through adc_bridge
+
+
+def behavioural_blocks(divide, delays):
+    """div_fb, div8 and pd as XSPICE gates with the delays measured on transistors at the corner.
+
+    Reads d_ck, d_ref_ck and d_align and gives d_fb, d_dsp_ck, d_q, d_t, d_bb_d, d_bb_t, and
+    d_dsp_logic, the filter clock delayed by the path from dsp_ck to a code pin less the logic's
+    own delay and the drivers' half edge. t toggles on the rising edge of ck_dco that comes
+    toggle_periods after the one that launches fb, as in pd, and is retimed on the falling edge of
+    dsp_ck.
     """
-    label, divide, phase, offset = COLD_CASES[index]
-    name = f"cold{index}"
-    fit = wide_fit(bands[divide], swept, offset)
-    parameters = {**loop.logic_parameters(divide, 0, FINE_MID, mode=0), **COLD_LOGIC}
-    vvp = loop.compile_logic(corner, f"{name}_logic", parameters)
-    edges = COLD_FIRST_EDGE + phase + loop.REF_PERIOD * np.arange(int(COLD_STOP / loop.REF_PERIOD) + 2)
-    text = loop.model_deck(corner, name, fit, vvp, osdi, edges, COLD_STOP, divide)
-    marker = "\n.options method=trap"
-    if marker not in text:
-        raise SimulationError("the behavioural loop deck no longer ends in the expected control block")
-    tmax = 1 / (divide * REF_FREQUENCY) / 50
-    text = text[:text.index(marker)] + f"""
-.options method=trap bypass=0 reltol=1e-3
-.control
-set num_threads=1
-option klu
-stop when v(lock) > {corner.vdd / 2}
-tran {tmax / 10:.4g} {COLD_STOP:.6g} 0 {tmax:.4g}
-let last = length(time) - 1
-let lock_time = time[last]
-print lock_time
-.endc
-.end
-"""
+    def clock_to_q(total, *parts):
+        value = total - sum(parts)
+        if value <= 0:
+            raise MeasureError(f"a measured delay of {total * 1e12:.1f} ps is shorter than the gates that model it")
+        return f"{value:.6g}"
+
+    def flop_model(name, rise, fall, ahead):
+        # XSPICE adds an edge's own delay to the clock's, so the faster edge takes FLOP_EDGE
+        clock = float(clock_to_q(min(rise, fall), ahead, FLOP_EDGE))
+        return (f".model {name} d_dff clk_delay={clock:.6g} rise_delay={rise - ahead - clock:.6g} "
+                f"fall_delay={fall - ahead - clock:.6g}")
+
+    code = delays.code_path - loop.LOGIC_DELAY - DRIVE_EDGE / 2
+    stages = delays.toggle_periods
+    lines = ["* DIVIDERS",
+             "adiv8 d_ck d_dsp_ck div8",
+             f".model div8 d_fdiv div_factor=8 high_cycles=4 i_count=0 "
+             f"rise_delay={clock_to_q(delays.div8_rise, BRIDGE_DELAY)} "
+             f"fall_delay={clock_to_q(delays.div8_fall, BRIDGE_DELAY)}",
+             loop.divider_model(divide, "d_ck", "d_align", "d_fb", delay=float(clock_to_q(delays.div_fb, BRIDGE_DELAY,
+                                                                                          FLOP_EDGE))),
+             "",
+             "* DETECTOR",
+             "* The reference seen at fb reaches the latch as set or reset a decision's delay later.",
+             "asample d_ref_ck d_fb null null d_sample d_sample_n sample",
+             "adecided d_fb d_decided decision",
+             f".model decision d_buffer rise_delay={clock_to_q(delays.decision, GATE_DELAY)} "
+             f"fall_delay={clock_to_q(delays.decision, GATE_DELAY)}",
+             "aset [d_decided d_sample] d_set latch_input",
+             "areset [d_decided d_sample_n] d_reset latch_input",
+             f".model latch_input d_and rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g}",
+             "alatch d_sample d_decided null null d_q null latch",
+             f".model latch d_dff clk_delay={GATE_DELAY:g} rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g}",
+             "* fb sampled on rising edges of ck_dco, t toggled on the edge where it is first seen high"]
+    previous = "d_fb"
+    for stage in range(1, stages + 1):
+        lines.append(f"afb_{stage} {previous} d_ck null null d_fb_{stage} d_fb_{stage}n sample")
+        previous = f"d_fb_{stage}"
+    first = f"d_fb_{stages - 1}" if stages > 1 else "d_fb"
+    lines += [f".model sample d_dff clk_delay={GATE_DELAY:g} rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g}",
+              f"aedge [{first} d_fb_{stages}n] d_edge edge_and",
+              f".model edge_and d_and rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g}",
+              "anext [d_t d_edge] d_t_next next_xor",
+              f".model next_xor d_xor rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g}",
+              "atoggle d_t_next d_ck null null d_t null toggle",
+              flop_model("toggle", delays.toggle_rise, delays.toggle_fall, BRIDGE_DELAY),
+              "adsp_n d_dsp_ck d_dsp_n dsp_invert",
+              f".model dsp_invert d_inverter rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g}",
+              "aretime_d d_q d_dsp_n null null d_bb_d null retime",
+              "aretime_t d_t d_dsp_n null null d_bb_t null retime",
+              flop_model("retime", delays.retime_rise, delays.retime_fall, GATE_DELAY),
+              "",
+              "* FILTER CLOCK INTO THE LOGIC",
+              "acode_path d_dsp_ck d_dsp_logic code_path",
+              f".model code_path d_buffer rise_delay={clock_to_q(code, 0.0)} fall_delay={clock_to_q(code, 0.0)}"]
+    return "\n".join(lines)
+
+
+def reference_table(path, rises):
+    """A d_source table of the reference: high at each rise, low midway to the next.
+
+    ngspice's d_source keeps full precision in its times, where a PWL reference through adc_bridge
+    would reach the digital side at the first time point after its crossing, up to a time step late.
+    """
+    rises = np.asarray(rises, float)
+    if rises.size < 2 or np.any(np.diff(rises) <= 0) or rises[0] <= 0:
+        raise MeasureError("the reference edges must be positive and rising")
+    falls = np.append(0.5 * (rises[:-1] + rises[1:]), rises[-1] + loop.REF_PERIOD / 2)
+    lines = ["0 0s"] + [f"{time:.15e} {state}" for rise, fall in zip(rises, falls)
+                        for time, state in ((rise, "1s"), (fall, "0s"))]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def behavioural_head(corner, name, fit, osdi, table):
+    vdd = corner.vdd
+    return "\n".join([
+        f"behavioural loop {name} at {corner.name}",
+        ".control", f"pre_osdi {osdi}", ".endc", "",
+        "* REFERENCE",
+        "aref [d_ref_ck] reference",
+        f'.model reference d_source input_file="{table}"',
+        "",
+        "* BRIDGES",
+        f".model sense adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay={BRIDGE_DELAY:g} "
+        f"fall_delay={BRIDGE_DELAY:g}",
+        f".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise={DRIVE_EDGE:g} "
+        f"t_fall={DRIVE_EDGE:g}",
+        f".model probe dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise={PROBE_EDGE:g} "
+        f"t_fall={PROBE_EDGE:g}",
+        "",
+        "* OSCILLATOR",
+        f"ndco {' '.join(COARSE_BITS + FINE_BITS)} ck_dco dco_fit",
+        f".model dco_fit osc {fit.parameters()} vdd={vdd}",
+        "adco [ck_dco] [d_ck] sense",
+    ])
+
+
+BEHAVIOURAL_PROBES = {"ck_dco": "v(ck_dco)", "fb": "v(fb)", "t": "v(t)", "set": "v(set)", "reset": "v(reset)",
+                      "dsp_ck": "v(dsp_ck)", "bb_t": "v(bb_t)", "code": "v(code_probe)"}
+
+
+def behavioural_latency(corner, band, osdi, delays, transistors, log):
+    """The latency run again with the behavioural detector and dividers of the cold start, which
+    must give the least latency and the block delays of the transistor run."""
+    vdd = corner.vdd
+    name = "latency_behavioural"
+    table = f"{name}_ref.txt"
+    edges = LATENCY_FIRST_EDGE + loop.REF_PERIOD * np.arange(LATENCY_CYCLES + 2)
+    reference_table(corner.folder / table, edges)
+    stop = edges[-1]
+    vectors = list(BEHAVIOURAL_PROBES.values())
+    text = "\n".join([
+        behavioural_head(corner, name, band.fit, osdi, table),
+        *[f"vcode_{pin} {pin} 0 dc {level * vdd}"
+          for pin, level in zip(COARSE_BITS + FINE_BITS, loop.code_levels(band.coarse, band.fine))],
+        "valign align_level 0 0",
+        "aalign [align_level] [d_align] sense",
+        "",
+        behavioural_blocks(band.divide, delays),
+        "",
+        "* LOGIC'S OWN DELAY AND A DRIVER, AS IN THE TRANSISTOR RUN",
+        "alogic d_dsp_logic d_code logic_delay",
+        f".model logic_delay d_buffer rise_delay={loop.LOGIC_DELAY} fall_delay={loop.LOGIC_DELAY}",
+        "adrive [d_code] [code_probe] drive",
+        "",
+        "* PROBES",
+        "aprobe [d_fb d_t d_set d_reset d_dsp_ck d_bb_t] [fb t set reset dsp_ck bb_t] probe",
+        loop.control(corner, stop, 1 / (band.divide * REF_FREQUENCY) / 50, vectors, corner.folder / f"{name}.dat"),
+    ])
     loop.run_deck(corner, name, text)
+    wave = loop.read_single(corner.folder / f"{name}.dat", stop)
+    found = latency_edges(wave, BEHAVIOURAL_PROBES, vdd)
+    after = LATENCY_FIRST_EDGE + loop.REF_PERIOD
+    cycles, fixed, _ = latency_figures(found, after)
+    model = block_delays(found, after)
+    log(f"least latency at N = {band.divide}: transistors {transistors[0]:.3f} DCO periods and "
+        f"{transistors[1] * 1e9:.3f} ns, behavioural loop of the cold start {cycles:.3f} DCO periods and "
+        f"{fixed * 1e9:.3f} ns")
+    log("block delays in the behavioural loop: " + model.text())
+    agree_latency(transistors, (cycles, fixed), delays, model)
+    return cycles, fixed
+
+
+def agree_latency(transistors, behavioural, delays, model):
+    """The behavioural loop must repeat the transistor run's least latency and block delays."""
+    (cycles, fixed), (model_cycles, model_fixed) = transistors, behavioural
+    if abs(model_cycles - cycles) > LATENCY_AGREE or abs(model_fixed - fixed) > FIXED_AGREE:
+        raise MeasureError(f"the behavioural least latency, {model_cycles:.3f} DCO periods and {model_fixed * 1e9:.3f} "
+                           f"ns, differs from the transistors' {cycles:.3f} and {fixed * 1e9:.3f} ns")
+    if model.toggle_periods != delays.toggle_periods:
+        raise MeasureError(f"t moves {model.toggle_periods} DCO periods after fb's launch in the behavioural loop, "
+                           f"{delays.toggle_periods} on transistors")
+    for field in ("div_fb", "div8_rise", "div8_fall", "toggle_rise", "toggle_fall", "decision", "retime_rise",
+                  "retime_fall", "code_path"):
+        measured, modelled = getattr(delays, field), getattr(model, field)
+        if abs(modelled - measured) > DELAY_AGREE:
+            raise MeasureError(f"{field} is {modelled * 1e12:.1f} ps in the behavioural loop and "
+                               f"{measured * 1e12:.1f} ps on transistors")
+
+
+def corner_latency(corner, band, osdi, log):
+    """The transistor latency run, then the behavioural loop's check against it."""
+    cycles, fixed, delays = least_latency(corner, band, osdi, log)
+    behavioural_latency(corner, band, osdi, delays, (cycles, fixed), log)
+    return cycles, fixed, delays
+
+
+# NOISE AT THE DETECTOR
+
+DETECTOR_NAMES = tuple(name for name in budget.SOURCES if name not in budget.OUTPUT_SOURCES)
+
+
+def reference_shift(sources, seed, edges):
+    """Shift of each reference edge that gives the detector budget.py's noise for that seed.
+
+    budget.py's detector sees the feedback's time error less the reference's, with the free-running
+    oscillator in the first and reference, ref_buf, pd and div_fb in the second, so a noiseless
+    osc.va sees the same when every reference edge moves by the second less the first. The records
+    are drawn at budget.py's full length and cut, so that the start sees the same noise process.
+    """
+    cycles = budget.WARMUP + budget.CYCLES
+    if not 0 < edges <= cycles:
+        raise MeasureError(f"{edges} reference edges for a record of {cycles} cycles")
+    oscillator, detector, _ = sources.records(DETECTOR_NAMES, [seed], cycles)
+    return (detector[0] - oscillator[0])[:edges], oscillator[0], detector[0]
+
+
+def locked_rms(model_loop, oscillator, detector, edges):
+    """rms at the detector of budget.py's loop, locked from the start, over the first edges of a record."""
+    _, seen = budget.simulate_batch(model_loop, edges, oscillator[None, :edges], detector[None, :edges])
+    return float(np.sqrt(np.mean(seen[0] ** 2)))
+
+
+# COLD START
+
+def cold_deck(corner, name, fit, vvp, osdi, table, divide, delays, stop):
+    vdd = corner.vdd
+    logic = loop.logic_instance(vvp)
+    inputs = "[d_ref_ck d_dsp_ck d_bb_d d_bb_t]"
+    if inputs not in logic:
+        raise SimulationError("the logic's instance no longer reads d_ref_ck, d_dsp_ck, d_bb_d and d_bb_t")
+    tmax = 1 / (divide * REF_FREQUENCY) / 50
+    outputs = " ".join(COARSE_BITS + FINE_BITS)
+    return "\n".join([
+        behavioural_head(corner, name, fit, osdi, table),
+        f"acodes [{' '.join('d_' + pin for pin in COARSE_BITS + FINE_BITS)}] [{outputs}] drive",
+        "",
+        behavioural_blocks(divide, delays),
+        "",
+        logic.replace(inputs, "[d_ref_ck d_dsp_logic d_bb_d d_bb_t]"),
+        "",
+        "* PROBES",
+        "aprobe [d_lock] [lock] probe",
+        "",
+        ".options method=trap bypass=0 reltol=1e-3",
+        ".control",
+        "set num_threads=1",
+        "option klu",
+        f"stop when v(lock) > {vdd / 2}",
+        f"tran {tmax / 10:.4g} {stop:.6g} 0 {tmax:.4g}",
+        "let last = length(time) - 1",
+        "let lock_time = time[last]",
+        "print lock_time",
+        ".endc",
+        ".end",
+        ""])
+
+
+CAL_FAIL = re.compile(r"^CAL_FAIL at (\d+) ps$", re.MULTILINE)
+
+
+def watched_logic(corner, name, parameters):
+    """The co-simulated logic as compile_logic builds it, with cold_watch beside it as a second root,
+    which prints the time of any entry to CAL_FAIL."""
+    target = corner.folder / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-s", "annlock_cosim", "-s", "cold_watch", "-o", str(target)]
+    command += [f"-Pannlock_cosim.{key}={value}" for key, value in parameters.items()]
+    command += [str(ROOT / "model/annlock_cosim.sv"), str(ROOT / "benches/cold_watch.sv")]
+    command += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    loop.run_tool(command, corner.folder / f"{name}.iverilog.log", "iverilog")
+    return target
+
+
+@dataclass
+class Start:
+    label: str
+    divide: int
+    phase: float                # first reference edge after COLD_FIRST_EDGE
+    offset: float               # Hz, on the fitted oscillator
+    seed: int                   # of budget.py's noise records
+
+
+def cold_start(corner, name, start, bands, swept, osdi, delays, sources, model_loop, log):
+    """Power-up to LOCK in the behavioural loop with the logic in auto mode, for one start.
+
+    The run stops when LOCK rises, so a start costs its own lock time and no more. Gives its lock
+    time in us, or None without LOCK.
+    """
+    fit = wide_fit(bands[start.divide], swept, start.offset)
+    parameters = {**loop.logic_parameters(start.divide, 0, FINE_MID, mode=0), **COLD_LOGIC}
+    vvp = watched_logic(corner, f"{name}_logic", parameters)
+    count = int(COLD_STOP / loop.REF_PERIOD) + 2
+    shift, oscillator, detector = reference_shift(sources, start.seed, count)
+    edges = COLD_FIRST_EDGE + start.phase + loop.REF_PERIOD * np.arange(count) + shift
+    table = f"{name}_ref.txt"
+    reference_table(corner.folder / table, edges)
+    loop.run_deck(corner, name, cold_deck(corner, name, fit, vvp, osdi, table, start.divide, delays, COLD_STOP))
+    log(f"cold start, {start.label}, noise seed {start.seed}: reference edges moved by {np.sqrt(np.mean(shift ** 2)) * 1e12:.2f} "
+        f"ps rms over {count} edges (free-running oscillator, reference, ref_buf, pd and div_fb); in lock the same "
+        f"record gives {locked_rms(model_loop, oscillator, detector, count) * 1e12:.2f} ps rms at the detector "
+        f"(budget.py, N = {start.divide}, final gear, slowest alignment)")
+
     output = (corner.folder / f"{name}.log").read_text()
     found = [line for line in output.splitlines() if line.strip().startswith("lock_time =")]
     if len(found) != 1:
         raise MeasureError(f"cold start {name} printed no end time")
     end = float(found[0].split("=")[1])
+    failed = [float(found.group(1)) * 1e-6 for found in CAL_FAIL.finditer(output)]
+    if failed:
+        log(f"cold start, {start.label}: CAL_FAIL at {failed[0]:.2f} us")
     if "condition met" not in output or end >= COLD_STOP * (1 - 1e-6):
-        log(f"cold start, {label}: no LOCK within {COLD_STOP * 1e6:.0f} us")
-        return label, None
-    log(f"cold start, {label}: LOCK at {end * 1e6:.2f} us")
-    return label, end * 1e6
+        log(f"cold start, {start.label}: no LOCK within {COLD_STOP * 1e6:.0f} us")
+        return None, (failed[0] if failed else None)
+    log(f"cold start, {start.label}: LOCK at {end * 1e6:.2f} us")
+    return end * 1e6, (failed[0] if failed else None)
+
+
+def cold_case(corner, bands, swept, osdi, index, delays, sources, model_loop, log):
+    """One of the CI's cold starts, as its label and its lock time in us, or None without LOCK."""
+    label, divide, phase, offset, seed = COLD_CASES[index]
+    value, _ = cold_start(corner, f"cold{index}", Start(label, divide, phase, offset, seed), bands, swept, osdi,
+                          delays, sources, model_loop, log)
+    return label, value
 
 
 # PLOT
@@ -1054,35 +1467,47 @@ def main():
         bands, swept = fit_bands(corner, log)
         jitter_band = bands[JITTER_DIVIDE]
         runs["oscillator"] = slots.submit(logged, oscillator_noise, corner, jitter_band)
-        runs["latency"] = slots.submit(logged, least_latency, corner, bands[LATENCY_DIVIDE], osdi)
-        for index in range(len(COLD_CASES)):
-            runs[f"cold{index}"] = slots.submit(logged, cold_case, corner, bands, swept, osdi, index)
+        runs["latency"] = slots.submit(logged, corner_latency, corner, bands[LATENCY_DIVIDE], osdi)
         (oscillator, _), (least, _) = settle(runs, ["oscillator", "latency"])
         frequencies, densities, f_out = oscillator
         runs["edges"] = slots.submit(logged, block_edges, corner, frequencies, f_out)
-        # budget.py waits for every ngspice run, which keeps WORKERS processes busy at most
-        settle(runs, list(runs))
-        edges = runs["edges"].result()[0]
+        (edges, _), = settle(runs, ["edges"])
         sources = budget.Sources(frequencies, densities, edges)
 
-        # BUDGET.PY RUNS
+        # BUDGET.PY RUNS AND COLD STARTS
         def model_loop(band, latencies):
             kp, ki = budget.final_gains(band.coarse)
             return budget.Loop(band.divide, band.fit.k_f, latencies, band.fit.lag_share, band.fit.lag_tau,
                                kp=kp, ki=ki, ideal_code=band.ideal_code)
 
+        # budget.py's runs share the slots with the cold starts, so WORKERS processes compute at most.
+        # A stopping bench terminates the pool, which never ends a pending result, so the slot polls.
+        def pooled(function, *arguments):
+            result = pool.apply_async(function, arguments)
+            while not result.ready():
+                if loop.STOPPED.is_set():
+                    raise SimulationError(f"{function.__name__} stopped with the bench")
+                result.wait(1)
+            return result.get()
+
         patterns = {divide: budget.latency_patterns(divide, least[0] / (divide * REF_FREQUENCY) + least[1],
                                                     divide * REF_FREQUENCY) for divide in DIVIDES}
-        slowest_pattern = max(patterns[JITTER_DIVIDE], key=lambda pattern: np.mean(pattern))
+        slowest = {divide: max(patterns[divide], key=lambda pattern: np.mean(pattern)) for divide in DIVIDES}
+        slowest_pattern = slowest[JITTER_DIVIDE]
+        for index, case in enumerate(COLD_CASES):
+            divide = case[1]
+            runs[f"cold{index}"] = slots.submit(logged, cold_case, corner, bands, swept, osdi, index, least[2],
+                                                sources, model_loop(bands[divide], slowest[divide]))
         # peaking with the most alignments takes longest, so it starts first
-        transfers = {divide: pool.apply_async(budget.peaking, (model_loop(bands[divide], patterns[divide][0]), sources,
-                                                               patterns[divide], arguments.seeds))
-                     for divide in sorted(DIVIDES, key=lambda divide: -len(patterns[divide]))}
-        drift_run = pool.apply_async(logged, (drift_ramp, corner, jitter_band, sources, slowest_pattern))
-        jitter_run = pool.apply_async(budget.jitter, (model_loop(jitter_band, slowest_pattern), sources))
-        rj, fraction, breakdown, detector_rms, spectra = jitter_run.get()
-        transfers = {divide: transfers[divide].get() for divide in DIVIDES}
-        drift, drift_lines = drift_run.get()
+        modelled = {f"peaking_n{divide}": slots.submit(pooled, budget.peaking, model_loop(bands[divide], patterns[divide][0]),
+                                                       sources, patterns[divide], arguments.seeds)
+                    for divide in sorted(DIVIDES, key=lambda divide: -len(patterns[divide]))}
+        modelled["drift"] = slots.submit(pooled, logged, drift_ramp, corner, jitter_band, sources, slowest_pattern)
+        modelled["jitter"] = slots.submit(pooled, budget.jitter, model_loop(jitter_band, slowest_pattern), sources)
+        settle({**runs, **modelled}, list(runs) + list(modelled))
+        transfers = {divide: modelled[f"peaking_n{divide}"].result() for divide in DIVIDES}
+        drift, drift_lines = modelled["drift"].result()
+        rj, fraction, breakdown, detector_rms, spectra = modelled["jitter"].result()
         pool.close()
 
         for name in ("oscillator", "latency", "edges"):
@@ -1152,8 +1577,9 @@ def main():
             print(message, flush=True)
         else:
             case, lock_us = budget.slowest(times)
-            log(f"from the behavioural loop at {corner.name} (osc.va fitted over the whole coarse range, "
-                f"behavioural dividers and detector, logic in d_cosim in auto mode): slowest cold start {case}")
+            log(f"from the behavioural loop at {corner.name} (osc.va fitted over the whole coarse range, dividers "
+                f"and detector with the delays of the latency run, reference edges moved by budget.py's detector "
+                f"noise, logic in d_cosim in auto mode): slowest cold start {case}")
             print(f"lock_us = {lock_us:.2f}")
         log("ngspice CPU: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in corner.cpu.items()))
     except BaseException as error:
