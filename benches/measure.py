@@ -371,7 +371,9 @@ def fit_lag(rises, step, stop, f_before, f_after, skip=3e-9, group=8):
     Windows are whole filter-clock cycles, so div8's load pattern drops out. The time constant is
     sought from 1 to 50 ns, since a slower one is a drift within the span. Periods that start
     within skip of the step are left out: the drivers and the ring itself take two or three
-    periods to follow a code. Gives share, tau and the rms residual.
+    periods to follow a code. A lag faster than skip is over before the first window and cannot
+    be told from the drivers' own delay, so the search starts at skip. Gives share, tau and the
+    rms residual.
     """
     rises = np.sort(np.asarray(rises, float))
     if f_after == f_before:
@@ -384,8 +386,10 @@ def fit_lag(rises, step, stop, f_before, f_after, skip=3e-9, group=8):
     middle = 0.5 * (bounds[:-1] + bounds[1:]) - step
     excess = group / np.diff(bounds) - f_after
 
+    # Below skip, the windows leave the share unbounded: a fit at 1 ns took 94 times the step.
     best = None
-    for tau in np.geomspace(1e-9, 50e-9, 300):
+    taus = np.geomspace(1e-9, 50e-9, 300)
+    for tau in taus[taus >= skip]:
         basis = np.column_stack([np.ones_like(middle), np.exp(-middle / tau)])
         (offset, amplitude), *_ = np.linalg.lstsq(basis, excess, rcond=None)
         residual = float(np.sqrt(np.mean((excess - basis @ [offset, amplitude]) ** 2)))

@@ -187,6 +187,13 @@ def test_fit_lag_recovers_share_and_time_constant(share, tau):
     assert found_tau == pytest.approx(tau, rel=0.05)
 
 
+def test_fit_lag_seeks_no_lag_faster_than_the_periods_it_leaves_out():
+    # a lag of 1.5 ns is over before the first window, 3 ns after the step
+    share, tau, _ = measure.fit_lag(lagged_rises(0.3, 1.5e-9), 100e-9, 200e-9, 800e6, 806.5e6)
+    assert tau == pytest.approx(3e-9, rel=0.02)
+    assert 0 < share < 0.3
+
+
 def test_fit_lag_sees_a_step_down():
     rises = lagged_rises(0.3, 20e-9, before=806.5e6, after=800e6)
     share, tau, _ = measure.fit_lag(rises, 100e-9, 200e-9, 806.5e6, 800e6)
