@@ -55,3 +55,10 @@ clean:
 phase-noise: build
 	signoff sim signoff/annlock.toml model --corner ss
 	cp build/signoff/annlock.sim.model/spec/model/ss/phase_noise.png doc/phase_noise.png
+
+# COLD STARTS OVER N, PHASE, OFFSET AND NOISE SEED
+# Twenty-one starts at one corner, three at a time, and their note: make cold-starts CORNER=ss
+.PHONY: cold-starts
+cold-starts: build
+	signoff sim benches/cold_starts.toml cold_starts --corner $(CORNER)
+	cp build/signoff/cold_starts.sim.cold_starts/spec/cold_starts/$(CORNER)/cold-starts.md doc/cold-starts-$(CORNER).md
