@@ -3,8 +3,9 @@
 benches/model_bench.py is bench `model`. It measures the oscillator core, the detector path and the
 dividers on transistors at the corner, turns those measurements into the per-reference-cycle loop of
 model/budget.py, and runs that loop for random jitter, jitter-transfer peaking and the drift ramp.
-Cold start runs in the ngspice behavioural loop. Every figure the bench prints is a model estimate
-and says so on the line above it.
+Cold start runs in the ngspice behavioural loop, with the detector and dividers timed from the
+same run's transistors and the detector noise of the budget. Every figure the bench prints is a
+model estimate and says so on the line above it.
 
 ## Runs
 
@@ -14,14 +15,16 @@ and says so on the line above it.
 | `kicks` | the same core at the N = 16 codes, 24 charge kicks of 10 fC on ring node n1, one every 8 periods, 50 time steps a period | impulse sensitivity, the cycle's bias points, vr, out_buf's edge |
 | `stage_noise` | one ring stage, input, output and vr held at each of 16 bias points of the cycle | noise current of the stage over the cycle (.noise) |
 | `array_noise` | bias and both arrays at the N = 16 codes, vr held at its running level | noise current into vr, vbp included (.noise), and the current of one fine code |
-| `latency` | osc.va at the N = 12 codes driving ref_buf, pd, div_fb (free-running, align low) and div8 on transistors with the kit buffers, and beside them the path from dsp_ck to a code pin (kit clock buffer, the logic's clock-to-output delay of d_cosim, bridge, kit buffer), six reference cycles | least latency from a feedback edge to a code pin, the edges of ref_buf, pd and div_fb |
+| `latency` | osc.va at the N = 12 codes driving ref_buf, pd, div_fb (free-running, align low) and div8 on transistors with the kit buffers, and beside them the path from dsp_ck to a code pin (kit clock buffer, the logic's clock-to-output delay of d_cosim, bridge, kit buffer), six reference cycles | least latency from a feedback edge to a code pin, the edges of ref_buf, pd and div_fb, the delays of div_fb, div8, the toggle, the decision and the retiming |
+| `latency_behavioural` | the same six cycles with the cold start's XSPICE detector and dividers, built from those delays | the same least latency and delays, which must agree with the transistors' |
 | `edge_ref_buf`, `edge_pd`, `edge_div_fb`, `edge_out_buf` | each block alone, its switching nodes held at the levels of one edge of the latency or kick run (.noise) | the time-error density of each block's timed edge |
 | budget | model/budget.py, 2^16 reference cycles after 2^12 of warm-up, seed 1 | `rj_ps`, `peaking_db`, the drift excursions |
-| `cold0` to `cold2` | behavioural loop from power-up in auto mode (osc.va over the whole coarse range, behavioural dividers and detector, the RTL in d_cosim), stopped when LOCK rises | `lock_us` |
+| `cold0` to `cold2` | behavioural loop from power-up in auto mode (osc.va over the whole coarse range, the dividers and detector of `latency_behavioural`, reference edges moved by the budget's detector noise, the RTL in d_cosim), stopped when LOCK rises | `lock_us` |
 
 The lag is fitted on the N = 16 band with the loop bench's fit, and every band takes it. Where the
-step from fine 0 to 63 gives no first-order lag to fit, the model runs without one and the bench
-prints NO LAG on its own line.
+step from fine 0 to 63 gives no first-order lag to fit, or a lagged share outside 0 to 1, the bench
+fails with NO LAG in its message, because a model without the lag would show less peaking than the
+circuit.
 
 The .noise decks use the default sparse solver, since KLU breaks .noise. With most nodes of a
 dynamic block held, ngspice sometimes finds an edge deck's operating point only by true gmin
@@ -136,11 +139,49 @@ coarse curvature fitted to the coarse sweep, so that the band search sees the os
 range. ngspice stops the run when LOCK rises, so a case costs its own lock time. A case without LOCK
 by 30 us prints `COLD START FAILED` and no `lock_us`, and the row then fails as not measured.
 
-| case | N | reference phase | oscillator offset |
-|---|---|---|---|
-| `cold0` | 16 | 0 | none |
-| `cold1` | 16 | 10 ns | +3 MHz |
-| `cold2` | 12 | 5 ns | -3 MHz |
+The detector and dividers are XSPICE gates with the delays that the latency run measured at the
+corner:
+
+| block | modelled as | delay taken from the latency run |
+|---|---|---|
+| div_fb | counter of flip-flops and look-up tables on ck_dco, restarted by align | rising edge of ck_dco to fb |
+| div8 | divide-by-8 on ck_dco | rising edge of ck_dco to each edge of dsp_ck |
+| pd, decision | ref sampled at fb, passed to set or reset and the latch | fb to the rise of set or reset |
+| pd, toggle | fb sampled on rising edges of ck_dco, t toggled on the edge where it is first seen | rising edge of ck_dco to each edge of t, and the count of DCO periods from the edge that launches fb |
+| pd, retiming | q and t sampled on the falling edge of dsp_ck | falling edge of dsp_ck to each edge of bb_t |
+| dsp_ck to the code pins | the logic's clock delayed ahead of d_cosim | rising edge of dsp_ck to the code probe |
+
+q moves only when the decision changes, which it does not in the latency run's six cycles at one
+code, so the decision is timed to the latch's input. The run `latency_behavioural` repeats the
+latency run with these gates, and the bench fails unless the least latency agrees within 0.02 DCO
+periods and 20 ps and every block delay within 5 ps. The code probe of the transistor run follows
+dsp_ck through adc_bridge, which moves it by up to a time step, so that delay is a median over
+loads that may spread by 40 ps.
+
+The reference reaches the logic and the detector from a d_source table of edge times. A PWL
+reference through adc_bridge reaches the digital side at the first time point after its crossing,
+up to a time step (33 ps at N = 12) late, which would add a second noise of its own. Every
+reference edge is moved by the detector noise that budget.py integrates: the free-running
+oscillator's record less the record of the reference, ref_buf, pd and div_fb (div_fb with its
+sign), drawn by Sources.records at the budget's full length with the case's seed and cut to the
+start's 1502 edges. A late reference is an early feedback edge, so the detector sees what
+budget.py's detector sees. The bench prints the rms of each record it applies and what the same
+record gives at the detector of budget.py's locked loop on that band. The record is dominated by
+the free-running oscillator's slow wander, tens to a thousand ps over the start, which the loop
+tracks as it tracks an offset.
+
+A second root module beside the logic (benches/cold_watch.sv) prints the time of any entry to
+CAL_FAIL, and the bench logs it.
+
+| case | N | reference phase | oscillator offset | noise seed |
+|---|---|---|---|---|
+| `cold0` | 16 | 0 | none | 1 |
+| `cold1` | 16 | 10 ns | +3 MHz | 2 |
+| `cold2` | 12 | 5 ns | -3 MHz | 3 |
+
+`make cold-starts CORNER=...` runs 21 starts of the same deck at one corner (seven at each of N =
+12, 16 and 18, offsets from -15 to +15 MHz, seven reference phases, a seed each), three at a time,
+and writes their lock times to doc/cold-starts-CORNER.md.
 
 ## Results
 
@@ -205,3 +246,9 @@ simulations beside them.
   chooses the dsp_ck edge that captures it.
 - The osc.va of the cold start is smooth over the coarse code, so a non-monotonic coarse step
   would not show in `lock_us`.
+- The cold start's delays are measured at N = 12 and one code. The decision is timed to the latch's
+  input with the large overdrive of the latency run, while near lock the sense amplifier resolves
+  more slowly. It stays well ahead of the capturing edge either way.
+- With the corner's delays and noise, `cold2` (N = 12) misses LOCK at tt because the final gear
+  inherits I more than a code off and TRACK expires first (Cold start from the corner's own
+  blocks).

@@ -157,3 +157,24 @@ of this release, beside one other simulation), against 25.1 min in series in CI 
 In the clean-clone CI run of commit 2bff8e6 the bench took 12.1, 11.5 and 14.2 min at tt, ss and ff
 beside the loop bench and the rest, and its run for the fault bias_bypass_gate was part of the
 faults' 6.1 min.
+
+## Cold starts after the latency and noise runs
+
+The cold starts now take the latency run's delays and the noise densities of the kick, noise and
+edge runs, so they start only after the edge decks, beside budget.py's runs. Those share the three
+slots with the cold starts, so that the bench still computes with three processes at most.
+`latency_behavioural` takes under a second.
+
+Bench model at tt, schematic, runs of this branch outside CI on the shared machine (another
+bench's simulations beside them), timed with `/usr/bin/time -v`:
+
+| | before the change | after it |
+|---|---|---|
+| wall | 7.95 min | 9.71 min |
+| CPU, user and system | 838 s | 857 s |
+| ngspice CPU, `cold0` to `cold2` | 78, 78 and 67 s | 57, 65 and 102 s |
+| ngspice CPU, `osc_bands0` | 191 s | 252 s |
+
+The after run's `cold2` ran its whole 30 us without LOCK (Cold start from the corner's own blocks),
+and its band run took 61 s more CPU than the same deck before, with the load beside it. The band fit
+took about 6 of the 9.7 minutes. The bench stays inside its 15 minutes at tt.

@@ -1,0 +1,71 @@
+# Cold start from the corner's own blocks
+
+## What was seen
+
+The cold-start row was read from a behavioural loop whose detector and dividers had the same
+delays at every corner (decision 300 ps, toggle 350 ps, retiming 150 ps, div8 80 ps, div_fb 60 ps)
+and no noise. Only osc.va was fitted at the corner. Its toggle moved t 350 ps after fb, where pd
+moves t two DCO periods after the edge of ck_dco that launches fb, about 3.2 ns after fb at N = 12.
+The starts therefore locked with a latency some 3 ns shorter than the latency run measures, and the
+lock test never saw the 5 to 8 ps rms at the detector that the jitter figure integrates.
+
+## Cause
+
+The deck was written before the latency run existed and kept its placeholder delays. Nothing
+compared its latency with the transistors'.
+
+## Fix
+
+The cold-start deck is now built in the model bench from the same run's measurements (Model bench,
+Cold start):
+
+- The latency run also records set, reset and bb_t, and the bench takes the delays of div_fb, div8,
+  the toggle, the decision, the retiming and the path from dsp_ck to a code pin from it. t and bb_t
+  have different delays rising and falling (205 and 211 ps, 294 and 252 ps at tt), so each edge
+  keeps its own.
+- The toggle is a chain of flip-flops on the rising edges of ck_dco, so t moves on the edge the
+  transistors show, counted from the edge that launches fb.
+- A behavioural copy of the latency run checks the gates against the transistors before any start
+  runs.
+- The reference comes from a d_source table, since a PWL reference through adc_bridge is late by up
+  to a time step, and each edge is moved by budget.py's detector noise for the start's seed.
+
+## Result at tt
+
+Bench model at tt, schematic, a run of this branch outside CI (`signoff sim signoff/annlock.toml
+model --corner tt`):
+
+| figure | transistors | behavioural loop |
+|---|---|---|
+| least latency at N = 12 | 6.176 DCO periods and 0.416 ns | 6.176 DCO periods and 0.415 ns |
+| div_fb, from ck_dco | 298.2 ps | 299.9 ps |
+| div8, rising and falling | 591.8, 496.3 ps | 593.6, 498.0 ps |
+| t, rising and falling, 2 periods after fb's launch | 204.8, 211.2 ps | 206.5, 212.9 ps |
+| decision, fb to set or reset | 156.0 ps | 156.0 ps |
+| bb_t, rising and falling, from the falling edge of dsp_ck | 293.9, 252.3 ps | 293.9, 252.3 ps |
+| dsp_ck to a code pin | 416.4 ps | 414.7 ps |
+
+| case | noise record applied, rms over 1502 edges | the same record at the detector in lock (budget.py) | lock, old deck | lock, this deck |
+|---|---|---|---|---|
+| `cold0`, N = 16 | 862.8 ps | 5.07 ps | 15.11 us | 13.82 us |
+| `cold1`, N = 16, +3 MHz | 59.9 ps | 4.75 ps | 14.46 us | 13.80 us |
+| `cold2`, N = 12, -3 MHz | 1144.4 ps | 9.84 ps | 14.11 us | no LOCK by 30 us |
+
+The same run gives `detector_rms_ps` = 5.79 ps at N = 16, and every other figure of the bench equals
+that of the run before the change on the same netlists. The applied records are large because the
+free-running oscillator wanders slowly, which the loop tracks like a frequency offset. In lock they
+give the 5 to 10 ps that budget.py integrates, the most at N = 12, where Kp is 3/8 of a code.
+
+`cold2` fails, so the bench prints `COLD START FAILED` and the row cold_start is not measured at tt.
+Runs of its deck outside the bench, with the logic's state printed, show why:
+
+- Without noise, with the new delays, it locks at 18.59 us.
+- With noise it enters TRACK in the final gear at 13.53 us with I at 32.5 codes. The sum of e over
+  64 decisions climbs to +64 by 15.0 us and stays there while I creeps up at Ki = 3/1024 code a
+  decision. I reaches 33.8 codes and the sum starts to fall at 22.8 us, but TRACK expires at
+  23.77 us. The band search runs again and LOCK does not come by 30 us.
+
+The hand-over from the acquisition gears to the final gear at N = 12 leaves I more than a code from
+where the final gear can pull it in the time TRACK allows, and the noise moves where the
+acquisition leaves I. The sum of e was pinned, not widened by the noise, so the lock test's window
+is not what failed. The fix belongs to the sequencer's hand-over.
