@@ -11,16 +11,16 @@ lock test never saw the 5 to 8 ps rms at the detector that the jitter figure int
 
 ## Cause
 
-The deck was written before the latency run existed and kept its placeholder delays. Nothing
-compared its latency with the transistors'.
+The deck took its delays as fixed numbers, and nothing compared its latency with the latency
+run's.
 
 ## Fix
 
 The cold-start deck is now built in the model bench from the same run's measurements (Model bench,
 Cold start):
 
-- The latency run also records set, reset and bb_t, and the bench takes the delays of div_fb, div8,
-  the toggle, the decision, the retiming and the path from dsp_ck to a code pin from it. t and bb_t
+- The latency run also records set and reset, and the bench takes the delays of div_fb, div8, the
+  toggle, the decision, the retiming and the path from dsp_ck to a code pin from it. t and bb_t
   have different delays rising and falling (205 and 211 ps, 294 and 252 ps at tt), so each edge
   keeps its own.
 - The toggle is a chain of flip-flops on the rising edges of ck_dco, so t moves on the edge the
@@ -69,3 +69,13 @@ The hand-over from the acquisition gears to the final gear at N = 12 leaves I mo
 where the final gear can pull it in the time TRACK allows, and the noise moves where the
 acquisition leaves I. The sum of e was pinned, not widened by the noise, so the lock test's window
 is not what failed. The fix belongs to the sequencer's hand-over.
+
+## Starts over N, phase and offset
+
+`make cold-starts CORNER=tt` ran 21 starts of the same deck (doc/cold-starts-tt.md, generated with
+the run it came from). 19 locked, from 13.73 to 22.80 us with a median of 17.63 us. The slowest,
+N = 16 with the oscillator 10 MHz slow, leaves 2.2 us to the row's 25 us. Both misses are at N = 12,
+with the oscillator 15 MHz slow and 15 MHz fast, and neither entered CAL_FAIL. They are the same
+hand-over as `cold2`, and the note keeps them as listed misses. The sweep took 19.5 min wall with
+three starts at once and 41.4 min of ngspice CPU, after the band fit and the noise runs it repeats
+from the model bench.
