@@ -230,8 +230,8 @@ as in the release at every corner (N = 12 at tt and ss, N = 16 with the 10 ns ph
 is 1.9 us slower at tt and 1.3 us at ff, and 0.6 us faster at ss.
 
 The `lock_us` figures above come from the cold-start deck with fixed delays and no noise. With the
-corner's own delays and noise, the N = 16 starts lock in 13.8 us at tt and the N = 12 start misses
-LOCK, so the row is not measured at tt (Cold start from the corner's own blocks). The runs at
+corner's own delays and noise, `lock_us` is 18.73 us at ss and 15.60 us at ff, and at tt the N = 12
+start misses LOCK, so the row is not measured there (Cold start from the corner's own blocks). The runs at
 ss -40 C and ff 125 C 1.71 V are in Model bench at ss -40 C and ff 125 C 1.71 V.
 
 The wall times are on the shared machine with the three corners at once and 5 to 8 other

@@ -70,12 +70,31 @@ where the final gear can pull it in the time TRACK allows, and the noise moves w
 acquisition leaves I. The sum of e was pinned, not widened by the noise, so the lock test's window
 is not what failed. The fix belongs to the sequencer's hand-over.
 
+## Result at ss and ff
+
+Bench model at ss and ff, schematic, runs of this branch outside CI with the same commit of the
+bench (`--corner ss`, `--corner ff`). `rj_ps` (7.863 and 5.819 ps), `detector_rms_ps` and the
+peaking at each N (worst 0.243 and 0.215 dB) agree with the clean-clone CI run of this release to
+the digits the README gives, and so do the lag fits (11 % with 5.9 ns, 2 % with 50 ns).
+
+| corner | least latency at N = 12, transistors and behavioural loop | `cold0`, `cold1`, `cold2` | `lock_us` | before, with fixed delays |
+|---|---|---|---|---|
+| tt | 6.176 and 6.176 DCO periods, 0.416 and 0.415 ns | 13.82, 13.80 us, no LOCK | not measured | 15.11 us |
+| ss | 6.222 and 6.222 DCO periods, 0.470 and 0.466 ns | 13.98, 14.64, 18.73 us | 18.73 us | 19.37 us |
+| ff | 6.155 and 6.156 DCO periods, 0.384 and 0.383 ns | 15.60, 13.72, 14.01 us | 15.60 us | 19.13 us |
+
+The bench took 7.5 min wall and 688 s of CPU at ss and 10.3 min and 897 s at ff, one corner at a
+time, with other work on the shared machine.
+
 ## Starts over N, phase and offset
 
 `make cold-starts CORNER=tt` ran 21 starts of the same deck (doc/cold-starts-tt.md, generated with
 the run it came from). 19 locked, from 13.73 to 22.80 us with a median of 17.63 us. The slowest,
 N = 16 with the oscillator 10 MHz slow, leaves 2.2 us to the row's 25 us. Both misses are at N = 12,
-with the oscillator 15 MHz slow and 15 MHz fast, and neither entered CAL_FAIL. They are the same
-hand-over as `cold2`, and the note keeps them as listed misses. The sweep took 19.5 min wall with
+with the oscillator 15 MHz slow and 15 MHz fast, and neither entered CAL_FAIL. Their decks, run
+again outside the sweep with the logic's state printed, fail as `cold2` does. Both enter TRACK in
+the final gear at 12.7 us, the sum of e stays at -64 while I creeps down at Ki = 3/1024 code a
+decision (34.5 to 33.6 codes and 18.5 to 17.0 codes), and TRACK expires at 22.9 us. The note keeps
+them as listed misses. The sweep took 19.5 min wall with
 three starts at once and 41.4 min of ngspice CPU, after the band fit and the noise runs it repeats
 from the model bench.
