@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and read only the
 requirements and the plan (R1 to R14). A second reading of the plan and the specification added
 cases S1 to S5. The first closed loop on transistors was then reviewed against the specification
-and the plan (F1 to F17), and the revised plan once more (P1 to P6). Each row gives the failing
+and the plan (F1 to F17), the revised plan once more (P1 to P6), and the logic, model and corners
+release, with runs outside CI at N = 12 and 18, at two crossings of the corners and at start
+cases that the benches do not use (G1 to G12). Each row gives the failing
 case, its severity, the change made, and the test or run that covers it. A cover that is not built
 yet, or a row that is not met, stands in the pending list of the sign-off configuration (listed).
 
@@ -328,3 +330,98 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
      - Gains step through 8, 4, 2 and 1 with the loss test held until the last has settled.
      - Logic bench drift_carry_first and drift_kp_boundary (a first step at depth 3 gears down
        and back with LOCK held); model drift ramp at a first and a learned step.
+   * - G1
+     - agree_pct read the bang-bang dither at the step. The decision before the step holds the code
+       2 Kp apart for most of the first cycle, about 9 % of the recovered phase at ss, drawn
+       independently in each run. At tt the release read 3.80 % with +100 ps and 18.79 % with
+       -100 ps.
+     - serious
+     - G1_FIX
+     - G1_COVER
+   * - G2
+     - The cold-start deck had fixed detector and divider delays and no noise at every corner. Its
+       least latency was about 3 ns short of the latency run, and its lock test never saw the
+       detector-input jitter that rj_ps integrates.
+     - serious
+     - The cold-start deck takes the delays of div_fb, div8, the toggle (on the edge of ck_dco the
+       transistors show), the decision, the retiming and the code path from the same bench's
+       latency run, and a behavioural copy of that run must agree with it before any start runs.
+       The reference edges move by budget.py's detector noise for the start's seed (Cold start
+       from the corner's own blocks).
+     - Row cold_start, slowest of three starts a corner, from the corrected deck. make cold-starts,
+       21 starts a corner over N, phase, offset and seed (COLD_STARTS_COVER).
+   * - G3
+     - TRACK's time-out shared decision_count with the drift gears. Gears ending after decision 448
+       expired a healthy TRACK, and gears still running at 512 never expired a slipping one.
+     - moderate
+     - TRACK has a counter of its own, cleared at every gear change and drift step (TRACK time-out
+       shared with the drift gears).
+     - Logic bench track_step_late_gears and track_step_slipping, both failing on the earlier
+       sequencer.
+   * - G4
+     - NO_REF during a first step's settling kept the step's state and stored a wrong R_c (24
+       against 41.5 in a relock at PRESET 32).
+     - moderate
+     - Open. It goes with the reference watchdog in the dsp_ck domain (G6), where a missing
+       reference will end the step without learning.
+     - Listed (review-reference-watchdog).
+   * - G5
+     - At kp8 = 2 (N = 12) the integer gear handed I over up to a code off, the final gear pulled it
+       in at 1/512 code a decision, TRACK expired and the band search ran twice. Starts with the
+       oscillator 2.5 to 15 MHz fast locked after 35 to 42 us.
+     - serious
+     - A fractional bridge gear with eight times the final gear's Ki runs just before the final
+       gear, after GEAR_8 in acquisition and after GEAR_2 behind a first drift step, and ends only
+       once the sum of e has stayed within 32 for 64 decisions (Hand-over to the final gear at
+       kp8 = 2).
+     - Logic bench lock_n12_fast_2p5mhz, _5mhz, _10mhz and _15mhz (two failed on the earlier
+       sequencer at seed 1, 32 of 128 starts over 16 seeds). Model cold start at N = 12 and
+       make cold-starts at N = 12.
+   * - G6
+     - The reference watchdog of whole windows kept LOCK high through a reference stopped for 20 and
+       40 cycles and never set NO_REF.
+     - serious
+     - Open. The plan now times every reference cycle in the dsp_ck domain and clears LOCK after four
+       missing periods. It goes with the loop's disturbance cases.
+     - Listed (review-reference-watchdog).
+   * - G7
+     - After the oscillator stopped, nothing relocked without a CTRL restart, and STATUS read LOCKED
+       with LOCK 0.
+     - moderate
+     - Open. The plan now restarts from BIAS_WAIT when dsp_ck returns, with NO_CLOCK held until
+       STATUS is read.
+     - Listed (review-no-clock-recovery).
+   * - G8
+     - The model bench stopped at ss and -40 C with the held sense amplifier latched, and ran without
+       a lag at ff, 125 C and 1.71 V after a fit that returned a share of 93.79.
+     - moderate
+     - A nodeset holds the sense amplifier balanced. The lag fit seeks its time constant from 3 ns,
+       and a fit with no lag or a share outside 0 to 1 fails the bench (Model bench at ss -40 C
+       and ff 125 C 1.71 V).
+     - Model bench at ss and -40 C and at ff, 125 C and 1.71 V, outside CI (CROSSINGS_COVER).
+   * - G9
+     - The logic draws 10.2 mW, most of it clocking registers idle in lock.
+     - moderate
+     - Open. The search, calibration and register groups get the kit's clock-gating cells.
+     - Row power_logic and goal power_mw are met without it (10.13 and 20.3 mW). Listed
+       (review-logic-clock-gating).
+   * - G10
+     - A 20 mV supply step moved the oscillator by about 53 MHz/V and the loop lost phase at 27 ps a
+       cycle.
+     - serious
+     - Open. The pushing is to be cut at its source, or the loop to follow a pinned sum of e with
+       more gain, or both.
+     - Listed (review-supply-step).
+   * - G11
+     - The loop bench's gate passed a loop that was losing phase, because a growing error gives only
+       right-signed moves.
+     - serious
+     - Open. The gate is to require a bounded lead error and a shrinking error after the step.
+     - Listed (review-loop-gate-phase).
+   * - G12
+     - The loop bench could not start at N = 12: the 200 MHz setup reference left the filter-clock
+       watchdog 80 ns for a first toggle that comes after about 107 ns. With the phases of dsp_ck
+       matched, agree_pct at N = 12 moved from 8.28 to 27.18 %.
+     - moderate
+     - G12_FIX
+     - G12_COVER
