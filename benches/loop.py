@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import os
 import re
 import signal
 import subprocess
 import sys
 import threading
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -23,15 +24,18 @@ REF_EDGE = 1.667e-9             # 0 to 100 %, so 1 ns from 20 to 80 %
 REF_PIN = 10e-15                # pin and wire at ref_in
 STEP = 100e-12                  # reference phase step, later reference
 LEAD_CYCLES = 8                 # tracking cycles between the placed reference and the step
+MATCH_TRIES = 6                 # edges at which the settling run may take its step, from the lead on
 SETTLE_CYCLES = 64              # Kp of 1/4 to 7/8 code recovers the step in 45 to 60 cycles
 HELD_CYCLES = 32
 SHORT_CYCLES = 10               # cycles on transistors after the step in the two-run form
 SETTLE_BAND = 20e-12            # settled when the phase error stays this close to its held mean
-SETUP_PERIOD = 5e-9             # reference period while the registers are written and div_fb aligned
+SETUP_PERIOD = 5e-9             # setup reference of the behavioural frozen run
 SETUP_EDGES = 80
+WATCHDOG_CYCLES = 16            # silent reference cycles before the logic sets NO_CLOCK
+FIRST_TOGGLE = 8                # filter periods from enable to the first alive toggle from dsp_ck
 FROZEN_STOP = 200e-9            # the behavioural frozen run of bench model ends here
 FROZEN_WINDOW = 40e-9           # the frozen run reads the oscillator over this span before align
-PLACE_GUARD = 400e-9            # a placed run stops if align has not risen by then
+PLACE_GUARD_EDGES = 80          # a placed run stops if align has not risen within these setup edges
 REF_TOLERANCE = 1e-3            # placed reference against 50 MHz
 KP_LOG2 = 0
 KI_SHIFT = 7
@@ -57,6 +61,8 @@ COARSE_SWEEP = (0, 85, 170, 255)
 FINE_POINTS = (0, 63)
 FINE_MID = 32
 FINE_LIMITS = (8, 55)           # a preset outside this leaves too little fine range to track
+LOCAL_SPAN = 8                  # the fine gain of osc.va is read from the preset less and plus this
+LOCAL_HOLDS = (30e-9, 50e-9)
 LAG_SPAN = 80e-9                # periods after the fine step used for the lag fit
 
 COARSE_BITS = [f"coarse{k}" for k in range(7, -1, -1)]
@@ -432,6 +438,30 @@ class Fit:
         """Move f_mid so that the fit gives frequency at a possibly fractional fine code."""
         self.f_mid += frequency - self.frequency(coarse, fine)
 
+    def localize(self, fine, k_f, frequency):
+        """Take the fine step k_f read around fine, where the oscillator runs at frequency."""
+        if not k_f > 0:
+            raise MeasureError(f"fine step {k_f / 1e6:.4f} MHz around fine {fine} is not positive")
+        self.k_f = float(k_f)
+        self.f_mid = float(frequency - k_f * (fine - FINE_MID))
+
+
+def local_steps(corner, name, presets):
+    """Fine step and centre frequency around each preset (coarse, fine), from fine - 8 to fine + 8.
+
+    The step from fine 0 to 63 averages over the whole array, and the local step at the code the
+    loop sits on is up to 13 % off it, which the slew after a step reads directly.
+    """
+    codes, holds = [], []
+    for coarse, fine in presets:
+        if not LOCAL_SPAN <= fine <= 63 - LOCAL_SPAN:
+            raise MeasureError(f"fine {fine} leaves no room for the codes {LOCAL_SPAN} either side")
+        codes += [(coarse, fine - LOCAL_SPAN), (coarse, fine + LOCAL_SPAN)]
+        holds += list(LOCAL_HOLDS)
+    frequencies = oscillator_run(corner, name, codes, holds)[0]
+    below, above = frequencies[0::2], frequencies[1::2]
+    return [(float(high - low) / (2 * LOCAL_SPAN), float(high + low) / 2) for low, high in zip(below, above)]
+
 
 def step_lag(rises, step, before, after, log):
     """Lagged share and time constant of the step from fine 0 to 63.
@@ -508,6 +538,10 @@ def fit_oscillator(corner, divide, log):
 
         fine = fit.fine_for(target)
         if FINE_LIMITS[0] <= fine <= FINE_LIMITS[1]:
+            (k_local, f_local), = local_steps(corner, "osc_local", [(coarse, fine)])
+            log(f"fine step around fine {fine}: {k_local / 1e6:.4f} MHz, {(k_local / k_f - 1) * 100:+.1f} % "
+                f"against the step from fine 0 to 63")
+            fit.localize(fine, k_local, f_local)
             return fit, coarse, fine
         shift = int(round((target - f_mid) / fit.k_c))
         coarse += shift if shift else (1 if fine > FINE_MID else -1)
@@ -531,45 +565,60 @@ def reference_source(rises, vdd, rise=REF_EDGE):
     return pwl(reference_points(rises, vdd, rise))
 
 
-def setup_edges(count):
-    return SETUP_PERIOD * (np.arange(count) + 0.5)
+def setup_period(divide):
+    """Setup reference period at N, so that the watchdog's silent cycles span 1.5 times the first toggle.
+
+    The logic sets NO_CLOCK after 16 reference cycles without an alive toggle from dsp_ck, and the
+    first comes about 8 filter periods after enable. The chip's 50 MHz reference leaves room for
+    it, and a setup reference must too, at the longest filter period of every N.
+    """
+    filter_period = 8 / (divide * REF_FREQUENCY)
+    period = 1.5 * FIRST_TOGGLE * filter_period / WATCHDOG_CYCLES
+    return float(np.ceil(period / 10e-12 - 1e-6) * 10e-12)
 
 
-def tracking_edges(setup, first, count, step_index):
-    """Setup edges, then the 50 MHz reference from first on, later by STEP from step_index on."""
+def setup_edges(count, period=SETUP_PERIOD):
+    return period * (np.arange(count) + 0.5)
+
+
+def tracking_edges(setup, first, count, step_index, step=STEP):
+    """Setup edges, then the 50 MHz reference from first on, later by step from step_index on."""
     edges = np.append(setup, first + REF_PERIOD * np.arange(count))
-    edges[len(setup) + step_index:] += STEP
+    edges[len(setup) + step_index:] += step
     return edges
 
 
-def placed_edges(lead, cycles):
-    """Tracking edges in units of the reference period from the placed first edge, STEP later from lead on."""
-    edges = REF_PERIOD * np.arange(lead + cycles + 1)
-    edges[lead:] += STEP
+def placed_edges(count, step_edge=None, step=0.0):
+    """Tracking edges in units of the reference period from the placed first edge, step later from step_edge on."""
+    edges = REF_PERIOD * np.arange(count)
+    if step_edge is not None:
+        edges[step_edge:] += step
     return edges
 
 
-def placed_reference(vdd, lead, cycles):
+def placed_reference(vdd, count, period):
     """The reference pin driven through 50 ohm, its tracking edges placed while the run is stopped.
 
-    The setup edges run until the source is held at ref_hold. The tracking edges start at ref_shift
-    and run at ref_scale times the reference period. Both are DC sources that the control script
-    alters, so the source is a B-source reading their voltages.
+    The setup edges run at period until the source is held at ref_hold. The tracking edges start
+    at ref_shift, run at ref_scale times the reference period and come ref_step later once the
+    control script sets it. All are DC sources that the script alters, so the source is a B-source
+    reading their voltages.
     """
     # A B-source pwl carries its end segments on past the table, so both ends are made flat far out.
     def table(points):
         points = [(-10.0, 0.0)] + points[1:] + [(10.0, 0.0)]
         return ", ".join(f"{t:.9g}, {v:.6g}" for t, v in points)
 
-    setup = reference_points(setup_edges(SETUP_EDGES), vdd, REF_EDGE)
-    track = reference_points(placed_edges(lead, cycles), vdd, REF_EDGE)
+    setup = reference_points(setup_edges(SETUP_EDGES, period), vdd, REF_EDGE)
+    track = reference_points(placed_edges(count), vdd, REF_EDGE)
     return "\n".join([
         "* REFERENCE, 50 OHM SOURCE AND PIN",
         "vhold ref_hold 0 1",
         "vshift ref_shift 0 1",
         "vscale ref_scale 0 1",
+        "vstep ref_step 0 0",
         f"bref ref_src 0 v = pwl(min(time, v(ref_hold)), {table(setup)})"
-        f" + pwl((time - v(ref_shift)) / v(ref_scale), {table(track)})",
+        f" + pwl((time - v(ref_shift)) / v(ref_scale) - v(ref_step), {table(track)})",
         "rref ref_src ref_in 50",
         f"cpin ref_in 0 {REF_PIN:.3g}",
     ])
@@ -645,6 +694,50 @@ def divider_model(divide, clock, reset, out, delay=60e-12, dsp=None, dsp_phase=0
     return "\n".join(lines)
 
 
+def settling_dividers(divide, clock, align, fb, dsp, dsp_phase, fb_delay, dsp_delay):
+    """div_fb and div8 as one machine of XSPICE flip-flops and look-up tables.
+
+    As on the die, align holds the feedback counter at the start of its count and the filter
+    clock runs on. The counter leaves the hold on the clock at which dsp_ck launches its first fb
+    edge dsp_phase clocks ahead of the filter clock, and from then on the phase follows N, so
+    every fb edge meets dsp_ck where the transistor run's did. The first fb edge comes N clocks
+    after the counter leaves the hold.
+    """
+    idle = 31
+    release = (-1 - divide - dsp_phase) % 8
+    names = [f"divs{k}" for k in range(5)] + ["divrun"] + [f"dsps{k}" for k in range(3)]
+    tables = {name: [] for name in names + ["divout", "divdsp"]}
+    for index in range(2 ** 10):
+        state, started, count, held = index & 31, (index >> 5) & 1, (index >> 6) & 7, index >> 9
+        following_count = (count + 1) % 8
+        if held:
+            following, started = idle, 0
+        elif state >= divide:
+            following, started = (0 if count == release else idle), 0
+        else:
+            following = (state + 1) % divide
+            started = int(started or following == 0)
+        for k in range(5):
+            tables[f"divs{k}"].append((following >> k) & 1)
+        tables["divrun"].append(started)
+        for k in range(3):
+            tables[f"dsps{k}"].append((following_count >> k) & 1)
+        tables["divout"].append(int(started and following < divide // 2))
+        tables["divdsp"].append(int(following_count < 4))
+    inputs = " ".join(names + [align])
+    lines = []
+    for name, table in tables.items():
+        target = {"divout": fb, "divdsp": dsp}.get(name, name)
+        values = "".join(str(v) for v in table)
+        lines.append(f"a{name}_next [{inputs}] {name}_next lut_{name}")
+        lines.append(f".model lut_{name} d_lut table_values=\"{values}\" rise_delay=10e-12 fall_delay=10e-12")
+        flop = "dsp_flop" if name == "divdsp" else "divider_flop"
+        lines.append(f"a{name} {name}_next {clock} null null {target} null {flop}")
+    lines.append(f".model divider_flop d_dff clk_delay={fb_delay:.4g} rise_delay=10e-12 fall_delay=10e-12")
+    lines.append(f".model dsp_flop d_dff clk_delay={dsp_delay:.4g} rise_delay=10e-12 fall_delay=10e-12")
+    return "\n".join(lines)
+
+
 def model_deck(corner, name, fit, vvp, osdi, edges, stop, divide):
     vdd = corner.vdd
     outputs = [pin for pin in COARSE_BITS + FINE_BITS]
@@ -708,7 +801,7 @@ def logic_pins(corner):
     ])
 
 
-def placed_transistor_deck(corner, name, vvp, divide, lead, cycles):
+def placed_transistor_deck(corner, name, vvp, divide, lead, cycles, step):
     """The whole loop on transistors with the placed reference."""
     outputs = " ".join(f"d_{pin}" for pin in LOGIC_OUTPUTS[:-2])
     drives = " ".join(f"drive_{pin}" for pin in LOGIC_OUTPUTS[:-2])
@@ -718,7 +811,7 @@ def placed_transistor_deck(corner, name, vvp, divide, lead, cycles):
     return "\n".join([
         deck_head(corner, f"closed loop {name} on transistors at {corner.name}"),
         "",
-        placed_reference(corner.vdd, lead, cycles),
+        placed_reference(corner.vdd, lead + cycles + 1, setup_period(divide)),
         "",
         core[:core.index("* LOGIC PINS")],
         logic_pins(corner),
@@ -728,7 +821,7 @@ def placed_transistor_deck(corner, name, vvp, divide, lead, cycles):
         "",
         logic_instance(vvp),
         placed_control(corner, 1 / (divide * REF_FREQUENCY) / 50, vectors, corner.folder / f"{name}.dat",
-                       divide, lead, cycles, reltol=corner.reltol),
+                       divide, lead, cycles, step, setup_period(divide), reltol=corner.reltol),
     ])
 
 
@@ -768,9 +861,10 @@ class Dividers:
     dsp_delay: float            # ck_dco rise to dsp_ck rise
     dsp_edge: float
     dsp_phase: int              # ck_dco rises from the one that launches fb to the one that launches dsp_ck
+    phases: np.ndarray = None   # the same for every fb edge from the first aligned one
 
 
-def settling_deck(corner, name, fit, vvp, osdi, divide, lead, cycles, dividers, scale):
+def settling_deck(corner, name, fit, vvp, osdi, divide, lead, cycles, step, dividers, scale, late):
     """osc.va and behavioural dividers, ref_buf and pd on transistors, the same logic and reference."""
     vdd = corner.vdd
     codes = COARSE_BITS + FINE_BITS
@@ -780,17 +874,8 @@ def settling_deck(corner, name, fit, vvp, osdi, divide, lead, cycles, dividers, 
     # The flops add their own 10 ps output delay and the bridge on ck_dco 1 ps.
     fb_delay = max(dividers.fb_delay - 11e-12 - fb_ramp / 2, 1e-12)
     dsp_delay = max(dividers.dsp_delay - 11e-12 - dsp_ramp / 2, 1e-12)
-    if divide % 8 == 0:
-        # The counter is free-running: the run places the reference on fb wherever it falls, and
-        # dsp_ck keeps the phase to fb that the transistor run showed.
-        dividers_text = divider_model(divide, "d_ck", "null", "d_fb_div", delay=fb_delay,
-                                      dsp="d_dsp_div", dsp_phase=dividers.dsp_phase, dsp_delay=dsp_delay)
-    else:
-        dividers_text = "\n".join([
-            divider_model(divide, "d_ck", "null", "d_fb_div", delay=fb_delay),
-            "adiv8 d_ck d_dsp_div div8",
-            f".model div8 d_fdiv div_factor=8 high_cycles=4 i_count=0 rise_delay={dsp_delay + 10e-12:.4g} "
-            f"fall_delay={dsp_delay + 10e-12:.4g}"])
+    dividers_text = settling_dividers(divide, "d_ck", "d_align", "d_fb_div", "d_dsp_div", int(dividers.phases[0]),
+                                      fb_delay, dsp_delay)
     vectors = ["v(ref)", "v(fb)", "v(bb_t)", "v(align)", "v(ck_dco)", "v(dsp_ck)", "v(xpd.q)"]
     vectors += [f"v({pin})" for pin in FINE_BITS + COARSE_BITS + TARGET_BITS]
     # KLU stalls at the first time point with osc.va driving the detector, so this run keeps the
@@ -801,7 +886,7 @@ def settling_deck(corner, name, fit, vvp, osdi, divide, lead, cycles, dividers, 
         ".control", f"pre_osdi {osdi}", ".endc",
         f".include {corner.header}", f".include {corner.netlist}", f".include {cells}",
         "", f"vsup vdd 0 {vdd}", f"vio vio 0 {vdd}", "",
-        placed_reference(vdd, lead, cycles),
+        placed_reference(vdd, lead + match_stride(divide) * (MATCH_TRIES - 1) + cycles + 1, setup_period(divide)),
         "",
         "* BLOCKS ON TRANSISTORS",
         "xref_buf ref_in ref ref_b ref_ck vdd 0 ref_buf",
@@ -830,11 +915,18 @@ def settling_deck(corner, name, fit, vvp, osdi, divide, lead, cycles, dividers, 
         "",
         logic_instance(vvp),
         placed_control(corner, 1 / (divide * REF_FREQUENCY) / 50, vectors, corner.folder / f"{name}.dat",
-                       divide, lead, cycles, scale=scale, reltol=corner.reltol, klu=False),
+                       divide, lead, cycles, step, setup_period(divide), scale=scale, late=late,
+                       reltol=corner.reltol, klu=False),
     ])
 
 
-def placed_control(corner, tmax, vectors, data, divide, lead, cycles, scale=None, reltol=1e-3, klu=True):
+def match_stride(divide):
+    """Reference cycles after which fb meets dsp_ck at the same phase again."""
+    return int(np.lcm(divide, 8) // divide)
+
+
+def placed_control(corner, tmax, vectors, data, divide, lead, cycles, step, period, scale=None, late=None,
+                   reltol=1e-3, klu=True):
     """One transient that stops to place the tracking reference on the second aligned fb edge.
 
     The setup reference is held low after the edge that releases align. The first fb edge after
@@ -842,20 +934,56 @@ def placed_control(corner, tmax, vectors, data, divide, lead, cycles, scale=None
     reference then runs at that period (or at scale times the reference period, where given),
     reaching the detector with the next fb edge. The decision of the first fb edge meets a
     reference held low, before the filter tracks.
+
+    The step comes at tracking edge lead. With late given, it comes instead at the first edge from
+    lead on whose previous decision was late (True) or early (False), trying only edges that meet
+    dsp_ck at the lead's phase.
     """
     vh = corner.vdd / 2
-    limit = PLACE_GUARD + (lead + cycles + 8) * REF_PERIOD
+    stride = match_stride(divide)
+    extra = 0 if late is None else stride * (MATCH_TRIES - 1)
+    guard = PLACE_GUARD_EDGES * period
+    limit = guard + (lead + extra + cycles + 8) * REF_PERIOD
     if scale is None:
         wait = "fb_first + 3n"
-        period = "\n".join([
+        measured = "\n".join([
             f"meas tran dco_first when v(ck_dco)={vh} rise=1 td=$&align_fall",
             f"meas tran dco_last when v(ck_dco)={vh} rise={divide + 1} td=$&align_fall",
             "let period = dco_last - dco_first",
             f"let scale = period / {REF_PERIOD:.9g}"])
     else:
         wait = "fb_first + 1n"
-        period = f"let scale = {scale:.12g}\nlet period = scale * {REF_PERIOD:.9g}"
-    last = (lead + cycles - 1) * REF_PERIOD + STEP
+        measured = f"let scale = {scale:.12g}\nlet period = scale * {REF_PERIOD:.9g}"
+    if late is None:
+        decision = f"""let check = shift + scale * (step_edge - 0.25) * {REF_PERIOD:.9g}
+delete all
+stop when time > $&check
+resume"""
+    else:
+        # The source is read at mid-low before the candidate edge, where its level does not depend
+        # on the step, and the detector's latch still holds the decision of the edge before.
+        decision = f"""let wanted = {int(late)}
+let found = 0
+while found = 0
+  let check = shift + scale * (step_edge - 0.25) * {REF_PERIOD:.9g}
+  delete all
+  stop when time > $&check
+  resume
+  let last = length(time) - 1
+  let decided = 0
+  if v(xpd.q)[last] > {vh}
+    let decided = 1
+  end
+  if decided = wanted
+    let found = 1
+  else
+    let step_edge = step_edge + {stride}
+    if step_edge > {lead + extra}
+      echo "placement failed: no decision like the transistor run's at the lead's phase of dsp_ck within {extra} cycles"
+      quit
+    end
+  end
+end"""
     return f"""
 .options method=trap bypass=0 reltol={reltol}
 .control
@@ -867,11 +995,11 @@ set wr_vecnames
 
 * ALIGN
 stop when v(align) > {vh}
-stop when time > {PLACE_GUARD:.6g}
+stop when time > {guard:.6g}
 tran {tmax / 10:.4g} {limit:.9g} 0 {tmax:.4g}
 let last = length(time) - 1
 if v(align)[last] < {vh}
-  echo "placement failed: align did not rise within {PLACE_GUARD * 1e9:.0f} ns"
+  echo "placement failed: align did not rise within {guard * 1e9:.0f} ns"
   quit
 end
 delete all
@@ -886,9 +1014,10 @@ if v(align)[last] > {vh}
 end
 
 * HOLD THE SETUP REFERENCE AFTER THE RELEASE
+let setup = {period:.6g}
 meas tran align_fall when v(align)={vh} fall=last
-let release = (floor(align_fall / {SETUP_PERIOD:.6g} - 0.5) + 0.5) * {SETUP_PERIOD:.6g}
-let hold = release + {0.75 * SETUP_PERIOD:.6g}
+let release = (floor(align_fall / setup - 0.5) + 0.5) * setup
+let hold = release + 0.75 * setup
 alter vhold dc = $&hold
 
 * FIRST ALIGNED FB EDGE
@@ -913,14 +1042,19 @@ stop when time > $&wait
 resume
 
 * PLACE THE TRACKING REFERENCE
-{period}
+{measured}
 meas tran ref_delay trig v(ref_src) val={vh} rise=3 targ v(ref) val={vh} rise=3
 let shift = fb_first + {REF_PERIOD:.9g} * scale - ref_delay
 alter vshift dc = $&shift
 alter vscale dc = $&scale
+
+* STEP
+let step_edge = {lead}
+{decision}
+alter vstep dc = {step:.6g}
 * The stop time goes into the command with six digits, so it is rounded up to a whole ns.
-let t_end = floor((shift + scale * {last:.9g} + ref_delay + 3n) / 1n + 1) * 1n
-print align_fall release hold fb_first period ref_delay scale shift t_end
+let t_end = floor((shift + scale * ((step_edge + {cycles - 1}) * {REF_PERIOD:.9g} + ({step:.6g})) + ref_delay + 3n) / 1n + 1) * 1n
+print setup align_fall release hold fb_first period ref_delay scale shift step_edge t_end
 delete all
 stop when time > $&t_end
 resume
@@ -932,7 +1066,8 @@ wrdata {data} {' '.join(vectors)}
 
 # PLACED RUNS
 
-PLACEMENT = re.compile(r"^(align_fall|release|hold|fb_first|period|ref_delay|scale|shift|t_end) = (\S+)$", re.MULTILINE)
+PLACEMENT = re.compile(r"^(setup|align_fall|release|hold|fb_first|period|ref_delay|scale|shift|step_edge|t_end) = (\S+)$",
+                       re.MULTILINE)
 
 
 def placement(log):
@@ -942,7 +1077,9 @@ def placement(log):
                if name not in found]
     if missing:
         raise MeasureError(f"the run printed no placement for {' '.join(missing)}")
-    if not 0 <= found["align_fall"] - found["release"] < 0.5 * SETUP_PERIOD:
+    # runs before the setup period followed N printed neither it nor the step edge
+    found.setdefault("setup", SETUP_PERIOD)
+    if not 0 <= found["align_fall"] - found["release"] < 0.5 * found["setup"]:
         raise MeasureError(f"align fell {(found['align_fall'] - found['release']) * 1e9:.2f} ns after a reference edge")
     return found
 
@@ -957,17 +1094,21 @@ class Placed:
     fb: np.ndarray
     ref: np.ndarray
     step_time: float
-    lead: int
+    lead: int                   # tracking edge that carries the step
 
 
-def placed_run(corner, name, text, lead, cycles):
+def placed_run(corner, name, text, lead, cycles, step):
     run_deck(corner, name, text)
-    return read_placed(corner, name, lead, cycles)
+    return read_placed(corner, name, lead, step, cycles)
 
 
-def read_placed(corner, name, lead, cycles=None):
-    """A finished placed run from its log and waveforms; cycles None takes what the run holds."""
+def read_placed(corner, name, lead, step, cycles=None):
+    """A finished placed run from its log and waveforms; cycles None takes what the run holds.
+
+    The step comes at lead unless the run printed another step edge.
+    """
     place = placement((corner.folder / f"{name}.log").read_text())
+    lead = int(round(place.get("step_edge", lead)))
     wave = read_single(corner.folder / f"{name}.dat", place["t_end"])
     ref, fb, times, errors = loop_response(corner, wave)
 
@@ -976,7 +1117,7 @@ def read_placed(corner, name, lead, cycles=None):
     times, errors = times[keep], errors[keep]
     if cycles is None:
         cycles = times.size - lead
-    edges = first + place["scale"] * placed_edges(lead, cycles)[:-1]
+    edges = first + place["scale"] * placed_edges(lead + cycles, lead, step)
     if times.size != edges.size or np.max(np.abs(times - edges)) > 0.5e-9:
         raise MeasureError(f"{name}: {times.size} phase errors from the placed reference on, {edges.size} expected")
     return Placed(times, errors, wave, place, fb, ref, edges[lead] - 1e-9, lead)
@@ -1186,7 +1327,7 @@ def dividers_of(corner, run, divide):
     if divide % 8 == 0 and np.any(phases != phase):
         raise MeasureError(f"dsp_ck moves against fb at N = {divide}: phases {sorted(set(phases.tolist()))}")
     return Dividers(float(np.median(fb_delays)), measure.edge_time(t, wave["v(fb)"], corner.vdd),
-                    float(np.median(dsp_delays)), measure.edge_time(t, wave["v(dsp_ck)"], corner.vdd), phase)
+                    float(np.median(dsp_delays)), measure.edge_time(t, wave["v(dsp_ck)"], corner.vdd), phase, phases)
 
 
 def decisions(corner, run):
@@ -1259,7 +1400,7 @@ def plot(corner, runs, divide, path, title):
     upper.set_ylabel("fb - ref (ps)")
     upper.legend(fontsize=7)
     lower.set_ylabel("fine target and pins")
-    lower.set_xlabel("time from the 100 ps reference step (ns)")
+    lower.set_xlabel("time from the reference step (ns)")
     upper.set_title(f"bench loop, {corner.name}, schematic, N = {divide}: {title}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
@@ -1269,13 +1410,13 @@ LABELS = {"transistor_placed": "every analog block on transistors",
           "model_settling": "settling run (osc.va and behavioural dividers, ref_buf and pd on transistors)"}
 
 
-def replot(corner, divide, path):
+def replot(corner, divide, path, lead, step):
     """The plot of a finished run, from the waveforms and logs it left in the corner's folder."""
-    runs = [(read_placed(corner, name, LEAD_CYCLES), label) for name, label in LABELS.items()
+    runs = [(read_placed(corner, name, lead, step), label) for name, label in LABELS.items()
             if (corner.folder / f"{name}.dat").exists()]
     if not runs:
         raise MeasureError(f"no loop waveforms in {corner.folder}")
-    plot(corner, runs, divide, path, "100 ps reference step")
+    plot(corner, runs, divide, path, f"{step * 1e12:+.0f} ps reference step")
 
 
 def model_bench(corner, fit, coarse, fine, osdi, divide, log):
@@ -1289,22 +1430,48 @@ def model_bench(corner, fit, coarse, fine, osdi, divide, log):
     print(f"model_fine_step_mhz = {fit.k_f / 1e6:.4f}")
 
 
-def loop_bench(corner, fit, coarse, fine, osdi, divide, short, log, plot_path=None):
-    """The transistor run started in lock, then the settling run pinned to it."""
+def save_fit(corner, fit, coarse, fine):
+    path = corner.folder / "oscillator_fit.json"
+    path.write_text(json.dumps({"fit": asdict(fit), "coarse": coarse, "fine": fine}, indent=1) + "\n")
+
+
+def load_fit(corner):
+    """The fit and preset that a finished run left in the corner's folder."""
+    path = corner.folder / "oscillator_fit.json"
+    try:
+        saved = json.loads(path.read_text())
+        fit = Fit(**saved["fit"])
+        return fit, int(saved["coarse"]), int(saved["fine"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def loop_bench(corner, fit, coarse, fine, osdi, divide, short, log, plot_path=None, lead=LEAD_CYCLES, step=STEP,
+               reuse=False):
+    """The transistor run started in lock, then the settling run pinned to it.
+
+    With reuse the transistor run is read from the corner's folder instead of being run.
+    """
     parameters = logic_parameters(divide, coarse, fine)
     cycles = SHORT_CYCLES if short else SETTLE_CYCLES + HELD_CYCLES
     failures = []
+    stepped = f"the {step * 1e12:+.0f} ps step"
 
     # TRANSISTOR RUN
     name = "transistor_placed"
-    vvp = compile_logic(corner, "transistor_logic", parameters)
-    run = placed_run(corner, name, placed_transistor_deck(corner, name, vvp, divide, LEAD_CYCLES, cycles),
-                     LEAD_CYCLES, cycles)
+    if reuse:
+        run = read_placed(corner, name, lead, step, cycles)
+        log(f"transistor run read from {corner.folder}")
+    else:
+        vvp = compile_logic(corner, "transistor_logic", parameters)
+        run = placed_run(corner, name, placed_transistor_deck(corner, name, vvp, divide, lead, cycles, step),
+                         lead, cycles, step)
     place = run.place
     held = divide / place["period"]
-    log(f"transistor run: align released at {place['release'] * 1e9:.2f} ns, first fb at "
-        f"{place['fb_first'] * 1e9:.3f} ns, oscillator {held / 1e6:.4f} MHz at ({coarse}, {fine}) with the "
-        f"filter held, reference placed at {REF_FREQUENCY / place['scale'] / 1e6:.5f} MHz")
+    log(f"transistor run: setup reference period {place['setup'] * 1e9:.2f} ns, align released at "
+        f"{place['release'] * 1e9:.2f} ns, first fb at {place['fb_first'] * 1e9:.3f} ns, oscillator "
+        f"{held / 1e6:.4f} MHz at ({coarse}, {fine}) with the filter held, reference placed at "
+        f"{REF_FREQUENCY / place['scale'] / 1e6:.5f} MHz")
     log("transistor run, phase error from the placed reference: " +
         " ".join(f"{e * 1e12:.1f}" for e in run.errors) + " ps")
     if abs(place["scale"] - 1) > REF_TOLERANCE:
@@ -1315,9 +1482,11 @@ def loop_bench(corner, fit, coarse, fine, osdi, divide, short, log, plot_path=No
     pre_step = run.times < run.step_time
     transistor_recovered = recovered(run)
     dividers = dividers_of(corner, run, divide)
+    _, late = decisions(corner, run)
+    late_before_step = bool(late[lead - 1])
 
     log(f"from the closed loop on transistors at {corner.name}, N {divide}: every analog block a schematic, "
-        f"kit buffers at the logic pins, logic in d_cosim, {LEAD_CYCLES} cycles in lock, the 100 ps step "
+        f"kit buffers at the logic pins, logic in d_cosim, {lead} cycles in lock, {stepped} "
         f"and {cycles} cycles after it")
     print(f"ref_offset_ppm = {(1 / place['scale'] - 1) * 1e6:.1f}")
     print(f"short_count_errors = {figures['count_errors']}")
@@ -1331,11 +1500,13 @@ def loop_bench(corner, fit, coarse, fine, osdi, divide, short, log, plot_path=No
     print(f"lock_mean_ps = {float(np.mean(run.errors[pre_step])) * 1e12:.2f}")
     flip(*decisions(corner, run), "pd_flip_ps", log)
     f_ref = REF_FREQUENCY / place["scale"]
-    lock_code = mean_code(corner, run, run.times[0], run.times[LEAD_CYCLES - 1])
+    lock_code = mean_code(corner, run, run.times[0], run.times[lead - 1])
     log(f"transistor run, mean over the lead cycles: fine pins {lock_code:.3f}, target "
-        f"{mean_code(corner, run, run.times[0], run.times[LEAD_CYCLES - 1], target_code):.3f}")
-    ideal = measure.ideal_code(lock_code, run.errors[0], run.errors[LEAD_CYCLES - 1],
-                               run.times[LEAD_CYCLES - 1] - run.times[0], fit.k_f / (divide * f_ref))
+        f"{mean_code(corner, run, run.times[0], run.times[lead - 1], target_code):.3f}; decision before the "
+        f"step {'late' if late_before_step else 'early'}; dsp_ck phases from the first aligned fb edge "
+        + " ".join(str(phase) for phase in dividers.phases[:8]))
+    ideal = measure.ideal_code(lock_code, run.errors[0], run.errors[lead - 1],
+                               run.times[lead - 1] - run.times[0], fit.k_f / (divide * f_ref))
     print(f"lock_code = {lock_code:.2f}")
     print(f"ideal_code = {ideal:.2f}")
     print(f"fb_delay_ps = {dividers.fb_delay * 1e12:.1f}")
@@ -1348,17 +1519,25 @@ def loop_bench(corner, fit, coarse, fine, osdi, divide, short, log, plot_path=No
 
     # SETTLING RUN
     # Pinned to the ideal code that the transistor run tracked before the step, and driven by the
-    # same reference, so both loops share the fraction of the ideal code that sets the slew.
+    # same reference, so both loops share the fraction of the ideal code that sets the slew. The
+    # step waits for a decision like the one that preceded it on transistors, because that
+    # decision holds the code 2 Kp apart for most of the first cycle after the step.
     fit.pin(coarse, ideal, divide * f_ref)
     name = "model_settling"
     settling_cycles = SETTLE_CYCLES + HELD_CYCLES
     vvp = compile_logic(corner, "model_logic", parameters)
-    model = placed_run(corner, name, settling_deck(corner, name, fit, vvp, osdi, divide, LEAD_CYCLES, settling_cycles,
-                                                   dividers, place["scale"]), LEAD_CYCLES, settling_cycles)
+    model = placed_run(corner, name, settling_deck(corner, name, fit, vvp, osdi, divide, lead, settling_cycles, step,
+                                                   dividers, place["scale"], late_before_step),
+                       lead, settling_cycles, step)
     model_dividers = dividers_of(corner, model, divide)
     log(f"settling run: osc.va {fit.parameters()}; divider delays fb {model_dividers.fb_delay * 1e12:.1f} ps, "
-        f"dsp_ck {model_dividers.dsp_delay * 1e12:.1f} ps, phase {model_dividers.dsp_phase} "
-        f"(transistors {dividers.fb_delay * 1e12:.1f} ps, {dividers.dsp_delay * 1e12:.1f} ps, {dividers.dsp_phase})")
+        f"dsp_ck {model_dividers.dsp_delay * 1e12:.1f} ps, phases "
+        + " ".join(str(phase) for phase in model_dividers.phases[:8])
+        + f" (transistors {dividers.fb_delay * 1e12:.1f} ps, {dividers.dsp_delay * 1e12:.1f} ps); step at "
+        f"tracking edge {model.lead} (transistors {run.lead})")
+    common = min(dividers.phases.size, model_dividers.phases.size)
+    if np.any(dividers.phases[:common] != model_dividers.phases[:common]):
+        failures.append("the settling run's filter clock meets fb at other phases than the transistor run's")
     log("settling run, phase error from the placed reference: " +
         " ".join(f"{e * 1e12:.1f}" for e in model.errors) + " ps")
     model_recovered = recovered(model)
@@ -1395,7 +1574,7 @@ def loop_bench(corner, fit, coarse, fine, osdi, divide, short, log, plot_path=No
 
     if plot_path:
         plot(corner, [(run, LABELS["transistor_placed"]), (model, LABELS["model_settling"])], divide, plot_path,
-             "100 ps reference step")
+             f"{step * 1e12:+.0f} ps reference step")
     return failures
 
 
@@ -1409,7 +1588,13 @@ def main():
                         help="only plot the waveforms that a finished run left in $SIGNOFF_DIR (needs --plot)")
     parser.add_argument("--short", action="store_true",
                         help=f"{SHORT_CYCLES} cycles on transistors after the step, in place of settling and holding")
+    parser.add_argument("--step-ps", type=float, default=STEP * 1e12,
+                        help="reference phase step in ps, positive for a later reference")
+    parser.add_argument("--lead", type=int, default=LEAD_CYCLES, help="tracking cycles before the step on transistors")
+    parser.add_argument("--settle-only", action="store_true",
+                        help="rerun only the settling run against the transistor run in $SIGNOFF_DIR (development)")
     arguments = parser.parse_args()
+    step = arguments.step_ps * 1e-12
 
     try:
         corner = Corner.from_environment()
@@ -1418,21 +1603,29 @@ def main():
         if arguments.replot:
             if not arguments.plot:
                 raise ValueError("--replot needs --plot")
-            replot(corner, arguments.divide, arguments.plot)
+            replot(corner, arguments.divide, arguments.plot, arguments.lead, step)
             return
+        if not 1 <= abs(arguments.step_ps) <= 1000:
+            raise ValueError(f"a step of {arguments.step_ps:g} ps is outside 1 to 1000 ps either way")
+        if not 2 <= arguments.lead <= 32:
+            raise ValueError(f"a lead of {arguments.lead} cycles is outside 2 to 32")
 
         def log(text):
             print(text, flush=True)
 
         osdi = compile_oscillator(corner)
-        fit, coarse, fine = fit_oscillator(corner, arguments.divide, log)
+        if arguments.settle_only:
+            fit, coarse, fine = load_fit(corner)
+        else:
+            fit, coarse, fine = fit_oscillator(corner, arguments.divide, log)
+            save_fit(corner, fit, coarse, fine)
         describe(fit, coarse, fine, corner, log)
         failures = []
         if arguments.bench == "model":
             model_bench(corner, fit, coarse, fine, osdi, arguments.divide, log)
         else:
             failures = loop_bench(corner, fit, coarse, fine, osdi, arguments.divide, arguments.short, log,
-                                  arguments.plot)
+                                  arguments.plot, arguments.lead, step, arguments.settle_only)
         log("ngspice CPU: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in corner.cpu.items()))
         log("ngspice wall: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in corner.wall.items()))
         if failures:

@@ -92,7 +92,7 @@ def fit_bands(corner, log):
     """osc.va fits at the codes that give N = 12, 16 and 18, and the coarse sweep, from two or three runs.
 
     As in the loop bench, the step from fine 0 to 63 gives the lag of the frequency, which every
-    band then takes.
+    band then takes, and the codes either side of each preset give its fine step.
     """
     sweep = [(coarse, FINE_MID) for coarse in loop.COARSE_SWEEP]
     swept = loop.oscillator_frequencies(corner, "osc_sweep", sweep)
@@ -152,6 +152,15 @@ def fit_bands(corner, log):
         band.fit.lag_share, band.fit.lag_tau = lag
     log(f"fine 0 to 63 at N = {LAG_DIVIDE}: {(1 - lag[0]) * 100:.0f} % at once, the rest with a time constant "
         f"of {lag[1] * 1e9:.1f} ns")
+
+    # fine step around each preset, as the loop bench takes it
+    order = sorted(bands)
+    steps = loop.local_steps(corner, "osc_local", [(bands[divide].coarse, bands[divide].fine) for divide in order])
+    for divide, (k_local, f_local) in zip(order, steps):
+        band = bands[divide]
+        log(f"band for N = {divide}: fine step around fine {band.fine} {k_local / 1e6:.4f} MHz, "
+            f"{(k_local / band.fit.k_f - 1) * 100:+.1f} % against the step from fine 0 to 63")
+        band.fit.localize(band.fine, k_local, f_local)
     return bands, swept
 
 

@@ -238,17 +238,25 @@ def test_placement_refuses_a_missing_value_or_a_late_release():
         loop.placement(text.replace("align_fall = 1.281234560000e-07", "align_fall = 1.301234560000e-07"))
 
 
-def test_placed_reference_tables_ascend_and_carry_the_step():
-    text = loop.placed_reference(1.8, 8, 10)
-    tables = re.findall(r"(?:v\(ref_hold\)\)|v\(ref_scale\)), ([^)]*)\)", text)
+def test_placed_reference_tables_ascend_and_take_the_step_from_a_source():
+    text = loop.placed_reference(1.8, 19, 7.5e-9)
+    tables = re.findall(r"(?:v\(ref_hold\)\)|v\(ref_step\)), ([^)]*)\)", text)
     assert len(tables) == 2
     for table in tables:
         times = [float(value) for value in table.split(",")[0::2]]
         assert np.all(np.diff(times) > 0)
-    edges = loop.placed_edges(8, 10)
+    setup = [float(value) for value in tables[0].split(",")[0::2]]
+    assert setup[2] - setup[1] == pytest.approx(1.667e-9)
+    assert setup[5] - setup[1] == pytest.approx(7.5e-9)
+    assert "vstep ref_step 0 0" in text
+    assert "(time - v(ref_shift)) / v(ref_scale) - v(ref_step)" in text
+    edges = loop.placed_edges(19, 8, 100e-12)
     assert edges[7] == pytest.approx(7 * 20e-9)
     assert edges[8] - edges[7] == pytest.approx(20e-9 + 100e-12)
+    assert edges[9] - edges[8] == pytest.approx(20e-9)
     assert edges.size == 19
+    assert loop.placed_edges(19, 8, -100e-12)[8] - edges[7] == pytest.approx(20e-9 - 100e-12)
+    assert np.all(np.diff(loop.placed_edges(5)) == pytest.approx(20e-9))
     assert "rref ref_src ref_in 50" in text and "cpin ref_in 0 1e-14" in text
 
 

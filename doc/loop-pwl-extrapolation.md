@@ -16,5 +16,5 @@ argument starts near -1 s while ref_shift holds its initial 1 s, so the source a
 ## Fix
 
 Both tables of the reference now begin and end with flat segments out to -10 s and +10 s, which
-covers every argument that ref_hold, ref_shift and ref_scale can give. The test
-`test_placed_reference_tables_ascend_and_carry_the_step` checks the tables.
+covers every argument that ref_hold, ref_shift, ref_scale and ref_step can give. The test
+`test_placed_reference_tables_ascend_and_take_the_step_from_a_source` checks the tables.
