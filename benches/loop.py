@@ -1483,10 +1483,10 @@ def loop_bench(corner, fit, coarse, fine, osdi, divide, short, log, plot_path=No
     transistor_recovered = recovered(run)
     dividers = dividers_of(corner, run, divide)
     _, late = decisions(corner, run)
-    late_before_step = bool(late[lead - 1])
+    late_before_step = bool(late[run.lead - 1])
 
     log(f"from the closed loop on transistors at {corner.name}, N {divide}: every analog block a schematic, "
-        f"kit buffers at the logic pins, logic in d_cosim, {lead} cycles in lock, {stepped} "
+        f"kit buffers at the logic pins, logic in d_cosim, {run.lead} cycles in lock, {stepped} "
         f"and {cycles} cycles after it")
     print(f"ref_offset_ppm = {(1 / place['scale'] - 1) * 1e6:.1f}")
     print(f"short_count_errors = {figures['count_errors']}")
@@ -1500,13 +1500,13 @@ def loop_bench(corner, fit, coarse, fine, osdi, divide, short, log, plot_path=No
     print(f"lock_mean_ps = {float(np.mean(run.errors[pre_step])) * 1e12:.2f}")
     flip(*decisions(corner, run), "pd_flip_ps", log)
     f_ref = REF_FREQUENCY / place["scale"]
-    lock_code = mean_code(corner, run, run.times[0], run.times[lead - 1])
+    lock_code = mean_code(corner, run, run.times[0], run.times[run.lead - 1])
     log(f"transistor run, mean over the lead cycles: fine pins {lock_code:.3f}, target "
-        f"{mean_code(corner, run, run.times[0], run.times[lead - 1], target_code):.3f}; decision before the "
+        f"{mean_code(corner, run, run.times[0], run.times[run.lead - 1], target_code):.3f}; decision before the "
         f"step {'late' if late_before_step else 'early'}; dsp_ck phases from the first aligned fb edge "
         + " ".join(str(phase) for phase in dividers.phases[:8]))
-    ideal = measure.ideal_code(lock_code, run.errors[0], run.errors[lead - 1],
-                               run.times[lead - 1] - run.times[0], fit.k_f / (divide * f_ref))
+    ideal = measure.ideal_code(lock_code, run.errors[0], run.errors[run.lead - 1],
+                               run.times[run.lead - 1] - run.times[0], fit.k_f / (divide * f_ref))
     print(f"lock_code = {lock_code:.2f}")
     print(f"ideal_code = {ideal:.2f}")
     print(f"fb_delay_ps = {dividers.fb_delay * 1e12:.1f}")
@@ -1590,7 +1590,8 @@ def main():
                         help=f"{SHORT_CYCLES} cycles on transistors after the step, in place of settling and holding")
     parser.add_argument("--step-ps", type=float, default=STEP * 1e12,
                         help="reference phase step in ps, positive for a later reference")
-    parser.add_argument("--lead", type=int, default=LEAD_CYCLES, help="tracking cycles before the step on transistors")
+    parser.add_argument("--lead", type=int, default=LEAD_CYCLES,
+                        help="tracking cycles before the step (with --settle-only, the settling run's earliest step)")
     parser.add_argument("--settle-only", action="store_true",
                         help="rerun only the settling run against the transistor run in $SIGNOFF_DIR (development)")
     arguments = parser.parse_args()

@@ -151,16 +151,28 @@ def test_settling_run_waits_for_the_transistor_decision(late, wanted):
 
 
 def test_placement_reads_the_setup_period_and_step_edge():
+    # settling run at ss with the transistor run's step at edge 9, matched at edge 10
+    place = loop.placement((CASES / "loop_placement_matched.log").read_text())
+    assert place["setup"] == pytest.approx(7.5e-9)
+    assert place["step_edge"] == pytest.approx(10)
+    assert place["t_end"] == pytest.approx(2.33e-6)
+
+
+def test_placement_takes_5_ns_setup_and_no_step_edge_from_an_older_log():
     text = (CASES / "loop_placement.log").read_text()
     place = loop.placement(text)
     assert place["setup"] == pytest.approx(5e-9)
     assert "step_edge" not in place
-    moved = text.replace("align_fall = 1.281234560000e-07", "align_fall = 1.301234560000e-07")
+
+
+def test_placement_judges_the_release_against_the_printed_setup_period():
+    text = (CASES / "loop_placement_matched.log").read_text()
+    late = text.replace("align_fall = 1.771178000000e-07", "align_fall = 1.801178000000e-07")
     with pytest.raises(MeasureError):
-        loop.placement(moved)
-    place = loop.placement(moved.replace("fb_first", "setup = 1.000000000000e-08\nstep_edge = 9.000000000000e+00\nfb_first"))
-    assert place["setup"] == pytest.approx(10e-9)
-    assert place["step_edge"] == pytest.approx(9)
+        loop.placement(late)
+    assert loop.placement(late.replace("setup = 7.500000000000e-09", "setup = 1.000000000000e-08"))
+    with pytest.raises(MeasureError):
+        loop.placement(text.replace("shift = 2.260452902000e-07\n", ""))
 
 
 @pytest.mark.parametrize("divide, stride", [(12, 2), (13, 8), (14, 4), (16, 1), (18, 4)])

@@ -6,6 +6,15 @@ bench `loop` it gives the lock, agreement and power rows. In CI it runs the two 
 specification allows in place of a closed loop on transistors over 30 minutes a corner
 (`--short`), and `make whole` runs the whole loop on transistors (benches/loop.toml).
 
+The options below change the runs for a variant, and CI takes their defaults.
+
+| option | default | sets |
+|---|---|---|
+| `--divide` | 16 | N |
+| `--step-ps` | +100 | reference phase step, positive for a later reference |
+| `--lead` | 8 | tracking cycles before the step on transistors |
+| `--settle-only` | off | reruns only the settling run against the transistor run in `$SIGNOFF_DIR` (development only) |
+
 ## Runs
 
 Each bench run makes these ngspice runs, in order. Every run takes the same reference source: a
@@ -14,13 +23,14 @@ and wire at the pin beside ref_buf's own input.
 
 | run | contents | gives |
 |---|---|---|
-| oscillator sweep and band | bias, both arrays and the ring, codes through the kit buffers, ck_dco loaded by div_fb (held by align), div8, pd, out_buf into 1 pF and 8 fF of wire | preset codes, osc.va fit, code-step lag |
+| oscillator sweep, band and local runs | bias, both arrays and the ring, codes through the kit buffers, ck_dco loaded by div_fb (held by align), div8, pd, out_buf into 1 pF and 8 fF of wire | preset codes, osc.va fit, code-step lag |
 | transistor run (`transistor_placed`) | every analog block on transistors with the wires between them, kit buffers at the logic pins, preset mode, 8 cycles in lock, the 100 ps step and 10 cycles (96 with `make whole`) | gate, `analog_mw`, `latency_ns`, `recovered_ps`, divider timing, ideal code |
-| settling run (`model_settling`) | osc.va and behavioural dividers with the transistor run's divider timing, ref_buf and pd on transistors, the same logic and reference, 8 cycles, the step, 64 settling and 32 held cycles | `phase_pp_ps`, `settle_ns` (two-run form), `model_recovered_ps` |
+| settling run (`model_settling`) | osc.va and behavioural dividers with the transistor run's divider timing, ref_buf and pd on transistors, the same logic and reference, 8 or more cycles, the step, 64 settling and 32 held cycles | `phase_pp_ps`, `settle_ns` (two-run form), `model_recovered_ps` |
 
 The sweep holds four coarse codes at fine 32, and a cubic through them gives the coarse code of
 the band run, which steps the fine code from 0 to 63 there. A second band run follows only if the
-target then needs a fine code outside 8 to 55.
+target then needs a fine code outside 8 to 55. The local run then holds the preset less 8 and plus
+8 (30 and 50 ns), which give osc.va its fine step.
 
 Every loop deck carries the wires between the blocks that the block benches estimate: 8 fF on
 ck_dco, 5 fF on fb beside div_fb's own 2 fF, and 5 fF on each of dsp_ck, bb_d and bb_t. pd is
@@ -28,8 +38,11 @@ centred for that fb load (Held phase error of about 10 ps).
 
 The transistor run is one ngspice run from the operating point. The logic comes out of reset
 holding the preset codes and the bias is held on from power-up, so the operating point has the
-arrays and the bias settled. The registers are written with the reference at 200 MHz, which
-the logic does not depend on, and preset mode goes from align straight to TRACK.
+arrays and the bias settled. The registers are written with a setup reference faster than the
+chip's own, and preset mode goes from align straight to TRACK. The setup period follows N
+(10 ns at N = 12, 7.5 ns at 16, 6.67 ns at 18), so that the logic's filter-clock watchdog, 16
+silent reference cycles, spans 1.5 times the 8 filter periods that dsp_ck takes to its first
+alive toggle after enable (Loop bench stalls before align at N = 12).
 
 ## Placing the reference
 
@@ -42,8 +55,8 @@ The control script stops the transient three times and then places the tracking 
 3. The tracking reference then starts so that its first edge reaches the detector with the next
    feedback edge, and it runs at that feedback period.
 
-The reference is a B-source whose start, period and hold are DC sources that the script alters
-while the run is stopped. Its frequency is therefore the oscillator's frequency at the preset
+The reference is a B-source whose start, period, hold and step are DC sources that the script
+alters while the run is stopped. Its frequency is therefore the oscillator's frequency at the preset
 over N, and the bench fails if that is more than 1000 ppm from 50 MHz (`ref_offset_ppm`). With
 the ideal code exactly at the preset, the transistor run starts in lock whatever the fit's
 error, and no separate frozen run corrects the preset. The tracking loop reads a slightly
@@ -51,9 +64,15 @@ different ideal code (32.09 against the preset 32 at tt, 12 ppm of frequency), a
 difference comes from has not been traced. The first feedback edge meets a reference held
 low, and the filter is still in ACQUIRE then.
 
+The step is set the same way. The script stops a quarter period before the tracking edge that is
+to carry it, where the source is low and flat, and sets the step source, so every later edge
+comes that much later.
+
 The settling run is placed the same way but on its own first feedback edge, and runs at the
-transistor run's reference period. Its behavioural divider is not restarted by align, because
-the placement follows fb wherever it falls.
+transistor run's reference period. Its feedback counter is held by align and its filter clock
+runs on, as on the die, and the counter leaves the hold where its first fb edge meets dsp_ck at
+the transistor run's phase (Settling run's filter clock at N = 12 and 18). Its step waits for the
+transistor run's decision (Agreement).
 
 ## Gate
 
@@ -96,6 +115,21 @@ ideal code less the mean code, so the reading holds while the loop is still walk
 point, and a reading of 0.1 ps over 140 ns resolves 0.005 of a fine step at tt. The settling run is
 pinned so that osc.va runs at N times the reference at that code, and it is driven at the same
 reference period, so both loops share the fraction.
+
+Both loops must also take the step in the same state. The target is I + e Kp, where e is the
+last decision, and the filter loads a decision about 0.85 of a reference cycle after its fb edge.
+The decision before the step therefore holds the code 2 Kp apart for most of the first cycle
+after it, which at ss (Kp = 3/4) is about 2.5 ps at the first sample and 9 % of the phase
+recovered over ten cycles. Each run drew that decision independently, so the figure read the
+dither. The settling run now takes its step at the first tracking edge, from the transistor
+run's step edge on, whose previous decision (the detector's latch, read a quarter period before
+the edge) equals the transistor run's, and only at edges that meet dsp_ck at the same phase. It
+tries six such edges and fails if none matches. The sigma-delta's residue at the step is not
+matched, and it moves the recovered phase by well under a code times one filter period.
+
+osc.va takes its fine step from the local run around the preset, where the loop sits, and not
+from the step from fine 0 to 63, which still gives the lag. At tt, ss and N = 12 and 18 the two
+differ by 0.2 to 1.9 % (Results), so the static array is close to linear around every preset.
 
 `agree_pct` is the difference between the phase recovered over the 10 cycles after the step in the
 two runs, in percent of the transistors' figure, each read from a straight line through the 10
@@ -163,16 +197,16 @@ test now takes the error against the run's own flip point (`pd_flip_ps`).
 ## Model
 
 osc.va integrates the fitted frequency into a phase node and drives a smooth function of the
-phase. The band run steps the fine code from 0 to 63 and holds each for 60 and 100 ns, so the
-fine step comes from settled frequencies read over whole div8 cycles. The same step gives the
-code-step lag: the frequency over 8-period windows from 3 ns to 80 ns after the step is fitted to
+phase. Its fine step comes from the local run, the preset less and plus 8 codes held for 30 and
+50 ns and read over the second half of each hold in whole div8 cycles. The band run steps the
+fine code from 0 to 63 and holds each for 60 and 100 ns, which gives the code-step lag: the frequency over 8-period windows from 3 ns to 80 ns after the step is fitted to
 a first-order lag, and osc.va moves (1 - lag_share) of a code step at once and the rest with
 lag_tau. The first 3 ns are left out because the drivers and the ring take two or three periods to
 follow a code.
 
-The settling run's dividers are XSPICE flip-flops and look-up tables. Their delays from ck_dco and
-their output edges are the transistor run's, and at N = 16 the filter clock comes from the same
-counter as fb, with the phase between them that the transistor run showed. ref_buf and pd are the
+The settling run's dividers are one machine of XSPICE flip-flops and look-up tables. Their delays
+from ck_dco and their output edges are the transistor run's, and the feedback counter leaves
+align where fb meets dsp_ck at the transistor run's phase, at every N. ref_buf and pd are the
 transistor subcircuits, driven by osc.va and the divider bridges.
 
 ## Accuracy
