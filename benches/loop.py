@@ -61,8 +61,7 @@ COARSE_SWEEP = (0, 85, 170, 255)
 FINE_POINTS = (0, 63)
 FINE_MID = 32
 FINE_LIMITS = (8, 55)           # a preset outside this leaves too little fine range to track
-LOCAL_SPAN = 8                  # the fine gain of osc.va is read from the preset less and plus this
-LOCAL_HOLDS = (30e-9, 50e-9)
+LOCAL_HOLD = 120e-9             # each dither around the preset that gives osc.va its fine step
 LAG_SPAN = 80e-9                # periods after the fine step used for the lag fit
 
 COARSE_BITS = [f"coarse{k}" for k in range(7, -1, -1)]
@@ -350,28 +349,46 @@ def oscillator_core():
     ])
 
 
-def oscillator_run(corner, name, codes, holds=None):
+def code_events(codes, holds, starts, dither=None):
+    """(time, code) of every code change; a hold given a dither alternates code and (other, period)."""
+    dither = [None] * len(codes) if dither is None else dither
+    events = []
+    for code, hold, start, pattern in zip(codes, holds, starts, dither):
+        if pattern is None:
+            events.append((start, code))
+            continue
+        other, period = pattern
+        count = int(round(hold / period))
+        events += [(start + k * period, other if k % 2 else code) for k in range(count)]
+    return events
+
+
+def oscillator_run(corner, name, codes, holds=None, dither=None):
     """Codes stepped inside one transient; the frequency over the last CODE_MEASURED of each hold.
 
     The first code is held twice and its first hold is dropped: the step from the all-zero
-    operating point disturbs vbp for longer than one hold. Gives the frequencies, the wave and
-    the start of each kept hold.
+    operating point disturbs vbp for longer than one hold. A hold with a dither, (other code,
+    period), alternates between its code and the other at that period, and is read over whole
+    pairs. Gives the frequencies, the wave and the start of each kept hold.
     """
     holds = [CODE_HOLD] * len(codes) if holds is None else list(holds)
-    if len(holds) != len(codes):
-        raise ValueError(f"{len(holds)} holds for {len(codes)} codes")
+    dither = [None] * len(codes) if dither is None else list(dither)
+    if not len(holds) == len(dither) == len(codes):
+        raise ValueError(f"{len(holds)} holds and {len(dither)} dithers for {len(codes)} codes")
     codes = [codes[0]] + list(codes)
     holds = [CODE_START + CODE_HOLD] + holds
+    dither = [None] + dither
     edge = 50e-12
     starts = 0.2e-9 + np.concatenate(([0.0], np.cumsum(holds)[:-1]))
     ends = starts + np.array(holds)
 
     # every code bit steps from the all-zero operating point, which also kicks the ring
-    levels = [code_levels(*code) for code in codes]
+    events = code_events(codes, holds, starts, dither)
+    levels = [code_levels(*code) for _, code in events]
     sources = []
     for bit, pin in enumerate(COARSE_BITS + FINE_BITS):
         points, level = [(0, 0)], 0
-        for start, code in zip(starts, levels):
+        for (start, _), code in zip(events, levels):
             if code[bit] != level:
                 points += [(start, level * corner.vdd), (start + edge, code[bit] * corner.vdd)]
                 level = code[bit]
@@ -386,10 +403,14 @@ def oscillator_run(corner, name, codes, holds=None):
     run_deck(corner, name, text)
     wave = read_single(corner.folder / f"{name}.dat", ends[-1])
     rises = measure.crossings(wave["t"], wave["v(ck_dco)"], corner.vdd / 2, "rise")
-    # a long hold is read over its second half
-    windows = [CODE_MEASURED if hold <= CODE_HOLD else hold / 2 for hold in holds[1:]]
-    frequencies = np.array([whole_cycles(rises, end - window, end) for end, window in zip(ends[1:], windows)])
-    return frequencies, wave, starts[1:]
+    # a long hold is read over its second half, a dithered one over its last two thirds in whole pairs
+    frequencies = []
+    for end, hold, pattern in zip(ends[1:], holds[1:], dither[1:]):
+        if pattern is not None:
+            frequencies.append(whole_cycles(rises, end - 2 * hold / 3, end, group=16))
+        else:
+            frequencies.append(whole_cycles(rises, end - (CODE_MEASURED if hold <= CODE_HOLD else hold / 2), end))
+    return np.array(frequencies), wave, starts[1:]
 
 
 def whole_cycles(rises, start, stop, group=8):
@@ -447,20 +468,24 @@ class Fit:
 
 
 def local_steps(corner, name, presets):
-    """Fine step and centre frequency around each preset (coarse, fine), from fine - 8 to fine + 8.
+    """Fine step and centre frequency at each preset (coarse, fine, N), under the sigma-delta's dither.
 
-    The step from fine 0 to 63 averages over the whole array, and the local step at the code the
-    loop sits on is up to 13 % off it, which the slew after a step reads directly.
+    The loop toggles the fine pins between neighbouring codes at every dsp_ck edge, and the ring
+    moves more a code under that dither than between static codes (about 9 % more at tt around
+    fine 32). Each preset is read with the pins toggling at the filter clock between fine - 1 and
+    fine, then between fine and fine + 1, and the step is the difference of the two means.
     """
-    codes, holds = [], []
-    for coarse, fine in presets:
-        if not LOCAL_SPAN <= fine <= 63 - LOCAL_SPAN:
-            raise MeasureError(f"fine {fine} leaves no room for the codes {LOCAL_SPAN} either side")
-        codes += [(coarse, fine - LOCAL_SPAN), (coarse, fine + LOCAL_SPAN)]
-        holds += list(LOCAL_HOLDS)
-    frequencies = oscillator_run(corner, name, codes, holds)[0]
+    codes, holds, dither = [], [], []
+    for coarse, fine, divide in presets:
+        if not 1 <= fine <= 62:
+            raise MeasureError(f"fine {fine} leaves no code either side to dither with")
+        period = 8 / (divide * REF_FREQUENCY)
+        codes += [(coarse, fine - 1), (coarse, fine)]
+        holds += [LOCAL_HOLD, LOCAL_HOLD]
+        dither += [((coarse, fine), period), ((coarse, fine + 1), period)]
+    frequencies = oscillator_run(corner, name, codes, holds, dither)[0]
     below, above = frequencies[0::2], frequencies[1::2]
-    return [(float(high - low) / (2 * LOCAL_SPAN), float(high + low) / 2) for low, high in zip(below, above)]
+    return [(float(high - low), float(high + low) / 2) for low, high in zip(below, above)]
 
 
 def step_lag(rises, step, before, after, log):
@@ -538,8 +563,8 @@ def fit_oscillator(corner, divide, log):
 
         fine = fit.fine_for(target)
         if FINE_LIMITS[0] <= fine <= FINE_LIMITS[1]:
-            (k_local, f_local), = local_steps(corner, "osc_local", [(coarse, fine)])
-            log(f"fine step around fine {fine}: {k_local / 1e6:.4f} MHz, {(k_local / k_f - 1) * 100:+.1f} % "
+            (k_local, f_local), = local_steps(corner, "osc_local", [(coarse, fine, divide)])
+            log(f"fine step dithered around fine {fine}: {k_local / 1e6:.4f} MHz, {(k_local / k_f - 1) * 100:+.1f} % "
                 f"against the step from fine 0 to 63")
             fit.localize(fine, k_local, f_local)
             return fit, coarse, fine
@@ -1617,6 +1642,8 @@ def main():
         osdi = compile_oscillator(corner)
         if arguments.settle_only:
             fit, coarse, fine = load_fit(corner)
+            (k_local, f_local), = local_steps(corner, "osc_local", [(coarse, fine, arguments.divide)])
+            fit.localize(fine, k_local, f_local)
         else:
             fit, coarse, fine = fit_oscillator(corner, arguments.divide, log)
             save_fit(corner, fit, coarse, fine)

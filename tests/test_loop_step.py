@@ -99,28 +99,40 @@ def test_fit_refuses_a_local_step_that_is_not_positive(step):
         fit.localize(32, step, 800e6)
 
 
-def test_local_steps_read_each_preset_from_its_own_codes(monkeypatch):
+def test_local_steps_read_each_preset_under_dither(monkeypatch):
     runs = []
 
-    def oscillator_run(corner, name, codes, holds):
-        runs.append((codes, holds))
-        frequencies = {(97, 24): 799.0e6, (97, 40): 800.6e6, (149, 35): 802.0e6, (149, 51): 803.28e6}
-        return np.array([frequencies[code] for code in codes]), None, None
+    def oscillator_run(corner, name, codes, holds, dither):
+        runs.append((codes, holds, dither))
+        # mean frequency of each dither, keyed by the pair of codes it toggles
+        means = {((97, 31), (97, 32)): 799.89e6, ((97, 32), (97, 33)): 800.005e6,
+                 ((149, 42), (149, 43)): 802.0e6, ((149, 43), (149, 44)): 802.08e6}
+        return np.array([means[(code, other)] for code, (other, _) in zip(codes, dither)]), None, None
 
     monkeypatch.setattr(loop, "oscillator_run", oscillator_run)
-    steps = loop.local_steps(None, "osc_local", [(97, 32), (149, 43)])
-    assert steps[0] == pytest.approx((0.1e6, 799.8e6))
-    assert steps[1] == pytest.approx((0.08e6, 802.64e6))
-    assert runs[0][0] == [(97, 24), (97, 40), (149, 35), (149, 51)]
-    assert runs[0][1] == [30e-9, 50e-9, 30e-9, 50e-9]
-    steps = loop.local_steps(None, "osc_local", [(149, 43), (97, 32)])
-    assert steps[0] == pytest.approx((0.08e6, 802.64e6))
+    steps = loop.local_steps(None, "osc_local", [(97, 32, 16), (149, 43, 12)])
+    assert steps[0] == pytest.approx((0.115e6, 799.9475e6))
+    assert steps[1] == pytest.approx((0.08e6, 802.04e6))
+    codes, holds, dither = runs[0]
+    assert codes == [(97, 31), (97, 32), (149, 42), (149, 43)]
+    assert holds == [120e-9] * 4
+    assert [other for other, _ in dither] == [(97, 32), (97, 33), (149, 43), (149, 44)]
+    assert [period for _, period in dither] == pytest.approx([10e-9, 10e-9, 13.333e-9, 13.333e-9], rel=1e-4)
+    steps = loop.local_steps(None, "osc_local", [(149, 43, 12), (97, 32, 16)])
+    assert steps[0] == pytest.approx((0.08e6, 802.04e6))
 
 
-@pytest.mark.parametrize("fine", [7, 56])
-def test_local_steps_refuse_a_preset_near_the_ends(fine):
+@pytest.mark.parametrize("fine", [0, 63])
+def test_local_steps_refuse_a_preset_at_the_ends(fine):
     with pytest.raises(MeasureError):
-        loop.local_steps(None, "osc_local", [(97, fine)])
+        loop.local_steps(None, "osc_local", [(97, fine, 16)])
+
+
+def test_code_events_toggle_a_dithered_hold_at_its_period():
+    events = loop.code_events([(97, 31), (97, 32)], [20e-9, 40e-9], [0.0, 20e-9], [None, ((97, 33), 10e-9)])
+    assert [time for time, _ in events] == pytest.approx([0, 20e-9, 30e-9, 40e-9, 50e-9])
+    assert [code for _, code in events] == [(97, 31), (97, 32), (97, 33), (97, 32), (97, 33)]
+    assert loop.code_events([(97, 31)], [20e-9], [5e-9]) == [(5e-9, (97, 31))]
 
 
 # STEP PLACEMENT

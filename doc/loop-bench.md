@@ -29,8 +29,9 @@ and wire at the pin beside ref_buf's own input.
 
 The sweep holds four coarse codes at fine 32, and a cubic through them gives the coarse code of
 the band run, which steps the fine code from 0 to 63 there. A second band run follows only if the
-target then needs a fine code outside 8 to 55. The local run then holds the preset less 8 and plus
-8 (30 and 50 ns), which give osc.va its fine step.
+target then needs a fine code outside 8 to 55. The local run then toggles the fine pins at the
+filter clock between the preset less 1 and the preset for 120 ns, then between the preset and
+the preset plus 1, which gives osc.va its fine step as the loop's dither sees it.
 
 Every loop deck carries the wires between the blocks that the block benches estimate: 8 fF on
 ck_dco, 5 fF on fb beside div_fb's own 2 fF, and 5 fF on each of dsp_ck, bb_d and bb_t. pd is
@@ -197,9 +198,10 @@ test now takes the error against the run's own flip point (`pd_flip_ps`).
 ## Model
 
 osc.va integrates the fitted frequency into a phase node and drives a smooth function of the
-phase. Its fine step comes from the local run, the preset less and plus 8 codes held for 30 and
-50 ns and read over the second half of each hold in whole div8 cycles. The band run steps the
-fine code from 0 to 63 and holds each for 60 and 100 ns, which gives the code-step lag: the frequency over 8-period windows from 3 ns to 80 ns after the step is fitted to
+phase. Its fine step comes from the local run: the difference of the mean frequencies of the two
+dithers around the preset, each read over its last 80 ns in whole pairs of filter periods. The
+band run steps the fine code from 0 to 63 and holds each for 60 and 100 ns, which gives the
+code-step lag: the frequency over 8-period windows from 3 ns to 80 ns after the step is fitted to
 a first-order lag, and osc.va moves (1 - lag_share) of a code step at once and the rest with
 lag_tau. The first 3 ns are left out because the drivers and the ring take two or three periods to
 follow a code.
