@@ -14,6 +14,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import budget  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -61,7 +63,8 @@ COARSE_SWEEP = (0, 85, 170, 255)
 FINE_POINTS = (0, 63)
 FINE_MID = 32
 FINE_LIMITS = (8, 55)           # a preset outside this leaves too little fine range to track
-LOCAL_HOLD = 120e-9             # each dither around the preset that gives osc.va its fine step
+LOCAL_SETTLE = 40e-9            # each rendered target around the lock code settles this long
+LOCAL_READ = 80e-9              # and is read over at least this, in whole patterns of the sigma-delta
 LAG_SPAN = 80e-9                # periods after the fine step used for the lag fit
 
 COARSE_BITS = [f"coarse{k}" for k in range(7, -1, -1)]
@@ -350,16 +353,15 @@ def oscillator_core():
 
 
 def code_events(codes, holds, starts, dither=None):
-    """(time, code) of every code change; a hold given a dither alternates code and (other, period)."""
+    """(time, code) of every code change; a hold given a dither (codes, period, group) steps through its codes."""
     dither = [None] * len(codes) if dither is None else dither
     events = []
     for code, hold, start, pattern in zip(codes, holds, starts, dither):
         if pattern is None:
             events.append((start, code))
             continue
-        other, period = pattern
-        count = int(round(hold / period))
-        events += [(start + k * period, other if k % 2 else code) for k in range(count)]
+        sequence, period, _ = pattern
+        events += [(start + k * period, step) for k, step in enumerate(sequence)]
     return events
 
 
@@ -367,9 +369,9 @@ def oscillator_run(corner, name, codes, holds=None, dither=None):
     """Codes stepped inside one transient; the frequency over the last CODE_MEASURED of each hold.
 
     The first code is held twice and its first hold is dropped: the step from the all-zero
-    operating point disturbs vbp for longer than one hold. A hold with a dither, (other code,
-    period), alternates between its code and the other at that period, and is read over whole
-    pairs. Gives the frequencies, the wave and the start of each kept hold.
+    operating point disturbs vbp for longer than one hold. A hold with a dither, (codes, period,
+    group), steps through its codes at that period and is read after LOCAL_SETTLE in whole groups
+    of oscillator periods. Gives the frequencies, the wave and the start of each kept hold.
     """
     holds = [CODE_HOLD] * len(codes) if holds is None else list(holds)
     dither = [None] * len(codes) if dither is None else list(dither)
@@ -403,11 +405,11 @@ def oscillator_run(corner, name, codes, holds=None, dither=None):
     run_deck(corner, name, text)
     wave = read_single(corner.folder / f"{name}.dat", ends[-1])
     rises = measure.crossings(wave["t"], wave["v(ck_dco)"], corner.vdd / 2, "rise")
-    # a long hold is read over its second half, a dithered one over its last two thirds in whole pairs
+    # a long hold is read over its second half, a dithered one after it settles in whole patterns
     frequencies = []
     for end, hold, pattern in zip(ends[1:], holds[1:], dither[1:]):
         if pattern is not None:
-            frequencies.append(whole_cycles(rises, end - 2 * hold / 3, end, group=16))
+            frequencies.append(whole_cycles(rises, end - hold + LOCAL_SETTLE, end, group=pattern[2]))
         else:
             frequencies.append(whole_cycles(rises, end - (CODE_MEASURED if hold <= CODE_HOLD else hold / 2), end))
     return np.array(frequencies), wave, starts[1:]
@@ -467,25 +469,43 @@ class Fit:
         self.f_mid = float(frequency - k_f * (fine - FINE_MID))
 
 
-def local_steps(corner, name, presets):
-    """Fine step and centre frequency at each preset (coarse, fine, N), under the sigma-delta's dither.
+def rendered(target, count):
+    """Fine codes of the sigma-delta at count dsp_ck edges for a held target, from a clear accumulator."""
+    codes, accumulator = [], 0.0
+    for _ in range(count):
+        code, accumulator = budget.render(target, accumulator)
+        codes.append(int(code))
+    return codes
 
-    The loop toggles the fine pins between neighbouring codes at every dsp_ck edge, and the ring
-    moves more a code under that dither than between static codes (about 9 % more at tt around
-    fine 32). Each preset is read with the pins toggling at the filter clock between fine - 1 and
-    fine, then between fine and fine + 1, and the step is the difference of the two means.
+
+def local_steps(corner, name, points):
+    """Fine step and frequency at each (coarse, code, N), as the loop renders code less and plus Kp.
+
+    After a step the loop's target sits near the lock code less or plus Kp, and the sigma-delta
+    toggles the fine pins at every dsp_ck edge to render it. The ring moves a different amount a
+    code under that dither than between static codes, by 14 to 18 % at tt and ff around the
+    preset, and by how much depends on how often the pins toggle. Each target is therefore
+    rendered at the filter clock as the logic does and read over whole patterns, and the step is
+    the difference of the two means over 2 Kp.
     """
-    codes, holds, dither = [], [], []
-    for coarse, fine, divide in presets:
-        if not 1 <= fine <= 62:
-            raise MeasureError(f"fine {fine} leaves no code either side to dither with")
+    codes, holds, dither, spans = [], [], [], []
+    for coarse, code, divide in points:
+        kp = budget.final_gains(int(coarse))[0]
+        if not (0 <= code - kp and code + kp < 63):
+            raise MeasureError(f"fine {code:.2f} less and plus Kp {kp} leaves the fine range")
         period = 8 / (divide * REF_FREQUENCY)
-        codes += [(coarse, fine - 1), (coarse, fine)]
-        holds += [LOCAL_HOLD, LOCAL_HOLD]
-        dither += [((coarse, fine), period), ((coarse, fine + 1), period)]
+        for target in (code - kp, code + kp):
+            fraction = int(round((target % 1) * 2 ** budget.RENDER_BITS))
+            pattern = 2 ** budget.RENDER_BITS // np.gcd(fraction, 2 ** budget.RENDER_BITS)
+            count = int(np.ceil(LOCAL_SETTLE / period)) + pattern * int(np.ceil(LOCAL_READ / (pattern * period)))
+            sequence = rendered(target, count)
+            codes.append((coarse, sequence[0]))
+            holds.append(count * period)
+            dither.append(([(coarse, step) for step in sequence], period, 8 * pattern))
+        spans.append(2 * kp)
     frequencies = oscillator_run(corner, name, codes, holds, dither)[0]
     below, above = frequencies[0::2], frequencies[1::2]
-    return [(float(high - low), float(high + low) / 2) for low, high in zip(below, above)]
+    return [(float(high - low) / span, float(high + low) / 2) for low, high, span in zip(below, above, spans)]
 
 
 def step_lag(rises, step, before, after, log):
@@ -563,10 +583,6 @@ def fit_oscillator(corner, divide, log):
 
         fine = fit.fine_for(target)
         if FINE_LIMITS[0] <= fine <= FINE_LIMITS[1]:
-            (k_local, f_local), = local_steps(corner, "osc_local", [(coarse, fine, divide)])
-            log(f"fine step dithered around fine {fine}: {k_local / 1e6:.4f} MHz, {(k_local / k_f - 1) * 100:+.1f} % "
-                f"against the step from fine 0 to 63")
-            fit.localize(fine, k_local, f_local)
             return fit, coarse, fine
         shift = int(round((target - f_mid) / fit.k_c))
         coarse += shift if shift else (1 if fine > FINE_MID else -1)
@@ -1542,6 +1558,13 @@ def loop_bench(corner, fit, coarse, fine, osdi, divide, short, log, plot_path=No
         print(f"transistor_settle_ns = {transistor_settle * 1e9:.2f}")
         print(f"transistor_phase_pp_ps = {measure.peak_to_peak(held_errors(run)) * 1e12:.2f}")
 
+    # FINE STEP WHERE THE LOOP SLEWS
+    band_step = fit.k_f
+    (k_local, f_local), = local_steps(corner, "osc_local", [(coarse, ideal, divide)])
+    fit.localize(ideal, k_local, f_local)
+    log(f"fine step at the ideal code less and plus Kp, rendered by the sigma-delta: {k_local / 1e6:.4f} MHz, "
+        f"{(k_local / band_step - 1) * 100:+.1f} % against the step from fine 0 to 63")
+
     # SETTLING RUN
     # Pinned to the ideal code that the transistor run tracked before the step, and driven by the
     # same reference, so both loops share the fraction of the ideal code that sets the slew. The
@@ -1642,8 +1665,6 @@ def main():
         osdi = compile_oscillator(corner)
         if arguments.settle_only:
             fit, coarse, fine = load_fit(corner)
-            (k_local, f_local), = local_steps(corner, "osc_local", [(coarse, fine, arguments.divide)])
-            fit.localize(fine, k_local, f_local)
         else:
             fit, coarse, fine = fit_oscillator(corner, arguments.divide, log)
             save_fit(corner, fit, coarse, fine)
