@@ -495,7 +495,7 @@ def local_steps(corner, name, points):
             raise MeasureError(f"fine {code:.2f} less and plus Kp {kp} leaves the fine range")
         period = 8 / (divide * REF_FREQUENCY)
         for target in (code - kp, code + kp):
-            fraction = int(round((target % 1) * 2 ** budget.RENDER_BITS))
+            fraction = int(np.floor(target * 2 ** budget.RENDER_BITS)) % 2 ** budget.RENDER_BITS
             pattern = 2 ** budget.RENDER_BITS // np.gcd(fraction, 2 ** budget.RENDER_BITS)
             count = int(np.ceil(LOCAL_SETTLE / period)) + pattern * int(np.ceil(LOCAL_READ / (pattern * period)))
             sequence = rendered(target, count)
