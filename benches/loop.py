@@ -14,8 +14,6 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "model"))
-import budget  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -63,8 +61,8 @@ COARSE_SWEEP = (0, 85, 170, 255)
 FINE_POINTS = (0, 63)
 FINE_MID = 32
 FINE_LIMITS = (8, 55)           # a preset outside this leaves too little fine range to track
-LOCAL_SETTLE = 40e-9            # each rendered target around the lock code settles this long
-LOCAL_READ = 80e-9              # and is read over at least this, in whole patterns of the sigma-delta
+LOCAL_SPAN = 8                  # the fine gain of osc.va is read from the preset less and plus this
+LOCAL_HOLDS = (30e-9, 50e-9)
 LAG_SPAN = 80e-9                # periods after the fine step used for the lag fit
 
 COARSE_BITS = [f"coarse{k}" for k in range(7, -1, -1)]
@@ -352,45 +350,28 @@ def oscillator_core():
     ])
 
 
-def code_events(codes, holds, starts, dither=None):
-    """(time, code) of every code change; a hold given a dither (codes, period, group) steps through its codes."""
-    dither = [None] * len(codes) if dither is None else dither
-    events = []
-    for code, hold, start, pattern in zip(codes, holds, starts, dither):
-        if pattern is None:
-            events.append((start, code))
-            continue
-        sequence, period, _ = pattern
-        events += [(start + k * period, step) for k, step in enumerate(sequence)]
-    return events
-
-
-def oscillator_run(corner, name, codes, holds=None, dither=None):
+def oscillator_run(corner, name, codes, holds=None):
     """Codes stepped inside one transient; the frequency over the last CODE_MEASURED of each hold.
 
     The first code is held twice and its first hold is dropped: the step from the all-zero
-    operating point disturbs vbp for longer than one hold. A hold with a dither, (codes, period,
-    group), steps through its codes at that period and is read after LOCAL_SETTLE in whole groups
-    of oscillator periods. Gives the frequencies, the wave and the start of each kept hold.
+    operating point disturbs vbp for longer than one hold. Gives the frequencies, the wave and
+    the start of each kept hold.
     """
     holds = [CODE_HOLD] * len(codes) if holds is None else list(holds)
-    dither = [None] * len(codes) if dither is None else list(dither)
-    if not len(holds) == len(dither) == len(codes):
-        raise ValueError(f"{len(holds)} holds and {len(dither)} dithers for {len(codes)} codes")
+    if len(holds) != len(codes):
+        raise ValueError(f"{len(holds)} holds for {len(codes)} codes")
     codes = [codes[0]] + list(codes)
     holds = [CODE_START + CODE_HOLD] + holds
-    dither = [None] + dither
     edge = 50e-12
     starts = 0.2e-9 + np.concatenate(([0.0], np.cumsum(holds)[:-1]))
     ends = starts + np.array(holds)
 
     # every code bit steps from the all-zero operating point, which also kicks the ring
-    events = code_events(codes, holds, starts, dither)
-    levels = [code_levels(*code) for _, code in events]
+    levels = [code_levels(*code) for code in codes]
     sources = []
     for bit, pin in enumerate(COARSE_BITS + FINE_BITS):
         points, level = [(0, 0)], 0
-        for (start, _), code in zip(events, levels):
+        for start, code in zip(starts, levels):
             if code[bit] != level:
                 points += [(start, level * corner.vdd), (start + edge, code[bit] * corner.vdd)]
                 level = code[bit]
@@ -405,14 +386,10 @@ def oscillator_run(corner, name, codes, holds=None, dither=None):
     run_deck(corner, name, text)
     wave = read_single(corner.folder / f"{name}.dat", ends[-1])
     rises = measure.crossings(wave["t"], wave["v(ck_dco)"], corner.vdd / 2, "rise")
-    # a long hold is read over its second half, a dithered one after it settles in whole patterns
-    frequencies = []
-    for end, hold, pattern in zip(ends[1:], holds[1:], dither[1:]):
-        if pattern is not None:
-            frequencies.append(whole_cycles(rises, end - hold + LOCAL_SETTLE, end, group=pattern[2]))
-        else:
-            frequencies.append(whole_cycles(rises, end - (CODE_MEASURED if hold <= CODE_HOLD else hold / 2), end))
-    return np.array(frequencies), wave, starts[1:]
+    # a long hold is read over its second half
+    windows = [CODE_MEASURED if hold <= CODE_HOLD else hold / 2 for hold in holds[1:]]
+    frequencies = np.array([whole_cycles(rises, end - window, end) for end, window in zip(ends[1:], windows)])
+    return frequencies, wave, starts[1:]
 
 
 def whole_cycles(rises, start, stop, group=8):
@@ -469,43 +446,21 @@ class Fit:
         self.f_mid = float(frequency - k_f * (fine - FINE_MID))
 
 
-def rendered(target, count):
-    """Fine codes of the sigma-delta at count dsp_ck edges for a held target, from a clear accumulator."""
-    codes, accumulator = [], 0.0
-    for _ in range(count):
-        code, accumulator = budget.render(target, accumulator)
-        codes.append(int(code))
-    return codes
+def local_steps(corner, name, presets):
+    """Fine step and centre frequency around each preset (coarse, fine), from fine - 8 to fine + 8.
 
-
-def local_steps(corner, name, points):
-    """Fine step and frequency at each (coarse, code, N), as the loop renders code less and plus Kp.
-
-    After a step the loop's target sits near the lock code less or plus Kp, and the sigma-delta
-    toggles the fine pins at every dsp_ck edge to render it. The ring moves a different amount a
-    code under that dither than between static codes, by 14 to 18 % at tt and ff around the
-    preset, and by how much depends on how often the pins toggle. Each target is therefore
-    rendered at the filter clock as the logic does and read over whole patterns, and the step is
-    the difference of the two means over 2 Kp.
+    The step from fine 0 to 63 averages over the whole array, and the local step at the code the
+    loop sits on is up to 13 % off it, which the slew after a step reads directly.
     """
-    codes, holds, dither, spans = [], [], [], []
-    for coarse, code, divide in points:
-        kp = budget.final_gains(int(coarse))[0]
-        if not (0 <= code - kp and code + kp < 63):
-            raise MeasureError(f"fine {code:.2f} less and plus Kp {kp} leaves the fine range")
-        period = 8 / (divide * REF_FREQUENCY)
-        for target in (code - kp, code + kp):
-            fraction = int(np.floor(target * 2 ** budget.RENDER_BITS)) % 2 ** budget.RENDER_BITS
-            pattern = 2 ** budget.RENDER_BITS // np.gcd(fraction, 2 ** budget.RENDER_BITS)
-            count = int(np.ceil(LOCAL_SETTLE / period)) + pattern * int(np.ceil(LOCAL_READ / (pattern * period)))
-            sequence = rendered(target, count)
-            codes.append((coarse, sequence[0]))
-            holds.append(count * period)
-            dither.append(([(coarse, step) for step in sequence], period, 8 * pattern))
-        spans.append(2 * kp)
-    frequencies = oscillator_run(corner, name, codes, holds, dither)[0]
+    codes, holds = [], []
+    for coarse, fine in presets:
+        if not LOCAL_SPAN <= fine <= 63 - LOCAL_SPAN:
+            raise MeasureError(f"fine {fine} leaves no room for the codes {LOCAL_SPAN} either side")
+        codes += [(coarse, fine - LOCAL_SPAN), (coarse, fine + LOCAL_SPAN)]
+        holds += list(LOCAL_HOLDS)
+    frequencies = oscillator_run(corner, name, codes, holds)[0]
     below, above = frequencies[0::2], frequencies[1::2]
-    return [(float(high - low) / span, float(high + low) / 2) for low, high, span in zip(below, above, spans)]
+    return [(float(high - low) / (2 * LOCAL_SPAN), float(high + low) / 2) for low, high in zip(below, above)]
 
 
 def step_lag(rises, step, before, after, log):
@@ -583,6 +538,10 @@ def fit_oscillator(corner, divide, log):
 
         fine = fit.fine_for(target)
         if FINE_LIMITS[0] <= fine <= FINE_LIMITS[1]:
+            (k_local, f_local), = local_steps(corner, "osc_local", [(coarse, fine)])
+            log(f"fine step around fine {fine}: {k_local / 1e6:.4f} MHz, {(k_local / k_f - 1) * 100:+.1f} % "
+                f"against the step from fine 0 to 63")
+            fit.localize(fine, k_local, f_local)
             return fit, coarse, fine
         shift = int(round((target - f_mid) / fit.k_c))
         coarse += shift if shift else (1 if fine > FINE_MID else -1)
@@ -1557,13 +1516,6 @@ def loop_bench(corner, fit, coarse, fine, osdi, divide, short, log, plot_path=No
         transistor_settle = settle(run)
         print(f"transistor_settle_ns = {transistor_settle * 1e9:.2f}")
         print(f"transistor_phase_pp_ps = {measure.peak_to_peak(held_errors(run)) * 1e12:.2f}")
-
-    # FINE STEP WHERE THE LOOP SLEWS
-    band_step = fit.k_f
-    (k_local, f_local), = local_steps(corner, "osc_local", [(coarse, ideal, divide)])
-    fit.localize(ideal, k_local, f_local)
-    log(f"fine step at the ideal code less and plus Kp, rendered by the sigma-delta: {k_local / 1e6:.4f} MHz, "
-        f"{(k_local / band_step - 1) * 100:+.1f} % against the step from fine 0 to 63")
 
     # SETTLING RUN
     # Pinned to the ideal code that the transistor run tracked before the step, and driven by the

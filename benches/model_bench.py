@@ -155,10 +155,10 @@ def fit_bands(corner, log):
 
     # fine step around each preset, as the loop bench takes it
     order = sorted(bands)
-    steps = loop.local_steps(corner, "osc_local", [(bands[divide].coarse, bands[divide].fine, divide) for divide in order])
+    steps = loop.local_steps(corner, "osc_local", [(bands[divide].coarse, bands[divide].fine) for divide in order])
     for divide, (k_local, f_local) in zip(order, steps):
         band = bands[divide]
-        log(f"band for N = {divide}: fine step dithered around fine {band.fine} {k_local / 1e6:.4f} MHz, "
+        log(f"band for N = {divide}: fine step around fine {band.fine} {k_local / 1e6:.4f} MHz, "
             f"{(k_local / band.fit.k_f - 1) * 100:+.1f} % against the step from fine 0 to 63")
         band.fit.localize(band.fine, k_local, f_local)
     return bands, swept

@@ -99,51 +99,28 @@ def test_fit_refuses_a_local_step_that_is_not_positive(step):
         fit.localize(32, step, 800e6)
 
 
-def test_rendered_codes_average_to_the_target_over_a_pattern():
-    codes = loop.rendered(31.375, 16)
-    assert set(codes) == {31, 32}
-    assert np.mean(codes[:8]) == pytest.approx(31.375)
-    assert np.mean(codes[8:]) == pytest.approx(31.375)
-    assert loop.rendered(42.0, 4) == [42, 42, 42, 42]
-
-
-def test_local_steps_render_the_code_less_and_plus_kp(monkeypatch):
+def test_local_steps_read_each_preset_from_its_own_codes(monkeypatch):
     runs = []
 
-    def oscillator_run(corner, name, codes, holds, dither):
-        runs.append((codes, holds, dither))
-        # a ring that runs at 800 MHz plus 0.12 MHz a code of the mean code over its last pattern
-        means = [np.mean([code for _, code in sequence[-(group // 8):]]) for sequence, _, group in dither]
-        return np.array([800e6 + 0.12e6 * (mean - 32) for mean in means]), None, None
+    def oscillator_run(corner, name, codes, holds):
+        runs.append((codes, holds))
+        frequencies = {(97, 24): 799.0e6, (97, 40): 800.6e6, (149, 35): 802.0e6, (149, 51): 803.28e6}
+        return np.array([frequencies[code] for code in codes]), None, None
 
     monkeypatch.setattr(loop, "oscillator_run", oscillator_run)
-    # Kp is 5/8 at coarse 97 and 3/4 at coarse 149
-    steps = loop.local_steps(None, "osc_local", [(97, 32.0, 16), (149, 43.125, 12)])
-    assert steps[0] == pytest.approx((0.12e6, 800e6), rel=1e-9)
-    assert steps[1] == pytest.approx((0.12e6, 800e6 + 0.12e6 * 11.125), rel=1e-9)
-    codes, holds, dither = runs[0]
-    targets = [31.375, 32.625, 42.375, 43.875]
-    for (sequence, period, group), target, hold in zip(dither, targets, holds):
-        assert np.mean([code for _, code in sequence[-(group // 8):]]) == pytest.approx(target)
-        assert len(sequence) * period == pytest.approx(hold)
-        assert hold >= loop.LOCAL_SETTLE + loop.LOCAL_READ
-        assert group == 64
-    assert [period for _, period, _ in dither] == pytest.approx([10e-9, 10e-9, 13.333e-9, 13.333e-9], rel=1e-4)
-    assert [code for code in codes] == [dither[k][0][0] for k in range(4)]
+    steps = loop.local_steps(None, "osc_local", [(97, 32), (149, 43)])
+    assert steps[0] == pytest.approx((0.1e6, 799.8e6))
+    assert steps[1] == pytest.approx((0.08e6, 802.64e6))
+    assert runs[0][0] == [(97, 24), (97, 40), (149, 35), (149, 51)]
+    assert runs[0][1] == [30e-9, 50e-9, 30e-9, 50e-9]
+    steps = loop.local_steps(None, "osc_local", [(149, 43), (97, 32)])
+    assert steps[0] == pytest.approx((0.08e6, 802.64e6))
 
 
-@pytest.mark.parametrize("code", [0.5, 62.6])
-def test_local_steps_refuse_a_code_too_near_the_ends(code):
+@pytest.mark.parametrize("fine", [7, 56])
+def test_local_steps_refuse_a_preset_near_the_ends(fine):
     with pytest.raises(MeasureError):
-        loop.local_steps(None, "osc_local", [(97, code, 16)])
-
-
-def test_code_events_step_through_a_dithered_hold():
-    pattern = ([(97, 32), (97, 33), (97, 32)], 10e-9, 16)
-    events = loop.code_events([(97, 31), (97, 32)], [20e-9, 30e-9], [0.0, 20e-9], [None, pattern])
-    assert [time for time, _ in events] == pytest.approx([0, 20e-9, 30e-9, 40e-9])
-    assert [code for _, code in events] == [(97, 31), (97, 32), (97, 33), (97, 32)]
-    assert loop.code_events([(97, 31)], [20e-9], [5e-9]) == [(5e-9, (97, 31))]
+        loop.local_steps(None, "osc_local", [(97, fine)])
 
 
 # STEP PLACEMENT
