@@ -21,27 +21,9 @@ The same run of this branch shows it on transistors alone. At ss the transistor 
 16.10 ps with the step after an early decision (lead 8) and 14.92 ps after a late one (lead 9),
 7.6 % apart, with every other setting the same.
 
-The other part was the fine step of osc.va, taken as the average from fine 0 to 63. Read
-statically around the preset (the preset less and plus 8 codes) the step is within 2 % of that
-average at every corner and N, so the array itself is linear enough. The loop does not hold
-static codes, though: the sigma-delta toggles the pins between neighbouring codes at every dsp_ck
-edge, and under that dither the ring moves by a different amount a code. We read the two means
-with the pins toggling at the filter clock between the preset less 1 and the preset, and between
-the preset and the preset plus 1 (local run, 120 ns each, runs of this branch outside CI):
-
-| corner, N | preset | static step, fine 0 to 63 | static step, preset -8 to +8 | dithered step |
-|---|---|---|---|---|
-| tt, 16 | (97, 32) | 0.1053 MHz | 0.1050 MHz | 0.1197 MHz (+14 %) |
-| ss, 16 | (149, 43) | 0.0793 MHz | 0.0796 MHz | 0.0660 MHz (-17 %) |
-| ff, 16 | (60, 34) | 0.1367 MHz | 0.1362 MHz | 0.1607 MHz (+18 %) |
-| tt, 12 | (44, 10) | 0.1232 MHz | 0.1252 MHz | 0.1232 MHz (-2 %) |
-
-A scratch run at tt with longer holds (300 ns of each dither, static fine 32 before and after
-to check for drift, outside the repository) gave the same: the dithered step was 0.114 MHz, the
-static steps from 31 to 32 and from 32 to 33 were 0.117 and 0.101 MHz, and each dither ran 8 to
-14 kHz below the mean of its two static codes. The transistors' slews after the +100 and
--100 ps steps at tt put the step about 11 % above the static one, and the whole loop at ss ran
-about 13 % slower than a model with the static step, both in line with the dithered figures.
+The other part had been put down to the fine step of osc.va, taken as the average from fine 0
+to 63. Read statically around the preset (the preset less and plus 8 codes) the step is within
+2 % of that average at every corner and N, so the array itself is linear enough there.
 
 ## Fix
 
@@ -51,5 +33,50 @@ about 13 % slower than a model with the static step, both in line with the dithe
   edges that meet dsp_ck at the transistor run's phase, six at most, and fails if none matches.
 - The filter clock of the settling run meets fb at the transistor run's phases at every N
   (Settling run's filter clock at N = 12 and 18).
-- osc.va takes its fine step from the two dithers around the preset, and the step from fine 0
-  to 63 gives only the lag. The model bench's bands take it the same way.
+- osc.va takes its fine step from the preset less and plus 8 codes, and the step from fine 0 to
+  63 gives only the lag. The model bench's bands take it the same way.
+
+With the step matched, the figure moves by 3.4 points at ss between a step after the eighth and
+the ninth decision (0.97 and 4.36 %), and by 2.6 points at tt when the settling run's step is
+held back to edge 15 (5.04 and 7.64 %), so the decision before the step no longer sets it.
+
+## What is left: the fine step under the sigma-delta's dither
+
+The figure still moves with the sign of the step at tt (5.04 % at +100 ps, 14.15 % at -100 ps)
+and reads 17.67 % at ff, each with the settling run slower than the transistors. The loop does
+not hold static codes: the sigma-delta toggles the pins between neighbouring codes at every
+dsp_ck edge, and under that dither the ring moves by a different amount a code. We read the
+step three ways (bench loop, two-run form, the local and settling runs rerun against transistor
+runs of this branch outside CI, with the code of the commits that read the dithered and rendered
+steps):
+
+| corner, N | static, fine 0 to 63 | static, preset -8 to +8 | toggling at 50 % around the preset | ideal code -+ Kp, rendered by the logic's sigma-delta |
+|---|---|---|---|---|
+| tt, 16 | 0.1053 MHz | 0.1050 MHz | 0.1197 MHz | 0.1156 MHz |
+| ss, 16 | 0.0793 MHz | 0.0796 MHz | 0.0660 MHz | 0.0907 and 0.0865 MHz |
+| ff, 16 | 0.1367 MHz | 0.1362 MHz | 0.1607 MHz | 0.1607 MHz |
+| tt, 12 | 0.1232 MHz | 0.1252 MHz | 0.1232 MHz | 0.1217 MHz |
+| tt, 18 | 0.0991 MHz | 0.0972 MHz | | 0.0762 MHz |
+
+With the rendered step in osc.va, agree_pct read 4.38 and 6.19 % at tt (+100 and -100 ps),
+0.50 % at ff and 0.83 % at N = 12, but 15.81 and 15.07 % at ss (eighth and ninth decision) with
+the settling run now faster than the transistors, and at N = 18 the settling run found no
+decision like the transistor run's at the lead's phase of dsp_ck in six tries, four cycles apart.
+The 50 % dither gave 7.46, 1.12, 6.09 and 0.41 % at tt (+100, -100), ff and N = 12, and 15.11
+and 14.38 % at ss.
+
+A scratch run at tt with 300 ns of each 50 % dither and static fine 32 before and after, to check
+for drift, gave a dithered step of 0.114 MHz against static steps from 31 to 32 and from 32 to
+33 of 0.117 and 0.101 MHz. Each dither ran 8 to 14 kHz below the mean of its two static codes,
+and the dither between 31 and 32 was still falling by about 7 kHz over its 300 ns. The two ss
+readings of the rendered targets came from holds of 80 and 160 ns, and that slow settling also
+limits each reading to about 5 %.
+
+No reading fits every corner, so the bench keeps the static step, which the transistors follow at
+ss and at N = 12 and 18. The ring's response to the dither, a cost per toggle that depends on
+which bits toggle and how often, is not modelled, and osc.va would need it, fitted from dithers
+of several densities, before agree_pct reads the model at tt and ff as well as at ss.
+
+The settling run's search for a matching decision tries one edge in four at N = 18. A limit
+cycle of four decisions can make all six tries see the same decision, as the run with the
+rendered step did, and the bench then fails rather than take the step at another phase.

@@ -23,15 +23,16 @@ and wire at the pin beside ref_buf's own input.
 
 | run | contents | gives |
 |---|---|---|
-| oscillator sweep, band and local runs | bias, both arrays and the ring, codes through the kit buffers, ck_dco loaded by div_fb (held by align), div8, pd, out_buf into 1 pF and 8 fF of wire | preset codes, osc.va fit, code-step lag |
+| oscillator sweep and band | bias, both arrays and the ring, codes through the kit buffers, ck_dco loaded by div_fb (held by align), div8, pd, out_buf into 1 pF and 8 fF of wire | preset codes, osc.va fit, code-step lag |
+| local run (`osc_local`) | as the band run, the preset less 8 and plus 8 | fine step of osc.va |
 | transistor run (`transistor_placed`) | every analog block on transistors with the wires between them, kit buffers at the logic pins, preset mode, 8 cycles in lock, the 100 ps step and 10 cycles (96 with `make whole`) | gate, `analog_mw`, `latency_ns`, `recovered_ps`, divider timing, ideal code |
 | settling run (`model_settling`) | osc.va and behavioural dividers with the transistor run's divider timing, ref_buf and pd on transistors, the same logic and reference, 8 or more cycles, the step, 64 settling and 32 held cycles | `phase_pp_ps`, `settle_ns` (two-run form), `model_recovered_ps` |
 
 The sweep holds four coarse codes at fine 32, and a cubic through them gives the coarse code of
 the band run, which steps the fine code from 0 to 63 there. A second band run follows only if the
-target then needs a fine code outside 8 to 55. The local run then toggles the fine pins at the
-filter clock between the preset less 1 and the preset for 120 ns, then between the preset and
-the preset plus 1, which gives osc.va its fine step as the loop's dither sees it.
+target then needs a fine code outside 8 to 55. The local run then holds the preset less 8 and
+plus 8 (30 and 50 ns, each read over its second half in whole div8 cycles), which give osc.va its
+fine step.
 
 Every loop deck carries the wires between the blocks that the block benches estimate: 8 fF on
 ck_dco, 5 fF on fb beside div_fb's own 2 fF, and 5 fF on each of dsp_ck, bb_d and bb_t. pd is
@@ -129,8 +130,10 @@ tries six such edges and fails if none matches. The sigma-delta's residue at the
 matched, and it moves the recovered phase by well under a code times one filter period.
 
 osc.va takes its fine step from the local run around the preset, where the loop sits, and not
-from the step from fine 0 to 63, which still gives the lag. At tt, ss and N = 12 and 18 the two
-differ by 0.2 to 1.9 % (Results), so the static array is close to linear around every preset.
+from the step from fine 0 to 63, which still gives the lag. The two differ by 0.2 to 1.9 % at
+every corner and N that was run, so the static array is close to linear around every preset.
+The ring moves by a different amount a code while the sigma-delta dithers the pins, and osc.va
+does not model that yet (Agreement read from the dither at the step).
 
 `agree_pct` is the difference between the phase recovered over the 10 cycles after the step in the
 two runs, in percent of the transistors' figure, each read from a straight line through the 10
@@ -165,9 +168,12 @@ and all 95 moves after it of the right sign against the run's own flip point, th
 included. The transistors recover the step at about 1.8 ps a cycle against 2.0 in the settling
 run (98 ps in 56 cycles against 95 ps in 47), so the model settles 12.5 % early. The recovery over
 the first ten cycles shows nearly the same ratio, so agree_pct at ss (17.5 % here, 17.66 % in the two-run form) is this difference of
-slew and not dither. The slew is Kp times the fine step, and the settling run takes its fine step
-from the band run's step from fine 0 to 63 (0.0793 MHz), so the local step near fine 43 on
-transistors is about 13 % smaller than that average at ss. The held dither agrees within 0.3 ps.
+slew and not dither. The slew is Kp times the fine step, and that settling run took its fine
+step from the band run's step from fine 0 to 63 (0.0793 MHz), so the transistors slewed as if the
+step near fine 43 were about 13 % smaller than that average at ss. A static reading from fine 35
+to 51 on this branch is within 0.4 % of the average, so the difference is not a static one
+(Agreement read from the dither at the step). The whole loop was not run again on this branch.
+The held dither agrees within 0.3 ps.
 
 An earlier whole run at ss, before the wires between the blocks and with the integer final gear
 (12 cycles before the step, 40 settling and 32 held), settled in 500.95 ns against the model's
@@ -198,10 +204,8 @@ test now takes the error against the run's own flip point (`pd_flip_ps`).
 ## Model
 
 osc.va integrates the fitted frequency into a phase node and drives a smooth function of the
-phase. Its fine step comes from the local run: the difference of the mean frequencies of the two
-dithers around the preset, each read over its last 80 ns in whole pairs of filter periods. The
-band run steps the fine code from 0 to 63 and holds each for 60 and 100 ns, which gives the
-code-step lag: the frequency over 8-period windows from 3 ns to 80 ns after the step is fitted to
+phase. Its fine step comes from the local run (Agreement). The band run steps the fine code
+from 0 to 63 and holds each for 60 and 100 ns, which gives the code-step lag: the frequency over 8-period windows from 3 ns to 80 ns after the step is fitted to
 a first-order lag, and osc.va moves (1 - lag_share) of a code step at once and the rest with
 lag_tau. The first 3 ns are left out because the drivers and the ring take two or three periods to
 follow a code.
@@ -220,6 +224,49 @@ transistor loop). osc.va bounds its time step so that the bridge into the divide
 ck_dco within 2 ps.
 
 ## Results
+
+Bench loop, two-run form, every block a schematic with the wires between the blocks, runs of this
+branch outside CI (`signoff sim` with the options of each column in a scratch configuration, three
+runs at once on a machine shared with other jobs). At N = 12 and 18 the settling run is a rerun
+against the full run's transistor run (`--settle-only`), because the full runs' own settling
+runs came from an earlier form of the step search and were stopped. The fine step is the static
+step from the preset less 8 to plus 8.
+
+| figure | tt | ss | ss, lead 9 | tt, -100 ps | ff | tt, N = 12 | tt, N = 18 |
+|---|---|---|---|---|---|---|---|
+| step edge, transistors and settling run | 8, 9 | 8, 8 | 9, 10 | 8, 9 | 8, 9 | 8, 8 | 8, 8 |
+| agree_pct | 5.04 | 0.97 | 4.36 | 14.15 | 17.67 | 2.23 | 2.67 |
+| recovered_ps, transistors | 15.98 | 16.10 | 14.92 | 16.38 | 18.36 | 16.35 | 14.30 |
+| model_recovered_ps | 15.17 | 16.26 | 15.57 | 14.06 | 15.12 | 16.72 | 14.68 |
+| phase_pp_ps | 6.18 | 4.18 | 4.54 | 4.37 | 5.81 | 5.73 | 4.57 |
+| settle_ns | 821 | 781 | 781 | 921 | 801 | 821 | 881 |
+| fine step of osc.va, MHz | 0.1050 | 0.0796 | 0.0796 | 0.1050 | 0.1362 | 0.1252 | 0.0972 |
+| short_count_errors, short_sign_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| short_moves_up, short_moves_down | 5, 3 | 5, 3 | 6, 3 | 5, 3 | 4, 4 | 4, 4 | 4, 4 |
+| latency_ns | 15.66 | 13.26 | 13.26 | 15.66 | 16.85 | 20.67 | 13.99 |
+| analog_mw | 10.21 | 8.86 | 8.86 | 10.21 | 11.93 | 9.16 | 10.73 |
+| ideal_code, lock_code | 32.01, 31.89 | 43.14, 43.17 | 43.17, 43.17 | 32.01, 31.89 | 34.01, 33.86 | 10.01, 10.04 | 34.97, 34.87 |
+| setup period, align released | 7.5, 176.25 ns | 7.5, 176.25 ns | 7.5, 176.25 ns | 7.5, 176.25 ns | 7.5, 176.25 ns | 10, 235.00 ns | 6.67, 156.75 ns |
+| wall | 25.6 min | 18.7 min | 19.0 min | 22.4 min | 27.3 min | 19.1 + 4.5 min | 20.8 + 5.5 min |
+
+Every run passed its gate, and N = 12 and 18 now run through to it. The CI release before read
+3.80, 17.66 and 6.61 % at tt, ss and ff with the step at the same edge in both runs and the
+decision before it drawn in each. With the decision matched the figure moves by a few per cent
+with the step's placement (ss at the eighth and ninth decision, 0.97 and 4.36 %, and tt with the
+settling run's step held to edge 15, 7.64 % against 5.04 %), but it still moves with the step's
+sign and reads 17.67 % at ff, where the settling run slews more slowly than the transistors.
+That rest is the ring's response to the sigma-delta's dither, which osc.va does not model
+(Agreement read from the dither at the step).
+
+The longer setup period moved align's release against the free-running div8, so dsp_ck now meets
+fb at phase 4 at tt, 2 at ss and 5 at ff, against the release before. latency_ns rose at tt
+(9.41 to 15.66 ns) and ff (15.61 to 16.85 ns) and fell at ss (17.01 to 13.26 ns), and the held
+dither at tt rose from 4.02 to 6.18 ps with the longer latency. On the die the phase is set by
+where the enable falls, so every value is one the chip can take. The local run added 44 to 84 s
+of ngspice CPU to each run, and the setup about 50 ns of transistor run at N = 16. ff took 27.3
+min wall with two other loop runs beside it, against the 28 min budget.
+
+## Results of the fractional final gear
 
 Bench loop, two-run form, N = 16, every block a schematic with the wires between the blocks, the
 final gear at Kp = kp8 / 8 with the sigma-delta (`signoff sim signoff/annlock.toml loop --corner

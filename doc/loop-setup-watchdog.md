@@ -31,6 +31,9 @@ cycles span 1.5 times the first toggle, 12 filter periods:
 | 18 | 112.5 MHz | 6.67 ns | 107 ns | 71 ns |
 
 The control script takes the period to find the setup edge that released align, and prints it
-with the placement. At N = 16 the longer period adds about 60 ns before the phase is set. The
-behavioural loop of `loop.py model` still writes its registers at 5 ns, and it was not run at
-N = 12.
+with the placement. At N = 16 the longer period releases align about 50 ns later (176.25 against
+127.50 ns at tt). The behavioural loop of `loop.py model` still writes its registers at 5 ns,
+and it was not run at N = 12.
+
+With the new period the loop bench ran through to its gate at N = 12 and 18 at tt, and passed it
+(Closed-loop bench, Results).
