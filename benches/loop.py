@@ -449,8 +449,8 @@ class Fit:
 def local_steps(corner, name, presets):
     """Fine step and centre frequency around each preset (coarse, fine), from fine - 8 to fine + 8.
 
-    The step from fine 0 to 63 averages over the whole array, and the local step at the code the
-    loop sits on is up to 13 % off it, which the slew after a step reads directly.
+    The step from fine 0 to 63 averages over the whole array, and osc.va takes the step where the
+    loop sits. Both are static: the ring's response to the sigma-delta's dither is not read here.
     """
     codes, holds = [], []
     for coarse, fine in presets:
@@ -655,20 +655,14 @@ def logic_parameters(divide, coarse, fine, mode=2):
 
 # BEHAVIOURAL LOOP
 
-def divider_model(divide, clock, reset, out, delay=60e-12, dsp=None, dsp_phase=0, dsp_delay=60e-12):
+def divider_model(divide, clock, reset, out, delay=60e-12):
     """A synchronous modulo-N counter of XSPICE flip-flops and look-up tables.
 
     Held cleared while reset is high; the first rising edge of out comes N clocks after release.
-    With dsp given and N a multiple of 8, the same counter also gives the filter clock, rising
-    dsp_phase clocks after each rise of out.
     """
     bits = 5
     names = [f"divs{k}" for k in range(bits)] + ["divrun"]
     tables = {name: [] for name in names + ["divout"]}
-    if dsp is not None:
-        if divide % 8:
-            raise ValueError(f"the filter clock follows the counter only for N a multiple of 8, not {divide}")
-        tables["divdsp"] = []
     for index in range(2 ** (bits + 1)):
         state, started = index & (2 ** bits - 1), index >> bits
         following = (state + 1) % divide if state < divide else 0
@@ -677,31 +671,25 @@ def divider_model(divide, clock, reset, out, delay=60e-12, dsp=None, dsp_phase=0
             tables[f"divs{k}"].append((following >> k) & 1)
         tables["divrun"].append(int(started))
         tables["divout"].append(int(started and following < divide // 2))
-        if dsp is not None:
-            tables["divdsp"].append(int((following - dsp_phase) % 8 < 4))
     inputs = " ".join(names)
     lines = []
     for name, table in tables.items():
-        target = {"divout": out, "divdsp": dsp}.get(name, name)
+        target = out if name == "divout" else name
         values = "".join(str(v) for v in table)
         lines.append(f"a{name}_next [{inputs}] {name}_next lut_{name}")
         lines.append(f".model lut_{name} d_lut table_values=\"{values}\" rise_delay=10e-12 fall_delay=10e-12")
-        flop = "dsp_flop" if name == "divdsp" else "divider_flop"
-        lines.append(f"a{name} {name}_next {clock} null {reset} {target} null {flop}")
+        lines.append(f"a{name} {name}_next {clock} null {reset} {target} null divider_flop")
     lines.append(f".model divider_flop d_dff clk_delay={delay:.4g} reset_delay=60e-12 rise_delay=10e-12 fall_delay=10e-12")
-    if dsp is not None:
-        lines.append(f".model dsp_flop d_dff clk_delay={dsp_delay:.4g} reset_delay=60e-12 rise_delay=10e-12 fall_delay=10e-12")
     return "\n".join(lines)
 
 
 def settling_dividers(divide, clock, align, fb, dsp, dsp_phase, fb_delay, dsp_delay):
-    """div_fb and div8 as one machine of XSPICE flip-flops and look-up tables.
+    """div_fb and div8 of the settling run as one machine of XSPICE flip-flops and look-up tables.
 
-    As on the die, align holds the feedback counter at the start of its count and the filter
-    clock runs on. The counter leaves the hold on the clock at which dsp_ck launches its first fb
-    edge dsp_phase clocks ahead of the filter clock, and from then on the phase follows N, so
-    every fb edge meets dsp_ck where the transistor run's did. The first fb edge comes N clocks
-    after the counter leaves the hold.
+    As on the die, align holds the feedback counter at the start of its count and the filter clock
+    runs on. The counter leaves the hold on the clock edge that puts its first fb edge dsp_phase
+    clocks ahead of a rise of dsp_ck, so every later fb edge meets dsp_ck where the transistor
+    run's did. The first fb edge comes N to N + 7 clocks after align falls.
     """
     idle = 31
     release = (-1 - divide - dsp_phase) % 8

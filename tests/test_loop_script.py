@@ -189,27 +189,3 @@ def test_transient_stop_keeps_the_digits_that_the_end_check_needs():
     text = loop.control(None, stop, 25e-12, ["v(a)"], Path("a.dat"))
     written = float(re.search(r"^tran \S+ (\S+)", text, re.M).group(1))
     assert abs(written - stop) < stop * 1e-7
-
-
-@pytest.mark.parametrize("phase", [0, 3, 7])
-def test_divider_model_filter_clock_keeps_its_phase_to_fb(phase):
-    text = loop.divider_model(16, "ck", "null", "out", dsp="dsp", dsp_phase=phase)
-    tables = dict(re.findall(r"\.model lut_(\w+) d_lut table_values=\"([01]+)\"", text))
-    state = {name: 0 for name in tables}
-    out, dsp = [], []
-    for _ in range(80):
-        index = sum(state[f"divs{k}"] << k for k in range(5)) + (state["divrun"] << 5)
-        state = {name: int(table[index]) for name, table in tables.items()}
-        out.append(state["divout"])
-        dsp.append(state["divdsp"])
-    out_rises = np.nonzero(np.diff(np.r_[0, out]) == 1)[0]
-    dsp_rises = np.nonzero(np.diff(np.r_[dsp[0], dsp]) == 1)[0]
-    assert np.all(np.diff(dsp_rises) == 8)
-    for rise in out_rises[out_rises + 8 < len(dsp)]:
-        assert (dsp_rises[dsp_rises >= rise][0] - rise) == phase
-    assert "dsp_flop" in text
-
-
-def test_divider_model_filter_clock_needs_a_multiple_of_8():
-    with pytest.raises(ValueError):
-        loop.divider_model(12, "ck", "null", "out", dsp="dsp")

@@ -127,7 +127,7 @@ dither. The settling run now takes its step at the first tracking edge, from the
 run's step edge on, whose previous decision (the detector's latch, read a quarter period before
 the edge) equals the transistor run's, and only at edges that meet dsp_ck at the same phase. It
 tries six such edges and fails if none matches. The sigma-delta's residue at the step is not
-matched, and it moves the recovered phase by well under a code times one filter period.
+matched. It is bounded by one code over one filter period, about 1.3 ps at tt.
 
 osc.va takes its fine step from the local run around the preset, where the loop sits, and not
 from the step from fine 0 to 63, which still gives the lag. The two differ by 0.2 to 1.9 % at
