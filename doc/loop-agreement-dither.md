@@ -17,12 +17,12 @@ cycle after it. At ss that is about 2.5 ps at the first sample and 9 % of the re
 The two runs drew that decision independently, so agree_pct read it as a model error in either
 direction.
 
-The same run of this branch shows it on transistors alone. At ss the transistor run recovered
+Two runs of this branch show it on transistors alone. At ss the transistor run recovered
 16.10 ps with the step after an early decision (lead 8) and 14.92 ps after a late one (lead 9),
 7.6 % apart, with every other setting the same.
 
-The other part had been put down to the fine step of osc.va, taken as the average from fine 0
-to 63. Read statically around the preset (the preset less and plus 8 codes) the step is within
+Part of the difference at ss had also been put down to the fine step of osc.va, taken as the
+average from fine 0 to 63. Read statically around the preset (the preset less and plus 8 codes) the step is within
 2 % of that average at every corner and N, so the array itself is linear enough there.
 
 ## Fix
@@ -50,7 +50,7 @@ step three ways (bench loop, two-run form, the local and settling runs rerun aga
 runs of this branch outside CI, with the code of the commits that read the dithered and rendered
 steps):
 
-| corner, N | static, fine 0 to 63 | static, preset -8 to +8 | toggling at 50 % around the preset | ideal code -+ Kp, rendered by the logic's sigma-delta |
+| corner, N | static, fine 0 to 63 | static, preset -8 to +8 | toggling at 50 % around the preset | ideal code less and plus Kp, rendered by the logic's sigma-delta |
 |---|---|---|---|---|
 | tt, 16 | 0.1053 MHz | 0.1050 MHz | 0.1197 MHz | 0.1156 MHz |
 | ss, 16 | 0.0793 MHz | 0.0796 MHz | 0.0660 MHz | 0.0907 and 0.0865 MHz |
@@ -65,10 +65,11 @@ decision like the transistor run's at the lead's phase of dsp_ck in six tries, f
 The 50 % dither gave 7.46, 1.12, 6.09 and 0.41 % at tt (+100, -100), ff and N = 12, and 15.11
 and 14.38 % at ss.
 
-A scratch run at tt with 300 ns of each 50 % dither and static fine 32 before and after, to check
-for drift, gave a dithered step of 0.114 MHz against static steps from 31 to 32 and from 32 to
-33 of 0.117 and 0.101 MHz. Each dither ran 8 to 14 kHz below the mean of its two static codes,
-and the dither between 31 and 32 was still falling by about 7 kHz over its 300 ns. The two ss
+Scratch runs at tt around fine 32, outside the repository, gave a dithered step of 0.114 MHz
+with 300 ns of each 50 % dither, and static steps from 31 to 32 and from 32 to 33 of 0.117 and
+0.101 MHz (the mean of two runs that held the codes in opposite orders, to cancel drift). Each
+dither ran 8 to 14 kHz below the mean of its two static codes, and the dither between 31 and 32
+was still falling by about 7 kHz over its 300 ns. The two ss
 readings of the rendered targets came from holds of 80 and 160 ns, and that slow settling also
 limits each reading to about 5 %.
 
