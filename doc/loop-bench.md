@@ -264,7 +264,9 @@ fb at phase 4 at tt, 2 at ss and 5 at ff, against the release before. latency_ns
 dither at tt rose from 4.02 to 6.18 ps with the longer latency. On the die the phase is set by
 where the enable falls, so every value is one the chip can take. The local run added 44 to 84 s
 of ngspice CPU to each run, and the setup about 50 ns of transistor run at N = 16. ff took 27.3
-min wall with two other loop runs beside it, against the 28 min budget.
+min wall with two other loop runs beside it, against the 28 min budget. The tt run was repeated
+on the last commit of this branch (`signoff sim signoff/annlock.toml loop --corner tt`) and gave
+every figure again, in 22.7 min wall and 22.5 min of ngspice CPU.
 
 ## Results of the fractional final gear
 
