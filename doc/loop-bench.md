@@ -6,6 +6,15 @@ bench `loop` it gives the lock, agreement and power rows. In CI it runs the two 
 specification allows in place of a closed loop on transistors over 30 minutes a corner
 (`--short`), and `make whole` runs the whole loop on transistors (benches/loop.toml).
 
+The options below change the runs for a variant, and CI takes their defaults.
+
+| option | default | sets |
+|---|---|---|
+| `--divide` | 16 | N |
+| `--step-ps` | +100 | reference phase step, positive for a later reference |
+| `--lead` | 8 | tracking cycles before the step on transistors |
+| `--settle-only` | off | reruns only the settling run against the transistor run in `$SIGNOFF_DIR` (development only) |
+
 ## Runs
 
 Each bench run makes these ngspice runs, in order. Every run takes the same reference source: a
@@ -15,12 +24,15 @@ and wire at the pin beside ref_buf's own input.
 | run | contents | gives |
 |---|---|---|
 | oscillator sweep and band | bias, both arrays and the ring, codes through the kit buffers, ck_dco loaded by div_fb (held by align), div8, pd, out_buf into 1 pF and 8 fF of wire | preset codes, osc.va fit, code-step lag |
+| local run (`osc_local`) | as the band run, the preset less 8 and plus 8 | fine step of osc.va |
 | transistor run (`transistor_placed`) | every analog block on transistors with the wires between them, kit buffers at the logic pins, preset mode, 8 cycles in lock, the 100 ps step and 10 cycles (96 with `make whole`) | gate, `analog_mw`, `latency_ns`, `recovered_ps`, divider timing, ideal code |
-| settling run (`model_settling`) | osc.va and behavioural dividers with the transistor run's divider timing, ref_buf and pd on transistors, the same logic and reference, 8 cycles, the step, 64 settling and 32 held cycles | `phase_pp_ps`, `settle_ns` (two-run form), `model_recovered_ps` |
+| settling run (`model_settling`) | osc.va and behavioural dividers with the transistor run's divider timing, ref_buf and pd on transistors, the same logic and reference, 8 or more cycles, the step, 64 settling and 32 held cycles | `phase_pp_ps`, `settle_ns` (two-run form), `model_recovered_ps` |
 
 The sweep holds four coarse codes at fine 32, and a cubic through them gives the coarse code of
 the band run, which steps the fine code from 0 to 63 there. A second band run follows only if the
-target then needs a fine code outside 8 to 55.
+target then needs a fine code outside 8 to 55. The local run then holds the preset less 8 and
+plus 8 (30 and 50 ns, each read over its second half in whole div8 cycles), which give osc.va its
+fine step.
 
 Every loop deck carries the wires between the blocks that the block benches estimate: 8 fF on
 ck_dco, 5 fF on fb beside div_fb's own 2 fF, and 5 fF on each of dsp_ck, bb_d and bb_t. pd is
@@ -28,8 +40,11 @@ centred for that fb load (Held phase error of about 10 ps).
 
 The transistor run is one ngspice run from the operating point. The logic comes out of reset
 holding the preset codes and the bias is held on from power-up, so the operating point has the
-arrays and the bias settled. The registers are written with the reference at 200 MHz, which
-the logic does not depend on, and preset mode goes from align straight to TRACK.
+arrays and the bias settled. The registers are written with a setup reference faster than the
+chip's own, and preset mode goes from align straight to TRACK. The setup period follows N
+(10 ns at N = 12, 7.5 ns at 16, 6.67 ns at 18), so that the logic's filter-clock watchdog, 16
+silent reference cycles, spans 1.5 times the 8 filter periods that dsp_ck takes to its first
+alive toggle after enable (Loop bench stalls before align at N = 12).
 
 ## Placing the reference
 
@@ -42,8 +57,8 @@ The control script stops the transient three times and then places the tracking 
 3. The tracking reference then starts so that its first edge reaches the detector with the next
    feedback edge, and it runs at that feedback period.
 
-The reference is a B-source whose start, period and hold are DC sources that the script alters
-while the run is stopped. Its frequency is therefore the oscillator's frequency at the preset
+The reference is a B-source whose start, period, hold and step are DC sources that the script
+alters while the run is stopped. Its frequency is therefore the oscillator's frequency at the preset
 over N, and the bench fails if that is more than 1000 ppm from 50 MHz (`ref_offset_ppm`). With
 the ideal code exactly at the preset, the transistor run starts in lock whatever the fit's
 error, and no separate frozen run corrects the preset. The tracking loop reads a slightly
@@ -51,9 +66,15 @@ different ideal code (32.09 against the preset 32 at tt, 12 ppm of frequency), a
 difference comes from has not been traced. The first feedback edge meets a reference held
 low, and the filter is still in ACQUIRE then.
 
+The step is set the same way. The script stops a quarter period before the tracking edge that is
+to carry it, where the source is low and flat, and sets the step source, so every later edge
+comes that much later.
+
 The settling run is placed the same way but on its own first feedback edge, and runs at the
-transistor run's reference period. Its behavioural divider is not restarted by align, because
-the placement follows fb wherever it falls.
+transistor run's reference period. Its feedback counter is held by align and its filter clock
+runs on, as on the die, and the counter leaves the hold where its first fb edge meets dsp_ck at
+the transistor run's phase (Settling run's filter clock at N = 12 and 18). Its step waits for the
+transistor run's decision (Agreement).
 
 ## Gate
 
@@ -97,6 +118,23 @@ point, and a reading of 0.1 ps over 140 ns resolves 0.005 of a fine step at tt. 
 pinned so that osc.va runs at N times the reference at that code, and it is driven at the same
 reference period, so both loops share the fraction.
 
+Both loops must also take the step in the same state. The target is I + e Kp, where e is the
+last decision, and the filter loads a decision about 0.85 of a reference cycle after its fb edge.
+The decision before the step therefore holds the code 2 Kp apart for most of the first cycle
+after it, which at ss (Kp = 3/4) is about 2.5 ps at the first sample and 9 % of the phase
+recovered over ten cycles. Each run drew that decision independently, so the figure read the
+dither. The settling run now takes its step at the first tracking edge, from the transistor
+run's step edge on, whose previous decision (the detector's latch, read a quarter period before
+the edge) equals the transistor run's, and only at edges that meet dsp_ck at the same phase. It
+tries six such edges and fails if none matches. The sigma-delta's residue at the step is not
+matched. It is bounded by one code over one filter period, about 1.3 ps at tt.
+
+osc.va takes its fine step from the local run around the preset, where the loop sits, and not
+from the step from fine 0 to 63, which still gives the lag. The two differ by 0.2 to 1.9 % at
+every corner and N that was run, so the static array is close to linear around every preset.
+The ring moves by a different amount a code while the sigma-delta dithers the pins, and osc.va
+does not model that yet (Agreement read from the dither at the step).
+
 `agree_pct` is the difference between the phase recovered over the 10 cycles after the step in the
 two runs, in percent of the transistors' figure, each read from a straight line through the 10
 phase errors.
@@ -130,9 +168,12 @@ and all 95 moves after it of the right sign against the run's own flip point, th
 included. The transistors recover the step at about 1.8 ps a cycle against 2.0 in the settling
 run (98 ps in 56 cycles against 95 ps in 47), so the model settles 12.5 % early. The recovery over
 the first ten cycles shows nearly the same ratio, so agree_pct at ss (17.5 % here, 17.66 % in the two-run form) is this difference of
-slew and not dither. The slew is Kp times the fine step, and the settling run takes its fine step
-from the band run's step from fine 0 to 63 (0.0793 MHz), so the local step near fine 43 on
-transistors is about 13 % smaller than that average at ss. The held dither agrees within 0.3 ps.
+slew and not dither. The slew is Kp times the fine step, and that settling run took its fine
+step from the band run's step from fine 0 to 63 (0.0793 MHz), so the transistors slewed as if the
+step near fine 43 were about 13 % smaller than that average at ss. A static reading from fine 35
+to 51 on this branch is within 0.4 % of the average, so the difference is not a static one
+(Agreement read from the dither at the step). The whole loop was not run again on this branch.
+The held dither agrees within 0.3 ps.
 
 An earlier whole run at ss, before the wires between the blocks and with the integer final gear
 (12 cycles before the step, 40 settling and 32 held), settled in 500.95 ns against the model's
@@ -163,16 +204,15 @@ test now takes the error against the run's own flip point (`pd_flip_ps`).
 ## Model
 
 osc.va integrates the fitted frequency into a phase node and drives a smooth function of the
-phase. The band run steps the fine code from 0 to 63 and holds each for 60 and 100 ns, so the
-fine step comes from settled frequencies read over whole div8 cycles. The same step gives the
-code-step lag: the frequency over 8-period windows from 3 ns to 80 ns after the step is fitted to
+phase. Its fine step comes from the local run (Agreement). The band run steps the fine code
+from 0 to 63 and holds each for 60 and 100 ns, which gives the code-step lag: the frequency over 8-period windows from 3 ns to 80 ns after the step is fitted to
 a first-order lag, and osc.va moves (1 - lag_share) of a code step at once and the rest with
 lag_tau. The first 3 ns are left out because the drivers and the ring take two or three periods to
 follow a code.
 
-The settling run's dividers are XSPICE flip-flops and look-up tables. Their delays from ck_dco and
-their output edges are the transistor run's, and at N = 16 the filter clock comes from the same
-counter as fb, with the phase between them that the transistor run showed. ref_buf and pd are the
+The settling run's dividers are one machine of XSPICE flip-flops and look-up tables. Their delays
+from ck_dco and their output edges are the transistor run's, and the feedback counter leaves
+align where fb meets dsp_ck at the transistor run's phase, at every N. ref_buf and pd are the
 transistor subcircuits, driven by osc.va and the divider bridges.
 
 ## Accuracy
@@ -184,6 +224,51 @@ transistor loop). osc.va bounds its time step so that the bridge into the divide
 ck_dco within 2 ps.
 
 ## Results
+
+Bench loop, two-run form, every block a schematic with the wires between the blocks, runs of this
+branch outside CI (`signoff sim` with the options of each column in a scratch configuration, three
+runs at once on a machine shared with other jobs). At N = 12 and 18 the settling run is a rerun
+against the full run's transistor run (`--settle-only`), because the full runs' own settling
+runs came from an earlier form of the step search and were stopped. The fine step is the static
+step from the preset less 8 to plus 8.
+
+| figure | tt | ss | ss, lead 9 | tt, -100 ps | ff | tt, N = 12 | tt, N = 18 |
+|---|---|---|---|---|---|---|---|
+| step edge, transistors and settling run | 8, 9 | 8, 8 | 9, 10 | 8, 9 | 8, 9 | 8, 8 | 8, 8 |
+| agree_pct | 5.04 | 0.97 | 4.36 | 14.15 | 17.67 | 2.23 | 2.67 |
+| recovered_ps, transistors | 15.98 | 16.10 | 14.92 | 16.38 | 18.36 | 16.35 | 14.30 |
+| model_recovered_ps | 15.17 | 16.26 | 15.57 | 14.06 | 15.12 | 16.72 | 14.68 |
+| phase_pp_ps | 6.18 | 4.18 | 4.54 | 4.37 | 5.81 | 5.73 | 4.57 |
+| settle_ns | 821 | 781 | 781 | 921 | 801 | 821 | 881 |
+| fine step of osc.va, MHz | 0.1050 | 0.0796 | 0.0796 | 0.1050 | 0.1362 | 0.1252 | 0.0972 |
+| short_count_errors, short_sign_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| short_moves_up, short_moves_down | 5, 3 | 5, 3 | 6, 3 | 5, 3 | 4, 4 | 4, 4 | 4, 4 |
+| latency_ns | 15.66 | 13.26 | 13.26 | 15.66 | 16.85 | 20.67 | 13.99 |
+| analog_mw | 10.21 | 8.86 | 8.86 | 10.21 | 11.93 | 9.16 | 10.73 |
+| ideal_code, lock_code | 32.01, 31.89 | 43.14, 43.17 | 43.17, 43.17 | 32.01, 31.89 | 34.01, 33.86 | 10.01, 10.04 | 34.97, 34.87 |
+| setup period, align released | 7.5, 176.25 ns | 7.5, 176.25 ns | 7.5, 176.25 ns | 7.5, 176.25 ns | 7.5, 176.25 ns | 10, 235.00 ns | 6.67, 156.75 ns |
+| wall | 25.6 min | 18.7 min | 19.0 min | 22.4 min | 27.3 min | 19.1 + 4.5 min | 20.8 + 5.5 min |
+
+Every run passed its gate, and N = 12 and 18 now run through to it. The CI release before read
+3.80, 17.66 and 6.61 % at tt, ss and ff with the step at the same edge in both runs and the
+decision before it drawn in each. With the decision matched the figure moves by a few per cent
+with the step's placement (ss at the eighth and ninth decision, 0.97 and 4.36 %, and tt with the
+settling run's step held to edge 15, 7.64 % against 5.04 %), but it still moves with the step's
+sign and reads 17.67 % at ff, where the settling run slews more slowly than the transistors.
+That rest is the ring's response to the sigma-delta's dither, which osc.va does not model
+(Agreement read from the dither at the step).
+
+The longer setup period moved align's release against the free-running div8, so dsp_ck now meets
+fb at phase 4 at tt, 2 at ss and 5 at ff, against the release before. latency_ns rose at tt
+(9.41 to 15.66 ns) and ff (15.61 to 16.85 ns) and fell at ss (17.01 to 13.26 ns), and the held
+dither at tt rose from 4.02 to 6.18 ps with the longer latency. On the die the phase is set by
+where the enable falls, so every value is one the chip can take. The local run added 44 to 84 s
+of ngspice CPU to each run, and the setup about 50 ns of transistor run at N = 16. ff took 27.3
+min wall with two other loop runs beside it, against the 28 min budget. The tt run was repeated
+on the last commit of this branch (`signoff sim signoff/annlock.toml loop --corner tt`) and gave
+every figure again, in 22.7 min wall and 22.5 min of ngspice CPU.
+
+## Results of the fractional final gear
 
 Bench loop, two-run form, N = 16, every block a schematic with the wires between the blocks, the
 final gear at Kp = kp8 / 8 with the sigma-delta (`signoff sim signoff/annlock.toml loop --corner
