@@ -336,8 +336,14 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
        independently in each run. At tt the release read 3.80 % with +100 ps and 18.79 % with
        -100 ps.
      - serious
-     - G1_FIX
-     - G1_COVER
+     - The settling run takes its step after a decision equal to the transistor run's last
+       decision before its step, on an edge at the same phase of dsp_ck, and osc.va takes its fine
+       step from the preset less and plus 8 codes (Agreement read from the dither at the step). The
+       ring's response to the sigma-delta's dither, 14 to 18 % off the static step, is not in osc.va
+       yet: open.
+     - Row model_agreement at every corner. Loop bench outside CI: 0.97 % at ss and 4.36 % with the
+       step one decision later, 5.04 % at tt and 14.15 % with a -100 ps step, 17.67 % at ff. The
+       sign and ff spread is listed (agreement-dither).
    * - G2
      - The cold-start deck had fixed detector and divider delays and no noise at every corner. Its
        least latency was about 3 ns short of the latency run, and its lock test never saw the
@@ -349,7 +355,9 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
        The reference edges move by budget.py's detector noise for the start's seed (Cold start
        from the corner's own blocks).
      - Row cold_start, slowest of three starts a corner, from the corrected deck. make cold-starts,
-       21 starts a corner over N, phase, offset and seed (COLD_STARTS_COVER).
+       21 starts a corner over N, phase, offset and seed, outside CI: 21 of 21 locked at ss (slowest
+       20.66 us) and at ff (slowest 20.42 us). A lock test sized for the detector noise and two
+       bridge gears came with it (Lock test held off by the noise, Bridge swing at kp8 = 2).
    * - G3
      - TRACK's time-out shared decision_count with the drift gears. Gears ending after decision 448
        expired a healthy TRACK, and gears still running at 512 never expired a slipping one.
@@ -423,5 +431,9 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
        watchdog 80 ns for a first toggle that comes after about 107 ns. With the phases of dsp_ck
        matched, agree_pct at N = 12 moved from 8.28 to 27.18 %.
      - moderate
-     - G12_FIX
-     - G12_COVER
+     - The setup reference's period follows N (10 ns at N = 12), so the watchdog's 16 cycles cover
+       1.5 times the first toggle. The settling run's div_fb and div8 are one machine, and the bench
+       fails if its phases of dsp_ck differ from the transistor run's (Loop bench stalls before align
+       at N = 12, Settling run's filter clock at N = 12 and 18).
+     - Loop bench at tt with --divide 12 and --divide 18, outside CI: gate passed, agree_pct 2.23 and
+       2.67 %.

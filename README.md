@@ -98,18 +98,25 @@ benches/loop.py runs the specification's two runs in place of a closed loop on t
 would take about an hour of CPU a corner (see the note Closed-loop bench):
 
 1. The transistor run: every analog block on transistors, kit buffers at the logic pins and the
-   product RTL in d_cosim, in preset mode from a settled operating point. The control script
-   places the reference on the first aligned feedback edge, the loop tracks for 8 cycles, takes
+   product RTL in d_cosim, in preset mode from a settled operating point. The registers are written
+   with a setup reference whose period follows N (10 ns at N = 12, 7.5 ns at 16), so that the
+   filter-clock watchdog's 16 silent cycles cover 1.5 times the first toggle of dsp_ck. The control
+   script places the reference on the first aligned feedback edge, the loop tracks for 8 cycles, takes
    the 100 ps step and runs 10 more. It passes only with N oscillator cycles in every feedback
    period, moves of the filter's held target both ways before the step, and every move after the
    step of the right sign. The fine pins dither by one code at DCO/8 under the sigma-delta, so the
    gate reads the target through a probe of the co-simulation shell.
 2. The settling run: osc.va and behavioural dividers with the divider timing that the transistor
-   run measured, ref_buf and pd on transistors, the same logic. It takes the same step, settles
-   within 64 cycles and holds 32 more, and gives the lock figures.
+   run measured, ref_buf and pd on transistors, the same logic. Its div_fb and div8 are one
+   machine, so every feedback edge meets dsp_ck at the transistor run's phases at every N. It takes
+   the step after a decision equal to the transistor run's last decision before its step, on an
+   edge at the same phase of dsp_ck, settles within 64 cycles and holds 32 more, and gives the lock
+   figures.
 
-The model is pinned to the ideal code that the transistor run tracked before the step, and
-agree_pct compares the phase recovered over the ten cycles after it. `make whole CORNER=...` runs
+The model is pinned to the ideal code that the transistor run tracked before the step, osc.va
+takes its fine step from a short run at the preset less and plus 8 codes (the step from fine 0 to
+63 gives only its lag), and agree_pct compares the phase recovered over the ten cycles after it.
+`--step-ps`, `--lead` and `--divide` of benches/loop.py give the step, the cycles before it and N. `make whole CORNER=...` runs
 the whole loop on transistors.
 
 | figure | tt | ss | ff | run |
@@ -123,11 +130,34 @@ the whole loop on transistors.
 | latency_ns, feedback edge to fine-array input | 9.41 ns | 17.01 ns | 15.61 ns | transistor run, N = 16 |
 | held mean, detector flip point | 1.83, 0.72 ps | 0.00, -0.67 ps | 3.69, 3.70 ps | transistor run |
 
-All from CI 2bff8e6 (the same in CI f424137), where the final gear ran at Kp = 5/8, 3/4 and 1/2 (coarse 97, 149 and 60).
-With Kp below one code the loop recovers the 100 ps step at its slew, about 2 ps a cycle, so the
-ten cycles recover only 13 to 19 ps and agree_pct moves by about 15 % for 2 ps of dither at the
-step (0.36 % at ss in an earlier run of the same logic with a 10-bit render; see Closed-loop
-bench).
+All from CI_RUN, where the final gear ran at Kp = 5/8, 3/4 and 1/2 (coarse 97, 149 and 60).
+
+With Kp below one code the loop recovers the 100 ps step at its slew, about 1.5 to 2 ps a cycle, so
+the ten cycles recover only 14 to 19 ps. The decision before the step holds the code 2 Kp apart for
+most of the first cycle, about 9 % of that at ss, and the release before drew it independently in
+each run (3.80 % at tt with +100 ps, 18.79 % with -100 ps). Both runs now take the step after the
+same decision at the same phase of dsp_ck (see Agreement read from the dither at the step). Runs of
+this release outside CI (bench loop, two-run form, schematic, `signoff sim` with the options in a
+scratch configuration, three at once; N = 12 and 18 with the settling run rerun by `--settle-only`
+against the full run's transistor run):
+
+| run | agree_pct | recovered_ps, transistors against model | phase_pp_ps | settle_ns |
+|---|---|---|---|---|
+| tt, +100 ps, lead 8 | 5.04 % | 15.98 against 15.17 ps | 6.18 ps | 821 ns |
+| ss, +100 ps, lead 8 | 0.97 % | 16.10 against 16.26 ps | 4.18 ps | 781 ns |
+| ss, +100 ps, step one decision later (lead 9) | 4.36 % | 14.92 against 15.57 ps | 4.54 ps | 781 ns |
+| tt, -100 ps | 14.15 % | 16.38 against 14.06 ps | 4.37 ps | 921 ns |
+| ff, +100 ps | 17.67 % | 18.36 against 15.12 ps | 5.81 ps | 801 ns |
+| tt, N = 12 | 2.23 % | 16.35 against 16.72 ps | 5.73 ps | 821 ns |
+| tt, N = 18 | 2.67 % | 14.30 against 14.68 ps | 4.57 ps | 881 ns |
+
+Every run passed its gate, and N = 12 and 18 now run through to it (see Loop bench stalls before
+align at N = 12, and Settling run's filter clock at N = 12 and 18). With the decision matched
+the figure moves by 3.4 points with the step's placement at ss, but by 9 points with its sign at tt,
+and reads 17.67 % at ff against the limit of 20. The rest is the ring's response to the
+sigma-delta's dither: around the preset, toggling by one code at DCO/8 moves the ring by 14 % more
+than the static step at tt, 17 % less at ss and 18 % more at ff, and osc.va has no such term. That
+stays open and listed (agreement-dither in signoff/pending).
 
 The loop used to hold 8 to 13 ps late while the detector bench read the same detector within 2 ps
 of zero. The loop decks had no wire on fb, where the detector is centred for 7 fF, and a 40 ps fb
@@ -149,7 +179,11 @@ benches/model_bench.py fits osc.va at the corner and runs the model: the random-
 noise of ref_buf, pd, div_fb and out_buf, and the reference, through model/budget.py over 2^16
 reference cycles), jitter transfer at N = 12, 16 and
 18, a drift ramp across the major carries, and three cold starts in auto mode from power-up to
-LOCK (see the notes Model bench and Random-jitter budget). Every figure is a model estimate.
+LOCK (see the notes Model bench and Random-jitter budget). The cold starts take the delays of
+div_fb, div8, the toggle, the decision, the retiming and the code path from the same run's latency
+run on transistors, a behavioural copy of which must give the same least latency, and every
+reference edge is moved by budget.py's detector noise for the start's seed (see Cold start from
+the corner's own blocks). Every figure is a model estimate.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -225,6 +259,7 @@ signoff/pending, which also lists every part of the specification not built yet.
 |---|---|
 | `make` | builds the model and the logic |
 | `make whole CORNER=ss` | the whole loop on transistors at one corner (benches/loop.toml: 8 cycles before the step, 64 settling and 32 held on transistors; about 70 CPU minutes at ss) |
+| `make cold-starts CORNER=ss` | 21 cold starts at one corner over N = 12, 16 and 18, reference phase, oscillator offset of up to 15 MHz and noise seed, three at a time, and their note doc/cold-starts-CORNER.md (about 20 min) |
 | `make phase-noise` | one model run at ss, and its plot copied to doc/phase_noise.png |
 | `make test` | CI's test: builds from source, runs the tests of the measurement code, prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
 | `signoff sim signoff/annlock.toml BENCH --corner tt` | one bench at one corner while designing |
