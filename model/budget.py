@@ -28,7 +28,8 @@ GEAR_BALANCE = 16
 LOSS_BLOCK = 512                # decisions a block of the slip test
 LOSS_SUM = 320                  # |sum of e| over a block above which lock is lost
 FIRST_STEP_GEARS = ((8, 2.0 ** -2), (4, 2.0 ** -4), (2, 2.0 ** -5))   # then the final gear
-BRIDGE_KI = 8                   # the bridge before a rendered final gear: Ki 8 Ki, Kp - 7 Ki
+BRIDGE_KI = (16, 4)             # the bridges before a rendered final gear: Ki 16 Ki and 4 Ki
+BRIDGE_KP8 = 4                  # least kp8 of the bridges' Ki
 BRIDGE_STEADY = 32              # and it ends only with |sum of e| within this over its last 64
 FINE_CODES = 64
 FRACTION_BITS = 10              # integrator and target
@@ -380,7 +381,10 @@ def simulate(loop, cycles, noise=None, modulation=None, drift=None):
                         if not learned:
                             gears = [(kp, ki, False) for kp, ki in FIRST_STEP_GEARS]
                             if loop.sigma_delta:
-                                gears.append((loop.kp - (BRIDGE_KI - 1) * loop.ki, BRIDGE_KI * loop.ki, True))
+                                # Ki of kp8 below 4 is taken at 4, the target still moving by Kp + Ki
+                                floor = max(loop.ki, BRIDGE_KP8 / 1024)
+                                for share in BRIDGE_KI:
+                                    gears.append((loop.kp + loop.ki - share * floor, share * floor, True))
                             gears.append((loop.kp, loop.ki, loop.sigma_delta))
                             kp, ki, rendered = gears[0]
                             gear_count = steady = 0

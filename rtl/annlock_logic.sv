@@ -91,14 +91,15 @@ module annlock_logic #(
   localparam logic [1:0] ALIGN_CYCLES    = 2'd2;
   localparam int         WINDOW_LOG2     = 5;       // 32 reference cycles a window
 
-  // Gears. With the fractional final gear the bridge runs just before it, after GEAR_8 in ACQUIRE
-  // and after GEAR_2 behind a drift step.
+  // Gears. With the fractional final gear the two bridges run just before it, after GEAR_8 in
+  // ACQUIRE and after GEAR_2 behind a drift step.
   localparam logic [2:0] GEAR_ACQ    = 3'd0;   // acquisition pair of GAIN
   localparam logic [2:0] GEAR_8      = 3'd1;   // Kp 8, Ki 2^-2
   localparam logic [2:0] GEAR_4      = 3'd2;   // Kp 4, Ki 2^-4
   localparam logic [2:0] GEAR_2      = 3'd3;   // Kp 2, Ki 2^-5
   localparam logic [2:0] GEAR_FINAL  = 3'd4;   // Kp and Ki of GAIN
-  localparam logic [2:0] GEAR_BRIDGE = 3'd5;   // fractional, Ki 8 kp8 / 1024
+  localparam logic [2:0] GEAR_BRIDGE = 3'd5;   // fractional, Ki 16 kp8 / 1024
+  localparam logic [2:0] GEAR_LEVEL  = 3'd6;   // fractional, Ki 4 kp8 / 1024
 
   function automatic logic [14:0] thermometer(input logic [3:0] level);
     for (int k = 0; k < 15; k++)
@@ -582,8 +583,9 @@ module annlock_logic #(
   logic              gear_clear;
   logic [7:0]        e_magnitude;
   logic              window_full;
-  logic              e_balanced;
   logic              e_moderate;
+  logic              e_unpinned;         // within 56, for the lock test
+  logic              e_closing;          // within 48, for the lock test
   logic              gear_settled;
   logic [6:0]        steady_decisions;   // since the sum of e last left +-32 or the gear changed
 
@@ -597,8 +599,9 @@ module annlock_logic #(
       e_sum            <= '0;
       gear_decisions   <= '0;
       steady_decisions <= '0;
-      e_balanced       <= 1'b0;
       e_moderate       <= 1'b0;
+      e_unpinned       <= 1'b0;
+      e_closing        <= 1'b0;
       gear_settled     <= 1'b0;
     end else begin
       if (e_clear) begin
@@ -619,8 +622,9 @@ module annlock_logic #(
         steady_decisions <= '0;
       else if (decision && !steady_decisions[6])
         steady_decisions <= steady_decisions + 7'd1;
-      e_balanced   <= window_full && e_magnitude <= 8'd16 && !e_clear;
       e_moderate   <= window_full && e_magnitude <= 8'd32 && !e_clear;
+      e_unpinned   <= window_full && e_magnitude <= 8'd56 && !e_clear;
+      e_closing    <= window_full && e_magnitude <= 8'd48 && !e_clear;
       gear_settled <= window_full && e_magnitude <= 8'd16 && gear_decisions == 7'd64
                       && !gear_clear && !e_clear;
     end
@@ -723,8 +727,9 @@ module annlock_logic #(
   // The fractional gains reset to zero, not to their decoded values, because flops with an
   // asynchronous set are over a nanosecond slower at the slow corner; the filter takes no decision
   // for many cycles after reset.
-  // The bridge moves the target by the final gear's Kp + Ki and puts 8 Ki of it into I, so its
-  // proportional step is Kp - 7 Ki. The held fraction sums then serve both gears unchanged.
+  // The bridges move the target by the final gear's Kp + Ki and put 16 Ki or 4 Ki of it into I, so
+  // their proportional steps are Kp - 15 Ki and Kp - 3 Ki. The held fraction sums then serve every
+  // fractional gear unchanged.
   logic [6:0]  kp_step;
   logic [5:0]  kp_plus;        // Kp + 1
   logic [5:0]  kp_low;         // Kp - 1, the bits below Kp
@@ -736,6 +741,7 @@ module annlock_logic #(
   logic [2:0]  gear_ki_shift;
   logic [2:0]  kp8;            // fractional gear: Kp = kp8 / 8, Ki = kp8 / 1024
   logic [2:0]  kp8_decoded;
+  logic [2:0]  kp8_bridge;     // kp8 of the bridges' Ki, at least 4
   logic        fractional;
   logic        fractional_decoded;
 
@@ -760,7 +766,8 @@ module annlock_logic #(
 
   assign kp_decoded         = gear_kp_log2 > 3'd6 ? 7'd64 : 7'd1 << gear_kp_log2;
   assign kp8_decoded        = kp_eighths(coarse);
-  assign fractional_decoded = (gear == GEAR_FINAL || gear == GEAR_BRIDGE) && dsp_kp_auto;
+  assign kp8_bridge         = kp8_decoded < 3'd4 ? 3'd4 : kp8_decoded;
+  assign fractional_decoded = (gear == GEAR_FINAL || gear == GEAR_BRIDGE || gear == GEAR_LEVEL) && dsp_kp_auto;
 
   always_ff @(posedge dsp_ck or negedge dsp_rst_n)
     if (!dsp_rst_n) begin
@@ -779,7 +786,8 @@ module annlock_logic #(
       kp_top      <= 6'(7'd64 - kp_decoded);
       kp_top_less <= 6'(7'd63 - kp_decoded);
       ki_step     <= !fractional_decoded ? 11'd1024 >> gear_ki_shift
-                   : gear == GEAR_BRIDGE ? {5'd0, kp8_decoded, 3'd0} : {8'd0, kp8_decoded};
+                   : gear == GEAR_BRIDGE ? {4'd0, kp8_bridge, 4'd0}
+                   : gear == GEAR_LEVEL ? {6'd0, kp8_bridge, 2'd0} : {8'd0, kp8_decoded};
       kp8         <= kp8_decoded;
       fractional  <= fractional_decoded;
     end
@@ -1340,9 +1348,9 @@ module annlock_logic #(
   logic track_expired;
   logic gear_done;
   logic [4:0] span_windows;
-  logic       span_spoiled;      // the sum of e left +-32 during the run
+  logic       span_spoiled;      // the sum of e left +-56 during the run
 
-  assign lock_ready  = window_edge_judge && span_windows >= 5'd2 && span_good && e_balanced
+  assign lock_ready  = window_edge_judge && span_windows >= 5'd2 && span_good && e_closing
                        && !span_spoiled && count_valid && count_good
                        && gear == GEAR_FINAL && !step_settling;
   assign loss_slip   = !loss_held && block_slip;
@@ -1352,9 +1360,9 @@ module annlock_logic #(
   assign lock_lost   = loss_slip || loss_rail || loss_count || loss_cycles;
   assign restart_sequence = restart || !config_valid;
   assign track_expired    = track_count[9];
-  // The bridge also needs the sum of e within 32 for its last 64 decisions, so that it never ends
-  // on a window that straddles one reversal of a long swing of I.
-  assign gear_done        = gear_settled && (gear != GEAR_BRIDGE || steady_decisions[6]);
+  // The bridges also need the sum of e within 32 for their last 64 decisions, so that they never
+  // end on a window that straddles one reversal of a long swing of I.
+  assign gear_done        = gear_settled && (gear != GEAR_BRIDGE && gear != GEAR_LEVEL || steady_decisions[6]);
 
   always_ff @(posedge dsp_ck or negedge dsp_rst_n)
     if (!dsp_rst_n) begin
@@ -1460,16 +1468,17 @@ module annlock_logic #(
         if (whole > whole_max)
           whole_max <= whole;
       end
-      // A loop swinging through a balanced sum must not qualify, so the run restarts when the sum
-      // leaves +-32 on its way.
-      if (!e_moderate)
+      // A slipping loop pins the sum at 64 for most of each half slip, so the run restarts when the
+      // sum leaves +-56. The limit is not tighter because a locked final gear under the detector
+      // and oscillator noise holds the sum near +-50 for several windows while I follows the drift.
+      if (!e_unpinned)
         span_spoiled <= 1'b1;
       if (window_edge_judge) begin
         if (state != TRACK || gear != GEAR_FINAL || step_settling) begin
           span_windows <= '0;
         end else if (span_windows == '0 || !span_good || span_spoiled) begin
           span_windows   <= 5'd1;
-          span_spoiled   <= !e_moderate;
+          span_spoiled   <= !e_unpinned;
           whole_min      <= whole;
           whole_max      <= whole;
         end else if (span_windows != 5'd31) begin
@@ -1525,7 +1534,9 @@ module annlock_logic #(
         gear_clear <= 1'b1;
         if (gear == GEAR_2 && dsp_kp_auto) begin
           gear <= GEAR_BRIDGE;
-        end else if (gear == GEAR_2 || gear == GEAR_BRIDGE) begin
+        end else if (gear == GEAR_BRIDGE) begin
+          gear <= GEAR_LEVEL;
+        end else if (gear == GEAR_2 || gear == GEAR_LEVEL) begin
           gear <= GEAR_FINAL;
         end else if (gear != GEAR_FINAL) begin
           gear <= gear + 3'd1;
@@ -1611,6 +1622,8 @@ module annlock_logic #(
                 gear <= GEAR_8;
               end else if (gear == GEAR_8 && dsp_kp_auto) begin
                 gear <= GEAR_BRIDGE;
+              end else if (gear == GEAR_BRIDGE) begin
+                gear <= GEAR_LEVEL;
               end else begin
                 gear           <= GEAR_FINAL;
                 state          <= TRACK;
