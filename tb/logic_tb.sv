@@ -1156,6 +1156,27 @@ module logic_tb;
                      locked, lock_us, searches, cal_fails, error_mhz, coarse, dut.kp8, design_integrator()));
   endtask
 
+  // The oscillator ramps from power-up, so the final gear follows it with the sum of e held well
+  // off zero, as the free-running oscillator's wander holds it in the cold starts. LOCK must still
+  // come after one band search.
+  task automatic case_lock_ramp(input string name, input real rate);
+    bit  locked;
+    real lock_us;
+    integer sum_at_lock;
+    realtime start;
+    reset_dut();
+    ramp_mhz_us = rate;
+    start = $realtime;
+    start_auto(16);
+    wait_lock(1500, locked);
+    lock_us = ($realtime - start) / 1.0e3;
+    sum_at_lock = dut.e_sum;
+    ramp_mhz_us = 0.0;
+    report(name, locked && searches == 1 && cal_fails == 0 && lock_us < 25.0,
+           $sformatf("lock %0d after %.2f us under %.3f MHz/us, sum of e %0d at lock, %0d band searches, coarse %0d with kp8 %0d",
+                     locked, lock_us, rate, sum_at_lock, searches, coarse, dut.kp8));
+  endtask
+
   // A target beyond the end counts fails calibration, and the status gives the end.
   task automatic case_cal_fail(input bit high);
     bit    reached;
@@ -2064,6 +2085,7 @@ module logic_tb;
     if (selected("lock_n12_fast_5mhz")) case_lock_n12_fast("lock_n12_fast_5mhz", 5.0);
     if (selected("lock_n12_fast_10mhz")) case_lock_n12_fast("lock_n12_fast_10mhz", 10.0);
     if (selected("lock_n12_fast_15mhz")) case_lock_n12_fast("lock_n12_fast_15mhz", 15.0);
+    if (selected("lock_ramp")) case_lock_ramp("lock_ramp", 0.03);
     if (selected("cal_fail")) case_cal_fail(1'b1);
     if (selected("cal_fail")) case_cal_fail(1'b0);
     if (selected("reach_above_fine32")) case_above_fine32();

@@ -84,8 +84,8 @@ Notes on the map:
 ## Filter
 
 The integrator I holds 6 integer and 10 fraction bits (0 to 63.999 codes). Each gear sets Kp and Ki.
-The final gear with GAIN.kp_auto = 1, the reset default, is the fractional gear, and the bridge
-gear that runs just before it is fractional too. The acquisition pair, the gears 8, 4 and 2 after a
+The final gear with GAIN.kp_auto = 1, the reset default, is the fractional gear, and the two bridge
+gears that run just before it are fractional too. The acquisition pair, the gears 8, 4 and 2 after a
 first carry, and the final gear with kp_auto = 0 are integer gears.
 
 ### Fractional gear
@@ -144,21 +144,28 @@ at N = 16 with a 100 ppm fine step and kp8 = 6, and from 2.32 to 2.44 ps rms at 
 and kp8 = 2, between the 10-bit and the 4-bit render. Bench model has not been rerun on the 4-bit
 render here.
 
-### Bridge gear
+### Bridge gears
 
-The bridge runs before the fractional final gear, after GEAR_8 in ACQUIRE and after GEAR_2 behind a
-first drift step, and never with kp_auto = 0. It moves the target by the final gear's Kp + Ki but
-puts 8 kp8 / 1024 of it into I:
+Two bridges run before the fractional final gear, GEAR_BRIDGE and then GEAR_LEVEL, after GEAR_8 in
+ACQUIRE and after GEAR_2 behind a first drift step, and never with kp_auto = 0. Each moves the target
+by the final gear's Kp + Ki but puts a larger share Ki_b of it into I:
 
-    I_e = sat(I + e 8 Ki)
-    T_e = I_e + e (Kp - 7 Ki), clamped to 0 to 63
+    I_e = sat(I + e Ki_b)
+    T_e = I_e + e (Kp + Ki - Ki_b), clamped to 0 to 63
 
-with Kp and Ki of the final gear, so Kp is 121 kp8 / 1024 and Ki 8 kp8 / 1024 fine codes. T_e is
-I + e (Kp + Ki) as in the final gear, so the held fraction sums below serve both gears and only the
-registered Ki differs. The integer gears leave I up to about a code from the value the final gear
-needs, since only floor(I) reaches the code. At kp8 = 2 the final gear takes 512 decisions to move I
-by a code, more than TRACK allows, and the bridge takes 64 (Hand-over to the final gear at
-kp8 = 2).
+| gear | Ki_b, fine codes | at kp8 = 2 | at kp8 = 7 |
+|---|---|---|---|
+| GEAR_BRIDGE | 16 max(kp8, 4) / 1024 | 1/16 | 7/64 |
+| GEAR_LEVEL | 4 max(kp8, 4) / 1024 | 1/64 | 7/256 |
+
+Kp and Ki are those of the final gear. T_e is I + e (Kp + Ki) as in the final gear, so the held
+fraction sums below serve all three gears and only the registered Ki differs. The integer gears
+leave I up to about a code from the value the final gear needs, since only floor(I) reaches the
+code. At kp8 = 2 the final gear takes 512 decisions to move I by a code, more than TRACK allows
+(Hand-over to the final gear at kp8 = 2). GEAR_BRIDGE takes out most of that error in a few short
+swings of I, and GEAR_LEVEL hands I over to the final gear with a quarter of its step noise (Bridge
+swing at kp8 = 2 under noise). kp8 is taken as at least 4 for Ki_b because a swing loses only about
+2 Kp at each reversal, so at kp8 = 2 and 3 a smaller Ki_b lets the swing last for microseconds.
 
 ### Integer gears
 
@@ -255,13 +262,16 @@ ignored.
      with bits 4..0 and their borrow first.
 3. ACQUIRE asks for the align pulse, so div_fb restarts on a reference edge, and accepts decisions
    from the first feedback edge after it (align seen high in dsp_ck). The gears are the acquisition
-   pair of GAIN (32, 1), then (8, 2^-2), then the bridge (with kp_auto = 1), then the final gear. A
-   gear ends after 64 decisions or more once the sum of e over the last 64 is within 16. The bridge
-   also needs the sum within 32 at each of its last 64 decisions, so that it never ends on a window
-   across one reversal of a long swing of I. The last gear is TRACK.
+   pair of GAIN (32, 1), then (8, 2^-2), then the two bridges (with kp_auto = 1), then the final
+   gear. A gear ends after 64 decisions or more once the sum of e over the last 64 is within 16. The
+   bridges also need the sum within 32 at each of their last 64 decisions, so that they never end on
+   a window across one reversal of a long swing of I. The last gear is TRACK.
 4. TRACK becomes LOCKED when, over two windows (64 reference cycles), floor(I) spans 8 codes or less
-   (within 4 of the middle of its range), the sum of e stays within 32 and ends within 16, and the
-   count at M = 128 is within one of 16 N.
+   (within 4 of the middle of its range), the sum of e stays within 56 and ends within 48, and the
+   count at M = 128 is within one of 16 N at each window edge. The sum's limits leave room for the
+   detector and oscillator noise, under which a locked final gear holds the sum near 50 for several
+   windows, and still refuse a slipping loop, which pins it at 64 (Lock test held off by the
+   noise).
 5. LOCKED is lost on any of the tests in Loss of lock. LOCK falls and the sequencer goes back to
    ACQUIRE at the first gear.
 
@@ -313,9 +323,9 @@ Drift tracking runs in auto mode in ACQUIRE, TRACK and LOCKED, and tests I:
 - R_c is kept for each carry depth, the number of trailing ones of the lower of the two coarse codes
   (eight entries, reset to RATIO_RESET). After a step in TRACK or LOCKED, once the last gear has
   settled, R_c of that depth is learned as the step applied plus the distance the settled I moved.
-- The first step at a depth not yet learned gears Kp through 8, 4, 2, the bridge (with
-  kp_auto = 1) and the final gear (Ki 2^-2, 2^-4, 2^-5, 8 kp8 / 1024 and the final gear's), with
-  the loss test held until the last gear has settled. A step at a learned depth keeps the final
+- The first step at a depth not yet learned gears Kp through 8, 4, 2, the two bridges (with
+  kp_auto = 1) and the final gear (Ki 2^-2, 2^-4, 2^-5, the bridges' Ki_b and the final gear's),
+  with the loss test held until the last gear has settled. A step at a learned depth keeps the final
   gear.
 - A step that has not settled after 1024 decisions releases the loss test and learns nothing.
 - The fractional gear follows drift up to about 0.06 fine code a microsecond at kp8 = 2 and 0.21 at
@@ -446,23 +456,25 @@ or z.
 | figure | result (python3 tb/logic_bench.py, Icarus 13) |
 |---|---|
 | failures | 0 |
-| cases | 46 |
+| cases | 47 |
 | reset_unknown | 0 |
 
-With the bridge gear, lock from power-up took 14.87 to 15.29 us at seed 1 (lock_n12_latency,
-lock_n16, lock_n18 and reach_above_fine32, behavioural model, 1.5 us of it BIAS_WAIT), 15.29 to
-18.47 us at N = 12 with the oscillator fast (lock_n12_fast), and 14.31 us with the integer final
-gear (lock_integer_n16). The drift cases learned R_c(7) = 41.75 codes against 42 at both steps and
-held the detector phase within 82 ps peak to peak at the first step and 29 ps at the learned one.
-drift_kp_boundary stepped from 119 to 120 and back with kp8 following the code (6, then 5), held 79
-and 25 ps peak to peak and learned R_c(3) = 41.75 codes against 42. The first decision after a
+With the two bridge gears and the lock test of Lock test held off by the noise, lock from power-up
+took 16.15 to 16.57 us at seed 1 (lock_n12_latency, lock_n16, lock_n18 and reach_above_fine32,
+behavioural model, 1.5 us of it BIAS_WAIT), 17.19 to 20.41 us at N = 12 with the oscillator fast
+(lock_n12_fast), 16.23 us with the oscillator ramping by 0.03 MHz/us (lock_ramp, the sum of e at
+-40 at lock) and 13.67 us with the integer final gear (lock_integer_n16). The drift cases learned
+R_c(7) = 41.75 codes against 42 at both steps and held the detector phase within 62 ps peak to peak
+at the first step and 25 ps at the learned one. drift_kp_boundary stepped from 119 to 120 and back
+with kp8 following the code (6, then 5), held 70 and 27 ps peak to peak and learned R_c(3) = 41.75
+codes against 42. The first decision after a
 drift step still takes the previous code's kp8, because kp8 is decoded into a register from the
 code, so one decision gets Kp off by 1/8 code. In supply_step LOCK fell 8.92 us (447 decisions)
-after the step, through the summed count. slip_noise_90 lost lock after 490 forced decisions and
-slip_noise_70 held it over 1100. track_step_late_gears locked 11.29 us after its step, with the
+after the step, through the summed count. slip_noise_90 lost lock after 426 forced decisions and
+slip_noise_70 held it over 1100. track_step_late_gears locked 11.27 us after its step, with the
 gears ended 481 decisions after it, and track_step_slipping left TRACK 513 decisions after its
-step. Only seed 1 was run in the bench on this RTL (python3 tb/logic_bench.py, 26 to 30 s wall on a
-loaded machine). The starts at N = 12 were also run alone at seeds 1 to 16 (Hand-over to the final
+step. slip_no_lock and offset_after_search never raised LOCK. Only seed 1 was run in the bench on
+this RTL (python3 tb/logic_bench.py, 22 s wall on a loaded machine). The starts at N = 12 were also run alone at seeds 1 to 16 (Hand-over to the final
 gear at kp8 = 2).
 
 The slip_noise cases stand in for a case at 80 % up over 600 decisions. That case cannot be a
