@@ -97,4 +97,59 @@ the final gear at 12.7 us, the sum of e stays at -64 while I creeps down at Ki =
 decision (34.5 to 33.6 codes and 18.5 to 17.0 codes), and TRACK expires at 22.9 us. The note keeps
 them as listed misses. The sweep took 19.5 min wall with
 three starts at once and 41.4 min of ngspice CPU, after the band fit and the noise runs it repeats
-from the model bench.
+from the model bench. The tt sweep ran on the sequencer before the bridge gear and has not been run
+again since.
+
+### At ss and ff
+
+On the sequencer with one bridge gear (commit 8ca6be4), `make cold-starts CORNER=ss` locked 19 of 21
+starts (median 17.21 us, slowest 23.82 us) and `CORNER=ff` 20 of 21 (median 18.12 us, slowest
+24.88 us). The misses and the slowest ff starts, run again alone with the logic's state traced,
+failed in the sequencer, not in the search:
+
+- At ss (N = 16, seed 22 and N = 18, seed 37) the loop entered TRACK at 13.9 and 14.9 us and was
+  locked, with no count error, but the final gear held the sum of e near 40 to 50 while I followed
+  the oscillator's wander, so the lock test never qualified and TRACK expired (Lock test held off
+  by the noise).
+- At ff (N = 12, seed 16, and the 24.88 and 24.20 us starts) the band was at kp8 = 2, where the
+  bridge gear swung I by more than a code for up to 12 us before TRACK (Bridge swing at kp8 = 2
+  under noise).
+
+With two bridge gears and the lock test resized for the noise (the ss run from commit 278d2a6, the
+ff run from 3f9a5d4, which adds only the logic bench's case and notes), every start locks:
+
+| corner | locked | median | slowest | notes |
+|---|---|---|---|---|
+| ss | 21 of 21 | 17.73 us | 20.66 us (N = 12, 0 ns, -15 MHz) | doc/cold-starts-ss.md |
+| ff | 21 of 21 | 16.57 us | 20.42 us (N = 12, 15 ns, +10 MHz) | doc/cold-starts-ff.md |
+
+| N | reference phase | oscillator offset | noise seed | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|---|
+| 12 | 0 ns | -15 MHz | 11 | 20.03 us | 20.66 us | 21.04 us | 17.84 us |
+| 12 | 3 ns | -10 MHz | 12 | 19.39 us | 18.75 us | 20.43 us | 18.51 us |
+| 12 | 6 ns | -5 MHz | 13 | 18.05 us | 17.41 us | 17.83 us | 16.55 us |
+| 12 | 9 ns | +0 MHz | 14 | 19.33 us | 17.41 us | 18.49 us | 16.57 us |
+| 12 | 12 ns | +5 MHz | 15 | 16.82 us | 18.10 us | 24.20 us | 19.72 us |
+| 12 | 15 ns | +10 MHz | 16 | 16.14 us | 17.42 us | no LOCK | 20.42 us |
+| 12 | 18 ns | +15 MHz | 17 | 23.82 us | 18.70 us | 24.88 us | 20.40 us |
+| 16 | 9 ns | -15 MHz | 21 | 16.59 us | 17.23 us | 15.63 us | 16.91 us |
+| 16 | 12 ns | -10 MHz | 22 | no LOCK | 19.12 us | 22.68 us | 18.84 us |
+| 16 | 15 ns | -5 MHz | 23 | 19.12 us | 16.56 us | 16.24 us | 16.88 us |
+| 16 | 18 ns | +0 MHz | 24 | 17.18 us | 16.54 us | 14.98 us | 16.26 us |
+| 16 | 0 ns | +5 MHz | 25 | 17.21 us | 17.85 us | 15.59 us | 16.23 us |
+| 16 | 3 ns | +10 MHz | 26 | 17.17 us | 19.73 us | 18.81 us | 16.25 us |
+| 16 | 6 ns | +15 MHz | 27 | 18.45 us | 16.53 us | 18.17 us | 16.25 us |
+| 18 | 18 ns | -15 MHz | 31 | 20.34 us | 17.14 us | 14.88 us | 16.16 us |
+| 18 | 0 ns | -10 MHz | 32 | 15.85 us | 17.76 us | 14.86 us | 16.14 us |
+| 18 | 3 ns | -5 MHz | 33 | 15.17 us | 17.09 us | 20.65 us | 16.17 us |
+| 18 | 6 ns | +0 MHz | 34 | 16.45 us | 17.73 us | 16.15 us | 16.79 us |
+| 18 | 9 ns | +5 MHz | 35 | 18.37 us | 18.37 us | 14.87 us | 16.15 us |
+| 18 | 12 ns | +10 MHz | 36 | 15.20 us | 16.48 us | 18.08 us | 16.16 us |
+| 18 | 15 ns | +15 MHz | 37 | no LOCK | 17.76 us | 19.38 us | 19.38 us |
+
+Both sweeps are runs of this branch outside CI, three ngspice runs at once (19.0 min wall and
+42.4 min of ngspice CPU at ss, 19.1 min and 40.4 min at ff). Each start has the same seed in both
+runs, so the columns compare the sequencers on the same noise records. The starts that locked
+before are not all faster: the second bridge costs at least 64 decisions, and some starts at N = 16
+and 18 lock up to 2.6 us later than before. The slowest start at ss before the change (N = 12,
++15 MHz, 23.82 us) was not traced alone.
