@@ -490,18 +490,24 @@ step's sums take the gains of the old code (an edited copy of the RTL, run outsi
 
 ## Synthesis and flow
 
-The stock flow (signoff sim signoff/annlock.toml flow, four cores, 13.2 min wall and 33.1 CPU
-minutes, beside other simulations on the machine, a run of this branch outside CI) gives these
-figures for the routed logic with the bridge gear and TRACK's own counter:
+The stock flow (signoff sim signoff/annlock.toml flow, four cores, 13.1 min wall and 37.6 CPU
+minutes, a run of this branch outside CI) gives these figures for the routed logic with the two
+bridge gears and the lock test of Lock test held off by the noise:
 
 | figure | result | limit |
 |---|---|---|
-| slack_slow_ns | 0.190 (hold, from wdata[10] to bias_wait[2]; setup 0.300, from ki_step[0] through the render to fine_t[10]) | 0 min |
-| slack_fast_ns | 0.149 (hold; setup 1.253) | 0 min |
+| slack_slow_ns | 0.117 (setup, from ki_step[4] to fraction_next_down[4]; hold 0.197) | 0 min |
+| slack_fast_ns | 0.141 (hold; setup 1.292) | 0 min |
 | violations | 0 | 0 max |
-| logic_mw | 10.130 (activity of the logic bench in lock, N = 16) | 22 max |
+| logic_mw | 10.330 (activity of the logic bench in lock, N = 16) | 22 max |
 
-Synthesis gives 6563 cells and 1093 flip-flops (61310 um^2), against 6429 and 1076 (60474 um^2)
+Synthesis gives 1094 flip-flops (61724 um^2). The run before this change, with one bridge gear,
+gave 0.190 ns (hold, from wdata[10] to bias_wait[2]; setup 0.300, from ki_step[0] through the render
+to fine_t[10]), 0.149 ns, no violation and 10.130 mW. The worst setup path now starts at
+ki_step[4], a bit that the first bridge's Ki of 16 kp8 / 1024 sets. The 0.18 ns lost on it has not
+been traced further.
+
+With one bridge gear, synthesis gave 6563 cells and 1093 flip-flops (61310 um^2), against 6429 and 1076 (60474 um^2)
 for the sequencer before the bridge and the counter (the flow's synthesis step alone, on a scratch
 copy). The routed block has 9574 cells, 2325 of them tap cells. The release before this change gave
 0.125 ns (setup, from integrator[10] through the qualification-span compare to whole_max[2]),
