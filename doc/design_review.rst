@@ -406,7 +406,8 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
      - A nodeset holds the sense amplifier balanced. The lag fit seeks its time constant from 3 ns,
        and a fit with no lag or a share outside 0 to 1 fails the bench (Model bench at ss -40 C
        and ff 125 C 1.71 V).
-     - Model bench at ss and -40 C and at ff, 125 C and 1.71 V, outside CI (CROSSINGS_COVER).
+     - Model bench at ss and -40 C and at ff, 125 C and 1.71 V, outside CI: rj_ps 9.118 and 5.247 ps, peaking 0.260 and
+       0.269 dB, lock_us 16.77 and 18.53 us, all met (Model bench at ss -40 C and ff 125 C 1.71 V).
    * - G9
      - The logic draws 10.2 mW, most of it clocking registers idle in lock.
      - moderate

@@ -69,8 +69,26 @@ fails the bench.
 | sense amplifier held balanced | -8e-15 V | -2e-14 V |
 | bench wall time, CPU (user and system) | 8.1 min, 715 s | 8.0 min, 744 s |
 
-At ss and -40 C every row the bench feeds is met (jitter 15 ps, jitter_stretch 12 ps, peaking 1 dB,
-cold_start 25 us). At ff, 125 C and 1.71 V the jitter and peaking rows are met, and cold_start is
-not measured, because the N = 12 start ends TRACK without lock and runs its 30 us. That is the
-same miss as at tt, where the final gear takes over I more than a code off (Cold start from the
-corner's own blocks), and it waits for the sequencer's hand-over at N = 12.
+At ss and -40 C every row the bench feeds was met. At ff, 125 C and 1.71 V cold_start was not
+measured, because the N = 12 start ended TRACK without lock on the sequencer of that run.
+
+## With the bridge gears and the fine step read around the preset
+
+Both crossings were run again with the sequencer's two bridge gears and the lock test sized for the
+detector noise (Bridge swing at kp8 = 2 under noise, Lock test held off by the noise), and with
+osc.va's fine step read from the preset less and plus 8 codes. The runs were made outside CI in a
+scratch clone whose rtl/, benches/, model/ and spice/ equal those of commit 806b40b, with the same
+commands.
+
+| figure | ss, -40 C | ff, 125 C, 1.71 V |
+|---|---|---|
+| `rj_ps` | 9.118 ps | 5.247 ps |
+| `detector_rms_ps` | 8.64 ps | 5.23 ps |
+| `peaking_db` | 0.260 dB | 0.269 dB |
+| the three cold starts | 16.50, 16.54, 16.77 us | 16.30, 16.32, 18.53 us |
+| `lock_us` | 16.77 us | 18.53 us |
+| bench wall time, CPU (user and system) | 13.1 min, 18.6 min | 9.7 min, 13.9 min |
+
+Every row the bench feeds is met at both crossings (jitter 15 ps, jitter_stretch 12 ps, peaking 1 dB,
+cold_start 25 us). rj_ps at ss and -40 C rose from 8.458 to 9.118 ps between the two runs, which differ in the
+sequencer and in osc.va's fine step. Which of the two moved it was not looked into.
