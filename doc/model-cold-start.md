@@ -88,8 +88,8 @@ time, with other work on the shared machine.
 
 ## Starts over N, phase and offset
 
-`make cold-starts CORNER=tt` ran 21 starts of the same deck (doc/cold-starts-tt.md, generated with
-the run it came from). 19 locked, from 13.73 to 22.80 us with a median of 17.63 us. The slowest,
+`make cold-starts CORNER=tt` first ran 21 starts of the same deck on commit 7d58bf3, a run outside
+CI. 19 locked, from 13.73 to 22.80 us with a median of 17.63 us. The slowest,
 N = 16 with the oscillator 10 MHz slow, leaves 2.2 us to the row's 25 us. Both misses are at N = 12,
 with the oscillator 15 MHz slow and 15 MHz fast, and neither entered CAL_FAIL. Their decks, run
 again outside the sweep with the logic's state printed, fail as `cold2` does. Both enter TRACK in
@@ -97,8 +97,10 @@ the final gear at 12.7 us, the sum of e stays at -64 while I creeps down at Ki =
 decision (34.5 to 33.6 codes and 18.5 to 17.0 codes), and TRACK expires at 22.9 us. The note keeps
 them as listed misses. The sweep took 19.5 min wall with
 three starts at once and 41.4 min of ngspice CPU, after the band fit and the noise runs it repeats
-from the model bench. The tt sweep ran on the sequencer before the bridge gear and has not been run
-again since.
+from the model bench. That tt sweep ran on the sequencer before the bridge gear. It was run again on
+commit 806b40b, with the two bridge gears, the lock test sized for the noise and osc.va's fine step
+read around the preset: 21 of 21 locked, median 16.67 us, slowest 18.96 us (N = 16, reference phase
+12 ns, oscillator -10 MHz; doc/cold-starts-tt.md).
 
 ### At ss and ff
 
