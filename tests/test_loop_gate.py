@@ -218,10 +218,15 @@ def test_step_lag_fits_a_lag_and_fails_without_one():
         loop.step_lag(lagged_rises(0.3, 20e-9), 100e-9, 806.5e6, 806.5e6, said.append)
 
 
-@pytest.mark.parametrize("share", [-0.2, 1.5])
-def test_step_lag_fails_on_a_share_outside_the_step(share):
+@pytest.mark.parametrize("share", [-1.5, 1.5])
+def test_step_lag_fails_on_a_share_beyond_the_step(share):
     with pytest.raises(MeasureError, match="NO LAG"):
         loop.step_lag(lagged_rises(share, 20e-9), 100e-9, 800e6, 806.5e6, [].append)
+
+
+def test_step_lag_takes_an_overshoot():
+    share, tau = loop.step_lag(lagged_rises(-0.06, 20e-9), 100e-9, 800e6, 806.5e6, [].append)
+    assert share == pytest.approx(-0.06, abs=0.01) and tau == pytest.approx(20e-9, rel=0.1)
 
 
 def test_whole_cycles_spans_whole_filter_cycles():

@@ -22,7 +22,7 @@ model estimate and says so on the line above it.
 | `cold0` to `cold2` | behavioural loop from power-up in auto mode (osc.va over the whole coarse range, the dividers and detector of `latency_behavioural`, reference edges moved by the budget's detector noise, the RTL in d_cosim), stopped when LOCK rises | `lock_us` |
 
 The lag is fitted on the N = 16 band with the loop bench's fit, and every band takes it. Where the
-step from fine 0 to 63 gives no first-order lag to fit, or a lagged share outside 0 to 1, the bench
+step from fine 0 to 63 gives no first-order lag to fit, or a lagged share outside -1 to 1, the bench
 fails with NO LAG in its message, because a model without the lag would show less peaking than the
 circuit.
 
