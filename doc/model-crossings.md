@@ -53,7 +53,7 @@ crossing, which leaves a little more lag in the model than the periods show. The
 (14.4 ns) and at ss -40 C (8.3 ns) and the earlier ones at ss and ff (5.9 and 50 ns) lie above
 3 ns on the same grid, so they do not move. A fit with no lag, or with a share outside -1 to 1, now
 fails the bench. A first form refused every negative share too, and the clean-clone CI run of
-commit f675c43 failed on it: the loop bench's fit at ff read an overshoot of -0.058 of the step, a
+commit 53b15b0 failed on it: the loop bench's fit at ff read an overshoot of -0.058 of the step, a
 response the fine array has shown before (-2 to 5 % of a step). A negative share within a step is
 now taken as the overshoot it is.
 
