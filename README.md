@@ -37,24 +37,28 @@ Figures are on the schematics with junction areas and estimated wire loads, sinc
 drawn yet. The model rows are model estimates. Each names the bench and the corner or temperature
 where it is worst, and the run that made it:
 
-- CI 2bff8e6: the clean-clone CI run of commit 2bff8e6 (`bash .ci/run` with an empty HOME,
-  SIGNOFF OPEN with carry_phase_hit listed in signoff/pending). Every row below comes from it.
-  Every figure of the loop, model and block benches equals that of the earlier CI run of commit
-  f424137, whose logic gave the same outputs on every edge but missed slack_slow.
+- CI 53b15b0: the clean-clone CI run of commit 53b15b0 (`bash .ci/run` with an empty HOME). Every
+  row below comes from it but the loop at ff. There the loop bench stopped at its lag fit, which
+  then refused the fine step's overshoot of -0.058 (see Model bench at ss -40 C and ff 125 C
+  1.71 V), so that run ended in SIGNOFF FAIL with lock_corners and model_agreement unmeasured at ff.
+- Loop ff 9c204d6: bench loop at ff on commit 9c204d6, which takes the overshoot as a lag of
+  negative share (`signoff sim signoff/annlock.toml loop --corner ff` in a clean clone, outside
+  CI). The block benches, the model and the loop at tt and ss do not read that fit's sign and are
+  the same on that commit.
 
 Rows marked pending stand in signoff/pending with their reason.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
-| lock_typical | 50 ps pp max | 4.02 ps | loop, settling run, tt | met |
-| lock_corners | 50 ps pp max | 5.29 ps | loop, settling run, ff (tt 4.02, ss 4.81) | met |
-| model_agreement | 20 % max | 17.66 % | loop, phase recovered over ten cycles, ss (tt 3.80, ff 6.61) | met |
+| lock_typical | 50 ps pp max | 6.18 ps | loop, settling run, tt | met |
+| lock_corners | 50 ps pp max | 6.27 ps | loop, settling run, ff, loop ff 9c204d6 (tt 6.18, ss 4.18) | met |
+| model_agreement | 20 % max | 16.25 % | loop, phase recovered over ten cycles, ff, loop ff 9c204d6 (tt 5.04, ss 0.97) | met |
 | power_analog | 22 mW max | 10.21 mW | loop, transistor run, tt | met |
-| goal power_mw | 22 mW max | 20.38 mW | power_analog plus power_logic (flow) | met |
-| jitter | 15 ps rms max | 7.86 ps | model, ss | met |
-| jitter_stretch | 12 ps rms max | 7.86 ps | model, ss | met |
-| peaking | 1 dB max | 0.28 dB | model, worst of N = 12, 16 and 18, tt (ss 0.24, ff 0.22) | met |
-| cold_start | 25 us max | 19.37 us | model, slowest of three starts, ss (tt 15.11, ff 19.13) | met |
+| goal power_mw | 22 mW max | 20.54 mW | power_analog plus power_logic (flow) | met |
+| jitter | 15 ps rms max | 8.20 ps | model, ss | met |
+| jitter_stretch | 12 ps rms max | 8.20 ps | model, ss | met |
+| peaking | 1 dB max | 0.18 dB | model, worst of N = 12, 16 and 18, tt (ss 0.16, ff 0.17) | met |
+| cold_start | 25 us max | 19.13 us | model, slowest of three starts with the corner's delays and detector noise, ff (tt 18.59, ss 17.20) | met |
 | osc_low | 600 MHz max | 483.4 MHz | osc_range, ff, -40 °C | met |
 | osc_high | 900 MHz min | 1036.6 MHz | osc_range, ss, 125 °C | met |
 | fine_span | 1.5 coarse steps min | 1.817 | osc_range, ff, -40 °C | met |
@@ -63,10 +67,10 @@ Rows marked pending stand in signoff/pending with their reason.
 | fine_monotonic | 0 MHz min, 10 samples | 0.077 MHz | osc_fine, ss sample 9 | met |
 | detector_offset | 20 ps max, 10 samples | 5.92 ps | pd, ss sample 8 | met |
 | duty_cycle | 45 to 55 % | 48.2 to 49.6 % | out_buf, ff and ss | met |
-| logic_bench, logic_cases, logic_reset | 0 failed, 6 cases min, 0 unknown | 0, 40, 0 | logic (Icarus) | met |
-| slack_slow, slack_fast | 0 ns min | 0.125 ns, 0.147 ns | flow (routed, 5 % derate); the logic of CI f424137 gave -0.213 and 0.151 ns | met |
+| logic_bench, logic_cases, logic_reset | 0 failed, 6 cases min, 0 unknown | 0, 47, 0 | logic (Icarus) | met |
+| slack_slow, slack_fast | 0 ns min | 0.117 ns, 0.141 ns | flow (routed, 5 % derate) | met |
 | route_clean | 0 max | 0 | flow | met |
-| power_logic | 22 mW max | 10.17 mW | flow (OpenSTA, tt, activity of the logic bench in lock) | met |
+| power_logic | 22 mW max | 10.33 mW | flow (OpenSTA, tt, activity of the logic bench in lock) | met |
 | ripple_jitter (stretch) | 20 ps pp max | none | osc_ripple | pending: no bench yet |
 | osc_vr_top (own) | 1.31 V max | 0.947 V | osc_range, ss, -40 °C | met |
 | osc_span_check (own) | 0.05 coarse steps max | 0.021 | osc_range, ss, 125 °C | met |
@@ -82,8 +86,8 @@ Rows marked pending stand in signoff/pending with their reason.
 | ref_skew, ref_edge (own) | 5 ps, 60 ps max | 1.72 ps, 48.0 ps | ref_buf, ff and ss | met |
 | out_edge (own) | 150 ps max | 101.0 ps | out_buf, ss, 900 MHz | met |
 
-Both faults were caught in CI 2bff8e6: with stale_candidates the logic bench fails 12 of its 40
-cases, and with bias_bypass_gate bench model at ss gives rj_ps 54.93 ps against the row's 15.
+Both faults were caught in CI 53b15b0: with stale_candidates the logic bench fails 14 of its 47
+cases, and with bias_bypass_gate bench model at ss gives rj_ps 61.67 ps against the row's 15.
 
 doc/osc_tuning.png shows the tuning curves and every band's fine span at tt, -40 and 125 °C
 (bench osc_range, schematic), doc/lock_transient.png the 100 ps reference step at tt in the
@@ -116,21 +120,21 @@ would take about an hour of CPU a corner (see the note Closed-loop bench):
 The model is pinned to the ideal code that the transistor run tracked before the step, osc.va
 takes its fine step from a short run at the preset less and plus 8 codes (the step from fine 0 to
 63 gives only its lag), and agree_pct compares the phase recovered over the ten cycles after it.
-`--step-ps`, `--lead` and `--divide` of benches/loop.py give the step, the cycles before it and N. `make whole CORNER=...` runs
-the whole loop on transistors.
+`--step-ps`, `--lead` and `--divide` of benches/loop.py give the step, the cycles before it and
+N. `make whole CORNER=...` runs the whole loop on transistors.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| phase_pp_ps, last 32 cycles | 4.02 ps | 4.81 ps | 5.29 ps | settling run |
-| settle_ns, within 20 ps | 721 ns | 841 ns | 781 ns | settling run |
-| recovered_ps over ten cycles, transistors against model | 18.58 against 17.87 ps | 12.72 against 14.97 ps | 17.92 against 16.74 ps | both runs |
-| agree_pct | 3.80 % | 17.66 % | 6.61 % | both runs |
+| phase_pp_ps, last 32 cycles | 6.18 ps | 4.18 ps | 6.27 ps | settling run |
+| settle_ns, within 20 ps | 821 ns | 781 ns | 781 ns | settling run |
+| recovered_ps over ten cycles, transistors against model | 15.98 against 15.17 ps | 16.10 against 16.26 ps | 18.36 against 15.38 ps | both runs |
+| agree_pct | 5.04 % | 0.97 % | 16.25 % | both runs |
 | count errors, sign errors | 0, 0 | 0, 0 | 0, 0 | transistor run |
-| analog_mw | 10.21 mW | 8.85 mW | 11.94 mW | transistor run, 1 pF load included |
-| latency_ns, feedback edge to fine-array input | 9.41 ns | 17.01 ns | 15.61 ns | transistor run, N = 16 |
-| held mean, detector flip point | 1.83, 0.72 ps | 0.00, -0.67 ps | 3.69, 3.70 ps | transistor run |
+| analog_mw | 10.21 mW | 8.86 mW | 11.93 mW | transistor run, 1 pF load included |
+| latency_ns, feedback edge to fine-array input | 15.66 ns | 13.26 ns | 16.85 ns | transistor run, N = 16 |
+| held mean, detector flip point | 1.44, 0.91 ps | 0.42, 0.03 ps | 3.63, 3.56 ps | transistor run |
 
-All from CI_RUN, where the final gear ran at Kp = 5/8, 3/4 and 1/2 (coarse 97, 149 and 60).
+tt and ss from CI 53b15b0, ff from loop ff 9c204d6, where the final gear ran at Kp = 5/8, 3/4 and 1/2 (coarse 97, 149 and 60).
 
 With Kp below one code the loop recovers the 100 ps step at its slew, about 1.5 to 2 ps a cycle, so
 the ten cycles recover only 14 to 19 ps. The decision before the step holds the code 2 Kp apart for
@@ -165,7 +169,7 @@ edge moved its flip point. With the wires the block benches assume between the b
 now holds within 3 ps of zero (see Held phase error of about 10 ps). The sign of every move after
 the step is judged from the run's own flip point.
 
-The whole loop on transistors (`make whole CORNER=ss`, this release, scratch copy) passed its gate
+The whole loop on transistors (`make whole CORNER=ss`, the release before, scratch copy) passed its gate
 with all 95 moves after the step of the right sign. It settled in 961 ns against the settling
 run's 841 ns and held 5.10 ps peak to peak against 4.80, with a held mean of +1.65 ps against
 +6.14. The transistors recover the step about 13 % more slowly than the model, which takes its fine
@@ -187,17 +191,40 @@ the corner's own blocks). Every figure is a model estimate.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| rj_ps, 10 kHz to 25 MHz, 800 MHz | 5.94 ps | 7.86 ps | 5.82 ps |
-| of it the noiseless limit cycle (never random jitter) | 1.34 ps | 1.32 ps | 1.61 ps |
-| detector-input rms | 5.79 ps | 7.68 ps | 5.63 ps |
+| rj_ps, 10 kHz to 25 MHz, 800 MHz | 6.16 ps | 8.20 ps | 5.77 ps |
+| of it the noiseless limit cycle (never random jitter) | 1.27 ps | 1.51 ps | 1.57 ps |
+| detector-input rms | 6.00 ps | 8.01 ps | 5.58 ps |
 | Kp at N = 12, 16, 18 (fine codes) | 3/8, 5/8, 3/4 | 1/2, 3/4, 7/8 | 1/4, 1/2, 1/2 |
-| peaking_db at N = 12, 16, 18 | 0.18, 0.15, 0.28 dB | 0.24, 0.19, 0.04 dB | 0.15, 0.22, 0.16 dB |
-| lock_us, slowest of three cold starts | 15.11 us | 19.37 us | 19.13 us |
+| peaking_db at N = 12, 16, 18 | 0.18, 0.13, 0.12 dB | 0.13, 0.16, 0.16 dB | 0.04, 0.17, 0.17 dB |
+| cold starts: N = 16; N = 16, +3 MHz; N = 12, -3 MHz | 16.40, 16.36, 18.59 us | 16.54, 17.20, 16.81 us | 16.24, 16.28, 19.13 us |
+| lock_us, slowest of three cold starts | 18.59 us | 17.20 us | 19.13 us |
 
-All from CI 2bff8e6 (the same in CI f424137).
+All from CI 53b15b0. The release before read rj_ps 5.94, 7.86 and 5.82 ps and lock_us 15.11, 19.37
+and 19.13 us, with osc.va's fine step the average from fine 0 to 63 and cold starts with fixed
+delays and no noise. The fine step is now read around the preset, and the cold starts carry the
+corner's delays and noise and the sequencer's two bridge gears (see Hand-over to the final gear at
+kp8 = 2, and Bridge swing at kp8 = 2 under noise).
 
-At ss, each source alone gives ring thermal 2.66, ring flicker 1.44, bias and arrays 5.41,
-reference 1.37, ref_buf 1.55, pd 1.32, div_fb 1.33 and out_buf 1.32 ps rms, each with the
+`make cold-starts`, 21 starts a corner over N = 12, 16 and 18, reference phases, oscillator offsets
+from -15 to +15 MHz and noise seeds, outside CI:
+
+| corner | locked | median | slowest | run |
+|---|---|---|---|---|
+| tt | 21 of 21 | 16.67 us | 18.96 us (N = 16, -10 MHz) | commit 806b40b (doc/cold-starts-tt.md) |
+| ss | 21 of 21 | 17.73 us | 20.66 us (N = 12, -15 MHz) | commit 278d2a6 (doc/cold-starts-ss.md) |
+| ff | 21 of 21 | 16.57 us | 20.42 us (N = 12, +10 MHz) | commit 3f9a5d4 (doc/cold-starts-ff.md) |
+
+The ss and ff sweeps ran on the sequencer of this release with osc.va's fine step from fine 0 to 63.
+On the sequencer with one bridge gear they missed LOCK in 2 and 1 of 21 starts: under the detector
+noise the final gear held the sum of e near 40 to 50 while it followed the oscillator's wander, so
+the lock test of the plan (within 16 at the close) never qualified, and at kp8 = 2 the bridge swung
+I for up to 12 us. The lock test now restarts when the sum leaves 56 and must close within 48 (see
+Lock test held off by the noise). The model bench at ss and -40 C and at ff, 125 C and 1.71 V,
+outside CI on the design of commit 806b40b, gave rj_ps 9.12 and 5.25 ps, peaking 0.26 and 0.27 dB
+and lock_us 16.77 and 18.53 us (see Model bench at ss -40 C and ff 125 C 1.71 V).
+
+At ss, each source alone gives ring thermal 2.63, ring flicker 1.59, bias and arrays 6.14,
+reference 1.65, ref_buf 1.74, pd 1.60, div_fb 1.61 and out_buf 1.51 ps rms, each with the
 noiseless limit cycle in it. The edge noise of ref_buf, pd, div_fb and out_buf comes from .noise
 with each block's switching nodes held at their crossings, a first-order estimate that has not
 been checked against a transient with seeded noise sources (see Random-jitter budget).
@@ -216,33 +243,31 @@ in steady state at the lower gain (see Slip test with Kp below one code).
 
 ## Run time
 
-The clean-clone CI run of commit 2bff8e6 on this machine (8 cores, nothing else running, empty
-HOME, `bash .ci/run`, started 20:27 UTC) took 39 min 19 s wall and 234 CPU minutes (user and
-system), within the plan's budget of 45 minutes and 320 CPU minutes. The rows took 32.8 min, and
-signoff ran the faults after the last row, the flow, in 6.1 min.
+The clean-clone CI run of commit 53b15b0 on this machine (8 cores, empty HOME, `bash .ci/run`,
+started 04:45 UTC) took 47 min 14 s wall and 244 CPU minutes (user and system of the run), against
+the budget of 45 minutes and 240 CPU minutes. It is over both and listed (bench-run-budgets in
+signoff/pending). It did not run alone: a `make cold-starts` run of three ngspice processes ran
+beside its first 24 minutes, a model bench at a crossing beside its first few, and a loop run at ff
+beside its last 10. The rows took 37.7 min and the faults 9.2 min after them. The loop at ff
+stopped after 6 min at its lag fit, so a full run would have taken more.
 
-| bench | runs | a run, wall, in CI 2bff8e6 | plan's budget a run |
+| bench | runs | a run, wall, in CI 53b15b0 (file times) | budget a run |
 |---|---|---|---|
-| loop (two-run form) | 3 | 25.0 min at tt, 22.4 at ss, 26.6 at ff | 28 min |
-| model (three processes at most) | 3 | 12.1 min at tt, 11.5 at ss, 14.2 at ff | 15 min |
-| osc_fine | 36 | 0.6 to 2.2 min | 1.5 min |
-| osc_range | 6 | 1.7 to 5.1 min | 2 min |
-| pd | 33 | 0.4 to 0.6 min a sample, 1.2 to 1.6 min nominal | 0.75 min |
-| flow (four cores) | 1 | 12.6 min | 20 min |
-| bias, div_fb | 3 each | 0.7 to 1.6 min, 0.6 to 1.1 min | 1 min |
-| osc_carry_hit | 3 | 0.6 to 0.7 min | |
-| faults | 2 | 6.1 min together (bench model at ss with bias_bypass_gate, logic bench with stale_candidates) | short benches |
+| loop (two-run form) | 3 | 33.5 min at tt, 29.9 at ss (ff stopped at 5.7) | 28 min |
+| model (three processes at most) | 3 | 19.2 min at tt, 17.9 at ss, 22.0 at ff | 15 min |
+| osc_fine | 36 | 0.8 to 2.6 min | 1.5 min |
+| osc_range | 6 | 2.1 to 3.1 min | 2 min |
+| pd | 33 | 0.4 to 1.7 min | 0.75 min |
+| flow (four cores) | 1 | 13.6 min | 20 min |
+| bias, div_fb | 3 each | 0.8 to 1.6 min, 0.6 to 1.7 min | 1 min |
+| faults | 2 | 9.2 min together (bench model at ss with bias_bypass_gate, logic bench with stale_candidates) | short benches |
 
-The run before it, CI f424137, took 78 min 18 s and 328 CPU minutes with two flow runs of a later
-logic beside it for its first hour, the flow on two cores starting 32 min in and the model bench in
-series (18.3 to 25.1 min a corner, and again for the fault). The landing run of commit 7567046
-ended after 4625 s with no figure from the flow, whose make then had a limit of 30 min that a
-loaded machine passes (see Flow time-out beside the simulations). Since then the flow runs on four
-cores with 55 min for make (the same figures as on two cores, 20.0 min alone against 27.6), and
-the model bench runs its kick, latency and cold-start runs side by side after its band fit, with
-every figure unchanged (see Run time of the model bench). osc_fine counts 8 periods a band code,
-osc_range settles 20 ns after (c + 1, 0) and pd's slot runs end after feedback edge 8 (see
-Oscillator benches: settling, solver noise and run time, and pd bench run time).
+The release before, CI 2bff8e6, took 39 min 19 s and 234 CPU minutes with nothing beside it. This
+release adds a short oscillator run around the preset to each loop and model bench (170 to 250 s
+of ngspice CPU in the model bench, 44 to 84 s in the loop bench), a behavioural copy of the
+latency run, and the setup period that follows N (about 50 ns more of transistor run at N = 16).
+The model bench's cold starts now wait for its latency and noise runs. The loop bench's transistor
+run took 18.7 to 25.6 min wall in runs of this release with two other loop runs beside it.
 
 ## Sign-off
 
