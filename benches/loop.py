@@ -474,8 +474,9 @@ def step_lag(rises, step, before, after, log):
         share, tau = measure.fit_lag(rises, step, step + LAG_SPAN, before, after)[:2]
     except MeasureError as error:
         raise MeasureError(f"NO LAG: the step from fine 0 to 63 gave no lag to fit ({error})") from None
-    if not -1 < share < 1 or share == 0:
-        raise MeasureError(f"NO LAG: the step from fine 0 to 63 gave a lagged share of {share:.3f}, outside -1 to 1")
+    # fit_lag refuses a share outside -1 to 1 itself
+    if share == 0:
+        raise MeasureError("NO LAG: the step from fine 0 to 63 gave a lagged share of zero")
     return share, tau
 
 
