@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import concurrent.futures
 import json
 import os
 import re
@@ -505,11 +506,12 @@ def coarse_for(target, codes, frequencies):
     return float(roots[0])
 
 
-def fit_oscillator(corner, divide, log):
+def fit_oscillator(corner, divide, log, local=True):
     """Coarse sweep, then codes around the target band; returns the fit and the preset codes.
 
     The band run steps fine from 0 to 63 and holds each long enough for vbp to recover, so the
     fine step comes from settled frequencies and the step response gives the lag of osc.va.
+    Without local the fine step around the preset is left to localize_fit.
     """
     target = divide * REF_FREQUENCY
     sweep = [(coarse, FINE_MID) for coarse in COARSE_SWEEP]
@@ -542,14 +544,19 @@ def fit_oscillator(corner, divide, log):
 
         fine = fit.fine_for(target)
         if FINE_LIMITS[0] <= fine <= FINE_LIMITS[1]:
-            (k_local, f_local), = local_steps(corner, "osc_local", [(coarse, fine)])
-            log(f"fine step around fine {fine}: {k_local / 1e6:.4f} MHz, {(k_local / k_f - 1) * 100:+.1f} % "
-                f"against the step from fine 0 to 63")
-            fit.localize(fine, k_local, f_local)
+            if local:
+                localize_fit(corner, fit, coarse, fine, log)
             return fit, coarse, fine
         shift = int(round((target - f_mid) / fit.k_c))
         coarse += shift if shift else (1 if fine > FINE_MID else -1)
     raise MeasureError(f"no coarse code puts {target / 1e6:.0f} MHz inside fine {FINE_LIMITS}")
+
+
+def localize_fit(corner, fit, coarse, fine, log):
+    (k_local, f_local), = local_steps(corner, "osc_local", [(coarse, fine)])
+    log(f"fine step around fine {fine}: {k_local / 1e6:.4f} MHz, {(k_local / fit.k_f - 1) * 100:+.1f} % "
+        f"against the step from fine 0 to 63")
+    fit.localize(fine, k_local, f_local)
 
 
 # REFERENCE
@@ -813,7 +820,8 @@ def placed_transistor_deck(corner, name, vvp, divide, lead, cycles, step):
         "",
         logic_instance(vvp),
         placed_control(corner, 1 / (divide * REF_FREQUENCY) / 50, vectors, corner.folder / f"{name}.dat",
-                       divide, lead, cycles, step, setup_period(divide), reltol=corner.reltol),
+                       divide, lead, cycles, step, setup_period(divide), reltol=corner.reltol,
+                       lead_data=corner.folder / f"{name}_lead.dat"),
     ])
 
 
@@ -918,7 +926,7 @@ def match_stride(divide):
 
 
 def placed_control(corner, tmax, vectors, data, divide, lead, cycles, step, period, scale=None, late=None,
-                   reltol=1e-3, klu=True):
+                   reltol=1e-3, klu=True, lead_data=None):
     """One transient that stops to place the tracking reference on the second aligned fb edge.
 
     The setup reference is held low after the edge that releases align. The first fb edge after
@@ -930,8 +938,14 @@ def placed_control(corner, tmax, vectors, data, divide, lead, cycles, step, peri
     The step comes at tracking edge lead. With late given, it comes instead at the first edge from
     lead on whose previous decision was late (True) or early (False), trying only edges that meet
     dsp_ck at the lead's phase.
+
+    With lead_data the run writes what it holds when it stops for the step, and then its
+    placement beside it, so that a run of its lead cycles can start while this one goes on.
     """
     vh = corner.vdd / 2
+    placed = "setup align_fall release hold fb_first period ref_delay scale shift step_edge t_end"
+    early = "" if lead_data is None else f"wrdata {lead_data} {' '.join(vectors)}\nprint {placed} > {lead_place(lead_data)}"
+
     stride = match_stride(divide)
     extra = 0 if late is None else stride * (MATCH_TRIES - 1)
     guard = PLACE_GUARD_EDGES * period
@@ -1046,7 +1060,8 @@ let step_edge = {lead}
 alter vstep dc = {step:.6g}
 * The stop time goes into the command with six digits, so it is rounded up to a whole ns.
 let t_end = floor((shift + scale * ((step_edge + {cycles - 1}) * {REF_PERIOD:.9g} + ({step:.6g})) + ref_delay + 3n) / 1n + 1) * 1n
-print setup align_fall release hold fb_first period ref_delay scale shift step_edge t_end
+print {placed}
+{early}
 delete all
 stop when time > $&t_end
 resume
@@ -1094,6 +1109,47 @@ def placed_run(corner, name, text, lead, cycles, step):
     return read_placed(corner, name, lead, step, cycles)
 
 
+def lead_place(lead_data):
+    return Path(lead_data).with_suffix(".place")
+
+
+def placed_run_early(corner, name, text, lead, cycles, step, slots):
+    """Start a placed run on one of the slots; return its future and its lead cycles once written.
+
+    The run writes its waveforms and placement when it stops for the step (placed_control's
+    lead_data). A run that ends without them fails here.
+    """
+    data = corner.folder / f"{name}_lead.dat"
+    for path in (data, lead_place(data)):
+        path.unlink(missing_ok=True)
+    future = slots.submit(placed_run, corner, name, text, lead, cycles, step)
+    while True:
+        ended = future.done()
+        try:
+            return future, read_lead(corner, name, lead, step)
+        except MeasureError as error:
+            if ended:
+                future.result()
+                raise MeasureError(f"{name} ended without its lead cycles: {error}") from None
+        try:
+            future.exception(timeout=2)
+        except concurrent.futures.TimeoutError:
+            pass
+
+
+def read_lead(corner, name, lead, step):
+    """The cycles before the step that a placed run wrote when it stopped for it."""
+    data = corner.folder / f"{name}_lead.dat"
+    try:
+        text = lead_place(data).read_text()
+    except OSError as error:
+        raise MeasureError(f"{lead_place(data)}: {error}") from None
+    place = placement(text)
+    lead = int(round(place.get("step_edge", lead)))
+    check = place["shift"] + place["scale"] * (lead - 0.25) * REF_PERIOD
+    return placed_from(corner, name, place, read_single(data, check), lead, step, 0)
+
+
 def read_placed(corner, name, lead, step, cycles=None):
     """A finished placed run from its log and waveforms; cycles None takes what the run holds.
 
@@ -1102,16 +1158,19 @@ def read_placed(corner, name, lead, step, cycles=None):
     place = placement((corner.folder / f"{name}.log").read_text())
     lead = int(round(place.get("step_edge", lead)))
     wave = read_single(corner.folder / f"{name}.dat", place["t_end"])
-    ref, fb, times, errors = loop_response(corner, wave)
+    return placed_from(corner, name, place, wave, lead, step, cycles)
 
+
+def placed_from(corner, name, place, wave, lead, step, cycles):
+    ref, fb, times, errors = loop_response(corner, wave)
     first = place["shift"] + place["ref_delay"]
     keep = times > first - 1e-9
     times, errors = times[keep], errors[keep]
     if cycles is None:
         cycles = times.size - lead
-    edges = first + place["scale"] * placed_edges(lead + cycles, lead, step)
-    if times.size != edges.size or np.max(np.abs(times - edges)) > 0.5e-9:
-        raise MeasureError(f"{name}: {times.size} phase errors from the placed reference on, {edges.size} expected")
+    edges = first + place["scale"] * placed_edges(lead + cycles + 1, lead, step)
+    if times.size != lead + cycles or np.max(np.abs(times - edges[:-1]), initial=0) > 0.5e-9:
+        raise MeasureError(f"{name}: {times.size} phase errors from the placed reference on, {lead + cycles} expected")
     return Placed(times, errors, wave, place, fb, ref, edges[lead] - 1e-9, lead)
 
 
@@ -1439,31 +1498,78 @@ def load_fit(corner):
 
 
 def loop_bench(corner, fit, coarse, fine, osdi, divide, short, log, plot_path=None, lead=LEAD_CYCLES, step=STEP,
-               reuse=False):
-    """The transistor run started in lock, then the settling run pinned to it.
+               reuse=False, localize=False):
+    """The transistor run started in lock, and the settling run pinned to its lead cycles.
 
-    With reuse the transistor run is read from the corner's folder instead of being run.
+    The settling run starts as soon as the transistor run has written the cycles before its step,
+    and the two then run side by side. With localize the fine step around the preset is read
+    beside the transistor run. With reuse the transistor run is read from the corner's folder
+    instead of being run.
     """
+    slots = concurrent.futures.ThreadPoolExecutor(2)
+    try:
+        return both_runs(corner, fit, coarse, fine, osdi, divide, short, log, plot_path, lead, step, reuse,
+                         localize, slots)
+    except BaseException:
+        stop_tools()
+        raise
+    finally:
+        slots.shutdown(wait=True, cancel_futures=True)
+
+
+def both_runs(corner, fit, coarse, fine, osdi, divide, short, log, plot_path, lead, step, reuse, localize, slots):
     parameters = logic_parameters(divide, coarse, fine)
     cycles = SHORT_CYCLES if short else SETTLE_CYCLES + HELD_CYCLES
     failures = []
     stepped = f"the {step * 1e12:+.0f} ps step"
 
-    # TRANSISTOR RUN
+    # TRANSISTOR RUN, AS FAR AS THE STEP
     name = "transistor_placed"
     if reuse:
-        run = read_placed(corner, name, lead, step, cycles)
+        transistor = None
+        early = read_lead(corner, name, lead, step)
         log(f"transistor run read from {corner.folder}")
     else:
         vvp = compile_logic(corner, "transistor_logic", parameters)
-        run = placed_run(corner, name, placed_transistor_deck(corner, name, vvp, divide, lead, cycles, step),
-                         lead, cycles, step)
-    place = run.place
+        deck = placed_transistor_deck(corner, name, vvp, divide, lead, cycles, step)
+        local = slots.submit(localize_fit, corner, fit, coarse, fine, log) if localize else None
+        transistor, early = placed_run_early(corner, name, deck, lead, cycles, step, slots)
+        if local:
+            local.result()
+            save_fit(corner, fit, coarse, fine)
+            describe(fit, coarse, fine, corner, log)
+    place = early.place
     held = divide / place["period"]
+    f_ref = REF_FREQUENCY / place["scale"]
+    dividers = dividers_of(corner, early, divide)
+    _, late = decisions(corner, early)
+    late_before_step = bool(late[early.lead - 1])
+    lock_code = mean_code(corner, early, early.times[0], early.times[early.lead - 1])
+    lock_target = mean_code(corner, early, early.times[0], early.times[early.lead - 1], target_code)
+    ideal = measure.ideal_code(lock_code, early.errors[0], early.errors[early.lead - 1],
+                               early.times[early.lead - 1] - early.times[0], fit.k_f / (divide * f_ref))
+
+    # SETTLING RUN
+    # Pinned to the ideal code that the transistor run tracked before the step, and driven by the
+    # same reference, so both loops share the fraction of the ideal code that sets the slew. The
+    # step waits for a decision like the one that preceded it on transistors, because that
+    # decision holds the code 2 Kp apart for most of the first cycle after the step.
+    fit.pin(coarse, ideal, divide * f_ref)
+    name = "model_settling"
+    settling_cycles = SETTLE_CYCLES + HELD_CYCLES
+    vvp = compile_logic(corner, "model_logic", parameters)
+    settling = slots.submit(placed_run, corner, name,
+                            settling_deck(corner, name, fit, vvp, osdi, divide, lead, settling_cycles, step,
+                                          dividers, place["scale"], late_before_step),
+                            lead, settling_cycles, step)
+    run = read_placed(corner, "transistor_placed", lead, step, cycles) if reuse else transistor.result()
+    model = settling.result()
+
+    # TRANSISTOR RUN
     log(f"transistor run: setup reference period {place['setup'] * 1e9:.2f} ns, align released at "
         f"{place['release'] * 1e9:.2f} ns, first fb at {place['fb_first'] * 1e9:.3f} ns, oscillator "
         f"{held / 1e6:.4f} MHz at ({coarse}, {fine}) with the filter held, reference placed at "
-        f"{REF_FREQUENCY / place['scale'] / 1e6:.5f} MHz")
+        f"{f_ref / 1e6:.5f} MHz")
     log("transistor run, phase error from the placed reference: " +
         " ".join(f"{e * 1e12:.1f}" for e in run.errors) + " ps")
     if abs(place["scale"] - 1) > REF_TOLERANCE:
@@ -1473,9 +1579,7 @@ def loop_bench(corner, fit, coarse, fine, osdi, divide, short, log, plot_path=No
     failures += gate_failures
     pre_step = run.times < run.step_time
     transistor_recovered = recovered(run)
-    dividers = dividers_of(corner, run, divide)
-    _, late = decisions(corner, run)
-    late_before_step = bool(late[run.lead - 1])
+    whole = dividers_of(corner, run, divide)
 
     log(f"from the closed loop on transistors at {corner.name}, N {divide}: every analog block a schematic, "
         f"kit buffers at the logic pins, logic in d_cosim, {run.lead} cycles in lock, {stepped} "
@@ -1491,14 +1595,9 @@ def loop_bench(corner, fit, coarse, fine, osdi, divide, short, log, plot_path=No
     print(f"recovered_ps = {transistor_recovered * 1e12:.2f}")
     print(f"lock_mean_ps = {float(np.mean(run.errors[pre_step])) * 1e12:.2f}")
     flip(*decisions(corner, run), "pd_flip_ps", log)
-    f_ref = REF_FREQUENCY / place["scale"]
-    lock_code = mean_code(corner, run, run.times[0], run.times[run.lead - 1])
-    log(f"transistor run, mean over the lead cycles: fine pins {lock_code:.3f}, target "
-        f"{mean_code(corner, run, run.times[0], run.times[run.lead - 1], target_code):.3f}; decision before the "
-        f"step {'late' if late_before_step else 'early'}; dsp_ck phases from the first aligned fb edge "
-        + " ".join(str(phase) for phase in dividers.phases[:8]))
-    ideal = measure.ideal_code(lock_code, run.errors[0], run.errors[run.lead - 1],
-                               run.times[run.lead - 1] - run.times[0], fit.k_f / (divide * f_ref))
+    log(f"transistor run, mean over the lead cycles: fine pins {lock_code:.3f}, target {lock_target:.3f}; "
+        f"decision before the step {'late' if late_before_step else 'early'}; dsp_ck phases from the first "
+        "aligned fb edge " + " ".join(str(phase) for phase in whole.phases[:8]))
     print(f"lock_code = {lock_code:.2f}")
     print(f"ideal_code = {ideal:.2f}")
     print(f"fb_delay_ps = {dividers.fb_delay * 1e12:.1f}")
@@ -1509,26 +1608,15 @@ def loop_bench(corner, fit, coarse, fine, osdi, divide, short, log, plot_path=No
         print(f"transistor_settle_ns = {transistor_settle * 1e9:.2f}")
         print(f"transistor_phase_pp_ps = {measure.peak_to_peak(held_errors(run)) * 1e12:.2f}")
 
-    # SETTLING RUN
-    # Pinned to the ideal code that the transistor run tracked before the step, and driven by the
-    # same reference, so both loops share the fraction of the ideal code that sets the slew. The
-    # step waits for a decision like the one that preceded it on transistors, because that
-    # decision holds the code 2 Kp apart for most of the first cycle after the step.
-    fit.pin(coarse, ideal, divide * f_ref)
-    name = "model_settling"
-    settling_cycles = SETTLE_CYCLES + HELD_CYCLES
-    vvp = compile_logic(corner, "model_logic", parameters)
-    model = placed_run(corner, name, settling_deck(corner, name, fit, vvp, osdi, divide, lead, settling_cycles, step,
-                                                   dividers, place["scale"], late_before_step),
-                       lead, settling_cycles, step)
+    # SETTLING RUN AGAINST IT
     model_dividers = dividers_of(corner, model, divide)
     log(f"settling run: osc.va {fit.parameters()}; divider delays fb {model_dividers.fb_delay * 1e12:.1f} ps, "
         f"dsp_ck {model_dividers.dsp_delay * 1e12:.1f} ps, phases "
         + " ".join(str(phase) for phase in model_dividers.phases[:8])
         + f" (transistors {dividers.fb_delay * 1e12:.1f} ps, {dividers.dsp_delay * 1e12:.1f} ps); step at "
         f"tracking edge {model.lead} (transistors {run.lead})")
-    common = min(dividers.phases.size, model_dividers.phases.size)
-    if np.any(dividers.phases[:common] != model_dividers.phases[:common]):
+    common = min(whole.phases.size, model_dividers.phases.size)
+    if np.any(whole.phases[:common] != model_dividers.phases[:common]):
         failures.append("the settling run's filter clock meets fb at other phases than the transistor run's")
     log("settling run, phase error from the placed reference: " +
         " ".join(f"{e * 1e12:.1f}" for e in model.errors) + " ps")
@@ -1607,18 +1695,21 @@ def main():
             print(text, flush=True)
 
         osdi = compile_oscillator(corner)
+        # the loop bench reads the fine step around the preset beside its transistor run
+        localize = arguments.bench == "loop" and not arguments.settle_only
         if arguments.settle_only:
             fit, coarse, fine = load_fit(corner)
         else:
-            fit, coarse, fine = fit_oscillator(corner, arguments.divide, log)
+            fit, coarse, fine = fit_oscillator(corner, arguments.divide, log, local=not localize)
+        if not localize:
             save_fit(corner, fit, coarse, fine)
-        describe(fit, coarse, fine, corner, log)
+            describe(fit, coarse, fine, corner, log)
         failures = []
         if arguments.bench == "model":
             model_bench(corner, fit, coarse, fine, osdi, arguments.divide, log)
         else:
             failures = loop_bench(corner, fit, coarse, fine, osdi, arguments.divide, arguments.short, log,
-                                  arguments.plot, arguments.lead, step, arguments.settle_only)
+                                  arguments.plot, arguments.lead, step, arguments.settle_only, localize)
         log("ngspice CPU: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in corner.cpu.items()))
         log("ngspice wall: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in corner.wall.items()))
         if failures:

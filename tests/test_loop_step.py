@@ -1,5 +1,7 @@
+import concurrent.futures
 import re
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -180,3 +182,111 @@ def test_match_stride_returns_fb_to_the_same_phase_of_dsp_ck(divide, stride):
     assert loop.match_stride(divide) == stride
     assert (stride * divide) % 8 == 0
     assert all((shorter * divide) % 8 for shorter in range(1, stride))
+
+
+# LEAD CYCLES WRITTEN AT THE STEP
+
+def test_transistor_run_writes_its_lead_cycles_once_the_step_is_set():
+    text = loop.placed_control(loop.Corner("tt", 1.8, 27, Path("."), Path("h"), Path("n")), 25e-12,
+                               ["v(ref)", "v(fb)"], "run.dat", 16, 8, 10, 100e-12, 7.5e-9, lead_data="run_lead.dat")
+    written = text.index("wrdata run_lead.dat v(ref) v(fb)")
+    placed = text.index("t_end > run_lead.place")
+    assert text.index("alter vstep dc = 1e-10") < written < placed < text.index("stop when time > $&t_end")
+    assert "run_lead" not in control(None) and "run_lead" not in control(True)
+
+
+PLACE = {"setup": 7.5e-9, "align_fall": 177.1e-9, "release": 176.25e-9, "hold": 181.9e-9, "fb_first": 206.75e-9,
+         "period": 20e-9, "ref_delay": 0.7e-9, "scale": 1.0, "shift": 226.0e-9, "step_edge": 8, "t_end": 600e-9}
+
+
+def square(t, rises, width=4e-9, edge=50e-12):
+    level = np.zeros_like(t)
+    for rise in rises:
+        level = np.maximum(level, np.clip(np.minimum((t - rise) / edge + 0.5, (rise + width - t) / edge + 0.5), 0, 1))
+    return 1.8 * level
+
+
+def write_lead(folder, errors, stop, place=PLACE):
+    first = place["shift"] + place["ref_delay"]
+    refs = np.concatenate([first - 7.5e-9 * np.arange(4, 0, -1), first + 20e-9 * np.arange(len(errors))])
+    fbs = np.concatenate([refs[:4] + 1e-9, refs[4:] + np.asarray(errors)])
+    t = np.arange(first - 40e-9, stop, 5e-12)
+    data = np.column_stack([t, square(t, refs), square(t, fbs)])
+    np.savetxt(folder / "transistor_placed_lead.dat", data, header="time v(ref) v(fb)", comments="")
+    (folder / "transistor_placed_lead.place").write_text(
+        "".join(f"{name} = {value:.12e}\n" for name, value in place.items()))
+
+
+def lead_corner(folder):
+    return loop.Corner("tt", 1.8, 27, folder, Path("h"), Path("n"))
+
+
+def test_lead_cycles_read_the_errors_before_the_step(tmp_path):
+    errors = [4e-12, -3e-12, 6e-12, -2e-12, 5e-12, -7e-12, 1e-12, 8e-12]
+    write_lead(tmp_path, errors, PLACE["shift"] + 7.75 * 20e-9 + 1e-12)
+    run = loop.read_lead(lead_corner(tmp_path), "transistor_placed", 8, 100e-12)
+    assert run.lead == 8
+    assert run.errors == pytest.approx(errors, abs=0.05e-12)
+    assert run.step_time == pytest.approx(PLACE["shift"] + PLACE["ref_delay"] + 160e-9 + 100e-12 - 1e-9)
+
+
+def test_lead_cycles_end_at_the_step_check(tmp_path):
+    write_lead(tmp_path, [4e-12] * 8, PLACE["shift"] + 7.5 * 20e-9)
+    with pytest.raises(MeasureError, match="before the stop"):
+        loop.read_lead(lead_corner(tmp_path), "transistor_placed", 8, 100e-12)
+
+
+def test_lead_cycles_need_every_edge_before_the_step(tmp_path):
+    write_lead(tmp_path, [4e-12] * 7, PLACE["shift"] + 7.75 * 20e-9 + 1e-12)
+    with pytest.raises(MeasureError, match="7 phase errors"):
+        loop.read_lead(lead_corner(tmp_path), "transistor_placed", 8, 100e-12)
+
+
+def test_lead_cycles_need_their_placement(tmp_path):
+    write_lead(tmp_path, [4e-12] * 8, PLACE["shift"] + 7.75 * 20e-9 + 1e-12)
+    place = tmp_path / "transistor_placed_lead.place"
+    place.write_text(place.read_text().replace("scale", "scole"))
+    with pytest.raises(MeasureError, match="scale"):
+        loop.read_lead(lead_corner(tmp_path), "transistor_placed", 8, 100e-12)
+    place.unlink()
+    with pytest.raises(MeasureError):
+        loop.read_lead(lead_corner(tmp_path), "transistor_placed", 8, 100e-12)
+
+
+def early_start(tmp_path, monkeypatch, run):
+    monkeypatch.setattr(loop, "placed_run", run)
+    with concurrent.futures.ThreadPoolExecutor(1) as slots:
+        future, lead = loop.placed_run_early(lead_corner(tmp_path), "transistor_placed", "deck", 8, 10, 100e-12,
+                                             slots)
+        return future.result(), lead
+
+
+def test_early_start_returns_the_lead_while_the_run_goes_on(tmp_path, monkeypatch):
+    finish = threading.Event()
+
+    def run(corner, name, text, lead, cycles, step):
+        write_lead(corner.folder, [4e-12] * 8, PLACE["shift"] + 7.75 * 20e-9 + 1e-12)
+        assert finish.wait(60)
+        return "whole run"
+
+    monkeypatch.setattr(loop, "placed_run", run)
+    with concurrent.futures.ThreadPoolExecutor(1) as slots:
+        future, lead = loop.placed_run_early(lead_corner(tmp_path), "transistor_placed", "deck", 8, 10, 100e-12,
+                                             slots)
+        assert not future.done() and lead.errors.size == 8
+        finish.set()
+        assert future.result() == "whole run"
+
+
+def test_early_start_fails_on_a_run_that_writes_no_lead(tmp_path, monkeypatch):
+    (tmp_path / "transistor_placed_lead.place").write_text("left from an earlier run\n")
+    with pytest.raises(MeasureError, match="without its lead cycles"):
+        early_start(tmp_path, monkeypatch, lambda *arguments: "whole run")
+
+
+def test_early_start_passes_on_the_run_failure(tmp_path, monkeypatch):
+    def run(*arguments):
+        raise loop.SimulationError("ngspice transistor_placed: timestep too small")
+
+    with pytest.raises(loop.SimulationError, match="timestep too small"):
+        early_start(tmp_path, monkeypatch, run)

@@ -134,3 +134,22 @@ The first runs of the same bench, with two or three loop benches at once, took 1
 runs (settling run 366, 358 and 364 s for 1.60 us) the longer settling run costs about one to two
 minutes a corner. Its transistor run took 1531, 1272 and 1751 s of CPU for the same 527 ns, so the
 load on the machine, not the change, sets most of the difference between the two releases.
+
+## Runs side by side
+
+The settling run needs from the transistor run only what comes before the step: the placement,
+the ideal code of the lead cycles, the divider delays and dsp_ck phases, and the decision before
+the step. The transistor deck therefore writes its waveforms and placement when it stops to set
+the step (`transistor_placed_lead.dat` and `.place`), the bench starts the settling run from them,
+and the last ten cycles on transistors run beside it. The settling run's divider delays now come
+from the lead cycles alone, so they can differ from a median over the whole run by a fraction of a
+ps. The filter clock's phases are still compared over the whole transistor run. The fine step
+around the preset (osc_local) is read beside the transistor run too, since only the settling run
+uses it.
+
+Bench loop at tt, two-run form, on main after this change (`signoff sim signoff/annlock.toml loop
+--corner tt`, two helpers' runs beside it, load 5 on 8 cores) took 18.1 min wall and 23.6 min CPU,
+where the bench of CI 53b15b0 took 33.5 min wall in CI and 24 to 27 min in runs alone. The
+transistor run wrote its lead cycles after 550 s of its 820 s, and the settling run (345 s) ended
+about 80 s after it. Figures of that run against CI 53b15b0 at tt: agree_pct 4.97 (5.04) %,
+phase_pp_ps 5.30 (6.18), latency_ns 15.66 (15.66), analog_mw 10.207 (10.21).
