@@ -153,3 +153,10 @@ where the bench of CI 53b15b0 took 33.5 min wall in CI and 24 to 27 min in runs 
 transistor run wrote its lead cycles after 550 s of its 820 s, and the settling run (345 s) ended
 about 80 s after it. Figures of that run against CI 53b15b0 at tt: agree_pct 4.97 (5.04) %,
 phase_pp_ps 5.30 (6.18), latency_ns 15.66 (15.66), analog_mw 10.207 (10.21).
+
+The same bench at ss and ff, in scratch clones of that commit run side by side with two helpers'
+runs (load 6 to 8 on 8 cores), took 17.9 and 24.0 min wall. At ss the settling run ended 70 s
+after the transistor run. At ff the transistor run (1164 s wall under that load) outlasted the
+settling run, which started 740 s into it. Figures against CI 53b15b0 (ss) and the run of 9c204d6
+outside CI (ff): ss agree_pct 3.19 (0.97) %, phase_pp_ps 4.67 (4.18); ff agree_pct 16.41 (16.25) %,
+phase_pp_ps 5.54 (6.27), analog_mw 11.933 (11.93).
