@@ -5,8 +5,10 @@
 The model bench fits the N = 12, 16 and 18 bands in one transient (`osc_bands0`) and reads the
 fine step around each preset in another (`osc_local`). In both, the first code of the N = 16 and
 N = 18 bands follows a step of about 55 coarse codes from the band before, and is read 14 to 30 ns
-after it, while vbp still recovers. Scratch runs outside CI with one deck a band, and with every
-code held 150 ns and read over its second half, gave these fits:
+after it, while vbp still recovers. Runs outside CI gave these fits: bench model at tt and ss on
+commit 7099e8c (one deck for all bands), the same bench with the decks split one a band (not in
+this release), and scratch decks of one band each with every code held 150 ns and read over the
+second half of its hold:
 
 | corner, N | figure | one deck for all bands | one deck a band | 150 ns holds |
 |---|---|---|---|---|
@@ -16,8 +18,9 @@ code held 150 ns and read over its second half, gave these fits:
 | tt, 16 | fine step around the preset | 0.1098 MHz | 0.1050 MHz | 0.1053 MHz |
 | tt, 18 | fine step around the preset | 0.1017 MHz | 0.0972 MHz | 0.0998 MHz |
 
-So the fits of the shared deck are off by up to 13 % at ss. The N = 12 band comes first and is
-unaffected. The loop bench fits one band a deck and is unaffected.
+So the fits of the shared deck are off by up to 13 % at ss. With one deck a band they come within
+1 % of the settled fits, except the local step at tt and N = 18 (2.6 % low). The N = 12 band comes
+first and is unaffected. The loop bench fits one band a deck and is unaffected.
 
 ## Status
 
