@@ -6,7 +6,8 @@ requirements and the plan (R1 to R14). A second reading of the plan and the spec
 cases S1 to S5. The first closed loop on transistors was then reviewed against the specification
 and the plan (F1 to F17), the revised plan once more (P1 to P6), and the logic, model and corners
 release, with runs outside CI at N = 12 and 18, at two crossings of the corners and at start
-cases that the benches do not use (G1 to G12). Each row gives the failing
+cases that the benches do not use (G1 to G12). A reading of the documents against a behavioural
+loop around the logic, run outside the project, added G13. Each row gives the failing
 case, its severity, the change made, and the test or run that covers it. A cover that is not built
 yet, or a row that is not met, stands in the pending list of the sign-off configuration (listed).
 
@@ -438,3 +439,9 @@ yet, or a row that is not met, stands in the pending list of the sign-off config
        at N = 12, Settling run's filter clock at N = 12 and 18).
      - Loop bench at tt with --divide 12 and --divide 18, outside CI: gate passed, agree_pct 2.23 and
        2.67 %.
+   * - G13
+     - LOCKED's drift rates ignored noise; out_edge named no levels.
+     - minor
+     - Rates marked noiseless; 20-80 % levels named.
+     - Behavioural loop, tt, kp8 = 5, noise: 0.12 code/us ramps dropped LOCK 4 to 7 times in
+       500 us.

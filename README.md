@@ -84,7 +84,7 @@ Rows marked pending stand in signoff/pending with their reason.
 | div8_count (own) | 0 max | 0 | div8, every corner at -40 and 125 °C | met |
 | pd_decisions (own) | 0 max | 0 | pd, tt, ss, ff | met |
 | ref_skew, ref_edge (own) | 5 ps, 60 ps max | 1.72 ps, 48.0 ps | ref_buf, ff and ss | met |
-| out_edge (own) | 150 ps max | 101.0 ps | out_buf, ss, 900 MHz | met |
+| out_edge (own) | 150 ps max, 20 to 80 % of the supply | 101.0 ps | out_buf, ss, 900 MHz | met |
 
 Both faults were caught in CI 53b15b0: with stale_candidates the logic bench fails 14 of its 47
 cases, and with bias_bypass_gate bench model at ss gives rj_ps 61.67 ps against the row's 15.

@@ -16,16 +16,20 @@ one-sided for 64 decisions.
 ## Fix
 
 None in the logic; the limit is stated. The same estimate gives half a code and a sum of e near 32 at
-0.05 codes a microsecond, so LOCKED follows drift up to about 0.1 fine code a microsecond. The bench
-ramps at 0.05 and 0.07 codes a microsecond and stops the ramp at the coarse step.
+0.05 codes a microsecond, so without noise LOCKED followed drift up to about 0.1 fine code a
+microsecond. The bench ramps at 0.05 and 0.07 codes a microsecond and stops the ramp at the coarse
+step.
 
 ## With the fractional gear
 
 The fractional final gear renders T at every filter cycle, so the frequency follows the fraction of I
 at once and no carry is waited for. The limit is then the slew of I. With e one-sided I moves by Ki a
 reference cycle, which is 0.098 codes a microsecond at kp8 = 2 and 0.34 at kp8 = 7. The slip test
-now judges blocks of 512 decisions against a sum of 320, so a ramp keeps LOCKED only while it needs
-320 / 512 of that slew or less. LOCKED therefore follows drift up to about 0.06 fine code a
-microsecond at kp8 = 2 (coarse codes below 32) and 0.21 at kp8 = 7. These are estimates from the
-gains. The bench's drift cases run at coarse 127 (kp8 = 6, limit about 0.18) with ramps of 0.05 and
-0.07 codes a microsecond and pass.
+now judges blocks of 512 decisions against a sum of 320. Without noise a ramp keeps LOCKED while it
+needs 320 / 512 of that slew or less: about 0.06 fine code a microsecond at kp8 = 2 (coarse codes
+below 32), 0.15 at kp8 = 5 and 0.21 at kp8 = 7. These are noiseless estimates from the gains, not
+rates the loop holds. They count only the ramp's bias on a block's sum; the loop's own noise spreads
+the sums, so the slip test fires at lower rates. A ramp of 0.12 fine code a microsecond at kp8 = 5
+(tt) fails: LOCK falls repeatedly on the slip test, each time with the fine code away from both
+drift thresholds, and the sequence realigns and relocks (design review, G13). The logic bench's
+drift cases run at coarse 127 (kp8 = 6) with ramps of 0.05 and 0.07 codes a microsecond and pass.

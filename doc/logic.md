@@ -328,8 +328,10 @@ Drift tracking runs in auto mode in ACQUIRE, TRACK and LOCKED, and tests I:
   with the loss test held until the last gear has settled. A step at a learned depth keeps the final
   gear.
 - A step that has not settled after 1024 decisions releases the loss test and learns nothing.
-- The fractional gear follows drift up to about 0.06 fine code a microsecond at kp8 = 2 and 0.21 at
-  kp8 = 7 (Drift rate that LOCKED can follow).
+- The slip test bounds the drift that LOCKED follows with the fractional gear. From the gains alone,
+  without noise, the bound is about 0.06 fine code a microsecond at kp8 = 2 and 0.21 at kp8 = 7.
+  With the loop's noise LOCK falls at lower rates: a ramp of 0.12 fine code a microsecond at kp8 = 5
+  (tt) fails, with LOCK falling repeatedly (Drift rate that LOCKED can follow).
 
 ## Watchdogs and LOCK
 

@@ -35,7 +35,7 @@ the delay, the input capacitance from the charge over one rising edge, and power
 
 Schematic with junction areas and estimated wire, out_buf bench, one run each.
 
-| corner | supply | temp | duty_pct | ck_duty_pct | rise900 (ps) | fall900 (ps) | delay (ps) | cin_ff | power_mw |
+| corner | supply | temp | duty_pct | ck_duty_pct | rise900, 20-80 % (ps) | fall900, 80-20 % (ps) | delay (ps) | cin_ff | power_mw |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 1.80 | 27 | 49.2 | 47.4 | 78.9 | 77.0 | 271 | 4.2 | 3.64 |
 | ss | 1.71 | 125 | 49.6 | 47.5 | 92.8 | 101.0 | 345 | 4.2 | 3.31 |
